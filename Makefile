@@ -1,0 +1,53 @@
+# spandiff
+
+PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+SIGNOFF ?= signoff
+CONFIG := signoff/spandiff.toml
+CELLS := cml_buf_1
+NETLISTS := $(CELLS:%=cells/%.spice)
+
+.PHONY: all cells views pictures check-rules unit extract signoff test clean
+
+all: cells
+
+# draw every cell from its netlist into build/gds, build/lef and build/cdl
+cells:
+	$(PYTHON) -m spandiff build $(NETLISTS)
+
+# copy the built LEF and CDL over the committed views
+views: cells
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/cdl/%.cdl) cdl/
+
+# pictures of the drawn cells for the documents
+pictures: cells
+	mkdir -p doc/img
+	for cell in $(CELLS); do \
+	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png -r scripts/picture.py || exit 1; \
+	done
+
+# compare the rule table with the values that the kit deck enforces
+check-rules:
+	$(PYTHON) -m spandiff.rules check
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+extract: cells
+	$(SIGNOFF) extract $(CONFIG)
+
+signoff: cells
+	$(SIGNOFF) run $(CONFIG)
+
+# what CI runs; the pending list is printed whatever the verdict
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory cells || status=1; \
+	[ $$status -ne 0 ] || $(MAKE) --no-print-directory extract || status=1; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	[ $$status -ne 0 ] || $(SIGNOFF) run $(CONFIG) || status=1; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

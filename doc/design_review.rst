@@ -1,0 +1,184 @@
+Design review findings
+======================
+
+These tables list the faults that reviews of the spandiff plan found. You read
+one row for each finding, with the case that failed, its severity, the fix that
+the project took and the test or sign-off check that covers the fix. When a
+part is not built yet, the last column says so and names the row of
+``signoff/pending`` that stays open until the part is built. Findings R1 to R11
+are those of the Design review of the first plan. Cases S1 to S4 were raised
+after it, and their table adds a status.
+
+First design review
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - At the slow corner a beta-multiplier bias gave 17 % more current and
+       the rppd loads 9 % more resistance, and the cml_buf_1 swing reached
+       0.451 V against 0.44 V.
+     - medium
+     - The swing window is 0.34 to 0.46 V, and the typical swing is centred
+       near 0.38 V. The operating-point study ``study/buf_op.md`` gives
+       0.380 V typical and 0.377 V slow with a stand-in bias.
+     - Spec rows buf_swing and to_cml_swing at both corners, not measured yet.
+       The benches and the joint study with cml_bias_1 are pending
+       (``plan:cell:cml_bias_1``).
+   * - R2
+     - With body effect the pair leaves the 40/0.3 tail at its knee at the
+       slow corner, and the mirror loses 14 % (344 to 365 uA against a
+       360 uA floor).
+     - medium
+     - The tail is 130.56/0.3 in 48 fingers of 2.72 um, since the plan's
+       60/0.3 still gave a Vdsat of 0.189 V at the slow corner against
+       0.17 V. The mirror diode uses the finger width of the tail.
+     - ``study/buf_op.md`` (Vdsat 0.166 V, tail 422 uA typical and 381 uA
+       slow with the stand-in bias) and ``tests/test_run_buf_op.py``. Spec
+       rows buf_tail and bias_tail are not measured yet
+       (``plan:cell:cml_bias_1``).
+   * - R3
+     - In cmos_to_cml_1 the complementary inputs cross at 0.54 V, where the
+       tail current falls to 138 uA and the output common mode jumps about
+       150 mV at each edge.
+     - medium
+     - The pair inputs are to be level-shifted to cross above 0.85 V at the
+       slow corner, and a spec row bounds the least tail current during an
+       edge.
+     - Spec row to_cml_tail_dip. Not built yet
+       (``plan:cell:cmos_to_cml_1``).
+   * - R4
+     - Lowering M2.b moved no shape, and a lookup of M2_b missed the deck key
+       Mn_b. Contacts spread evenly in a column stayed 0.18 um apart with
+       Cnt.b lowered to 0.17 um.
+     - high
+     - Each entry of ``rules/sg13g2.toml`` names its deck key, and a key
+       that the deck lacks fails. Contact columns are drawn at a pitch of
+       Cnt.a plus Cnt.b, and diffusion contacts at Cnt.f from the gate.
+     - The planted faults cnt_b_lowered and cnt_f_lowered fail drc and the
+       rule-table check, which names the rule. m2_b_lowered fails the
+       rule-table check, which names M2.b. ``signoff run`` runs all three,
+       and ``tests/test_rules.py`` and ``make check-rules`` hold the table to
+       the deck.
+   * - R5
+     - A kit cell beside a block breaks NW.d, M1.b and NW.f, because the kit
+       NWell reaches 0.24 um past its side and the kit rails run flush.
+     - high for the routed block
+     - A block keeps a halo of two sites (0.96 um) from any kit cell, and
+       blocks abut only blocks.
+     - ``tests/test_template.py`` holds the halo to two sites. The DRC of the
+       routed OpenROAD block is not built yet (``plan:block:routed``).
+   * - R6
+     - cml_term_50 as a 10 um by 1.65 um rppd read 54.5 Ohm at the slow
+       corner against 55 Ohm, and its 8 mA a leg needs 6.7 um of width and
+       27 head contacts.
+     - medium
+     - The cell is to be about 48 Ohm at the typical corner, at least 8 um
+       wide with 27 or more head contacts, on a Metal2 VDD strap at least
+       4 um wide. ``spandiff/devices.py`` stops the build when an rppd head
+       is rated below its declared current.
+     - ``tests/test_layout.py`` for the head contacts and width. Spec row
+       term_ohm and the strap width are not built yet
+       (``plan:cell:cml_term_50``).
+   * - R7
+     - Metal1 takes its share of a rail's current by conductance and reached
+       1 mA/um on a 0.48 um rail. Three buffers fed from one end lifted VSS
+       by 4 mV at the slow corner.
+     - medium
+     - Rails are 0.96 um wide on Metal1 and Metal2. ``template/diff.toml``
+       gives Metal1 a 0.55 share and allows 1.6 mA of cells between two
+       feeds, with the bias cell next to a feed.
+     - ``tests/test_template.py`` holds the rail rating of 1.745 mA against
+       the 1.6 mA feed budget. The cml_row bench is not built yet
+       (``plan:array:cml_row``).
+   * - R8
+     - cml_to_cmos_1 as first sized rose 105 ps and fell 65 ps after its
+       input at 1 GHz, a 46.0 % duty cycle against a 45 % floor before
+       parasitics.
+     - low, likely medium after extraction
+     - The edges are to be balanced in the schematic to a duty cycle of 48
+       to 52 % at both corners before layout.
+     - Spec row to_cmos_duty. Not built yet (``plan:cell:cml_to_cmos_1``).
+   * - R9
+     - cml_buf_1 with 13 tail fingers and 3 for each pair half needs 28 sites
+       (13.44 um) in one row, not 12 um.
+     - low
+     - The budget was restated to about 16 x 11.34 um. The 48-finger tail of
+       R2 makes the cell 41.28 x 11.34 um, far above that budget.
+     - The sign-off figure cml_buf_1.area_um2, now 468.12 um².
+   * - R10
+     - cmos_to_cml_1 with an input stage as light as buf_1 took 209 to 233 ps
+       at the slow corner against a 130 ps limit.
+     - medium
+     - The row to_cml_delay is at most 250 ps at both corners and 170 ps at the
+       typical corner. 130 ps remains as a stretch row.
+     - Spec rows to_cml_delay and to_cml_delay_typ. Not built yet
+       (``plan:cell:cmos_to_cml_1``).
+   * - R11
+     - cml_term_50 carried the VBN rail without a VBN port, and its LEF,
+       schematic and Verilog could not agree.
+     - medium
+     - Each cell has a VBN port, also where the rail only passes through.
+       cml_buf_1 has it in its schematic, Verilog model and LEF.
+     - The lvs and lef checks of cml_buf_1 in ``signoff run``. cml_term_50
+       is not built yet (``plan:cell:cml_term_50``).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 10 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Status
+     - Covered by
+   * - S1
+     - cml_term_50 has no rated path for its 8 mA a leg. Its LEF offers only
+       the rails and VBN, the 0.96 um VDD rail is rated 1.7 mA and a 0.20 um
+       Metal2 track carries 0.4 mA.
+     - medium
+     - When the cell is built, its VDD strap joins the VDD pin with a rated
+       feed from above. A and A_N get pins, wires and vias rated for 8 mA.
+     - not built yet
+     - Not built yet (``plan:cell:cml_term_50``).
+   * - S2
+     - The router drew CML current paths at fixed widths, below the 460 uA
+       that they carry.
+     - medium
+     - Each net declares its DC current in the schematic
+       (``*@ current NET VALUE``), and the Metal1 risers, rppd heads and
+       number of 0.20 um Metal2 tracks follow from it (two tracks for
+       460 uA). One Via1 cut a track (0.4 mA) holds, since a riser carries
+       at most the share of its column.
+     - fixed for cml_buf_1
+     - ``tests/test_layout.py``. The build stops when a path does not fit.
+   * - S3
+     - The side keep-out ignored wide-metal spacing, and a row with one
+       order of cells cannot show the fault.
+     - high
+     - Metal keeps half its wide-metal space from a side (Metal1 0.11 um
+       from M1.e, Metal2 0.12 um from M2.e). Arrays that abut each cell with
+       itself and with its mirror image come with cml_row.
+     - fixed in the template, arrays not built yet
+     - ``tests/test_template.py`` for the keep-out. The arrays are not built
+       yet (``plan:array:cml_row``).
+   * - S4
+     - The CML benches defined the load of a cell but not its driver.
+     - medium
+     - Each CML input is to be driven through two extracted cml_buf_1
+       stages, each loaded with the next stage plus 5 fF, and measured at
+       the pins of the cell under test.
+     - not built yet
+     - The benches are the next work. All spec rows stay in
+       ``signoff/pending`` until then.

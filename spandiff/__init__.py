@@ -1,0 +1,1 @@
+# spandiff layout synthesiser

@@ -1,0 +1,7 @@
+# spandiff entry point
+
+import sys
+
+from spandiff.cli import main
+
+sys.exit(main())

@@ -1,0 +1,69 @@
+# spandiff command line
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from spandiff.cdl import write_cdl
+from spandiff.cell import build_layout, to_gds
+from spandiff.geometry import BuildError
+from spandiff.lef import write_lef
+from spandiff.netlist import NetlistError
+from spandiff.rules import RuleError, load_rules
+from spandiff.template import TemplateError, load_template
+
+GENERATOR = "spandiff build"
+
+
+def build(path, out, rules_path=None, template_path=None):
+    start = time.monotonic()
+    rules = load_rules(rules_path)
+    template = load_template(template_path, rules)
+    layout = build_layout(path, rules, template)
+    library = to_gds(layout)
+    lef = write_lef(layout, template, GENERATOR)
+    cdl = write_cdl(layout.netlist, GENERATOR)
+
+    # write all three views only once every one of them is made
+    targets = {out / "gds" / f"{layout.name}.gds": None,
+               out / "lef" / f"{layout.name}.lef": lef,
+               out / "cdl" / f"{layout.name}.cdl": cdl}
+    for target in targets:
+        target.parent.mkdir(parents=True, exist_ok=True)
+    for target, text in targets.items():
+        partial = target.with_name(target.name + ".part")
+        if text is None:
+            library.write_gds(partial)
+        else:
+            partial.write_text(text)
+    for target in targets:
+        target.with_name(target.name + ".part").replace(target)
+    elapsed = time.monotonic() - start
+    print(f"spandiff: {layout.name} {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, "
+          f"{len(layout.rects)} shapes, {elapsed:.2f} s")
+    return layout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="spandiff")
+    commands = parser.add_subparsers(dest="command", required=True)
+    builder = commands.add_parser("build", help="draw cells from their netlists")
+    builder.add_argument("netlists", nargs="+", type=Path)
+    builder.add_argument("--out", type=Path, default=Path("build"))
+    builder.add_argument("--rules", type=Path)
+    builder.add_argument("--template", type=Path)
+    args = parser.parse_args(argv)
+
+    status = 0
+    for path in args.netlists:
+        try:
+            build(path, args.out, args.rules, args.template)
+        except (BuildError, NetlistError, RuleError, TemplateError) as error:
+            print(f"spandiff: {path}: {error}", file=sys.stderr)
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

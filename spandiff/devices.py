@@ -1,0 +1,221 @@
+# Device primitives
+
+from dataclasses import dataclass, field, replace
+
+from spandiff.geometry import BuildError, Rect, box, centred, snap_up
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+@dataclass(frozen=True)
+class Terminal:
+    net: str
+    x0: int
+    x1: int
+    y0: int
+    y1: int
+    side: str
+    kind: str
+    current: float = 0.0
+
+    def moved(self, dx):
+        return replace(self, x0=self.x0 + dx, x1=self.x1 + dx)
+
+    def flipped(self, total):
+        return replace(self, x0=total - self.x1, x1=total - self.x0)
+
+
+@dataclass
+class Primitive:
+    name: str
+    row: str
+    width: int
+    rects: list = field(default_factory=list)
+    terminals: list = field(default_factory=list)
+    layers: set = field(default_factory=set)
+
+    def placed(self, x, mirror=False):
+        if mirror:
+            rects = [r.flipped(self.width) for r in self.rects]
+            terminals = [t.flipped(self.width) for t in self.terminals]
+        else:
+            rects, terminals = self.rects, self.terminals
+        return Primitive(self.name, self.row, self.width,
+                         [r.moved(x) for r in rects], [t.moved(x) for t in terminals], self.layers)
+
+
+class Kit:
+    """Rule and template values in integer nanometres."""
+
+    def __init__(self, rules, template):
+        self.rules = rules
+        self.template = template
+
+    def __call__(self, name):
+        return round(self.rules[name] * 1000)
+
+    def t(self, key):
+        return self.template.nm(key)
+
+    def current(self, name):
+        return self.rules.current(name)
+
+    def riser_width(self, current_ma):
+        least = self("V1.a") + 2 * self("V1.c")
+        needed = round(current_ma / self.current("Metal1") * 1000)
+        return max(least, snap_up(needed, 2 * round(self.rules.grid * 1000)))
+
+
+def net_current(instance, cell, pins):
+    declared = [cell.currents[instance.pins[p]] for p in pins if instance.pins[p] in cell.currents]
+    return min(declared) if declared else 0.0
+
+
+def row_edges(kit, row):
+    """Activ edge beside the gate pads, and the direction toward the channel."""
+    if row == "n":
+        return kit.t("row.n.activ_y1"), 1
+    return kit.t("row.p.activ_y0"), -1
+
+
+def mos(instance, cell, kit):
+    row = "n" if instance.device == "sg13_lv_nmos" else "p"
+    supply = kit.template["nets.ground" if row == "n" else "nets.power"]
+    if instance.pins["b"] != supply:
+        raise BuildError(f"{instance.name}: body is {instance.pins['b']}, the {row.upper()} row holds bodies on {supply}")
+
+    cnt, cnt_space, cnt_activ, cnt_gate = kit("Cnt.a"), kit("Cnt.b"), kit("Cnt.c"), kit("Cnt.f")
+    poly_cnt, m1_space, m1_end = kit("Cnt.d"), kit("M1.b"), kit("M1.c1")
+    length = round(instance.l * 1000)
+    finger = round(instance.finger_w * 1000)
+    fingers = instance.ng
+    if length < kit("Gat.a"):
+        raise BuildError(f"{instance.name}: l {instance.l} is below Gat.a")
+    if finger < 2 * cnt_activ + cnt:
+        raise BuildError(f"{instance.name}: finger {instance.finger_w} cannot hold a diffusion contact")
+    row_height = kit.t(f"row.{row}.activ_y1") - kit.t(f"row.{row}.activ_y0")
+    if finger > row_height:
+        raise BuildError(f"{instance.name}: finger {instance.finger_w} is wider than the {row.upper()} row")
+
+    # column currents
+    current = net_current(instance, cell, ("d", "s"))
+    column_current = [current * (1 if j in (0, fingers) else 2) / fingers for j in range(fingers + 1)]
+    widths = [kit.riser_width(i) for i in column_current]
+    gate_width = kit.riser_width(0.0)
+    pitch = length + 2 * cnt_gate + cnt
+    for j in range(fingers):
+        if pitch - (widths[j] + widths[j + 1]) // 2 < m1_space:
+            raise BuildError(f"{instance.name}: its current needs Metal1 wider than the finger pitch allows")
+
+    # x positions
+    gate_left = poly_cnt + cnt // 2
+    first = gate_left + gate_width // 2 + m1_space + widths[0] // 2
+    columns = [first + j * pitch for j in range(fingers + 1)]
+    activ_x0 = columns[0] - cnt // 2 - cnt_activ
+    activ_x1 = columns[-1] + cnt // 2 + cnt_activ
+    gate_right = columns[-1] + widths[-1] // 2 + m1_space + gate_width // 2
+    width = snap_up(gate_right + cnt // 2 + poly_cnt, 2 * round(kit.rules.grid * 1000))
+
+    # y positions
+    edge, toward = row_edges(kit, row)
+    far = edge - toward * finger
+    pad0, pad1 = kit.t(f"row.{row}.pad_y0"), kit.t(f"row.{row}.pad_y1")
+    pad_mid = (pad0 + pad1) // 2
+    rects = [box("Activ", activ_x0, far, activ_x1, edge),
+             box("GatPoly", 0, pad0, width, pad1)]
+    for i in range(fingers):
+        x = columns[i] + cnt // 2 + cnt_gate
+        rects.append(box("GatPoly", x, far - toward * kit("Gat.c"), x + length, pad1 if toward > 0 else pad0))
+
+    # diffusion contacts, from the far end at exactly Cnt.a + Cnt.b pitch
+    step = cnt + cnt_space
+    contacts = []
+    start = far + toward * cnt_activ
+    while True:
+        near = start + toward * (len(contacts) * step + cnt)
+        if toward * (edge - toward * cnt_activ - near) < 0:
+            break
+        contacts.append(start + toward * len(contacts) * step)
+    nets = [instance.pins["s"] if j % 2 == 0 else instance.pins["d"] for j in range(fingers + 1)]
+    terminals = []
+    for j, x in enumerate(columns):
+        for c in contacts:
+            rects.append(box("Cont", x - cnt // 2, c, x + cnt // 2, c + toward * cnt))
+        m1_far = contacts[0] - toward * m1_end
+        m1_near = contacts[-1] + toward * (cnt + m1_end)
+        m1 = box("Metal1", x - widths[j] // 2, m1_far, x + widths[j] // 2, m1_near, nets[j])
+        rects.append(m1)
+        terminals.append(Terminal(nets[j], m1.x0, m1.x1, m1.y0, m1.y1, row, "sd", column_current[j]))
+
+    # gate contacts at both ends
+    for x in (gate_left, gate_right):
+        rects.append(centred("Cont", x, pad_mid, cnt, cnt))
+        m1 = centred("Metal1", x, pad_mid, gate_width, cnt + 2 * m1_end, instance.pins["g"])
+        rects.append(m1)
+        terminals.append(Terminal(instance.pins["g"], m1.x0, m1.x1, m1.y0, m1.y1, row, "gate"))
+
+    return Primitive(instance.name, row, width, rects, terminals,
+                     {"Activ", "GatPoly", "Cont", "Metal1"})
+
+
+def rppd(instance, cell, kit):
+    power = kit.template["nets.power"]
+    if instance.pins["bn"] != power:
+        raise BuildError(f"{instance.name}: rppd body is {instance.pins['bn']}, the P row holds it on {power}")
+    width = round(instance.w * 1000)
+    length = round(instance.l * 1000)
+    if width < kit("Rppd.a"):
+        raise BuildError(f"{instance.name}: w {instance.w} is below Rppd.a")
+    if length < kit("Rppd.e"):
+        raise BuildError(f"{instance.name}: l {instance.l} is below Rppd.e")
+
+    cnt, cnt_space, poly_cnt = kit("Cnt.a"), kit("Cnt.b"), kit("Cnt.d")
+    sal_cnt, sal_over, psd_over = kit("Rppd.c"), kit("Sal.c"), kit("Rppd.b")
+    current = net_current(instance, cell, ("1", "2"))
+    if width * kit.current("Rppd") / 1000 < current:
+        raise BuildError(f"{instance.name}: w {instance.w} carries less than its {current} mA")
+
+    # head contacts across the width
+    count = (width - 2 * poly_cnt + cnt_space) // (cnt + cnt_space)
+    if count * kit.current("Cont") < current:
+        raise BuildError(f"{instance.name}: its heads hold {count} contacts, too few for {current} mA")
+    column = count * cnt + (count - 1) * cnt_space
+    grid = round(kit.rules.grid * 1000)
+    offset = (width - column) // 2 // grid * grid
+
+    # along the length
+    head = sal_cnt + cnt + poly_cnt
+    margin = max(psd_over, sal_over)
+    poly_x0 = margin
+    body_x0 = poly_x0 + head
+    body_x1 = body_x0 + length
+    poly_x1 = body_x1 + head
+    total = snap_up(poly_x1 + margin, 2 * grid)
+    y0 = (kit.t("row.p.activ_y0") + kit.t("row.p.activ_y1") - width) // 2 // grid * grid
+    y1 = y0 + width
+
+    rects = [box("GatPoly", poly_x0, y0, poly_x1, y1),
+             box("SalBlock", body_x0, y0 - sal_over, body_x1, y1 + sal_over),
+             box("PolyRes", body_x0, y0, body_x1, y1),
+             box("EXTBlock", poly_x0 - psd_over, y0 - sal_over, poly_x1 + psd_over, y1 + sal_over)]
+    riser = kit.riser_width(current)
+    terminals = []
+    for pin, x in (("1", body_x0 - sal_cnt - cnt // 2), ("2", body_x1 + sal_cnt + cnt // 2)):
+        net = instance.pins[pin]
+        for k in range(count):
+            c = y0 + offset + k * (cnt + cnt_space)
+            rects.append(box("Cont", x - cnt // 2, c, x + cnt // 2, c + cnt))
+        m1 = box("Metal1", x - riser // 2, y0 + offset - kit("M1.c1"),
+                 x + riser // 2, y0 + offset + column + kit("M1.c1"), net)
+        rects.append(m1)
+        terminals.append(Terminal(net, m1.x0, m1.x1, m1.y0, m1.y1, "p", "head", current))
+    return Primitive(instance.name, "p", total, rects, terminals,
+                     {"GatPoly", "SalBlock", "EXTBlock", "Cont", "Metal1"})
+
+
+def primitive(instance, cell, kit):
+    if instance.device in MOS:
+        return mos(instance, cell, kit)
+    if instance.device == "rppd":
+        return rppd(instance, cell, kit)
+    raise BuildError(f"{instance.name}: the template has no primitive for {instance.device}")

@@ -1,0 +1,7 @@
+* unknown directive: *@ voltage is not a directive of the reader
+*@ current Y 100u
+*@ voltage Y 0.8
+.subckt bad_directive A Y VDD VSS
+XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XR1 VDD Y VDD rppd w=1u l=3.4u
+.ends bad_directive

@@ -1,0 +1,5 @@
+* zero l: XR1 has a length of zero
+.subckt bad_length A Y VDD VSS
+XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XR1 VDD Y VDD rppd w=1u l=0 b=0
+.ends bad_length

@@ -1,0 +1,13 @@
+# Rule table whose Metal2 rating lacks its value
+
+grid = 0.005
+
+[rule."M2.b"]
+deck = "Mn_b"
+value = 0.21
+kind = "space"
+source = "SG13G2 Main DRC Rules, Metal2"
+
+[current."Metal2"]
+unit = "mA/um"
+source = "SG13G2 Process Specification, Rev. 1.2, 2.15 (JMAXM2)"

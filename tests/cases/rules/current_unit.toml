@@ -1,0 +1,14 @@
+# Rule table with a current in an unknown unit
+
+grid = 0.005
+
+[rule."M2.b"]
+deck = "Mn_b"
+value = 0.21
+kind = "space"
+source = "SG13G2 Main DRC Rules, Metal2"
+
+[current."Metal2"]
+value = 2.0
+unit = "A/cm2"
+source = "SG13G2 Process Specification, Rev. 1.2, 2.15 (JMAXM2)"

@@ -1,0 +1,225 @@
+# Layout generator tests
+
+import ast
+import math
+from pathlib import Path
+
+import pytest
+
+from spandiff.cell import build_layout
+from spandiff.cli import main
+from spandiff.geometry import BuildError
+from spandiff.rules import load_rules
+from spandiff.template import load_template
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "build"
+BUFFER = ROOT / "cells" / "cml_buf_1.spice"
+GEOMETRY = ["devices.py", "place.py", "route.py", "cell.py"]
+
+# numbers that are no lengths: unit steps, halves, pairs, nm per um, and rounding digits
+PLAIN_NUMBERS = {0, 1, 2, 1000, 6}
+
+# module constants that hold no length: the GDS database units and a search count
+NAMED_NUMBERS = {"GDS_UNIT", "GDS_PRECISION", "SEARCH_LIMIT"}
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return load_rules()
+
+
+@pytest.fixture(scope="module")
+def template(rules):
+    return load_template(rules=rules)
+
+
+@pytest.fixture(scope="module")
+def buffer(rules, template):
+    print("building cml_buf_1")
+    return build_layout(BUFFER, rules, template)
+
+
+def nm(value):
+    return round(value * 1000)
+
+
+def shapes(layout, layer, net=None):
+    return [r for r in layout.rects if r.layer == layer and (net is None or r.net == net)]
+
+
+@pytest.mark.parametrize("module", GEOMETRY)
+def test_no_length_literal(module):
+    tree = ast.parse((ROOT / "spandiff" / module).read_text())
+    found = [(node.lineno, node.value) for node in ast.walk(tree)
+             if isinstance(node, ast.Constant) and isinstance(node.value, (int, float))
+             and not isinstance(node.value, bool) and node.value not in PLAIN_NUMBERS]
+    allowed = {node.value.lineno for node in tree.body if isinstance(node, ast.Assign)
+               and any(isinstance(t, ast.Name) and t.id in NAMED_NUMBERS for t in node.targets)}
+    found = [(line, value) for line, value in found if line not in allowed]
+    assert not found, f"{module} holds numbers that should come from the rules or the template: {found}"
+
+
+def test_literal_check_sees_a_length(tmp_path):
+    source = "def gap():\n    return 220\n"
+    tree = ast.parse(source)
+    found = [n.value for n in ast.walk(tree) if isinstance(n, ast.Constant) and n.value not in PLAIN_NUMBERS]
+    assert found == [220]
+
+
+def diffusion_contacts(layout, template):
+    activ = [r for r in shapes(layout, "Activ") if r.net is None]
+    return activ, [c for c in shapes(layout, "Cont")
+                   if any(a.x0 <= c.x0 and c.x1 <= a.x1 and a.y0 <= c.y0 and c.y1 <= a.y1 for a in activ)]
+
+
+def test_contact_pitch_is_exactly_cnt_a_plus_cnt_b(buffer, rules, template):
+    _, contacts = diffusion_contacts(buffer, template)
+    columns = {}
+    for c in contacts:
+        columns.setdefault(c.x0, []).append(c.y0)
+    assert len(columns) == (4 + 1) * 2 + 48 + 1
+    pitch = nm(rules["Cnt.a"]) + nm(rules["Cnt.b"])
+    for x, ys in columns.items():
+        ys.sort()
+        steps = {b - a for a, b in zip(ys, ys[1:])}
+        assert steps == {pitch}, f"column at {x} nm steps {steps}"
+
+
+def test_diffusion_contacts_sit_exactly_cnt_f_from_the_gate(buffer, rules):
+    activ, contacts = diffusion_contacts(buffer, None)
+    gates = [g for g in shapes(buffer, "GatPoly") if any(g.overlaps_x(a) and g.y0 < a.y1 and a.y0 < g.y1 for a in activ)
+             and g.height > nm(rules["Cnt.a"]) * 3]
+    space = nm(rules["Cnt.f"])
+    for c in contacts:
+        nearest = min(min(abs(g.x0 - c.x1), abs(c.x0 - g.x1)) for g in gates)
+        edge = any(a.x0 == c.x0 - nm(rules["Cnt.c"]) or a.x1 == c.x1 + nm(rules["Cnt.c"]) for a in activ)
+        assert nearest == space or edge and nearest > space
+
+
+def test_risers_carry_their_current(buffer, rules):
+    rating = rules.current("Metal1")
+    cell = buffer.netlist
+    pair = next(i for i in cell.instances if i.name == "XM1")
+    per_column = cell.currents["Y_N"] * 2 / pair.ng
+    drains = [r for r in shapes(buffer, "Metal1", "Y_N") if r.y0 < nm(3.9) and r.y1 > nm(2.0)]
+    assert drains
+    for r in drains:
+        assert r.width / 1000 * rating >= per_column
+
+
+def test_heavy_nets_get_parallel_tracks(buffer, rules, template):
+    per_track = rules.current("Metal2") * template["tracks.width"]
+    for net in ("Y", "Y_N", "tail"):
+        need = math.ceil(buffer.netlist.currents[net] / per_track)
+        rows = {(r.y0, r.y1) for r in shapes(buffer, "Metal2", net)}
+        assert len(rows) == need == 2, net
+
+
+def test_load_heads_hold_contacts_for_the_current(buffer, rules):
+    resistors = [r for r in shapes(buffer, "PolyRes")]
+    assert len(resistors) == 2
+    heads = [c for c in shapes(buffer, "Cont") if any(abs(c.y0 - p.y0) < nm(1.0) and
+             (p.x0 - nm(1.0) < c.x1 <= p.x0 or p.x1 <= c.x0 < p.x1 + nm(1.0)) for p in resistors)]
+    per_head = len(heads) // 4
+    assert per_head * rules.current("Cont") >= buffer.netlist.currents["Y"]
+
+
+def test_bias_track_holds_only_vbn(buffer, template):
+    y = template.track_y(template["tracks.bias"])
+    on_track = [r for r in buffer.rects if r.layer in ("Via1", "Metal2") and r.y0 < y < r.y1]
+    assert on_track and {r.net for r in on_track} == {"VBN"}
+    assert "VBN" in buffer.ports and buffer.pins["VBN"]
+
+
+def test_cell_fits_the_frame(buffer, template):
+    assert buffer.width % template.nm("frame.site") == 0
+    assert buffer.height == template.nm("frame.height")
+    frame = {"NWell", "pSD"}
+    for r in buffer.rects:
+        if r.layer in frame or r.x0 == 0 and r.x1 == buffer.width:
+            continue
+        key = "keepout." + r.layer
+        if r.layer in ("Activ", "Cont") and r.net in ("VSS", "VDD"):
+            key = "tie.substrate.inset" if r.layer == "Activ" else "keepout.Cont"
+        if r.layer == "PolyRes":
+            continue
+        assert r.x0 >= template.nm(key) and buffer.width - r.x1 >= template.nm(key), r
+
+
+def test_layout_is_mirror_symmetric(buffer):
+    geometry = {(r.layer, r.x0, r.y0, r.x1, r.y1) for r in buffer.rects if r.layer != "Cont" or r.net is None}
+    mirrored = {(layer, buffer.width - x1, y0, buffer.width - x0, y1) for layer, x0, y0, x1, y1 in geometry}
+    assert geometry == mirrored
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_partner.spice", "no mirror partner"),
+    ("body_on_vdd.spice", "XM1: body is VDD"),
+    ("no_vbn.spice", "needs a port VBN"),
+    ("riser_too_wide.spice", "XM1: its current needs Metal1 wider"),
+    ("rppd_narrow.spice", "XR1: w 0.5 carries less"),
+    ("rppd_few_contacts.spice", "XR1: its heads hold 1 contacts"),
+    ("too_many_nets.spice", "cannot hold nets"),
+])
+def test_bad_cell_stops_the_build(case, message, rules, template):
+    print("building", case)
+    with pytest.raises(BuildError) as error:
+        build_layout(CASES / case, rules, template)
+    assert message in str(error.value)
+
+
+def test_pmos_row_builds(rules, template):
+    layout = build_layout(CASES / "pmos_pair.spice", rules, template)
+    p_activ = [r for r in shapes(layout, "Activ") if r.net is None and r.y0 >= nm(template["row.p.activ_y0"])]
+    assert len(p_activ) == 3
+    assert all(r.y0 == template.nm("row.p.activ_y0") for r in p_activ)
+
+
+def test_build_writes_all_views(tmp_path, capsys):
+    assert main(["build", str(BUFFER), "--out", str(tmp_path)]) == 0
+    for view in ("gds/cml_buf_1.gds", "lef/cml_buf_1.lef", "cdl/cml_buf_1.cdl"):
+        assert (tmp_path / view).stat().st_size > 0
+    assert "cml_buf_1" in capsys.readouterr().out
+
+
+def test_failed_build_writes_nothing(tmp_path, capsys):
+    assert main(["build", str(CASES / "no_vbn.spice"), "--out", str(tmp_path)]) == 1
+    assert not [p for p in tmp_path.rglob("*") if p.is_file()]
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "no_vbn.spice" in error
+
+
+def test_bad_netlist_names_the_instance(tmp_path, capsys):
+    case = ROOT / "tests" / "cases" / "netlist" / "unknown_device.spice"
+    assert main(["build", str(case), "--out", str(tmp_path)]) == 1
+    assert not list(tmp_path.rglob("*.gds"))
+    assert "unknown_device.spice" in capsys.readouterr().err
+
+
+def test_lef_covers_the_cell(buffer, template):
+    from spandiff.lef import write_lef
+    text = write_lef(buffer, template, "test")
+    assert f"SIZE {buffer.width / 1000:.3f} BY 11.340 ;" in text
+    for port in buffer.ports:
+        assert f"  PIN {port}\n" in text
+    assert "CLASS BLOCK ;" in text and "  OBS\n" in text
+
+
+def test_cdl_lists_every_device(buffer):
+    from spandiff.cdl import write_cdl
+    text = write_cdl(buffer.netlist, "test")
+    assert ".SUBCKT cml_buf_1 A A_N Y Y_N VBN VDD VSS" in text
+    lines = text.splitlines()
+    assert "MM3 tail VBN VSS VSS sg13_lv_nmos m=1 w=130.56u l=0.3u ng=48" in lines
+    assert any(line.startswith("RR1 VDD Y_N $SUB=VDD $[rppd] ") for line in lines)
+
+
+def test_port_directions_follow_the_devices(buffer, template):
+    from spandiff.cdl import direction
+    from spandiff.lef import write_lef
+    senses = {port: direction(buffer.netlist, port) for port in buffer.ports}
+    assert senses == {"A": "I", "A_N": "I", "Y": "O", "Y_N": "O", "VBN": "I", "VDD": "B", "VSS": "B"}
+    text = write_lef(buffer, template, "test")
+    assert "  PIN Y\n    DIRECTION OUTPUT ;" in text
+    assert "  PIN VBN\n    DIRECTION INPUT ;\n    USE ANALOG ;" in text

@@ -1,0 +1,112 @@
+# spandiff
+
+spandiff draws current-mode logic (CML) cells for the IHP SG13G2 process. You give it a hand-sized SPICE subcircuit of `sg13_lv_nmos`, `sg13_lv_pmos` and `rppd` instances, and it places them mirror-symmetric in one differential template, routes them on Metal1 and Metal2, and writes the cell's GDS, block LEF and CDL. Every width, space and enclosure comes from the rule table `rules/sg13g2.toml`, which is transcribed from the kit's rules and compared with the kit's DRC deck. Sign-off is left to the kit's own decks through the `signoff` command.
+
+![cml_buf_1](doc/img/cml_buf_1.png)
+
+The picture shows `cml_buf_1` as drawn by `make cells` and rendered by `make pictures`. The NMOS row holds the pair halves at the sides and the 48-finger tail in the middle. The two rppd loads sit in the NWell above, and the channel between the rows carries the signal tracks on Metal2.
+
+## Setting up
+
+You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, Netgen and ngspice on your `PATH`, and the `signoff` command, which judges the drawn cells with the kit's DRC and LVS decks. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`.
+
+The Python side needs gdstk, numpy and pytest in a virtual environment:
+
+```
+python3 -m venv .venv
+.venv/bin/pip install gdstk numpy pytest
+```
+
+Two commands cover normal work:
+
+| Command | What it does |
+|---|---|
+| `make cells` | draws every cell from `cells/NAME.spice` into `build/gds`, `build/lef` and `build/cdl` |
+| `make test` | builds every cell, runs `signoff extract`, the unit tests and `signoff run signoff/spandiff.toml`, prints `signoff/pending`, and fails when sign-off fails |
+
+CI runs `.ci/run`, which installs the Debian packages and the virtual environment that the project uses and then calls `make test`.
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make views` | copies the built LEF and CDL over the committed ones in `lef/` and `cdl/` |
+| `make pictures` | renders each built cell into `doc/img/NAME.png` with KLayout |
+| `make check-rules` | compares every entry of the rule table with the value that the kit's deck enforces |
+| `make unit` | runs the unit tests alone |
+| `make signoff` | runs `signoff run` alone |
+
+## Describing a cell
+
+A cell is one subcircuit in `cells/NAME.spice`, which is also the LVS reference. Every cell has the ports VDD, VSS and VBN, which the template's rails and bias rail carry.
+
+```
+* cml_buf_1
+*@ current Y 460u
+*@ current Y_N 460u
+*@ current tail 460u
+.subckt cml_buf_1 A A_N Y Y_N VBN VDD VSS
+XM1 Y_N A tail VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+...
+.ends cml_buf_1
+```
+
+A `*@ current NET VALUE` line gives the largest DC current that a net carries. The generator widens each Metal1 riser of that net for its share of the current, gives the net as many parallel Metal2 tracks as the current needs, and checks the contacts of each rppd head. The ratings are those of the SG13G2 Process Specification, section 2.15 (Metal1 1 mA/um, Metal2 2 mA/um, Cont 0.3 mA and Via1 0.4 mA a cut) and section 2.8 (rppd 1.2 mA/um).
+
+A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs, and a device that maps onto itself is centred on the axis.
+
+A netlist that the template cannot hold stops the build with one message that names the file, the line and the instance, and nothing is written. Examples are in `tests/cases/netlist` and `tests/cases/build`.
+
+## The template
+
+`template/diff.toml` holds the frame that every cell draws, so that any two cells abut with their rails, wells, implant bands and bias rail merged. `spandiff/template.py` holds each number to the rules it depends on when the template is loaded.
+
+| Item | y (um) |
+|---|---|
+| VSS rail, Metal1 and Metal2, with the substrate tie under it | 0.00 to 0.96 |
+| N device row (Activ) | 1.18 to 3.90 |
+| N gate pads | 3.97 to 4.27 |
+| Bias rail VBN, Metal2 track 10 | 4.31 to 4.51 |
+| Channel, Metal2 tracks 11 to 16 | 4.73 to 7.03 |
+| NWell | 7.14 to 11.34 |
+| P gate pads | 7.14 to 7.44 |
+| P device row (Activ) | 7.51 to 10.18 |
+| VDD rail, Metal1 and Metal2, with the well tie under it | 10.38 to 11.34 |
+
+The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is a whole number of 0.48 um sites. Metal keeps half its wide-metal space from a side of the cell (0.11 um for Metal1, 0.12 um for Metal2). A placed block keeps two sites (0.96 um) between itself and any kit cell.
+
+## Cells
+
+| Cell | Ports | Size (um) | Status |
+|---|---|---|---|
+| cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 41.28 x 11.34 | drawn; drc, lvs, pex, lef, logic clean in `signoff run` |
+
+The tail of `cml_buf_1` is 130.56/0.3 um in 48 fingers, twice the plan's width, because the operating-point study `study/buf_op.md` found that 60/0.3 gives a Vdsat of 0.189 V at the slow corner against the 0.17 V budget. Its area, 468.12 um², is the figure `cml_buf_1.area_um2` that `signoff run` reported.
+
+The other cells of the first release, the benches of the specification and Liberty are listed on `signoff/pending`.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| Schematic | `cells/NAME.spice` | sized from `study/` |
+| Verilog model | `cells/NAME.v` | written with the schematic |
+| Layout | `build/gds/NAME.gds`, never committed | `make cells` |
+| Block LEF | `lef/NAME.lef` | `make cells`, then `make views` |
+| CDL | `cdl/NAME.cdl` | `make cells`, then `make views` |
+| Picture | `doc/img/NAME.png` | `make pictures` |
+
+The committed LEF and CDL say that they are generated, and the `[[rebuilt]]` entries of `signoff/spandiff.toml` hold them equal to the ones just built.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Caught by |
+|---|---|
+| Cnt.b lowered to 0.17 um | drc, and `make check-rules` naming Cnt.b |
+| Cnt.f lowered to 0.10 um | drc, and `make check-rules` naming Cnt.f |
+| M2.b lowered to 0.20 um | `make check-rules` naming M2.b (the tracks do not move) |
+| a bias strap moved onto the VSS rail | lvs |
+
+The findings of the design reviews and the test that covers each are in `doc/design_review.rst`.
