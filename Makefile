@@ -43,7 +43,7 @@ signoff: cells
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
-	[ $$status -ne 0 ] || $(MAKE) --no-print-directory extract || status=1; \
+	[ $$status -ne 0 ] || $(SIGNOFF) extract $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	[ $$status -ne 0 ] || $(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \

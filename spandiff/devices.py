@@ -193,6 +193,8 @@ def rppd(instance, cell, kit):
     total = snap_up(poly_x1 + margin, 2 * grid)
     y0 = (kit.t("row.p.activ_y0") + kit.t("row.p.activ_y1") - width) // 2 // grid * grid
     y1 = y0 + width
+    if y0 - margin < kit.t("row.p.activ_y0") or y1 + margin > kit.t("row.p.activ_y1"):
+        raise BuildError(f"{instance.name}: w {instance.w} with its SalBlock and pSD margins is wider than the P row")
 
     rects = [box("GatPoly", poly_x0, y0, poly_x1, y1),
              box("SalBlock", body_x0, y0 - sal_over, body_x1, y1 + sal_over),

@@ -180,8 +180,7 @@ def _hold_frame(holds):
     holds.equal(["frame.kit_row"], "the kit row", t("frame.kit_row"), "the kit CoreSite height", row_height)
     if height <= 0 or t("frame.kit_row") <= 0 or height % t("frame.kit_row"):
         holds.fail(["frame.height", "frame.kit_row"],
-                   f"{_um(height)} um is not a whole number of kit rows of {_um(t('frame.kit_row'))} um "
-                   "(CoreSite height)")
+                   f"{_um(height)} um is not a whole number of kit rows of {_um(t('frame.kit_row'))} um")
 
     # Keep every edge inside the frame
     edges = [f"rail.{name}.{edge}" for name in RAILS for edge in ("y0", "y1")]

@@ -161,12 +161,18 @@ def test_layout_is_mirror_symmetric(buffer):
     ("rppd_narrow.spice", "XR1: w 0.5 carries less"),
     ("rppd_few_contacts.spice", "XR1: its heads hold 1 contacts"),
     ("too_many_nets.spice", "cannot hold nets"),
+    ("rppd_too_wide.spice", "XR1: w 2.275 with its SalBlock and pSD margins is wider than the P row"),
 ])
 def test_bad_cell_stops_the_build(case, message, rules, template):
     print("building", case)
     with pytest.raises(BuildError) as error:
         build_layout(CASES / case, rules, template)
     assert message in str(error.value)
+
+
+def test_widest_rppd_fits(rules, template):
+    layout = build_layout(CASES / "rppd_fits.spice", rules, template)
+    assert len(shapes(layout, "PolyRes")) == 2
 
 
 def test_pmos_row_builds(rules, template):

@@ -238,7 +238,7 @@ def test_one_step_past_fails(tmp_path, rules, edits, entry, rule):
     assert names(lines, entry, rule), "\n".join(lines)
 
 
-# Exactly at the rule
+# At the rule
 
 AT = [
     ("via_enclosure", {"rail.VSS.via_y": "[0.145, 0.72]"}),

@@ -1,0 +1,10 @@
+* 2 mA through a two-finger pair needs Metal1 wider than the finger pitch allows
+*@ current Y 2m
+*@ current Y_N 2m
+.subckt wide A A_N Y Y_N VBN VDD VSS
+XM1 Y_N A VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XM2 Y A_N VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XM3 VSS VBN VSS VSS sg13_lv_nmos w=2u l=0.3u ng=2 m=1
+XR1 VDD Y_N VDD rppd w=2u l=2u m=1 b=0
+XR2 VDD Y VDD rppd w=2u l=2u m=1 b=0
+.ends wide
