@@ -29,16 +29,19 @@ def build(path, out, rules_path=None, template_path=None):
     targets = {out / "gds" / f"{layout.name}.gds": None,
                out / "lef" / f"{layout.name}.lef": lef,
                out / "cdl" / f"{layout.name}.cdl": cdl}
-    for target in targets:
-        target.parent.mkdir(parents=True, exist_ok=True)
-    for target, text in targets.items():
-        partial = target.with_name(target.name + ".part")
-        if text is None:
-            library.write_gds(partial)
-        else:
-            partial.write_text(text)
-    for target in targets:
-        target.with_name(target.name + ".part").replace(target)
+    partials = {target: target.with_name(target.name + ".part") for target in targets}
+    try:
+        for target, text in targets.items():
+            target.parent.mkdir(parents=True, exist_ok=True)
+            if text is None:
+                library.write_gds(partials[target])
+            else:
+                partials[target].write_text(text)
+        for target, partial in partials.items():
+            partial.replace(target)
+    finally:
+        for partial in partials.values():
+            partial.unlink(missing_ok=True)
     elapsed = time.monotonic() - start
     print(f"spandiff: {layout.name} {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, "
           f"{len(layout.rects)} shapes, {elapsed:.2f} s")
@@ -59,7 +62,7 @@ def main(argv=None):
     for path in args.netlists:
         try:
             build(path, args.out, args.rules, args.template)
-        except (BuildError, NetlistError, RuleError, TemplateError) as error:
+        except (BuildError, NetlistError, RuleError, TemplateError, OSError) as error:
             print(f"spandiff: {path}: {error}", file=sys.stderr)
             status = 1
     return status

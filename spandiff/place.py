@@ -51,26 +51,22 @@ def pair_up(instances, nets):
     return centre, pairs, single
 
 
-def supply_outward(primitive, instance, supplies):
-    """Turn a resistor so that its supply head faces away from the axis."""
-    if instance.device == "rppd" and instance.pins["2"] in supplies and instance.pins["1"] not in supplies:
-        return True
-    return False
+def supply_outward(instance, supplies):
+    """Whether a resistor turns so that its supply head faces away from the axis."""
+    return instance.device == "rppd" and instance.pins["2"] in supplies and instance.pins["1"] not in supplies
 
 
 def place_row(name, instances, primitives, nets, gap, supplies):
     centre, pairs, single = pair_up(instances, nets)
-    for instance in single:
-        raise BuildError(f"{instance.name}: no mirror partner in the {name.upper()} row, "
+    if single:
+        raise BuildError(f"{single[0].name}: no mirror partner in the {name.upper()} row, "
                          "and the template draws only mirror-symmetric rows")
 
     # centre group, then pairs outward
-    middle = []
-    for instance in centre:
-        middle.append((instance, False))
+    middle = [(instance, False) for instance in centre]
     left, right = [], []
     for a, b in pairs:
-        flip = supply_outward(primitives[a.name], a, supplies)
+        flip = supply_outward(a, supplies)
         left.insert(0, (a, flip))
         right.append((b, not flip))
 

@@ -229,3 +229,13 @@ def test_port_directions_follow_the_devices(buffer, template):
     text = write_lef(buffer, template, "test")
     assert "  PIN Y\n    DIRECTION OUTPUT ;" in text
     assert "  PIN VBN\n    DIRECTION INPUT ;\n    USE ANALOG ;" in text
+
+
+def test_unwritable_output_leaves_no_part_file(tmp_path, capsys):
+    blocked = tmp_path / "out"
+    blocked.mkdir()
+    (blocked / "lef").write_text("a file where the lef folder should be\n")
+    assert main(["build", str(BUFFER), "--out", str(blocked)]) == 1
+    assert not list(blocked.rglob("*.part"))
+    assert not list(blocked.rglob("*.gds"))
+    assert "cml_buf_1.spice" in capsys.readouterr().err

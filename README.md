@@ -79,9 +79,9 @@ The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is
 
 | Cell | Ports | Size (um) | Status |
 |---|---|---|---|
-| cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 41.28 x 11.34 | drawn; drc, lvs, pex, lef, logic clean in `signoff run` |
+| cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 41.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic and faults pass |
 
-The tail of `cml_buf_1` is 130.56/0.3 um in 48 fingers, twice the plan's width, because the operating-point study `study/buf_op.md` found that 60/0.3 gives a Vdsat of 0.189 V at the slow corner against the 0.17 V budget. Its area, 468.12 um², is the figure `cml_buf_1.area_um2` that `signoff run` reported.
+The tail of `cml_buf_1` is 130.56/0.3 um in 48 fingers, twice the plan's width, because the operating-point study `study/buf_op.md` found that 60/0.3 gives a Vdsat of 0.189 V at the slow corner against the 0.17 V budget. Its area, 468.12 um², is the figure `cml_buf_1.area_um2` that `signoff run signoff/spandiff.toml` reported in the `.ci/run` of 2026-12-20, which also gave the check results in the table.
 
 The other cells of the first release, the benches of the specification and Liberty are listed on `signoff/pending`.
 
