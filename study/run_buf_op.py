@@ -147,7 +147,7 @@ def judge(figures, windows):
 
 def ngspice_version(ngspice):
     try:
-        result = subprocess.run([ngspice, "-v"], capture_output=True, text=True, timeout=60)
+        result = subprocess.run([ngspice, "-v"], capture_output=True, text=True)
     except OSError as error:
         raise StudyError(f"cannot start {ngspice}: {error}")
     for line in result.stdout.splitlines():
@@ -172,8 +172,8 @@ def run_corner(corner, ngspice, pdk_root):
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run([ngspice, "-b", DECK.name], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                capture_output=True, text=True)
+    except OSError as error:
         raise StudyError(f"{corner['name']}: ngspice did not run: {error} (run folder {folder})")
     (folder / "ngspice.out").write_text(result.stdout)
     (folder / "ngspice.err").write_text(result.stderr)
