@@ -12,7 +12,7 @@ cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and 
 | XR1 | rppd | VDD Y_N VDD | 1.0 | 3.255 | | |
 | XR2 | rppd | VDD Y VDD | 1.0 | 3.255 | | |
 
-The tail fingers take the full width of the N row (2.72 um). At its operating point each load reads 906 Ohm at the typical corner and 1002 Ohm at the slow corner. The load width stays at 1.0 um, whose head holds two contacts side by side for the 460 uA tail limit at 0.3 mA a contact. The current density in the load is then at most 0.46 mA/um against 1.2 mA/um (SG13G2 Process Specification, 2.8 and 2.13).
+The tail fingers take the full width of the N row (2.72 um). At its operating point each load reads 906 Ohm at the typical corner and 1002 Ohm at the slow corner. The load width stays at 1.0 um, whose heads need two contacts for the 460 uA tail limit and hold three as drawn at 0.3 mA a contact. The current density in the load is then at most 0.46 mA/um against 1.2 mA/um (SG13G2 Process Specification, Rev. 1.2, 2.8 for rppd and 2.15 for Cont).
 
 ## Testbench
 
