@@ -50,6 +50,7 @@ class Kit:
     def __init__(self, rules, template):
         self.rules = rules
         self.template = template
+        self.grid = round(rules.grid * 1000)
 
     def __call__(self, name):
         return round(self.rules[name] * 1000)
@@ -63,7 +64,7 @@ class Kit:
     def riser_width(self, current_ma):
         least = self("V1.a") + 2 * self("V1.c")
         needed = round(current_ma / self.current("Metal1") * 1000)
-        return max(least, snap_up(needed, 2 * round(self.rules.grid * 1000)))
+        return max(least, snap_up(needed, 2 * self.grid))
 
 
 def net_current(instance, cell, pins):
@@ -114,7 +115,7 @@ def mos(instance, cell, kit):
     activ_x0 = columns[0] - cnt // 2 - cnt_activ
     activ_x1 = columns[-1] + cnt // 2 + cnt_activ
     gate_right = columns[-1] + widths[-1] // 2 + m1_space + gate_width // 2
-    width = snap_up(gate_right + cnt // 2 + poly_cnt, 2 * round(kit.rules.grid * 1000))
+    width = snap_up(gate_right + cnt // 2 + poly_cnt, 2 * kit.grid)
 
     # y positions
     edge, toward = row_edges(kit, row)
@@ -180,7 +181,7 @@ def rppd(instance, cell, kit):
     if count * kit.current("Cont") < current:
         raise BuildError(f"{instance.name}: its heads hold {count} contacts, too few for {current} mA")
     column = count * cnt + (count - 1) * cnt_space
-    grid = round(kit.rules.grid * 1000)
+    grid = kit.grid
     offset = (width - column) // 2 // grid * grid
 
     # along the length

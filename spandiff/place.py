@@ -79,7 +79,7 @@ def place_row(name, instances, primitives, nets, gap, supplies):
 def place(cell, primitives, kit):
     nets = cell.nets()
     supplies = {kit.template["nets.ground"], kit.template["nets.power"]}
-    grid = round(kit.rules.grid * 1000)
+    grid = kit.grid
     margin = max(kit.t(f"keepout.{layer}") for p in primitives.values() for layer in p.layers)
     gap = snap_up(2 * margin, 2 * grid)
     rows = {}

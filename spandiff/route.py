@@ -61,7 +61,7 @@ def span(kit, terminals):
     x1 = max(riser_x(t) for t in terminals) + half
     least = -(-round(kit.rules["M2.d"] * 1000 * 1000) // kit.t("tracks.width"))
     if x1 - x0 < least:
-        grow = snap_up(least - (x1 - x0), 2 * round(kit.rules.grid * 1000)) // 2
+        grow = snap_up(least - (x1 - x0), 2 * kit.grid) // 2
         x0, x1 = x0 - grow, x1 + grow
     return x0, x1
 
