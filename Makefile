@@ -5,8 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/spandiff.toml
 CELLS := cml_buf_1
 NETLISTS := $(CELLS:%=cells/%.spice)
+JOBS ?= $(shell nproc)
 
-.PHONY: all cells views pictures check-rules unit extract signoff test clean
+.PHONY: all cells views pictures check-rules unit extract char signoff test clean
 
 all: cells
 
@@ -36,6 +37,10 @@ unit:
 extract: cells
 	$(SIGNOFF) extract $(CONFIG)
 
+# measure cml_buf_1 at both corners, schematic and extracted, into doc/datasheet.md
+char: extract
+	$(PYTHON) -m spandiff.char --jobs $(JOBS)
+
 signoff: cells
 	$(SIGNOFF) run $(CONFIG)
 
@@ -44,6 +49,7 @@ test:
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
 	[ $$status -ne 0 ] || $(SIGNOFF) extract $(CONFIG) || status=1; \
+	[ $$status -ne 0 ] || $(PYTHON) -m spandiff.char --jobs $(JOBS) || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	[ $$status -ne 0 ] || $(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \

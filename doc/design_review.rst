@@ -29,9 +29,11 @@ First design review
      - The swing window is 0.34 to 0.46 V, and the typical swing is centred
        near 0.38 V. The operating-point study ``study/buf_op.md`` gives
        0.380 V typical and 0.377 V slow with a stand-in bias.
-     - Spec rows buf_swing and to_cml_swing at both corners, not measured yet.
-       The benches and the joint study with cml_bias_1 are pending
-       (``plan:cell:cml_bias_1``).
+     - Spec row buf_swing, met at both corners by ``benches/buf.sp`` on the
+       extracted cell (0.377 V typical, 0.368 V slow, ``doc/datasheet.md``),
+       still with the stand-in bias. The joint study with cml_bias_1 and
+       to_cml_swing are pending (``plan:cell:cml_bias_1``,
+       ``plan:cell:cmos_to_cml_1``).
    * - R2
      - With body effect the pair leaves the 40/0.3 tail at its knee at the
        slow corner, and the mirror loses 14 % (344 to 365 uA against a
@@ -42,8 +44,9 @@ First design review
        0.17 V. The mirror diode uses the finger width of the tail.
      - ``study/buf_op.md`` (Vdsat 0.166 V, tail 422 uA typical and 381 uA
        slow with the stand-in bias) and ``tests/test_run_buf_op.py``. Spec
-       rows buf_tail and bias_tail are not measured yet
-       (``plan:cell:cml_bias_1``).
+       row buf_tail is met at both corners with the stand-in bias (421.3 uA
+       typical, 379.2 uA slow, ``doc/datasheet.md``). bias_tail and the
+       tail fed by cml_bias_1 are pending (``plan:cell:cml_bias_1``).
    * - R3
      - In cmos_to_cml_1 the complementary inputs cross at 0.54 V, where the
        tail current falls to 138 uA and the output common mode jumps about
@@ -179,6 +182,8 @@ Second review of the plan
      - Each CML input is to be driven through two extracted cml_buf_1
        stages, each loaded with the next stage plus 5 fF, and measured at
        the pins of the cell under test.
-     - not built yet
-     - The benches are the next work. All spec rows stay in
-       ``signoff/pending`` until then.
+     - fixed for cml_buf_1
+     - ``benches/buf.sp`` and ``benches/buf_toggle.sp`` drive the cell
+       under test through two cml_buf_1 stages and load it with a third,
+       each output with 5 fF more. The converters' benches are not built
+       yet (``plan:cell:cml_to_cmos_1``, ``plan:cell:cmos_to_cml_1``).

@@ -12,6 +12,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from spandiff.char.spice import CharError, load_corners, ngspice_version  # noqa: E402
+
 DECK = ROOT / "study" / "buf_op.sp"
 CELL = ROOT / "cells" / "cml_buf_1.spice"
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
@@ -28,8 +32,7 @@ MIRROR_RATIO = 8.0
 RATIO_TOLERANCE = 1e-4
 
 
-class StudyError(RuntimeError):
-    pass
+StudyError = CharError
 
 
 # Corners and limits
@@ -43,28 +46,10 @@ def _number(entry, key, where):
 
 def load_limits(path=LIMITS):
     """Return the corners and the swing and tail windows of the limits file."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no such file")
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}")
+    corners = [{"name": corner["name"], "mos": f"mos_{corner['process']}", "res": f"res_{corner['res']}",
+                "vdd": corner["vdd"], "temp": corner["temp"]} for corner in load_corners(path)]
 
-    corners = []
-    for entry in data.get("corner", []):
-        where = f"{path}: corner {entry.get('name', '?')}"
-        if "name" not in entry or "process" not in entry:
-            raise StudyError(f"{where} needs a name and a process")
-        corners.append({
-            "name": entry["name"],
-            "mos": f"mos_{entry['process']}",
-            "res": f"res_{entry.get('res', 'typ')}",
-            "vdd": _number(entry, "vdd", where),
-            "temp": _number(entry, "temp", where),
-        })
-    if not corners:
-        raise StudyError(f"{path}: no [[corner]] entries")
-
+    data = tomllib.loads(Path(path).read_text())
     windows = {}
     specs = {spec.get("name"): spec for spec in data.get("spec", [])}
     for row, figure in (("buf_swing", "swing_v"), ("buf_tail", "tail_ua")):
@@ -144,17 +129,6 @@ def judge(figures, windows):
 
 
 # Runs
-
-def ngspice_version(ngspice):
-    try:
-        result = subprocess.run([ngspice, "-v"], capture_output=True, text=True)
-    except OSError as error:
-        raise StudyError(f"cannot start {ngspice}: {error}")
-    for line in result.stdout.splitlines():
-        if "ngspice-" in line:
-            return line.strip("* \n").split(" : ")[0]
-    raise StudyError(f"{ngspice} -v printed no version line")
-
 
 def run_corner(corner, ngspice, pdk_root):
     """Run the deck at one corner in a fresh folder and return its figures."""

@@ -1,0 +1,71 @@
+* cml_buf_1 output amplitude at one toggle frequency
+
+* spandiff.char.toggle sets freq (Hz) and periods, and includes the corner and the cells.
+* The stand-in's VBN settles over about 10 ns of toggling; only the last two periods are measured.
+
+* Supplies
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* VBN stand-in for cml_bias_1
+IBN vdd vbn dc 50u
+XMBN vbn vbn vss vss sg13_lv_nmos w=16.32u l=0.3u ng=6 m=1
+
+* Square wave at freq, 0.38 V differential at CML levels
+VCTL ctl 0 dc -1 pulse(-1 1 0 {0.1 / freq} {0.1 / freq} {0.4 / freq} {1 / freq})
+BA a 0 v = {vdd} - 0.19 + 0.19 * v(ctl)
+BAN a_n 0 v = {vdd} - 0.19 - 0.19 * v(ctl)
+
+* Two driver stages, the cell under test and its load
+X1 a a_n b b_n vbn vdd vss cml_buf_1
+X2 b b_n c c_n vbn vdd vss cml_buf_1
+XDUT c c_n y y_n vbn vdd vss cml_buf_1
+X4 y y_n z z_n vbn vdd vss cml_buf_1
+CB b 0 5f
+CBN b_n 0 5f
+CC c 0 5f
+CCN c_n 0 5f
+CY y 0 5f
+CYN y_n 0 5f
+CZ z 0 5f
+CZN z_n 0 5f
+
+* Time points every 1/200 period over the measured periods
+* Place breakpoints there, so that the settling runs at a coarse step and the peaks are still resolved.
+VGRID grid 0 pulse(0 1 {(periods - 2) / freq} {0.005 / freq} {0.005 / freq} {0.005 / freq} {0.02 / freq})
+RGRID grid 0 1meg
+
+.csparam freq={freq}
+.csparam periods={periods}
+
+.control
+set num_threads=1
+
+* DC swing of the cell under test
+dc vctl -1 1 2
+let dc_y = abs(v(y)[1] - v(y)[0])
+let dc_y_n = abs(v(y_n)[1] - v(y_n)[0])
+echo dc_swing_y = $&dc_y
+echo dc_swing_y_n = $&dc_y_n
+
+* Amplitude over the last two periods
+let period = 1 / freq
+let tstop = periods * period
+let tstart = tstop - 2 * period
+let tstep = period / 20
+set tstep = "$&tstep"
+set tstart = "$&tstart"
+set tstop = "$&tstop"
+tran $tstep $tstop
+meas tran y_max max v(y) from=$tstart to=$tstop
+meas tran y_min min v(y) from=$tstart to=$tstop
+meas tran y_n_max max v(y_n) from=$tstart to=$tstop
+meas tran y_n_min min v(y_n) from=$tstart to=$tstop
+let amp_y = y_max - y_min
+let amp_y_n = y_n_max - y_n_min
+echo amp_y = $&amp_y
+echo amp_y_n = $&amp_y_n
+wrdata waveform.txt v(y) v(y_n)
+.endc
+
+.end

@@ -1,0 +1,1 @@
+# cml_buf_1 characterisation

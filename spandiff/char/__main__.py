@@ -1,0 +1,171 @@
+# Characterise cml_buf_1 after extraction
+
+import argparse
+import json
+import os
+import shlex
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from spandiff.char import checks, datasheet, measure, toggle
+from spandiff.char.spice import CharError, load_corners, ngspice_version, parse_figures, require, run_deck
+
+ROOT = Path(__file__).resolve().parents[2]
+BUF_DECK = ROOT / "benches" / "buf.sp"
+LOAD_DECK = Path(__file__).resolve().parent / "decks" / "load_ohm.sp"
+CELL = "cml_buf_1"
+
+_print_lock = threading.Lock()
+
+
+def say(text):
+    with _print_lock:
+        print(f"char: {text}", flush=True)
+
+
+def load_specs(path):
+    data = tomllib.loads(Path(path).read_text())
+    return {spec["name"]: spec for spec in data.get("spec", []) if "name" in spec}
+
+
+# One netlist at one corner
+
+def characterise(kind, netlist, corner, base, pdk_root, ngspice):
+    """Run the buf bench, the toggle search and the second methods; return the figures."""
+    start = time.monotonic()
+    where = f"{kind} {corner['name']}"
+
+    figures = run_deck(base / "buf", BUF_DECK, corner, netlist, pdk_root, ngspice=ngspice)
+    buf = measure.summarise_buf(figures)
+    say(f"{where}: swing {buf['swing_low_v']:.4f} V, tail {buf['tail_low_ua']:.1f} uA, "
+        f"delay {buf['delay_ps']:.2f} ps ({buf['delay_edge']})")
+
+    probe = toggle.make_probe(base / "buf_toggle", corner, netlist, pdk_root, ngspice)
+    found = toggle.search(probe, log=lambda text: say(f"{where}: {text}"))
+    say(f"{where}: toggle rate {found:.4f} GHz after {len(probe.runs)} probes")
+
+    # Second methods
+    rows = []
+    width, length = checks.load_resistor(netlist, CELL)
+    load = run_deck(base / "load_ohm", LOAD_DECK, corner, netlist, pdk_root,
+                    {"w": width, "l": length, "drop": buf["swing_high_v"] + buf["high_drop_high_v"]}, ngspice)
+    require(load, ["load_ohm"], f"{where} load run")
+    rows += checks.swing_check(buf, load["load_ohm"][0])
+
+    reference, diode_width, diode_length = checks.stand_in(BUF_DECK)
+    tail_width, tail_length = checks.gate_width(netlist, CELL, "VBN")
+    rows += checks.tail_check(buf, reference, diode_width, tail_width, diode_length, tail_length)
+    rows += checks.supply_check(buf)
+
+    times, (c, c_n, y, y_n) = measure.read_waveform(base / "buf" / "waveform.txt", 4)
+    rise, fall = measure.edge_delays(times, [a - b for a, b in zip(c, c_n)],
+                                     [a - b for a, b in zip(y, y_n)])
+    rows += checks.delay_check(buf, rise, fall)
+
+    found_folder = max((run for run in probe.runs if run[0] <= found), key=lambda run: run[0])[1]
+    found_figures = measure_swings(found_folder / "run.log")
+    at_found = measure.toggle_waveform(found_folder, found, found_figures, toggle.MEASURED_PERIODS)
+    above_ghz = checks.ABOVE * found
+    above_folder = base / "buf_toggle_above"
+    above_figures = run_deck(above_folder, toggle.DECK, corner, netlist, pdk_root,
+                             {"freq": above_ghz * 1e9, "periods": toggle.periods(above_ghz)}, ngspice)
+    require(above_figures, toggle.NAMES, f"{where} run above the found rate")
+    above = measure.toggle_waveform(above_folder, above_ghz,
+                                    (above_figures["dc_swing_y"][0], above_figures["dc_swing_y_n"][0]),
+                                    toggle.MEASURED_PERIODS)
+    rows += checks.toggle_check(found, at_found, above)
+
+    failed = [row for row in rows if not row["passed"]]
+    for row in failed:
+        say(f"{where}: second method FAILED for {row['figure']}: {row['method']}, expected "
+            f"{row['expected']:.4g}, measured {row['measured']:.4g}, {row['rule']}")
+    say(f"{where}: {len(rows) - len(failed)} of {len(rows)} second methods passed "
+        f"in {time.monotonic() - start:.0f} s")
+    return {"buf": buf, "toggle_ghz": found, "probes": len(probe.runs), "checks": rows,
+            "seconds": time.monotonic() - start}
+
+
+def measure_swings(log):
+    figures = parse_figures(Path(log).read_text())
+    require(figures, ("dc_swing_y", "dc_swing_y_n"), str(log))
+    return figures["dc_swing_y"][0], figures["dc_swing_y_n"][0]
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m spandiff.char",
+                                     description=f"Characterise {CELL} at every corner of the limits file.")
+    parser.add_argument("--limits", default="signoff/spandiff.limits.toml")
+    parser.add_argument("--schematic", default=f"cells/{CELL}.spice")
+    parser.add_argument("--extracted", default=f"build/extracted/{CELL}.spice")
+    parser.add_argument("--runs", default="build/char", help="folder for the run folders and results.json")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--ngspice", default="ngspice")
+    options = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise CharError("PDK_ROOT is not set")
+        if options.jobs < 1:
+            raise CharError(f"--jobs {options.jobs} is not a count of runs")
+        netlists = {"schematic": Path(options.schematic), "extracted": Path(options.extracted)}
+        for path in netlists.values():
+            if not path.is_file():
+                raise CharError(f"{path}: no such file")
+        corners = load_corners(options.limits)
+        specs = load_specs(options.limits)
+        version = ngspice_version(options.ngspice)
+        runs = Path(options.runs)
+        say(f"{version}, {len(corners)} corners, {options.jobs} runs at a time, run folders in {runs}")
+
+        # Extracted first: those runs are the longest
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            futures = {(kind, corner["name"]): pool.submit(characterise, kind, netlists[kind], corner,
+                                                          runs / kind / corner["name"], pdk_root,
+                                                          options.ngspice)
+                       for kind in ("extracted", "schematic") for corner in corners}
+            results = {"schematic": {}, "extracted": {}}
+            errors = []
+            for (kind, name), future in futures.items():
+                try:
+                    results[kind][name] = future.result()
+                except CharError as error:
+                    errors.append(f"{kind} {name}: {error}")
+        if errors:
+            raise CharError("; ".join(errors))
+    except CharError as error:
+        say(f"FAIL {error}")
+        return 1
+
+    seconds = time.monotonic() - start
+    run = {"command": "python -m spandiff.char" + "".join(" " + shlex.quote(a) for a in (argv or sys.argv[1:])),
+           "date": datasheet.now(), "built": datasheet.stamp(netlists["extracted"]),
+           "ngspice": version, "seconds": seconds, "jobs": options.jobs}
+    runs.mkdir(parents=True, exist_ok=True)
+    (runs / "results.json").write_text(json.dumps({"run": run, "results": results}, indent=1) + "\n")
+
+    failed = sum(not row["passed"] for kind in results.values() for result in kind.values()
+                 for row in result["checks"])
+    if failed:
+        say(f"FAIL {failed} second methods failed; {options.out} is left as it was")
+        return 1
+
+    text = datasheet.render(CELL, [corner["name"] for corner in corners], specs, results, run)
+    out = Path(options.out)
+    partial = out.with_name(out.name + ".part")
+    partial.write_text(text)
+    partial.replace(out)
+    say(f"wrote {out} in {seconds:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,175 @@
+# Second methods for the measured figures
+
+import re
+from pathlib import Path
+
+from spandiff.char.spice import CharError
+from spandiff.char.toggle import SHARE
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")
+
+SWING_TOLERANCE = 0.01
+MIRROR_TOLERANCE = 0.10
+SUPPLY_TOLERANCE = 0.005
+DELAY_TOLERANCE_PS = 0.2
+FREQUENCY_TOLERANCE = 0.01
+SHARE_TOLERANCE = 0.002
+ABOVE = 1.2
+
+
+def si(text):
+    """Return the value of a SPICE number such as 3.255u or 740.00n."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise CharError(f"not a number: {text!r}")
+    value, suffix = match.groups()
+    return float(value) * SCALE.get((suffix or "").lower(), 1.0)
+
+
+# Netlists
+
+def instances(path, cell):
+    """Return (name, nodes, model, parameters) for each device of a subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found, inside = [], False
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm":
+            models = [k for k, token in enumerate(tokens) if token in MODELS]
+            if not models:
+                continue
+            at = models[0]
+            parameters = {}
+            for token in tokens[at + 1:]:
+                if "=" not in token:
+                    raise CharError(f"{path}: instance {tokens[0]} has a parameter without a value: {token}")
+                key, value = token.split("=", 1)
+                parameters[key.lower()] = value
+            found.append((tokens[0], tokens[1:at], tokens[at], parameters))
+    if not found:
+        raise CharError(f"{path}: no devices of subcircuit {cell}")
+    return found
+
+
+def load_resistor(path, cell, outputs=("Y", "Y_N")):
+    """Return the width and length (m) of the rppd loads on the outputs, which must all be equal."""
+    sizes = set()
+    for name, nodes, model, parameters in instances(path, cell):
+        if model == "rppd" and any(node in outputs for node in nodes[:2]):
+            sizes.add((si(parameters["w"]), si(parameters["l"])))
+    if len(sizes) != 1:
+        raise CharError(f"{path}: the loads of {', '.join(outputs)} are not one size ({len(sizes)} sizes)")
+    return sizes.pop()
+
+
+def gate_width(path, cell, gate):
+    """Return the total width (m) and the one length of the NMOS devices whose gate is the given net."""
+    total, lengths = 0.0, set()
+    for name, nodes, model, parameters in instances(path, cell):
+        if model == "sg13_lv_nmos" and len(nodes) == 4 and nodes[1] == gate:
+            total += si(parameters["w"]) * si(parameters.get("m", "1"))
+            lengths.add(si(parameters["l"]))
+    if total <= 0 or len(lengths) != 1:
+        raise CharError(f"{path}: no single-length NMOS devices with gate {gate}")
+    return total, lengths.pop()
+
+
+def stand_in(deck):
+    """Return the reference current (A), width and length (m) of the bench's VBN stand-in."""
+    text = Path(deck).read_text()
+    current = re.search(r"^IBN\s+\S+\s+\S+\s+dc\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    diode = re.search(r"^XMBN\s.*\bw=(\S+)\s.*\bl=(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not current or not diode:
+        raise CharError(f"{deck}: no VBN stand-in (IBN and XMBN)")
+    return si(current.group(1)), si(diode.group(1)), si(diode.group(2))
+
+
+# Comparisons
+
+def compare(figure, method, expected, measured, tolerance, relative=True, unit=""):
+    if relative and expected == 0:
+        raise CharError(f"{figure}: the expected value of '{method}' is zero")
+    error = (measured / expected - 1) if relative else (measured - expected)
+    rule = f"within {100 * tolerance:g} %" if relative else f"within {tolerance:g} {unit}".rstrip()
+    return {
+        "figure": figure, "method": method, "expected": expected, "measured": measured,
+        "rule": rule, "passed": abs(error) <= tolerance,
+    }
+
+
+def swing_check(buf, load_ohm):
+    """Swing against the tail current through the load, less the off side's current twice.
+
+    The off side's current shows as the drop below VDD of the high output.
+    """
+    tail = (buf["tail_low_ua"] + buf["tail_high_ua"]) / 2 * 1e-6
+    drop = (buf["high_drop_low_v"] + buf["high_drop_high_v"]) / 2
+    expected = tail * load_ohm - 2 * drop
+    return [compare("swing_v", f"{which} swing against tail current x load of {load_ohm:.1f} Ohm, less twice "
+                    f"the high level's drop of {1000 * drop:.1f} mV", expected, measured, SWING_TOLERANCE)
+            for which, measured in (("lower", buf["swing_low_v"]), ("higher", buf["swing_high_v"]))]
+
+
+def tail_check(buf, reference_a, diode_width, tail_width, diode_length, tail_length):
+    """Tail current against the mirror ratio times the reference current."""
+    if abs(diode_length - tail_length) > 1e-12:
+        raise CharError(f"the stand-in's length {diode_length:g} m is not the tail's {tail_length:g} m")
+    ratio = tail_width / diode_width
+    expected = ratio * reference_a * 1e6
+    return [compare("tail_ua", f"{which} tail current against {ratio:g} x {reference_a * 1e6:g} uA mirror",
+                    expected, measured, MIRROR_TOLERANCE)
+            for which, measured in (("lower", buf["tail_low_ua"]), ("higher", buf["tail_high_ua"]))]
+
+
+def supply_check(buf):
+    """Supply current against the tail current, with nothing else drawn from VDD."""
+    return [compare("supply_ua", "lower supply current against the lower tail current", buf["tail_low_ua"],
+                    buf["supply_low_ua"], SUPPLY_TOLERANCE),
+            compare("supply_ua", "higher supply current against the higher tail current", buf["tail_high_ua"],
+                    buf["supply_high_ua"], SUPPLY_TOLERANCE)]
+
+
+def delay_check(buf, rise_s, fall_s):
+    """Delays against those recomputed from the written waveform."""
+    return [compare("delay_ps", "rising edge against the written waveform", rise_s * 1e12, buf["delay_rise_ps"],
+                    DELAY_TOLERANCE_PS, relative=False, unit="ps"),
+            compare("delay_ps", "falling edge against the written waveform", fall_s * 1e12, buf["delay_fall_ps"],
+                    DELAY_TOLERANCE_PS, relative=False, unit="ps")]
+
+
+def toggle_check(found_ghz, at_found, above):
+    """The found rate against transients at it and at 1.2 times it, measured from the waveforms.
+
+    at_found and above are (measured output frequency in GHz, share of the DC swing).
+    """
+    rows = []
+    for label, nominal, (frequency, share), wanted in (
+            ("at the found rate", found_ghz, at_found, True),
+            (f"at {ABOVE:g} times the found rate", ABOVE * found_ghz, above, False)):
+        rows.append(compare("toggle_ghz", f"output frequency {label}", nominal, frequency,
+                            FREQUENCY_TOLERANCE))
+        floor = SHARE - SHARE_TOLERANCE
+        rows.append({
+            "figure": "toggle_ghz", "method": f"share of the DC swing {label}", "expected": SHARE,
+            "measured": share, "rule": f"at least {floor:g}" if wanted else f"below {SHARE:g}",
+            "passed": share >= floor if wanted else share < SHARE,
+        })
+    return rows

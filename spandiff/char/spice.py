@@ -1,0 +1,168 @@
+# ngspice runs
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+SEED = 1
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+
+
+class CharError(RuntimeError):
+    pass
+
+
+# Corners
+
+def _number(entry, key, where):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CharError(f"{where} has no number {key} (found {value!r})")
+    return float(value)
+
+
+def load_corners(path):
+    """Return the corners of a limits file as dicts with the model sections of each."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise CharError(f"{path}: no such file")
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: {error}")
+
+    corners = []
+    for entry in data.get("corner", []):
+        where = f"{path}: corner {entry.get('name', '?')}"
+        for key in ("name", "process"):
+            if not isinstance(entry.get(key), str):
+                raise CharError(f"{where} needs a {key}")
+        corners.append({
+            "name": entry["name"],
+            "process": entry["process"],
+            "res": entry.get("res", "typ"),
+            "cap": entry.get("cap", "typ"),
+            "hbt": entry.get("hbt", "typ"),
+            "vdd": _number(entry, "vdd", where),
+            "temp": _number(entry, "temp", where),
+        })
+    if not corners:
+        raise CharError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def header(corner, pdk_root):
+    """Return the model, temperature and supply lines of one corner."""
+    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    return "\n".join([
+        f"* {corner['name']}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{corner['res']}",
+        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".include {models}/sg13g2_bondpad.lib",
+        f".option seed={SEED}",
+        f".temp {corner['temp']:g}",
+        f".param vdd={corner['vdd']:g}",
+        "",
+    ])
+
+
+# Output
+
+def ngspice_version(ngspice):
+    try:
+        result = subprocess.run([ngspice, "-v"], capture_output=True, text=True)
+    except OSError as error:
+        raise CharError(f"cannot start {ngspice}: {error}")
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* \n").split(" : ")[0]
+    raise CharError(f"{ngspice} -v printed no version line")
+
+
+
+def parse_figures(text):
+    """Return every 'name = number' line of an ngspice log as name -> list of values."""
+    figures = {}
+    for line in text.splitlines():
+        if line.lstrip().lower().startswith("error"):
+            raise CharError(f"ngspice reported: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise CharError(f"figure {name} has no number: {line.strip()!r}")
+        if not math.isfinite(value):
+            raise CharError(f"figure {name} is not finite: {line.strip()!r}")
+        figures.setdefault(name, []).append(value)
+    return figures
+
+
+def require(figures, names, where):
+    missing = [name for name in names if not figures.get(name)]
+    if missing:
+        raise CharError(f"{where}: no value for " + ", ".join(missing))
+
+
+# Runs
+
+def deck_body(deck):
+    """Return a deck without its title line and its .end card."""
+    lines = Path(deck).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise CharError(f"{deck}: the first line is not a title")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join(body) + "\n"
+
+
+def run_deck(folder, deck, corner, netlist, pdk_root, params=None, ngspice="ngspice"):
+    """Run a bench deck at one corner in its own folder and return its figures.
+
+    The corner's header is written here, or included from corner["header"] where signoff gives it.
+    """
+    folder = Path(folder)
+    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    for path in (spiceinit, Path(deck), Path(netlist), Path(corner.get("header") or deck)):
+        if not path.is_file():
+            raise CharError(f"{path}: no such file")
+
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    lines = [f"* {Path(deck).stem} at {corner['name']}"]
+    if corner.get("header"):
+        lines.append(f".include {Path(corner['header']).resolve()}")
+    else:
+        lines.append(header(corner, pdk_root))
+    if params:
+        lines.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()))
+    lines.append(f".include {Path(netlist).resolve()}")
+    lines.append(deck_body(deck))
+    lines.append(".end\n")
+    (folder / "run.sp").write_text("\n".join(lines))
+
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise CharError(f"ngspice did not start: {error} (run folder {folder})")
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharError(f"ngspice exited with {result.returncode} (run folder {folder})")
+    try:
+        return parse_figures(result.stdout + "\n" + result.stderr)
+    except CharError as error:
+        raise CharError(f"{error} (run folder {folder})")

@@ -22,7 +22,7 @@ Two commands cover normal work:
 | Command | What it does |
 |---|---|
 | `make cells` | draws every cell from `cells/NAME.spice` into `build/gds`, `build/lef` and `build/cdl` |
-| `make test` | builds every cell, runs `signoff extract`, the unit tests and `signoff run signoff/spandiff.toml`, prints `signoff/pending`, and fails when sign-off fails |
+| `make test` | builds every cell, runs `signoff extract`, characterises cml_buf_1, runs the unit tests and `signoff run signoff/spandiff.toml`, prints `signoff/pending`, and fails when sign-off fails |
 
 CI runs `.ci/run`, which installs the Debian packages and the virtual environment that the project uses and then calls `make test`.
 
@@ -33,6 +33,7 @@ Other targets:
 | `make views` | copies the built LEF and CDL over the committed ones in `lef/` and `cdl/` |
 | `make pictures` | renders each built cell into `doc/img/NAME.png` with KLayout |
 | `make check-rules` | compares every entry of the rule table with the value that the kit's deck enforces |
+| `make char` | characterises cml_buf_1 at both corners, schematic and extracted, into `doc/datasheet.md` |
 | `make unit` | runs the unit tests alone |
 | `make signoff` | runs `signoff run` alone |
 
@@ -79,11 +80,34 @@ The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is
 
 | Cell | Ports | Size (um) | Status |
 |---|---|---|---|
-| cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 41.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic and faults pass |
+| cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 41.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass |
 
 The tail of `cml_buf_1` is 130.56/0.3 um in 48 fingers, twice the plan's width, because the operating-point study `study/buf_op.md` found that 60/0.3 gives a Vdsat of 0.189 V at the slow corner against the 0.17 V budget. Its area, 468.12 um², is the figure `cml_buf_1.area_um2` that `signoff run signoff/spandiff.toml` reported in the `.ci/run` of 2026-12-20, which also gave the check results in the table.
 
-The other cells of the first release, the benches of the specification and Liberty are listed on `signoff/pending`.
+The other cells of the first release, their benches and Liberty are listed on `signoff/pending`.
+
+## Benches and characterisation
+
+The specification's buffer rows are measured by two benches, which `signoff run` simulates on the netlist that `signoff extract` writes. Both drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output.
+
+| Bench | Prints | Rows |
+|---|---|---|
+| `benches/buf.sp` | `swing_v` for Y and Y_N, `tail_ua` and `supply_ua` at both input states, `delay_ps` for the rising and the falling edge | buf_swing, buf_tail, buf_delay |
+| `buf_toggle` (`python3 -m spandiff.char.toggle`) | `toggle_ghz`, found by running `benches/buf_toggle.sp` once for each frequency it tries | buf_toggle, buf_toggle_typ |
+
+Until cml_bias_1 is drawn, VBN comes from a stand-in in both benches and in the logic fixture: an ideal 50 uA into a diode-connected sg13_lv_nmos with one eighth of the tail's fingers.
+
+The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. Each run toggles the input for 10 ns before it measures the last two periods. The stand-in's VBN is loaded by four 48-finger tail gates, and the tail nodes pump it as they switch. In a single run of 40 periods at 5 GHz on the extracted chain at the typical corner, made while the bench was written, VBN rose by 3 mV with a time constant of about 2 ns, and the output amplitude grew from 0.300 V in the fourth period to 0.322 V in the fortieth.
+
+`make char` runs the same two benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
+
+| Figure | Second method |
+|---|---|
+| swing | tail current times the load resistance, which a separate ngspice run of the extracted rppd gives, less twice the high output's drop below VDD (within 1 %) |
+| tail current | mirror ratio times the 50 uA reference (within 10 %) |
+| supply current | equal to the tail current (within 0.5 %) |
+| delay | each edge measured again from the written waveform (within 0.2 ps) |
+| toggle rate | transients at the found rate and at 1.2 times it, measured from the written waveform: the output's frequency within 1 % of the input's, at least 79.8 % of the DC swing at the found rate and less than 80 % above it |
 
 ## Views
 
