@@ -52,6 +52,7 @@ test:
 	[ $$status -ne 0 ] || $(PYTHON) -m spandiff.char --jobs $(JOBS) || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	[ $$status -ne 0 ] || $(SIGNOFF) run $(CONFIG) || status=1; \
+	[ $$status -ne 0 ] || $(PYTHON) -m spandiff.char.compare || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

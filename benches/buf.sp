@@ -32,7 +32,7 @@ CZN z_n 0 5f
 .control
 set num_threads=1
 
-* DC levels at both input states (0 and 1); Y follows A
+* DC levels at both input states (0 and 1), with Y following A
 dc vctl -1 1 2
 let swing_y = v(y)[1] - v(y)[0]
 let swing_y_n = v(y_n)[0] - v(y_n)[1]

@@ -1,7 +1,8 @@
 * cml_buf_1 output amplitude at one toggle frequency
 
 * spandiff.char.toggle sets freq (Hz) and periods, and includes the corner and the cells.
-* The stand-in's VBN settles over about 10 ns of toggling; only the last two periods are measured.
+* The stand-in's VBN takes several nanoseconds to settle once the tails switch, so each run
+* toggles for 10 ns before the two periods that it measures.
 
 * Supplies
 VDD vdd 0 {vdd}

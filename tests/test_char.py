@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from spandiff.char import checks, datasheet, measure, toggle
+from spandiff.char import checks, compare, datasheet, measure, picture, toggle
 from spandiff.char import __main__ as char
 from spandiff.char.spice import CharError, deck_body, header, load_corners, parse_figures, require, run_deck
 
@@ -466,6 +466,19 @@ def test_delay_check_catches_swapped_edges():
     assert not any(row["passed"] for row in rows)
 
 
+@pytest.mark.parametrize("delay, passed", [(11.98, False), (12.02, True), (21.98, True), (22.02, False),
+                                           (36.0, False), (9.0, False)])
+def test_bandwidth_check_just_past_its_window(delay, passed):
+    # a 7.9577 GHz bandwidth is a time constant of 20 ps
+    rows = checks.bandwidth_check(summary(rise=delay, fall=delay - 1), 1e12 / (2 * math.pi * 20))
+    assert rows[0]["passed"] is passed
+
+
+def test_bandwidth_check_needs_a_bandwidth():
+    with pytest.raises(CharError, match="bandwidth of 0"):
+        checks.bandwidth_check(summary(), 0.0)
+
+
 @pytest.mark.parametrize("at_found, above, passed", [
     ((5.0, 0.8005), (6.0, 0.78), [True, True, True, True]),
     ((5.0, 0.7979), (6.0, 0.78), [True, False, True, True]),
@@ -521,3 +534,84 @@ def test_command_line_needs_the_kit(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert char.main(["--out", str(tmp_path / "datasheet.md")]) == 1
     assert "PDK_ROOT is not set" in capsys.readouterr().out
+
+
+# Picture
+
+def close(values, expected):
+    return len(values) == len(expected) and all(abs(a - b) < 1e-9 for a, b in zip(values, expected))
+
+
+@pytest.mark.parametrize("low, high, expected", [(0, 370, [0, 100, 200, 300]), (0.82, 1.2, [0.9, 1.0, 1.1, 1.2]),
+                                                 (-1, 1, [-1, -0.5, 0, 0.5, 1])])
+def test_ticks_are_round(low, high, expected):
+    assert close(picture.ticks(low, high), expected)
+
+
+def test_plot_draws_each_trace_and_level():
+    svg = picture.plot("title", "x", "y", [("Y", [0, 1, 2], [0.9, 1.1, 0.9]), ("Y_N", [0, 1, 2], [1.1, 0.9, 1.1])],
+                       [("DC high", 1.2)])
+    assert svg.startswith("<svg ") and svg.rstrip().endswith("</svg>")
+    assert svg.count("<polyline") == 2 and "DC high" in svg and ">Y_N<" in svg
+
+
+def test_toggle_picture_needs_its_waveform(tmp_path):
+    result = {"found_folder": str(tmp_path), "toggle_ghz": 5.0, "buf": summary()}
+    with pytest.raises(CharError, match="no such file"):
+        char.toggle_picture(result, TYPICAL)
+
+
+# Against signoff's runs
+
+def compared_results(**change):
+    buf = measure.summarise_buf(buf_figures(rise=27.1057, fall=27.0967, swings=(0.377103, 0.377102),
+                                            tails=(421.325, 421.324)))
+    buf.update(change.get("buf", {}))
+    return {"extracted": {"typ": {"buf": buf, "toggle_ghz": change.get("toggle", 5.4194)}}}
+
+
+def test_equal_runs_agree():
+    assert compare.compare(compared_results(), compare.read_values(CASES / "values_good.csv")) == []
+
+
+@pytest.mark.parametrize("factor, agrees", [(1.0009, True), (1.0011, False), (0.9991, True), (0.9989, False)])
+def test_runs_just_past_the_tolerance(factor, agrees):
+    results = compared_results(toggle=5.4194 * factor)
+    misses = compare.compare(results, compare.read_values(CASES / "values_good.csv"))
+    assert (misses == []) is agrees
+
+
+@pytest.mark.parametrize("rise, fall", [(27.2057, 27.0967), (27.0967, 27.2057)])
+def test_slower_delay_disagreeing_in_either_order(rise, fall):
+    results = compared_results(buf={"delay_rise_ps": rise, "delay_fall_ps": fall})
+    misses = compare.compare(results, compare.read_values(CASES / "values_good.csv"))
+    assert misses == ["buf_delay at typ: the greatest value is 27.2057 here and 27.1057 in signoff's run"]
+
+
+def test_missing_row_fails():
+    misses = compare.compare(compared_results(), compare.read_values(CASES / "values_missing_row.csv"))
+    assert misses == ["buf_delay at typ: signoff has no value"]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("values_garbled.csv", "'4x1.3' is not a number"),
+    ("values_header.csv", "not a table"),
+    ("absent.csv", "no such file"),
+])
+def test_bad_values_file_fails(name, message):
+    with pytest.raises(CharError, match=message):
+        compare.read_values(CASES / name)
+
+
+def test_compare_command_fails_on_a_bad_results_file(tmp_path, capsys):
+    (tmp_path / "results.json").write_text("{}")
+    assert compare.main(["--results", str(tmp_path / "results.json"),
+                         "--values", str(CASES / "values_good.csv")]) == 1
+    assert "not a results file" in capsys.readouterr().out
+
+
+def test_compare_command_passes_equal_runs(tmp_path, capsys):
+    (tmp_path / "results.json").write_text(json.dumps({"results": compared_results()}))
+    assert compare.main(["--results", str(tmp_path / "results.json"),
+                         "--values", str(CASES / "values_good.csv")]) == 0
+    assert "PASS, 4 of 4 row and corner pairs agree" in capsys.readouterr().out

@@ -11,12 +11,13 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spandiff.char import checks, datasheet, measure, toggle
+from spandiff.char import checks, datasheet, measure, picture, toggle
 from spandiff.char.spice import CharError, load_corners, ngspice_version, parse_figures, require, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 BUF_DECK = ROOT / "benches" / "buf.sp"
 LOAD_DECK = Path(__file__).resolve().parent / "decks" / "load_ohm.sp"
+AC_DECK = Path(__file__).resolve().parent / "decks" / "buf_ac.sp"
 CELL = "cml_buf_1"
 
 _print_lock = threading.Lock()
@@ -65,6 +66,9 @@ def characterise(kind, netlist, corner, base, pdk_root, ngspice):
     rise, fall = measure.edge_delays(times, [a - b for a, b in zip(c, c_n)],
                                      [a - b for a, b in zip(y, y_n)])
     rows += checks.delay_check(buf, rise, fall)
+    small_signal = run_deck(base / "buf_ac", AC_DECK, corner, netlist, pdk_root, ngspice=ngspice)
+    require(small_signal, ["bandwidth_hz"], f"{where} small-signal run")
+    rows += checks.bandwidth_check(buf, small_signal["bandwidth_hz"][-1])
 
     found_folder = max((run for run in probe.runs if run[0] <= found), key=lambda run: run[0])[1]
     found_figures = measure_swings(found_folder / "run.log")
@@ -86,7 +90,22 @@ def characterise(kind, netlist, corner, base, pdk_root, ngspice):
     say(f"{where}: {len(rows) - len(failed)} of {len(rows)} second methods passed "
         f"in {time.monotonic() - start:.0f} s")
     return {"buf": buf, "toggle_ghz": found, "probes": len(probe.runs), "checks": rows,
-            "seconds": time.monotonic() - start}
+            "found_folder": str(found_folder), "seconds": time.monotonic() - start}
+
+
+def toggle_picture(result, corner):
+    """Return an SVG of both outputs over the last two periods at the found toggle rate."""
+    times, (y, y_n) = measure.read_waveform(Path(result["found_folder"]) / "waveform.txt", 2)
+    period = 1e-9 / result["toggle_ghz"]
+    start = times[-1] - toggle.MEASURED_PERIODS * period
+    picked = [k for k, time in enumerate(times) if time >= start]
+    picoseconds = [(times[k] - start) * 1e12 for k in picked]
+    high = corner["vdd"] - result["buf"]["high_drop_high_v"]
+    low = high - result["buf"]["swing_low_v"]
+    return picture.plot(f"{CELL} outputs at {result['toggle_ghz']:.2f} GHz, extracted, {corner['name']}",
+                        "time in the last two periods (ps)", "V",
+                        [("Y", picoseconds, [y[k] for k in picked]), ("Y_N", picoseconds, [y_n[k] for k in picked])],
+                        [("DC high", high), ("DC low", low)])
 
 
 def measure_swings(log):
@@ -158,11 +177,23 @@ def main(argv=None):
         say(f"FAIL {failed} second methods failed; {options.out} is left as it was")
         return 1
 
-    text = datasheet.render(CELL, [corner["name"] for corner in corners], specs, results, run)
     out = Path(options.out)
-    partial = out.with_name(out.name + ".part")
-    partial.write_text(text)
-    partial.replace(out)
+    image = out.parent / "img" / f"{CELL}_toggle.svg"
+    try:
+        svg = toggle_picture(results["extracted"][corners[0]["name"]], corners[0])
+    except CharError as error:
+        say(f"FAIL the toggle picture: {error}")
+        return 1
+    text = datasheet.render(CELL, [corner["name"] for corner in corners], specs, results, run,
+                            image.relative_to(out.parent).as_posix())
+
+    # Write both files only once both are made
+    image.parent.mkdir(parents=True, exist_ok=True)
+    partials = {out: text, image: svg}
+    for target, content in partials.items():
+        target.with_name(target.name + ".part").write_text(content)
+    for target in partials:
+        target.with_name(target.name + ".part").replace(target)
     say(f"wrote {out} in {seconds:.0f} s")
     return 0
 

@@ -1,5 +1,6 @@
 # Second methods for the measured figures
 
+import math
 import re
 from pathlib import Path
 
@@ -17,6 +18,7 @@ DELAY_TOLERANCE_PS = 0.2
 FREQUENCY_TOLERANCE = 0.01
 SHARE_TOLERANCE = 0.002
 ABOVE = 1.2
+DELAY_OVER_TAU = (0.6, 1.1)
 
 
 def si(text):
@@ -153,6 +155,24 @@ def delay_check(buf, rise_s, fall_s):
                     DELAY_TOLERANCE_PS, relative=False, unit="ps"),
             compare("delay_ps", "falling edge against the written waveform", fall_s * 1e12, buf["delay_fall_ps"],
                     DELAY_TOLERANCE_PS, relative=False, unit="ps")]
+
+
+def bandwidth_check(buf, bandwidth_hz):
+    """The slower delay against the time constant of the cell's own small-signal bandwidth.
+
+    A single pole delays a step by ln 2 times its time constant and a slow ramp by the whole of it.
+    """
+    if bandwidth_hz <= 0:
+        raise CharError(f"a bandwidth of {bandwidth_hz:g} Hz")
+    tau_ps = 1e12 / (2 * math.pi * bandwidth_hz)
+    low, high = DELAY_OVER_TAU
+    share = buf["delay_ps"] / tau_ps
+    return [{
+        "figure": "delay_ps", "method": f"slower delay over the time constant {tau_ps:.1f} ps of the cell's "
+                                        f"{bandwidth_hz / 1e9:.2f} GHz bandwidth",
+        "expected": tau_ps, "measured": buf["delay_ps"], "rule": f"{low:g} to {high:g} times it",
+        "passed": low <= share <= high,
+    }]
 
 
 def toggle_check(found_ghz, at_found, above):

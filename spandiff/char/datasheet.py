@@ -39,7 +39,7 @@ def change(schematic, extracted):
     return f"{100 * (extracted / schematic - 1):+.1f} %"
 
 
-def render(cell, corners, specs, results, run):
+def render(cell, corners, specs, results, run, image=None):
     """Return the datasheet in Markdown."""
     lines = [
         f"# {cell} datasheet",
@@ -62,8 +62,8 @@ def render(cell, corners, specs, results, run):
         "the input's differential crossing to the output's at the first edge after DC, and the slower of "
         "the rising and the falling edge is given. The toggle rate is the highest frequency of a "
         "square-wave input at which both outputs still reach 80 % of their DC swing. It is measured over "
-        "the last two periods after 10 ns of toggling, because the stand-in's VBN settles over about 2 ns "
-        "and the output amplitude grows by several per cent while it does.",
+        "the last two periods after 10 ns of toggling, because the stand-in's VBN takes several "
+        "nanoseconds to settle once the tails switch, and the output amplitude grows while it does.",
         "",
         "## Measured figures",
         "",
@@ -89,13 +89,20 @@ def render(cell, corners, specs, results, run):
 
     lines += [
         "",
-        "A figure printed as a range has different values at the two outputs or input states; the change "
+        "A figure printed as a range has different values at the two outputs or input states. The change "
         "is taken from the lower end.",
         "",
+    ]
+    if image:
+        lines += [f"![Outputs at the toggle rate]({image})", "",
+                  f"The picture shows both outputs of the extracted cell over the two measured periods at the "
+                  f"found toggle rate at {corners[0]}, with the DC levels dashed.", ""]
+    lines += [
         "## Second methods",
         "",
         "Each kind of figure is compared with a hand calculation or with a second measurement of the "
-        "extracted cell. The characterisation fails when one of these rows fails.",
+        "extracted cell. The same comparisons run on the schematic and are not listed here. The "
+        "characterisation fails when one of them fails.",
         "",
         "| Corner | Figure | Method | Expected | Measured | Rule | Result |",
         "|---|---|---|---|---|---|---|",

@@ -1,0 +1,93 @@
+# Characterisation against signoff's own runs
+
+import argparse
+import csv
+import json
+import math
+import sys
+from pathlib import Path
+
+from spandiff.char.spice import CharError
+
+TOLERANCE = 1e-3
+ROWS = {
+    "buf_swing": ("swing_low_v", "swing_high_v"),
+    "buf_tail": ("tail_low_ua", "tail_high_ua"),
+    "buf_delay": ("delay_fall_ps", "delay_rise_ps"),
+    "buf_toggle": ("toggle_ghz",),
+}
+
+
+def read_values(path):
+    """Return signoff's extracted-netlist values as (row, corner) -> list of numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path}: no such file")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise CharError(f"{path}: not a table of row, where, value and netlist")
+        for number, entry in enumerate(reader, 2):
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise CharError(f"{path}:{number}: value {entry['value']!r} is not a number")
+            if not math.isfinite(value):
+                raise CharError(f"{path}:{number}: value {entry['value']!r} is not finite")
+            if entry["netlist"] == "layout":
+                values.setdefault((entry["row"], entry["where"]), []).append(value)
+    return values
+
+
+def char_values(result, row):
+    if row == "buf_toggle":
+        return [result["toggle_ghz"]]
+    return [result["buf"][key] for key in ROWS[row]]
+
+
+def compare(results, values):
+    """Return one message for each row and corner where the two runs disagree or one is missing."""
+    misses = []
+    for corner, result in results["extracted"].items():
+        for row in ROWS:
+            theirs = values.get((row, corner))
+            if not theirs:
+                misses.append(f"{row} at {corner}: signoff has no value")
+                continue
+            ours = char_values(result, row)
+            for label, mine, other in (("least", min(ours), min(theirs)), ("greatest", max(ours), max(theirs))):
+                if abs(mine - other) > TOLERANCE * abs(other):
+                    misses.append(f"{row} at {corner}: the {label} value is {mine:.6g} here and {other:.6g} "
+                                  f"in signoff's run")
+    return misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m spandiff.char.compare",
+                                     description="Compare the characterisation with signoff's spec values.")
+    parser.add_argument("--results", default="build/char/results.json")
+    parser.add_argument("--values", default="build/signoff/spandiff/spec/values.csv")
+    options = parser.parse_args(argv)
+    try:
+        try:
+            results = json.loads(Path(options.results).read_text())["results"]
+        except FileNotFoundError:
+            raise CharError(f"{options.results}: no such file")
+        except (json.JSONDecodeError, KeyError, TypeError):
+            raise CharError(f"{options.results}: not a results file of spandiff.char")
+        misses = compare(results, read_values(options.values))
+    except CharError as error:
+        print(f"compare: FAIL {error}")
+        return 1
+    for miss in misses:
+        print(f"compare: MISS {miss}")
+    checked = len(results["extracted"]) * len(ROWS)
+    disagreeing = len({miss.split(":")[0] for miss in misses})
+    print(f"compare: {'FAIL' if misses else 'PASS'}, {checked - disagreeing} of {checked} row and corner "
+          f"pairs agree within {100 * TOLERANCE:g} %")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,7 +22,7 @@ Two commands cover normal work:
 | Command | What it does |
 |---|---|
 | `make cells` | draws every cell from `cells/NAME.spice` into `build/gds`, `build/lef` and `build/cdl` |
-| `make test` | builds every cell, runs `signoff extract`, characterises cml_buf_1, runs the unit tests and `signoff run signoff/spandiff.toml`, prints `signoff/pending`, and fails when sign-off fails |
+| `make test` | builds every cell, runs `signoff extract`, characterises cml_buf_1, runs the unit tests and `signoff run signoff/spandiff.toml`, compares the characterisation with the values of that run, prints `signoff/pending`, and fails when sign-off or the comparison fails |
 
 CI runs `.ci/run`, which installs the Debian packages and the virtual environment that the project uses and then calls `make test`.
 
@@ -99,15 +99,17 @@ Until cml_bias_1 is drawn, VBN comes from a stand-in in both benches and in the 
 
 The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. Each run toggles the input for 10 ns before it measures the last two periods. The stand-in's VBN is loaded by four 48-finger tail gates, and the tail nodes pump it as they switch. In a single run of 40 periods at 5 GHz on the extracted chain at the typical corner, made while the bench was written, VBN rose by 3 mV with a time constant of about 2 ns, and the output amplitude grew from 0.300 V in the fourth period to 0.322 V in the fortieth.
 
-`make char` runs the same two benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
+`make char` runs the same two benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
 
 | Figure | Second method |
 |---|---|
 | swing | tail current times the load resistance, which a separate ngspice run of the extracted rppd gives, less twice the high output's drop below VDD (within 1 %) |
 | tail current | mirror ratio times the 50 uA reference (within 10 %) |
 | supply current | equal to the tail current (within 0.5 %) |
-| delay | each edge measured again from the written waveform (within 0.2 ps) |
+| delay | each edge measured again from the written waveform (within 0.2 ps), and the slower edge against the time constant of the cell's own small-signal bandwidth in a separate AC run of the same chain (0.6 to 1.1 times it, since a single pole delays a step by ln 2 times its time constant and a slow ramp by the whole of it) |
 | toggle rate | transients at the found rate and at 1.2 times it, measured from the written waveform: the output's frequency within 1 % of the input's, at least 79.8 % of the DC swing at the found rate and less than 80 % above it |
+
+After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay and toggle rate at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed (`build/signoff/spandiff/spec/values.csv`).
 
 ## Views
 
@@ -132,5 +134,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | Cnt.f lowered to 0.10 um | drc, and `make check-rules` naming Cnt.f |
 | M2.b lowered to 0.20 um | `make check-rules` naming M2.b (the tracks do not move) |
 | a bias strap moved onto the VSS rail | lvs |
+| the buf bench's rising delay ending at the output's falling crossing | spec row buf_delay |
+| the characteriser reporting the faster edge as the slower one | `make unit` naming test_slower_edge_is_reported |
 
 The findings of the design reviews and the test that covers each are in `doc/design_review.rst`.
