@@ -615,3 +615,18 @@ def test_compare_command_passes_equal_runs(tmp_path, capsys):
     assert compare.main(["--results", str(tmp_path / "results.json"),
                          "--values", str(CASES / "values_good.csv")]) == 0
     assert "PASS, 4 of 4 row and corner pairs agree" in capsys.readouterr().out
+
+
+def test_failed_run_removes_the_old_results(tmp_path, pdk, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    monkeypatch.setenv("FAKE_OUTPUT", "")
+    monkeypatch.setenv("FAKE_STATUS", "1")
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    (runs / "results.json").write_text("{}")
+    out = tmp_path / "datasheet.md"
+    status = char.main(["--extracted", str(CASES / "extracted_style.spice"), "--out", str(out),
+                        "--runs", str(runs), "--ngspice", str(FAKE), "--jobs", "2"])
+    assert status == 1
+    assert "exited with 1" in capsys.readouterr().out
+    assert not (runs / "results.json").exists() and not out.exists()

@@ -143,6 +143,7 @@ def main(argv=None):
         specs = load_specs(options.limits)
         version = ngspice_version(options.ngspice)
         runs = Path(options.runs)
+        (runs / "results.json").unlink(missing_ok=True)
         say(f"{version}, {len(corners)} corners, {options.jobs} runs at a time, run folders in {runs}")
 
         # Extracted first: those runs are the longest

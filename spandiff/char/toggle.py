@@ -63,41 +63,42 @@ def search(probe, low=LOW_GHZ, high=HIGH_GHZ, resolution=RESOLUTION_GHZ, limit=P
             raise CharError(f"the search did not close within {limit} probes")
         share = probe(freq)
         say(f"probe {count} at {freq:.4f} GHz reaches {100 * share:.2f} % of the DC swing")
-        return share - SHARE
+        return share
 
     # Bracket
-    g_low, g_high = measure(low), None
+    share_low, share_high = measure(low), None
     widened = 0
-    while g_low < 0:
+    while not reaches(share_low):
         if widened == WIDEN_LIMIT:
             raise CharError(f"the output does not reach {100 * SHARE:g} % of its DC swing at {low:g} GHz")
-        high, g_high = low, g_low
+        high, share_high = low, share_low
         low /= WIDEN_FACTOR
-        g_low = measure(low)
+        share_low = measure(low)
         widened += 1
-    if g_high is None:
-        g_high = measure(high)
-    while g_high >= 0:
+    if share_high is None:
+        share_high = measure(high)
+    while reaches(share_high):
         if widened == WIDEN_LIMIT:
             raise CharError(f"the output still reaches {100 * SHARE:g} % of its DC swing at {high:g} GHz")
-        low, g_low = high, g_high
+        low, share_low = high, share_high
         high *= WIDEN_FACTOR
-        g_high = measure(high)
+        share_high = measure(high)
         widened += 1
 
-    # False position, held inside the bracket
+    # False position on the distance from the share, held inside the bracket
+    g_low, g_high = share_low - SHARE, share_high - SHARE
     side = 0
     while high - low > resolution:
         freq = high - g_high * (high - low) / (g_high - g_low)
         freq = min(max(freq, low + resolution / 2), high - resolution / 2)
-        g = measure(freq)
-        if g >= 0:
-            low, g_low = freq, g
+        share = measure(freq)
+        if reaches(share):
+            low, g_low = freq, share - SHARE
             if side == 1:
                 g_high /= 2
             side = 1
         else:
-            high, g_high = freq, g
+            high, g_high = freq, share - SHARE
             if side == -1:
                 g_low /= 2
             side = -1
