@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from spandiff.char.spice import CharError, load_corners, ngspice_version  # noqa: E402
+from spandiff.char.spice import CharError, figure_value, load_corners, ngspice_version  # noqa: E402
 
 DECK = ROOT / "study" / "buf_op.sp"
 CELL = ROOT / "cells" / "cml_buf_1.spice"
@@ -90,13 +90,7 @@ def parse_output(stdout, stderr):
         name, text = tokens[1], tokens[2]
         if name in figures:
             raise StudyError(f"figure {name} reported twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise StudyError(f"figure {name} has no number: {text!r}")
-        if not math.isfinite(value):
-            raise StudyError(f"figure {name} is not finite: {text!r}")
-        figures[name] = value
+        figures[name] = figure_value(name, text)
 
     missing = [name for name in FIGURES if name not in figures]
     if missing:

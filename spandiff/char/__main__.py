@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from spandiff.char import checks, datasheet, measure, picture, toggle
-from spandiff.char.spice import CharError, load_corners, ngspice_version, parse_figures, require, run_deck
+from spandiff.char.spice import CharError, load_corners, ngspice_version, require, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 BUF_DECK = ROOT / "benches" / "buf.sp"
@@ -70,9 +70,10 @@ def characterise(kind, netlist, corner, base, pdk_root, ngspice):
     require(small_signal, ["bandwidth_hz"], f"{where} small-signal run")
     rows += checks.bandwidth_check(buf, small_signal["bandwidth_hz"][-1])
 
-    found_folder = max((run for run in probe.runs if run[0] <= found), key=lambda run: run[0])[1]
-    found_figures = measure_swings(found_folder / "run.log")
-    at_found = measure.toggle_waveform(found_folder, found, found_figures, toggle.MEASURED_PERIODS)
+    _, found_folder, found_figures = max((run for run in probe.runs if run[0] <= found), key=lambda run: run[0])
+    at_found = measure.toggle_waveform(found_folder, found,
+                                       (found_figures["dc_swing_y"][-1], found_figures["dc_swing_y_n"][-1]),
+                                       toggle.MEASURED_PERIODS)
     above_ghz = checks.ABOVE * found
     above_folder = base / "buf_toggle_above"
     above_figures = run_deck(above_folder, toggle.DECK, corner, netlist, pdk_root,
@@ -106,12 +107,6 @@ def toggle_picture(result, corner):
                         "time in the last two periods (ps)", "V",
                         [("Y", picoseconds, [y[k] for k in picked]), ("Y_N", picoseconds, [y_n[k] for k in picked])],
                         [("DC high", high), ("DC low", low)])
-
-
-def measure_swings(log):
-    figures = parse_figures(Path(log).read_text())
-    require(figures, ("dc_swing_y", "dc_swing_y_n"), str(log))
-    return figures["dc_swing_y"][0], figures["dc_swing_y_n"][0]
 
 
 # Command line

@@ -106,15 +106,10 @@ def edge_delays(times, inputs, outputs):
     return tuple(delays)
 
 
-def window(times, values, start):
+def amplitude(times, values, start):
     picked = [value for time, value in zip(times, values) if time >= start]
     if len(picked) < 3:
         raise CharError(f"fewer than three points after {start:g} s")
-    return picked
-
-
-def amplitude(times, values, start):
-    picked = window(times, values, start)
     return max(picked) - min(picked)
 
 

@@ -99,14 +99,19 @@ def parse_figures(text):
         if not match:
             continue
         name, text_value = match.groups()
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise CharError(f"figure {name} has no number: {line.strip()!r}")
-        if not math.isfinite(value):
-            raise CharError(f"figure {name} is not finite: {line.strip()!r}")
-        figures.setdefault(name, []).append(value)
+        figures.setdefault(name, []).append(figure_value(name, text_value))
     return figures
+
+
+def figure_value(name, text):
+    """Return the number printed for a figure, which must be finite."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise CharError(f"figure {name} has no number: {text!r}")
+    if not math.isfinite(value):
+        raise CharError(f"figure {name} is not finite: {text!r}")
+    return value
 
 
 def require(figures, names, where):

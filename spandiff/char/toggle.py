@@ -119,7 +119,7 @@ def make_probe(base, corner, netlist, pdk_root, ngspice="ngspice", deck=DECK):
         folder = probe_folder(base, len(runs) + 1)
         params = {"freq": freq_ghz * 1e9, "periods": periods(freq_ghz)}
         figures = run_deck(folder, deck, corner, netlist, pdk_root, params, ngspice)
-        runs.append((freq_ghz, folder))
+        runs.append((freq_ghz, folder, figures))
         return share_of_swing(figures)
 
     probe.runs = runs
