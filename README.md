@@ -134,6 +134,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | Cnt.f lowered to 0.10 um | drc, and `make check-rules` naming Cnt.f |
 | M2.b lowered to 0.20 um | `make check-rules` naming M2.b (the tracks do not move) |
 | a bias strap moved onto the VSS rail | lvs |
+| the substrate tie left out of the frame | drc (LU.b) |
 | the buf bench's rising delay ending at the output's falling crossing | spec row buf_delay |
 | the characteriser reporting the faster edge as the slower one | `make unit` naming test_slower_edge_is_reported |
 
