@@ -17,6 +17,7 @@ DEVICES = {
     "rppd": {"pins": ("1", "2", "bn"), "required": ("w", "l"), "fixed": {"m": 1, "b": 0}},
 }
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DIRECTIONS = ("I", "O", "B")
 
 NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_!<>\[\]]*")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?", re.IGNORECASE)
@@ -45,6 +46,8 @@ class Subcircuit:
     ports: list
     instances: list
     currents: dict = field(default_factory=dict)
+    directions: dict = field(default_factory=dict)
+    dead: dict = field(default_factory=dict)
     path: str = ""
     line: int = 0
 
@@ -99,6 +102,8 @@ class _Reader:
         self.net_seen = {}
         self.touched = set()
         self.current_lines = {}
+        self.dead_lines = {}
+        self.direction_lines = {}
 
     def fail(self, line, text, instance=None):
         where = f"{self.path}:{line}: "
@@ -116,6 +121,9 @@ class _Reader:
                 continue
             if text.startswith("*@"):
                 items.append(["directive", number, text[2:].split()])
+                continue
+            if text.split()[0].lower() == "*.pininfo":
+                items.append(["pininfo", number, text.split()[1:]])
                 continue
             if text.startswith("*"):
                 continue
@@ -135,6 +143,9 @@ class _Reader:
             if kind == "directive":
                 directives.append(self.directive(number, tokens))
                 continue
+            if kind == "pininfo":
+                self.pininfo(number, tokens)
+                continue
             head = tokens[0].lower()
             if head == ".subckt":
                 self.subckt(number, tokens)
@@ -142,10 +153,12 @@ class _Reader:
                 self.ends(number, tokens)
             elif head.startswith("."):
                 self.fail(number, f"unsupported statement {tokens[0]}")
-            elif head.startswith("x"):
+            elif head.startswith(("x", "m")):
                 self.instance(number, tokens)
+            elif head.startswith("r"):
+                self.resistor(number, tokens)
             else:
-                self.fail(number, f"line does not parse ({tokens[0]} is not a comment, an X instance, .subckt or .ends)")
+                self.fail(number, f"line does not parse ({tokens[0]} is not a comment, an X, M or R instance, .subckt or .ends)")
 
         last = len(lines)
         if self.cell is None:
@@ -159,12 +172,19 @@ class _Reader:
             if port not in self.touched and port not in self.frame:
                 self.fail(self.opened, f"port {port} is not connected to any device")
 
-        # Current directives
+        # Current and dead-state directives
         nets = self.cell.nets()
-        for number, net, milliamps in directives:
+        for kind, number, net, value in directives:
             if net not in nets:
-                self.fail(number, f"current on net {net}, which is not in {self.cell.name}")
-            self.cell.currents[net] = milliamps
+                self.fail(number, f"{kind} on net {net}, which is not in {self.cell.name}")
+            if kind == "current":
+                self.cell.currents[net] = value
+                continue
+            if net in self.cell.ports:
+                self.fail(number, f"dead state on port {net}; it names an inner net")
+            if value not in self.cell.ports:
+                self.fail(number, f"dead state level {value} is not a port of {self.cell.name}")
+            self.cell.dead[net] = value
         return self.cell
 
     def subckt(self, number, tokens):
@@ -198,6 +218,19 @@ class _Reader:
         self.closed = number
 
     # Instances
+
+    def resistor(self, number, tokens):
+        # Read the CDL form R<name> n1 n2 $SUB=body $[model] params as an X instance of the model.
+        name = tokens[0]
+        body = [token for token in tokens[1:] if token[:5].upper() == "$SUB="]
+        model = [token for token in tokens[1:] if token.startswith("$[") and token.endswith("]")]
+        if len(body) != 1 or len(model) != 1:
+            self.fail(number, "R instance needs one $SUB=NET and one $[MODEL]", name)
+        nets = [token for token in tokens[1:] if token not in body + model and "=" not in token]
+        parameters = [token for token in tokens[1:] if token not in body + model and "=" in token]
+        if tokens[1:] != nets + body + model + parameters and tokens[1:] != nets + model + body + parameters:
+            self.fail(number, "R instance does not parse (expected R<name> N1 N2 $SUB=NET $[MODEL] parameters)", name)
+        self.instance(number, [name] + nets + [body[0][5:], model[0][2:-1]] + parameters)
 
     def instance(self, number, tokens):
         name = tokens[0]
@@ -235,6 +268,8 @@ class _Reader:
         if index != len(positional) - 1:
             self.fail(number, f"stray token {positional[index + 1]} after the device", name)
         device = positional[index].lower()
+        if name[0] in "Mm" and device not in MOS:
+            self.fail(number, f"{device} is not a MOS device and cannot be an M instance (write it as an X instance)", name)
         spec = DEVICES[device]
         nets = positional[:index]
         if len(nets) != len(spec["pins"]):
@@ -303,10 +338,30 @@ class _Reader:
             if other != net:
                 self.fail(number, f"net {net} differs from {other} only in case", name)
 
+    # Pin directions
+
+    def pininfo(self, number, tokens):
+        if self.cell is None or self.closed:
+            self.fail(number, "*.PININFO outside .subckt")
+        for entry in tokens:
+            port, colon, letter = entry.partition(":")
+            if not colon or not NAME.fullmatch(port) or letter.upper() not in DIRECTIONS:
+                self.fail(number, f"*.PININFO entry {entry} does not parse (expected PORT:I, PORT:O or PORT:B)")
+            if port not in self.cell.ports:
+                self.fail(number, f"*.PININFO names {port}, which is not a port of {self.cell.name}")
+            first = self.direction_lines.get(port)
+            if first is not None:
+                self.fail(number, f"*.PININFO gives port {port} twice (first on line {first})")
+            self.direction_lines[port] = number
+            self.cell.directions[port] = letter.upper()
+
     # Directives
 
     def directive(self, number, tokens):
-        if not tokens or tokens[0].lower() != "current":
+        kind = tokens[0].lower() if tokens else ""
+        if kind == "dead":
+            return self.dead_state(number, tokens)
+        if kind != "current":
             word = tokens[0] if tokens else "(empty)"
             self.fail(number, f"unknown directive *@ {word}")
         if len(tokens) != 3:
@@ -321,7 +376,18 @@ class _Reader:
         if first is not None:
             self.fail(number, f"current on net {net} already given on line {first}")
         self.current_lines[net] = number
-        return number, net, round(float(value.scaleb(3)), 9)
+        return "current", number, net, round(float(value.scaleb(3)), 9)
+
+    def dead_state(self, number, tokens):
+        # A dead line names an inner net and the supply port that holds it while the cell is in its zero-current state.
+        if len(tokens) != 3:
+            self.fail(number, "dead directive does not parse (expected *@ dead NET PORT)")
+        net, level = tokens[1], tokens[2]
+        first = self.dead_lines.get(net)
+        if first is not None:
+            self.fail(number, f"dead state of net {net} already given on line {first}")
+        self.dead_lines[net] = number
+        return "dead", number, net, level
 
 
 def parse_netlist(text, path="<netlist>", limits=None, frame=()):
@@ -352,7 +418,7 @@ def summary(instance):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spandiff.netlist", description="Check a cell schematic and list its instances.")
-    parser.add_argument("file", help="cell schematic (cells/NAME.spice)")
+    parser.add_argument("file", help="cell schematic (cells/NAME.spice) or CDL netlist")
     arguments = parser.parse_args(argv)
     try:
         cell = read_netlist(arguments.file)

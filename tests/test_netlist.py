@@ -1,11 +1,14 @@
 # Netlist reader tests
 
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from spandiff.cdl import direction, write_cdl
 from spandiff.netlist import Instance, NetlistError, Subcircuit, parse_netlist, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +27,29 @@ BAD_CASES = [
     ("unused_port", 2, None, "port VBN is not connected to any device"),
     ("unknown_directive", 3, None, "unknown directive *@ voltage"),
     ("current_unknown_net", 4, None, "current on net tail, which is not in bad_current"),
+    ("pininfo_not_port", 3, None, "*.PININFO names B, which is not a port of bad_pininfo_port"),
+    ("pininfo_twice", 4, None, "*.PININFO gives port A twice (first on line 3)"),
+    ("pininfo_garbled", 3, None, "*.PININFO entry Y: does not parse"),
+    ("pininfo_outside", 2, None, "*.PININFO outside .subckt"),
+    ("m_rppd", 5, "MR1", "rppd is not a MOS device and cannot be an M instance"),
+    ("m_garbled", 5, "MP0", "sg13_lv_pmos takes 4 pins (d g s b), got 3"),
 ]
+KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+
+# kit cell, then its devices with the widths in um that the kit CDL gives
+KIT_SIZES = {
+    "inv_1": {"MN0": ("sg13_lv_nmos", 0.74), "MP0": ("sg13_lv_pmos", 1.12)},
+    "nand2_1": {"MP1": ("sg13_lv_pmos", 1.12), "MP0": ("sg13_lv_pmos", 1.12),
+                "MN1": ("sg13_lv_nmos", 0.74), "MN0": ("sg13_lv_nmos", 0.74)},
+    "buf_1": {"MN0": ("sg13_lv_nmos", 0.55), "MN1": ("sg13_lv_nmos", 0.74),
+              "MP1": ("sg13_lv_pmos", 1.12), "MP0": ("sg13_lv_pmos", 0.84)},
+}
+
+
+def case_path(name):
+    paths = sorted(CASES.glob(f"{name}.*"))
+    assert len(paths) == 1, paths
+    return paths[0]
 
 
 def cell_text(body, ports="A Y VDD VSS", name="t"):
@@ -56,7 +81,7 @@ def parses(text, limits=None):
 
 @pytest.mark.parametrize("name, line, instance, words", BAD_CASES, ids=[case[0] for case in BAD_CASES])
 def test_bad_case(name, line, instance, words):
-    path = CASES / f"{name}.spice"
+    path = case_path(name)
     print(f"reading {path.name}")
     with pytest.raises(NetlistError) as caught:
         read_netlist(path, limits=LIMITS)
@@ -69,9 +94,10 @@ def test_bad_case(name, line, instance, words):
 
 
 def test_every_case_file_is_listed_and_described():
-    names = {path.stem for path in CASES.glob("*.spice")}
-    assert names == {case[0] for case in BAD_CASES} | {"good"}
-    for path in sorted(CASES.glob("*.spice")):
+    paths = sorted(CASES.glob("*.spice")) + sorted(CASES.glob("*.cdl"))
+    assert sorted(path.name for path in CASES.iterdir()) == sorted(path.name for path in paths)
+    assert {path.stem for path in paths} == {case[0] for case in BAD_CASES} | {"good", "good_cdl"}
+    for path in paths:
         first = path.read_text(encoding="utf-8").splitlines()[0]
         assert first.startswith("* ") and ":" in first, path.name
 
@@ -185,9 +211,10 @@ def test_cli_reports_one_error(name):
 
 # Files
 
-def test_missing_file(tmp_path):
-    path = tmp_path / "absent.spice"
-    with pytest.raises(NetlistError, match=r"absent\.spice:0: cannot read the file"):
+@pytest.mark.parametrize("name", ["absent.spice", "absent.cdl"])
+def test_missing_file(tmp_path, name):
+    path = tmp_path / name
+    with pytest.raises(NetlistError, match=re.escape(f"{name}:0: cannot read the file")):
         read_netlist(path)
 
 
@@ -263,9 +290,17 @@ def test_unsupported_statements(statement):
     fails(cell_text(base(statement)), 5, None, f"unsupported statement {statement.split()[0]}")
 
 
-@pytest.mark.parametrize("statement", ["M1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u", "R1 VDD Y 1k", "C1 Y 0 1f", "w=1u"])
-def test_non_x_lines_fail(statement):
+@pytest.mark.parametrize("statement", ["C1 Y 0 1f", "w=1u"])
+def test_other_lines_fail(statement):
     fails(cell_text(base(statement)), 5, None, "line does not parse")
+
+
+def test_plain_r_line_fails():
+    fails(cell_text(base("R1 VDD Y 1k")), 5, "R1", "R instance needs one $SUB=NET and one $[MODEL]")
+
+
+def test_m_line_is_held_to_the_x_checks():
+    fails(cell_text(base("M1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u")), 5, "M1", "missing parameter ng")
 
 
 def test_port_listed_twice():
@@ -522,9 +557,215 @@ def test_repeated_current():
           "current on net Y already given on line 1")
 
 
+# Dead-state directives
+
+def dead_cell(directives):
+    body = base("XM2 n A m VSS sg13_lv_nmos w=1u l=0.13u ng=1")
+    return directives + "\n" + cell_text(body)
+
+
+def test_dead_state_names_inner_nets_and_supply_ports():
+    cell = parses(dead_cell("*@ dead n VSS\n*@ DEAD m VDD"))
+    assert cell.dead == {"n": "VSS", "m": "VDD"}
+
+
+def test_no_dead_lines_leave_it_empty():
+    assert parses(cell_text(base())).dead == {}
+
+
+@pytest.mark.parametrize("directive, line, words", [
+    ("*@ dead n", 1, "dead directive does not parse"),
+    ("*@ dead n VSS VDD", 1, "dead directive does not parse"),
+    ("*@ dead nowhere VSS", 1, "dead on net nowhere, which is not in t"),
+    ("*@ dead A VSS", 1, "dead state on port A; it names an inner net"),
+    ("*@ dead n VBN", 1, "dead state level VBN is not a port of t"),
+    ("*@ dead n vss", 1, "dead state level vss is not a port of t"),
+    ("*@ dead n VSS\n*@ dead n VDD", 2, "dead state of net n already given on line 1"),
+])
+def test_bad_dead_lines(directive, line, words):
+    fails(dead_cell(directive), line, None, words)
+
+
 def test_frame_port_may_pass_through():
     case = CASES / "unused_port.spice"
     cell = read_netlist(case, frame=("VBN", "VDD", "VSS"))
     assert "VBN" in cell.ports
     with pytest.raises(NetlistError, match="port VBN is not connected"):
         read_netlist(case, frame=("VDD", "VSS"))
+
+
+# CDL
+
+def shape(instance):
+    return instance.device, instance.pins, instance.w, instance.l, instance.ng, instance.finger_w
+
+
+def test_cdl_reads_like_the_x_form():
+    spice = read_netlist(CASES / "good.spice", limits=LIMITS)
+    cdl = read_netlist(CASES / "good_cdl.cdl", limits=LIMITS)
+    print(f"  {len(cdl.instances)} instances from good_cdl.cdl")
+    assert (cdl.name, cdl.ports, cdl.currents) == (spice.name, spice.ports, spice.currents)
+    assert [i.name for i in cdl.instances] == ["M" + i.name[1:] if i.name.startswith("XM") else i.name for i in spice.instances]
+    assert [shape(i) for i in cdl.instances] == [shape(i) for i in spice.instances]
+
+
+def test_pininfo_directions():
+    cell = read_netlist(CASES / "good_cdl.cdl")
+    assert cell.directions == {"INP": "I", "INN": "I", "OUTP": "O", "OUTN": "O", "VDD": "B", "VSS": "B"}
+    assert "VBN" not in cell.directions
+    assert read_netlist(CASES / "good.spice").directions == {}
+
+
+def test_pininfo_keyword_and_letters_fold_case():
+    cell = parses(cell_text(base(), name="t").replace(".subckt t A Y VDD VSS\n", ".subckt t A Y VDD VSS\n*.pininfo A:i Y:o\n"))
+    assert cell.directions == {"A": "I", "Y": "O"}
+
+
+def test_empty_pininfo_gives_no_directions():
+    cell = parses(cell_text("*.PININFO\n" + base()))
+    assert cell.directions == {}
+
+
+@pytest.mark.parametrize("entry", ["A", "A:", ":I", "A:X", "A:IO", "A:I:B", "A=I", "(A):I"])
+def test_garbled_pininfo_entries(entry):
+    fails(cell_text(f"*.PININFO Y:O {entry}\n" + base()), 3, None, f"*.PININFO entry {entry} does not parse")
+
+
+def test_pininfo_port_name_keeps_case():
+    fails(cell_text("*.PININFO a:I\n" + base()), 3, None, "*.PININFO names a, which is not a port of t")
+
+
+def test_pininfo_after_ends():
+    fails(cell_text(base()) + "*.PININFO A:I\n", 7, None, "*.PININFO outside .subckt")
+
+
+def test_other_star_lines_stay_comments():
+    cell = parses(cell_text("*.CONNECT VDD VSS\n*.PIN A\n** *.PININFO A:X\n" + base()))
+    assert cell.directions == {} and len(cell.instances) == 2
+
+
+@pytest.mark.parametrize("device", ["rppd", "RPPD", "nmos_lv"])
+def test_m_line_device(device):
+    words = f"unknown device {device}" if device == "nmos_lv" else "rppd is not a MOS device"
+    fails(cell_text(base(f"MR2 VDD Y VDD {device} w=1u l=3.4u")), 5, "MR2", words)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("MN1 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1 w=1u", "parameter w given twice"),
+    ("MN1 Y A VSS VSS sg13_lv_nmos m=2 w=740.00n l=130.00n ng=1", "m=2 is not supported"),
+    ("MN1 Y A VSS VSS sg13_lv_nmos m=1 w=742.00n l=130.00n ng=1", "off the 0.005 um grid"),
+    ("MN1 Y A VSS VSS sg13_lv_nmos m=1 w=740.00nm l=130.00n ng=1", "w=740.00nm does not parse"),
+    ("MN1 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1 $[sg13_lv_nmos]", "stray token $[sg13_lv_nmos]"),
+    ("MN1 Y A VSS VSS m=1 w=740.00n l=130.00n ng=1", "unknown device VSS"),
+])
+def test_garbled_m_lines(line, words):
+    fails(cell_text(base(line)), 5, "MN1", words)
+
+
+def test_size_without_a_suffix_is_in_metres():
+    fails(cell_text(base("MN1 Y A VSS VSS sg13_lv_nmos m=1 w=740.00 l=130.00n ng=1")), 5, "MN1",
+          "finger width 7.4e+08 um is wider than the sg13_lv_nmos row", LIMITS)
+
+
+def test_m_and_x_names_share_the_duplicate_check():
+    fails(cell_text(base("MN1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1\nmn1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1")),
+          6, "mn1", "duplicate instance name (first on line 5)")
+
+
+@pytest.mark.parametrize("text, um, nm", [
+    ("740.00n", 0.74, 740), ("1.12u", 1.12, 1120), ("0.74U", 0.74, 740), ("1.12e-6", 1.12, 1120),
+    ("740.00N", 0.74, 740), ("1.1200u", 1.12, 1120), ("550.000n", 0.55, 550), ("1.12E-6", 1.12, 1120),
+])
+def test_kit_units(text, um, nm):
+    cell = parses(cell_text(base(f"MN1 Y A VSS VSS sg13_lv_nmos m=1 w={text} l=130.00n ng=1")))
+    instance = cell.instances[-1]
+    print(f"  w={text} -> {instance.w!r} um")
+    assert instance.w == um and instance.finger_w == um and instance.l == 0.13
+    assert instance.w * 1000 == nm
+
+
+def test_parameter_order_does_not_matter():
+    orders = ["m=1 w=740.00n l=130.00n ng=1", "ng=1 l=130.00n w=740.00n m=1", "w=740.00n ng=1 m=1 l=130.00n"]
+    shapes = {shape(parses(cell_text(base(f"MN1 Y A VSS VSS sg13_lv_nmos {order}"))).instances[-1])[2:] for order in orders}
+    assert shapes == {(0.74, 0.13, 1, 0.74)}
+
+
+def test_cli_lists_m_instances():
+    print("running the command on good_cdl.cdl")
+    result = subprocess.run([sys.executable, "-m", "spandiff.netlist", str(CASES / "good_cdl.cdl")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 6
+    assert lines[0] == "MM1 sg13_lv_nmos d=OUTN g=INP s=tail b=VSS w=4 l=0.13 ng=2 finger_w=2"
+    assert lines[5] == "XR1 rppd 1=OUTP 2=OUTN bn=VDD w=1 l=3.4 ng=1 finger_w=1"
+
+
+def test_cdl_writer_output_reads_back():
+    text = cell_text("XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1\nXM2 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1")
+    cell = parses(text)
+    back = parse_netlist(write_cdl(cell, "test"), "back.cdl")
+    assert [i.name for i in back.instances] == ["MM1", "MM2"]
+    assert [shape(i) for i in back.instances] == [shape(i) for i in cell.instances]
+    assert back.directions == {port: direction(cell, port) for port in cell.ports}
+
+
+def test_cdl_writer_output_of_the_buffer_reads_back():
+    cell = read_netlist(ROOT / "cells" / "cml_buf_1.spice")
+    back = parse_netlist(write_cdl(cell, "test"), "cml_buf_1.cdl")
+    assert [shape(i) for i in back.instances] == [shape(i) for i in cell.instances]
+
+
+@pytest.mark.parametrize("line, words", [
+    ("RR1 VDD Y $[rppd] w=1u l=3.4u b=0", "R instance needs one $SUB=NET and one $[MODEL]"),
+    ("RR1 VDD Y $SUB=VDD w=1u l=3.4u b=0", "R instance needs one $SUB=NET and one $[MODEL]"),
+    ("RR1 VDD Y $SUB=VDD $[rppd] $SUB=VDD w=1u l=3.4u", "R instance needs one $SUB=NET and one $[MODEL]"),
+    ("RR1 VDD $SUB=VDD Y $[rppd] w=1u l=3.4u", "R instance does not parse"),
+    ("RR1 VDD Y $SUB=VDD $[rhigh] w=1u l=3.4u", "unknown device rhigh"),
+    ("RR1 VDD $SUB=VDD $[rppd] w=1u l=3.4u", "rppd takes 3 pins"),
+])
+def test_bad_r_lines(line, words):
+    fails(cell_text("XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1\n" + line), 4, "RR1", words)
+
+
+def test_r_line_reads_as_rppd():
+    cell = parses(cell_text("XM1 Y A VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1\nRR1 VDD Y $SUB=VDD $[rppd] m=1 w=1u l=3.4u b=0"))
+    resistor = cell.instances[1]
+    assert (resistor.device, resistor.pins, resistor.w, resistor.l) == ("rppd", {"1": "VDD", "2": "Y", "bn": "VDD"}, 1.0, 3.4)
+
+
+def kit_cells():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / KIT_CDL
+    assert path.is_file(), f"{path} is missing"
+    return path.read_text(encoding="utf-8").splitlines()
+
+
+def kit_block(lines, cell):
+    start = next((i for i, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", cell]), None)
+    assert start is not None, f"{cell} is not in the kit CDL"
+    end = next(i for i in range(start, len(lines)) if lines[i].strip().upper() == ".ENDS")
+    return lines[start:end + 1]
+
+
+
+@pytest.mark.parametrize("cell", sorted(KIT_SIZES))
+def test_kit_cdl_reads_with_the_kit_sizes(cell, tmp_path):
+    block = kit_block(kit_cells(), f"sg13g2_{cell}")
+    words = block[0].split()
+    assert words[-2:] == ["VDD", "VSS"], block[0]
+    block[0] = " ".join([".SUBCKT", f"kit_sized_{cell}"] + words[2:-2] + ["VBN", "VDD", "VSS"])
+    path = tmp_path / f"kit_sized_{cell}.cdl"
+    path.write_text(f"* kit_sized_{cell}: sg13g2_{cell} with a VBN port\n" + "\n".join(block) + "\n", encoding="utf-8")
+    print(f"reading {path.name} ({len(block)} lines from the kit)")
+
+    read = read_netlist(path, limits=LIMITS, frame=("VBN", "VDD", "VSS"))
+    assert read.name == f"kit_sized_{cell}" and read.ports[-3:] == ["VBN", "VDD", "VSS"]
+    sizes = {i.name: (i.device, i.w) for i in read.instances}
+    print(f"  {sizes}")
+    assert sizes == KIT_SIZES[cell]
+    assert {(i.l, i.ng, i.finger_w == i.w) for i in read.instances} == {(0.13, 1, True)}
+    assert set(read.directions) == set(read.ports) - {"VBN"}
+    assert read.directions["VDD"] == read.directions["VSS"] == "B"
