@@ -8,8 +8,8 @@ from spandiff.devices import Kit, primitive
 from spandiff.geometry import BuildError, box
 from spandiff.layers import DRAWING, pin_layer, text_layer
 from spandiff.netlist import read_netlist
-from spandiff.place import place
-from spandiff.route import route
+from spandiff.place import placements
+from spandiff.route import ChannelError, route
 
 
 GDS_UNIT = 1e-6
@@ -25,6 +25,7 @@ class Layout:
     pins: dict = field(default_factory=dict)
     ports: list = field(default_factory=list)
     netlist: object = None
+    placed: list = field(default_factory=list)
 
 
 def frame(kit, width):
@@ -68,6 +69,21 @@ def frame(kit, width):
     return rects, pins
 
 
+def place_and_route(cell, primitives, kit):
+    """Route the placements in turn and keep the first that the tracks hold."""
+    failure = None
+    tried = 0
+    for placed, width in placements(cell, primitives, kit):
+        tried += 1
+        try:
+            return route(placed, cell, kit), width
+        except ChannelError as error:
+            failure = failure or error
+    if tried > 1:
+        raise BuildError(f"{failure} in any of the {tried} placements tried")
+    raise failure
+
+
 def build_layout(path, rules, template):
     kit = Kit(rules, template)
     limits = {"sg13_lv_nmos": template["row.n.activ_y1"] - template["row.n.activ_y0"],
@@ -79,10 +95,9 @@ def build_layout(path, rules, template):
             raise BuildError(f"{cell.name}: the template needs a port {port}")
 
     primitives = {i.name: primitive(i, cell, kit) for i in cell.instances}
-    placed, width = place(cell, primitives, kit)
-    routing = route(placed, cell, kit)
+    routing, width = place_and_route(cell, primitives, kit)
     rects, pins = frame(kit, width)
-    for p in placed:
+    for p in routing.placed:
         rects += p.rects
     rects += routing.rects
     for net, segments in routing.segments.items():
@@ -91,7 +106,8 @@ def build_layout(path, rules, template):
     for port in cell.ports:
         if port not in pins:
             raise BuildError(f"{cell.name}: port {port} has no pin shape")
-    layout = Layout(cell.name, width, template.nm("frame.height"), rects, pins, list(cell.ports), cell)
+    layout = Layout(cell.name, width, template.nm("frame.height"), rects, pins, list(cell.ports), cell,
+                    routing.placed)
     return layout
 
 

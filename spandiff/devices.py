@@ -43,6 +43,14 @@ class Primitive:
         return Primitive(self.name, self.row, self.width,
                          [r.moved(x) for r in rects], [t.moved(x) for t in terminals], self.layers)
 
+    def without(self, terminal):
+        """The primitive with one gate pad left uncontacted; its poly stays."""
+        def inside(r):
+            return (r.layer in ("Cont", "Metal1") and terminal.x0 <= r.x0 and r.x1 <= terminal.x1
+                    and terminal.y0 <= r.y0 and r.y1 <= terminal.y1)
+        return Primitive(self.name, self.row, self.width, [r for r in self.rects if not inside(r)],
+                         [t for t in self.terminals if t != terminal], self.layers)
+
 
 class Kit:
     """Rule and template values in integer nanometres."""

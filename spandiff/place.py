@@ -1,8 +1,15 @@
-# Mirror-symmetric placement
+# Placement in the differential template
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from spandiff.geometry import BuildError, snap_up
+
+# Placements that a cell may try before the build gives up on it
+ORDER_LIMIT = 40
+
+
+class Overflow(BuildError):
+    """A placement wider than the template draws."""
 
 
 @dataclass
@@ -10,6 +17,16 @@ class Row:
     name: str
     items: list
     width: int
+
+
+@dataclass
+class Stack:
+    """Single devices that share a column, N row below and P row above."""
+    n: list = field(default_factory=list)
+    p: list = field(default_factory=list)
+
+    def members(self):
+        return self.n + self.p
 
 
 def mirror_net(name, nets):
@@ -56,13 +73,11 @@ def supply_outward(instance, supplies):
     return instance.device == "rppd" and instance.pins["2"] in supplies and instance.pins["1"] not in supplies
 
 
-def place_row(name, instances, primitives, nets, gap, supplies):
-    centre, pairs, single = pair_up(instances, nets)
-    if single:
-        raise BuildError(f"{single[0].name}: no mirror partner in the {name.upper()} row, "
-                         "and the template draws only mirror-symmetric rows")
+def row_width(instances, primitives, gap):
+    return sum(primitives[i.name].width for i in instances) + gap * max(len(instances) - 1, 0)
 
-    # centre group, then pairs outward
+
+def place_row(name, centre, pairs, primitives, gap, supplies):
     middle = [(instance, False) for instance in centre]
     left, right = [], []
     for a, b in pairs:
@@ -71,35 +86,394 @@ def place_row(name, instances, primitives, nets, gap, supplies):
         right.append((b, not flip))
 
     order = left + middle + right
-    widths = [primitives[i.name].width for i, _ in order]
-    total = sum(widths) + gap * max(len(order) - 1, 0)
-    return Row(name, order, total)
+    return Row(name, order, row_width([i for i, _ in order], primitives, gap))
 
 
-def place(cell, primitives, kit):
+# Differential part and singles
+
+def split_cell(rows, nets, signals):
+    """Pairs and the self-symmetric devices that signal nets tie to them, by row, and the singles."""
+    split = {row: pair_up(members, nets) for row, members in rows.items()}
+    held = {net for _, pairs, _ in split.values() for pair in pairs for i in pair
+            for net in i.pins.values() if net in signals}
+
+    # Grow the differential part through self-symmetric devices
+    kept = set()
+    grown = True
+    while grown:
+        grown = False
+        for centre, _, _ in split.values():
+            for i in centre:
+                if i.name not in kept and held & set(i.pins.values()):
+                    kept.add(i.name)
+                    held |= {net for net in i.pins.values() if net in signals}
+                    grown = True
+
+    block, singles = {}, {}
+    for row, (centre, pairs, single) in split.items():
+        block[row] = ([i for i in centre if i.name in kept], pairs)
+        chosen = {i.name for i in single} | {i.name for i in centre if i.name not in kept}
+        singles[row] = [i for i in rows[row] if i.name in chosen]
+    return block, singles
+
+
+def shared(a, b, linked):
+    return len({net for net in a.pins.values() if net in linked} & set(b.pins.values()))
+
+
+def stack_up(singles, linked):
+    """Put each P device above the N device that shares the most nets with it."""
+    candidates = []
+    for j, p in enumerate(singles["p"]):
+        for k, n in enumerate(singles["n"]):
+            count = shared(p, n, linked)
+            if count:
+                same_gate = p.device != "rppd" and p.pins["g"] == n.pins["g"]
+                candidates.append((-count, not same_gate, j, k))
+    above = {}
+    taken = set()
+    for _, _, j, k in sorted(candidates):
+        if j not in above and k not in taken:
+            above[j] = k
+            taken.add(k)
+
+    stacks = [Stack([n]) for n in singles["n"]]
+    for j, p in enumerate(singles["p"]):
+        if j in above:
+            stacks[above[j]].p.append(p)
+        else:
+            stacks.append(Stack([], [p]))
+    return stacks
+
+
+def stack_nets(stack, signals):
+    return {net for i in stack.members() for net in i.pins.values() if net in signals}
+
+
+def chain(stacks, nets, cost):
+    """Order stacks so that each follows the ones it shares nets with."""
+    count = len(stacks)
+    best = None
+    for start in range(count):
+        order = [start]
+        rest = [i for i in range(count) if i != start]
+        while rest:
+            placed_nets = set().union(*(nets[o] for o in order))
+
+            def affinity(i):
+                return (len(nets[i] & nets[order[-1]]), len(nets[i] & placed_nets), -i)
+            pick = max(rest, key=affinity)
+            order.append(pick)
+            rest.remove(pick)
+        found = cost(order)
+        if best is None or found < best[0]:
+            best = (found, order)
+    order = best[1]
+
+    # Move single stacks while that lowers the cost
+    for _ in range(count * count):
+        now = cost(order)
+        moves = []
+        for i in range(count):
+            for j in range(count):
+                if i != j:
+                    trial = order[:i] + order[i + 1:]
+                    trial.insert(j, order[i])
+                    moves.append((cost(trial), i, j, trial))
+        found = min(moves, key=lambda move: move[:-1], default=None)
+        if found is None or found[0] >= now:
+            break
+        order = found[-1]
+    return [stacks[i] for i in order]
+
+
+# Positions
+
+class Layouter:
+    def __init__(self, primitives, kit, gap, margin, alone=False):
+        self.primitives = primitives
+        self.kit = kit
+        self.gap = gap
+        self.margin = margin
+        self.alone = alone
+        self.supplies = {kit.template["nets.ground"], kit.template["nets.power"]}
+        self.bias = kit.template["nets.bias"]
+        self.shifts = {}
+
+    def width_of(self, needed):
+        site = self.kit.t("frame.site")
+        width = snap_up(needed, site)
+        widest = self.kit.template.max_width()
+        if width > widest:
+            raise Overflow(f"the placement needs {width / 1000:.2f} um, wider than the "
+                           f"{widest / 1000:.2f} um that the template draws (frame.max_sites)")
+        return width
+
+    def local(self, members, flips):
+        """Terminals of devices set side by side from zero."""
+        terminals, x = [], 0
+        for instance in members:
+            primitive = self.primitives[instance.name]
+            terminals += primitive.placed(x, mirror=flips.get(instance.name, False)).terminals
+            x += primitive.width + self.gap
+        return terminals
+
+    def shift(self, stack, flips):
+        """Start of the P row of a stack from the start of its N row.
+
+        Of the shifts that line up a P riser with an N riser of the same net, or the centres of the
+        rows, take the one that sets no VBN riser over another net, widens the stack least, faces
+        the fewest risers of other nets and the most of its own."""
+        members = stack.members()
+        key = tuple((i.name, flips.get(i.name, False)) for i in members)
+        if key in self.shifts:
+            return self.shifts[key]
+        lower, upper = self.local(stack.n, flips), self.local(stack.p, flips)
+        wide = {row: row_width(members, self.primitives, self.gap) for row, members in (("n", stack.n), ("p", stack.p))}
+        grid, space = self.kit.grid, self.kit("M1.b")
+        centred = (wide["n"] - wide["p"]) // 2 // grid * grid
+        candidates = {centred} | {(t.x0 + t.x1) // 2 - (u.x0 + u.x1) // 2 for t in lower for u in upper
+                                  if t.net == u.net and t.net not in self.supplies}
+
+        def score(offset):
+            blocked = facing = same = 0
+            for t in lower:
+                for u in upper:
+                    if not (t.x0 < u.x1 + offset + space and u.x0 + offset < t.x1 + space):
+                        continue
+                    if t.net == u.net:
+                        same += 1
+                    elif u.net == self.bias and t.net not in self.supplies:
+                        blocked += 1
+                    elif t.net not in self.supplies and u.net not in self.supplies:
+                        facing += 1
+            widen = max(wide["n"], offset + wide["p"]) - min(0, offset) - max(wide.values())
+            return blocked, widen, facing, -same, abs(offset - centred), offset
+
+        self.shifts[key] = min(candidates, key=score)
+        return self.shifts[key]
+
+    def offsets(self, stacks, flips=None):
+        """Offset of each device from the start of a sequence of stacks, and the extent of the sequence.
+
+        Each row runs on by itself, unless every stack is to take columns of its own; where a
+        stack holds both rows, they line up by its shift."""
+        flips = flips or {}
+        gap = self.gap
+        cursor = {"n": 0, "p": 0}
+        where = {}
+        for stack in stacks:
+            if self.alone:
+                cursor = dict.fromkeys(cursor, max(cursor.values()))
+            starts = {}
+            if stack.n and stack.p:
+                offset = self.shift(stack, flips)
+                starts["n"] = max(cursor["n"], cursor["p"] - offset)
+                starts["p"] = starts["n"] + offset
+            else:
+                starts = {row: cursor[row] for row in ("n", "p")}
+            for row, members in (("n", stack.n), ("p", stack.p)):
+                if not members:
+                    continue
+                x = starts[row]
+                for instance in members:
+                    where[instance.name] = x
+                    x += self.primitives[instance.name].width + gap
+                cursor[row] = x
+        extent = max(cursor.values()) - gap if stacks else 0
+        return where, extent
+
+    def arrange(self, block, left, right, flips):
+        """Placed primitives and the cell width: the block on the axis, stacks beside it."""
+        gap, grid = self.gap, self.kit.grid
+        placed = []
+
+        def put(name, x):
+            placed.append(self.primitives[name].placed(x, mirror=flips.get(name, False)))
+
+        if not any(row.items for row in block.values()):
+            where, extent = self.offsets(left + right, flips)
+            width = self.width_of(extent + 2 * self.margin)
+            start = (width - extent) // 2 // grid * grid
+            for name, x in where.items():
+                put(name, start + x)
+            return placed, width
+
+        # Lay out both sides from left to right, so that each stack keeps its shift
+        sides = [self.offsets(side, flips) for side in (list(reversed(left)), right)]
+        reach = max(extent + gap if side else 0 for side, (_, extent) in zip((left, right), sides))
+        core = max(row.width for row in block.values())
+        width = self.width_of(core + 2 * reach + 2 * self.margin)
+
+        # Centre each row of the block on the axis
+        for row in block.values():
+            x = (width - row.width) // 2
+            if (width - row.width) % 2:
+                raise BuildError(f"{row.name.upper()} row is {row.width} nm wide, off the half grid of the axis")
+            for instance, flip in row.items:
+                primitive = self.primitives[instance.name]
+                placed.append(primitive.placed(x, mirror=flip))
+                x += primitive.width + gap
+
+        # Set the stacks beside the block
+        for name, x in sides[1][0].items():
+            put(name, (width + core) // 2 + gap + x)
+        for name, x in sides[0][0].items():
+            put(name, (width - core) // 2 - gap - sides[0][1] + x)
+        return placed, width
+
+    def length(self, stacks, signals):
+        """Cost of a sequence of stacks: the net spans between device centres, and the extent
+        counted once for each signal net, so that a narrower cell outweighs a little net length."""
+        where, extent = self.offsets(stacks)
+        ends = {}
+        for stack in stacks:
+            for instance in stack.members():
+                middle = where[instance.name] + self.primitives[instance.name].width // 2
+                for net in instance.pins.values():
+                    if net in signals:
+                        low, high = ends.get(net, (middle, middle))
+                        ends[net] = (min(low, middle), max(high, middle))
+        return sum(high - low for low, high in ends.values()) + extent * len(signals)
+
+
+# Flips
+
+def crossings(placed, kit, signals, bias):
+    """Risers of different nets that face each other across the channel, and the net spans."""
+    space = kit("M1.b")
+    channel = signals | {bias}
+    risers = {"n": [], "p": []}
+    ends = {}
+    for primitive in placed:
+        for t in primitive.terminals:
+            if t.net in channel:
+                risers[t.side].append(t)
+            if t.net in signals:
+                middle = (t.x0 + t.x1) // 2
+                low, high = ends.get(t.net, (middle, middle))
+                ends[t.net] = (min(low, middle), max(high, middle))
+    blocked = facing = 0
+    for t in risers["n"]:
+        for u in risers["p"]:
+            if t.net != u.net and t.x0 < u.x1 + space and u.x0 < t.x1 + space:
+                if u.net == bias:
+                    blocked += 1
+                else:
+                    facing += 1
+    return blocked, facing, sum(high - low for low, high in ends.values())
+
+
+def settle_flips(layouter, block, left, right, singles, flips, kit, signals, bias):
+    """Turn single devices one at a time while that lowers the crossings."""
+    def cost(trial):
+        placed, _ = layouter.arrange(block, left, right, trial)
+        return crossings(placed, kit, signals, bias)
+
+    flips = dict(flips)
+    best = cost(flips)
+    for _ in range(len(singles) + 1):
+        better = False
+        for instance in singles:
+            trial = dict(flips)
+            trial[instance.name] = not trial.get(instance.name, False)
+            found = cost(trial)
+            if found < best:
+                flips, best, better = trial, found, True
+        if not better:
+            break
+    return flips
+
+
+def balance(order, layouter, block, kit, signals, bias):
+    """Split a sequence of stacks between the sides of the block, each side listed outward, where
+    the net spans and the cell width cost least."""
+    best = None
+    for turned, sequence in enumerate((order, order[::-1])):
+        for cut in range(len(sequence) + 1):
+            left, right = list(reversed(sequence[:cut])), sequence[cut:]
+            try:
+                placed, width = layouter.arrange(block, left, right, {})
+            except Overflow:
+                continue
+            cost = crossings(placed, kit, signals, bias)[-1] + width * len(signals)
+            if best is None or (cost, turned, cut) < best[0]:
+                best = ((cost, turned, cut), left, right)
+    if best is None:
+        return [], order
+    return best[1], best[2]
+
+
+def variants(layouter, block, left, right, loose, flips, kit, signals, bias):
+    """Placements to try after the first, each as a function that draws it."""
+    def settled(way, trial_left, trial_right, start):
+        turned = settle_flips(way, block, trial_left, trial_right, loose, start, kit, signals, bias)
+        return way.arrange(block, trial_left, trial_right, turned)
+
+    # The same order with no device above another one that shares no net with it
+    apart = Layouter(layouter.primitives, kit, layouter.gap, layouter.margin, alone=True)
+    yield lambda: settled(apart, left, right, {})
+
+    # Each device turned
+    for instance in loose:
+        turned = {**flips, instance.name: not flips.get(instance.name, False)}
+        yield lambda turned=turned: layouter.arrange(block, left, right, turned)
+
+    # Each pair of neighbouring stacks swapped
+    for side in (right, left):
+        for k in range(len(side) - 1):
+            swapped = list(side)
+            swapped[k], swapped[k + 1] = swapped[k + 1], swapped[k]
+            trial = (left, swapped) if side is right else (swapped, right)
+            yield lambda trial=trial: settled(layouter, *trial, flips)
+
+
+def placements(cell, primitives, kit):
+    """Placements to try in turn, each as placed primitives and the cell width."""
     nets = cell.nets()
-    supplies = {kit.template["nets.ground"], kit.template["nets.power"]}
+    ground, power, bias = (kit.template[f"nets.{k}"] for k in ("ground", "power", "bias"))
+    supplies = {ground, power}
+    signals = nets - supplies - {bias}
+    linked = nets - supplies
     grid = kit.grid
     margin = max(kit.t(f"keepout.{layer}") for p in primitives.values() for layer in p.layers)
     gap = snap_up(2 * margin, 2 * grid)
-    rows = {}
-    for row in ("n", "p"):
-        members = [i for i in cell.instances if primitives[i.name].row == row]
-        rows[row] = place_row(row, members, primitives, nets, gap, supplies)
 
-    # cell width in whole sites
-    site = kit.t("frame.site")
-    needed = max(r.width for r in rows.values()) + 2 * margin
-    width = snap_up(needed, site)
+    rows = {row: [i for i in cell.instances if primitives[i.name].row == row] for row in ("n", "p")}
+    widest = kit.template.max_width()
+    for row, members in rows.items():
+        needed = row_width(members, primitives, gap) + 2 * margin
+        if needed > widest:
+            raise BuildError(f"the {row.upper()} row needs {needed / 1000:.2f} um, wider than the "
+                             f"{widest / 1000:.2f} um that the template draws (frame.max_sites)")
 
-    # centre each row on the axis
-    placed = []
-    for row in rows.values():
-        x = (width - row.width) // 2
-        if (width - row.width) % 2:
-            raise BuildError(f"{row.name.upper()} row is {row.width} nm wide, off the half grid of the axis")
-        for instance, flip in row.items:
-            primitive = primitives[instance.name]
-            placed.append(primitive.placed(x, mirror=flip))
-            x += primitive.width + gap
-    return placed, width
+    parts, singles = split_cell(rows, nets, signals)
+    block = {row: place_row(row, centre, pairs, primitives, gap, supplies) for row, (centre, pairs) in parts.items()}
+    layouter = Layouter(primitives, kit, gap, margin)
+    loose = singles["n"] + singles["p"]
+    if not loose:
+        yield layouter.arrange(block, [], [], {})
+        return
+
+    # Order the stacks by nets, and turn each device while that helps
+    stacks = stack_up(singles, linked)
+    order = chain(stacks, [stack_nets(s, signals) for s in stacks],
+                  lambda trial: layouter.length([stacks[i] for i in trial], signals))
+    if any(row.items for row in block.values()):
+        left, right = balance(order, layouter, block, kit, signals, bias)
+    else:
+        left, right = [], order
+    flips = settle_flips(layouter, block, left, right, loose, {}, kit, signals, bias)
+    yield layouter.arrange(block, left, right, flips)
+
+    # Then other placements, up to the limit, leaving out those that overflow the frame
+    tried = 1
+    for variant in variants(layouter, block, left, right, loose, flips, kit, signals, bias):
+        if tried == ORDER_LIMIT:
+            return
+        try:
+            found = variant()
+        except Overflow:
+            continue
+        tried += 1
+        yield found

@@ -9,11 +9,16 @@ from spandiff.geometry import BuildError, box, centred, snap_up
 SEARCH_LIMIT = 20000
 
 
+class ChannelError(BuildError):
+    """The tracks cannot hold the nets of one placement."""
+
+
 @dataclass
 class Routing:
     rects: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
     segments: dict = field(default_factory=dict)
+    placed: list = field(default_factory=list)
 
 
 def via(kit, x, y, net):
@@ -66,11 +71,25 @@ def span(kit, terminals):
     return x0, x1
 
 
-def clashes(kit, net, first, count, assigned, terminals, spans):
-    """Whether net on tracks first..first+count-1 clashes with nets already assigned."""
+def extent(kit, terminal, first, count):
+    """Metal1 of a terminal and its riser to tracks first..first+count-1, bottom and top."""
+    if terminal.side == "n":
+        return terminal.y0, reach(kit, terminal, first + count - 1)
+    return reach(kit, terminal, first), terminal.y1
+
+
+def apart(kit, t, t_extent, u, u_extent):
+    """Whether the Metal1 of two terminals of different nets keeps M1.b across the channel."""
+    space = kit("M1.b")
+    if t.side == u.side or not (t.x0 < u.x1 + space and u.x0 < t.x1 + space):
+        return True
+    return max(u_extent[0] - t_extent[1], t_extent[0] - u_extent[1]) >= space
+
+
+def clashes(kit, net, first, count, assigned, terminals, spans, obstacles=()):
+    """Whether net on tracks first..first+count-1 clashes with nets already assigned or with supply straps."""
     mine = set(range(first, first + count))
     m2_space = kit("M2.b")
-    m1_space = kit("M1.b")
     for other, (o_first, o_count) in assigned.items():
         theirs = set(range(o_first, o_first + o_count))
         a0, a1 = spans[net]
@@ -78,20 +97,19 @@ def clashes(kit, net, first, count, assigned, terminals, spans):
         if mine & theirs and a0 < b1 + m2_space and b0 < a1 + m2_space:
             return True
         for t in terminals[net]:
+            t_extent = extent(kit, t, first, count)
             for u in terminals[other]:
-                if t.side == u.side or not (t.x0 < u.x1 + m1_space and u.x0 < t.x1 + m1_space):
-                    continue
-                low, high = (t, u) if t.side == "n" else (u, t)
-                low_first, low_count = (first, count) if low is t else (o_first, o_count)
-                high_first = first if high is t else o_first
-                top = reach(kit, low, low_first + low_count - 1)
-                bottom = reach(kit, high, high_first)
-                if bottom - top < m1_space:
+                if not apart(kit, t, t_extent, u, extent(kit, u, o_first, o_count)):
                     return True
+    for t in terminals[net]:
+        t_extent = extent(kit, t, first, count)
+        for u in obstacles:
+            if not apart(kit, t, t_extent, u, (u.y0, u.y1)):
+                return True
     return False
 
 
-def assign(kit, nets, terminals, spans, needs, fixed):
+def assign(kit, nets, terminals, spans, needs, fixed, obstacles=()):
     channel = kit.template.channel()
     order = sorted(nets, key=lambda n: (-needs[n], spans[n][0], n))
     tries = [0]
@@ -101,13 +119,14 @@ def assign(kit, nets, terminals, spans, needs, fixed):
             return dict(assigned)
         tries[0] += 1
         if tries[0] > SEARCH_LIMIT:
-            raise BuildError(f"the channel search gave up after {SEARCH_LIMIT} tries on nets {', '.join(sorted(nets))}")
+            raise ChannelError(f"the channel search gave up after {SEARCH_LIMIT} tries on nets "
+                               f"{', '.join(sorted(nets))}")
         net = order[index]
         count = needs[net]
         has_p = any(t.side == "p" for t in terminals[net])
         starts = range(channel[0], channel[-1] - count + 2)
         for first in (reversed(starts) if has_p else starts):
-            if clashes(kit, net, first, count, assigned, terminals, spans):
+            if clashes(kit, net, first, count, assigned, terminals, spans, obstacles):
                 continue
             assigned[net] = (first, count)
             found = search(index + 1, assigned)
@@ -118,12 +137,113 @@ def assign(kit, nets, terminals, spans, needs, fixed):
 
     found = search(0, dict(fixed))
     if found is None:
-        raise BuildError(f"the channel's {len(channel)} tracks cannot hold nets {', '.join(sorted(nets))}")
+        raise ChannelError(f"the channel's {len(channel)} tracks cannot hold nets {', '.join(sorted(nets))}")
     return found
 
 
+# Gate pads
+
+def extremes(kit, terminal, supplies, bias):
+    """Metal1 extents of a terminal with its riser on the nearest and on the farthest track it could take."""
+    if terminal.net in supplies:
+        return (terminal.y0, terminal.y1), (terminal.y0, terminal.y1)
+    if terminal.net == bias:
+        fixed = extent(kit, terminal, kit.template["tracks.bias"], 1)
+        return fixed, fixed
+    channel = kit.template.channel()
+    low, high = (extent(kit, terminal, k, 1) for k in (channel[0], channel[-1]))
+    return (low, high) if terminal.side == "n" else (high, low)
+
+
+def threat(kit, pad, terminals, supplies, bias):
+    """How a pad riser meets other nets across the channel: 2 always clashes, 1 may clash, 0 never."""
+    pad_near, pad_far = extremes(kit, pad, supplies, bias)
+    worst = 0
+    for u in terminals:
+        if u.net == pad.net or u.side == pad.side:
+            continue
+        near, far = extremes(kit, u, supplies, bias)
+        if not apart(kit, pad, pad_near, u, near):
+            return 2
+        if not apart(kit, pad, pad_far, u, far):
+            worst = 1
+    return worst
+
+
+def several_fingers(primitive):
+    return sum(t.kind == "sd" for t in primitive.terminals) > 2
+
+
+def single_pads(kit, placed, supplies, bias, least, keeps):
+    """Leave out the pad of each gate whose riser meets other nets at least as badly as least,
+    where the other pad of the gate meets them less badly."""
+    terminals = [t for p in placed for t in p.terminals]
+    result = []
+    for primitive in placed:
+        pads = [t for t in primitive.terminals if t.kind == "gate"]
+        if len(pads) != 2 or keeps(primitive) or pads[0].net in supplies:
+            result.append(primitive)
+            continue
+        ranks = [threat(kit, pad, terminals, supplies, bias) for pad in pads]
+        high = max(ranks)
+        if high >= least and min(ranks) < high:
+            primitive = primitive.without(pads[ranks.index(high)])
+        result.append(primitive)
+    return result
+
+
+def join_vias(kit, routing):
+    """Bridge the risers of one net whose vias on a track come closer than V1.b, and keep only the
+    vias that V1.b allows; a riser without its own via then reaches the track through the bridge."""
+    space = kit("V1.b")
+    risers = [r for r in routing.rects if r.layer == "Metal1" and r.net]
+    rows = {}
+    for r in routing.rects:
+        if r.layer == "Via1":
+            rows.setdefault((r.net, r.y0), []).append(r)
+    dropped = set()
+    for vias in rows.values():
+        vias.sort(key=lambda r: (r.x0, r.x1))
+        kept = vias[0]
+        for before, after in zip(vias, vias[1:]):
+            if after.x0 - before.x1 < space:
+                a, b = (next(r for r in risers if r.net == v.net and r.x0 <= v.x0 and v.x1 <= r.x1
+                             and r.y0 <= v.y0 and v.y1 <= r.y1) for v in (before, after))
+                routing.rects.append(box("Metal1", min(a.x0, b.x0), max(a.y0, b.y0), max(a.x1, b.x1),
+                                         min(a.y1, b.y1), after.net))
+            if after.x0 - kept.x1 >= space:
+                kept = after
+            else:
+                dropped.add(id(after))
+    routing.rects = [r for r in routing.rects if id(r) not in dropped]
+
+
 def route(placed, cell, kit):
-    routing = Routing()
+    ground, power, bias = (kit.template[f"nets.{k}"] for k in ("ground", "power", "bias"))
+    for primitive in placed:
+        for t in primitive.terminals:
+            if t.net in (ground, power) and (t.side == "n") != (t.net == ground):
+                rail = ground if t.side == "n" else power
+                raise BuildError(f"{primitive.name}: a terminal on {t.net} in the {t.side.upper()} row, "
+                                 f"which reaches only the {rail} rail")
+
+    # Contact a gate at one pad only where the other pad's riser would clash with
+    # another net across the channel: first where it always would, then where it
+    # may for single-finger gates, then for every gate. Both pads keep their poly.
+    supplies = {ground, power}
+    stages = [(2, lambda p: False), (1, several_fingers), (1, lambda p: False)]
+    failure = None
+    for least, keeps in stages:
+        trial = single_pads(kit, placed, supplies, bias, least, keeps)
+        try:
+            return draw(trial, cell, kit)
+        except ChannelError as error:
+            failure = failure or error
+    raise failure
+
+
+def draw(placed, cell, kit):
+    routing = Routing(placed=placed)
     ground, power, bias = (kit.template[f"nets.{k}"] for k in ("ground", "power", "bias"))
     by_net = {}
     for primitive in placed:
@@ -132,19 +252,24 @@ def route(placed, cell, kit):
 
     # supplies and the bias rail
     signals = {}
+    obstacles = []
     for net, terminals in by_net.items():
         if net in (ground, power):
             for t in terminals:
-                if (t.side == "n") != (net == ground):
-                    raise BuildError(f"{net}: a {t.side.upper()}-row terminal cannot reach its rail")
                 to_rail(kit, t, routing)
+            obstacles += terminals
         elif net == bias:
+            # A P-row terminal reaches down across the channel to its via on the bias track
             for t in terminals:
-                if t.side != "n":
-                    raise BuildError(f"{net}: only N-row terminals reach the bias rail")
                 bias_strap(kit, t, routing)
         else:
             signals[net] = terminals
+
+    # Keep supply terminals clear of the VBN risers that cross the channel
+    for t in by_net.get(bias, []):
+        for u in obstacles:
+            if not apart(kit, t, extent(kit, t, kit.template["tracks.bias"], 1), u, (u.y0, u.y1)):
+                raise ChannelError(f"a {bias} riser meets a {u.net} terminal across the channel")
 
     # channel tracks
     spans = {net: span(kit, ts) for net, ts in signals.items()}
@@ -154,7 +279,7 @@ def route(placed, cell, kit):
     if by_net.get(bias):
         fixed[bias] = (kit.template["tracks.bias"], 1)
         spans[bias] = span(kit, by_net[bias])
-    assigned = assign(kit, list(signals), {**signals, bias: by_net.get(bias, [])}, spans, needs, fixed)
+    assigned = assign(kit, list(signals), {**signals, bias: by_net.get(bias, [])}, spans, needs, fixed, obstacles)
     for net, terminals in signals.items():
         first, count = assigned[net]
         tracks = list(range(first, first + count))
@@ -169,4 +294,5 @@ def route(placed, cell, kit):
         routing.segments[net] = [box("Metal2", x0, kit.template.track_y(k) - half,
                                      x1, kit.template.track_y(k) + half, net) for k in tracks]
         routing.rects += routing.segments[net]
+    join_vias(kit, routing)
     return routing

@@ -11,6 +11,7 @@ DEFAULT = ROOT / "template" / "diff.toml"
 CORE_SITE = (480, 3780)
 
 TRACK_INDICES = ("lowest", "highest", "bias", "channel_lowest", "channel_highest")
+COUNTS = ("frame.max_sites",)
 RAILS = ("VSS", "VDD")
 
 # Rows beyond this count make the rail vias an array that V1.b1 spaces wider
@@ -63,6 +64,9 @@ class Template:
 
     def channel(self):
         return list(range(self["tracks.channel_lowest"], self["tracks.channel_highest"] + 1))
+
+    def max_width(self):
+        return self["frame.max_sites"] * self.nm("frame.site")
 
 
 def load_template(path=None, rules=None):
@@ -149,7 +153,7 @@ class _Holds:
 def _lengths(data, prefix=""):
     for name, value in data.items():
         key = f"{prefix}{name}"
-        if key == "rail_budget" or key in (f"tracks.{index}" for index in TRACK_INDICES):
+        if key == "rail_budget" or key in COUNTS or key in (f"tracks.{index}" for index in TRACK_INDICES):
             continue
         if isinstance(value, dict):
             yield from _lengths(value, f"{key}.")
@@ -175,6 +179,9 @@ def _hold_grid(holds, template, grid):
 def _hold_frame(holds):
     t = holds.t
     height = t("frame.height")
+    sites = holds.template["frame.max_sites"]
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+        raise TemplateError(f"{holds.template.path.name}: frame.max_sites is {sites!r}, not a whole number of sites")
     site_width, row_height = CORE_SITE
     holds.equal(["frame.site"], "the site width", t("frame.site"), "the kit CoreSite width", site_width)
     holds.equal(["frame.kit_row"], "the kit row", t("frame.kit_row"), "the kit CoreSite height", row_height)

@@ -2,13 +2,17 @@
 
 import ast
 import math
+import os
 from pathlib import Path
 
 import pytest
 
 from spandiff.cell import build_layout
 from spandiff.cli import main
+from spandiff.devices import Kit, primitive
 from spandiff.geometry import BuildError
+from spandiff.netlist import parse_netlist
+from spandiff.route import route
 from spandiff.rules import load_rules
 from spandiff.template import load_template
 
@@ -16,12 +20,19 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "build"
 BUFFER = ROOT / "cells" / "cml_buf_1.spice"
 GEOMETRY = ["devices.py", "place.py", "route.py", "cell.py"]
+KIT_CDL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
+
+# Space rules between shapes of different nets: the plain space, the space to a wide line, and
+# how wide a line must be for it, with the parallel run past which it applies (SG13G2 Main DRC
+# Rules, Metal1 and Metal2)
+SPACES = {"Metal1": ("M1.b", "M1.e", 0.3), "Metal2": ("M2.b", "M2.e", 0.39), "Via1": ("V1.b", None, None)}
+WIDE_RUN = 1.0
 
 # numbers that are no lengths: unit steps, halves, pairs, nm per um, and rounding digits
 PLAIN_NUMBERS = {0, 1, 2, 1000, 6}
 
-# module constants that hold no length: the GDS database units and a search count
-NAMED_NUMBERS = {"GDS_UNIT", "GDS_PRECISION", "SEARCH_LIMIT"}
+# module constants that hold no length: the GDS database units and two search counts
+NAMED_NUMBERS = {"GDS_UNIT", "GDS_PRECISION", "SEARCH_LIMIT", "ORDER_LIMIT"}
 
 
 @pytest.fixture(scope="module")
@@ -46,6 +57,52 @@ def nm(value):
 
 def shapes(layout, layer, net=None):
     return [r for r in layout.rects if r.layer == layer and (net is None or r.net == net)]
+
+
+def too_close(rects, rules):
+    """Pairs of shapes on one layer that belong to different nets and touch or break the layer's
+    space; vias keep V1.b whatever their nets."""
+    found = []
+    for layer, (plain, wide, line) in SPACES.items():
+        drawn = [r for r in rects if r.layer == layer and r.net]
+        for i, a in enumerate(drawn):
+            for b in drawn[i + 1:]:
+                if a.net == b.net and layer != "Via1" or a == b:
+                    continue
+                space = nm(rules[plain])
+                run = max(min(a.x1, b.x1) - max(a.x0, b.x0), min(a.y1, b.y1) - max(a.y0, b.y0))
+                widest = max(min(a.width, a.height), min(b.width, b.height))
+                if wide and widest > nm(line) and run > nm(WIDE_RUN):
+                    space = nm(rules[wide])
+                dx = max(b.x0 - a.x1, a.x0 - b.x1, 0)
+                dy = max(b.y0 - a.y1, a.y0 - b.y1, 0)
+                if math.hypot(dx, dy) < space:
+                    found.append((a, b))
+    return found
+
+
+def extents(layout):
+    """Each device's x range in the drawn cell."""
+    return {p.name: (min(r.x0 for r in p.rects), max(r.x1 for r in p.rects)) for p in layout.placed}
+
+
+def check_drawn(layout, rules):
+    close = too_close(layout.rects, rules)
+    assert not close, f"{len(close)} pairs of shapes too close, first {close[0]}"
+    for port in layout.ports:
+        assert layout.pins.get(port), f"port {port} has no pin"
+
+
+def check_stacked(layout):
+    """Each PMOS sits above the NMOS that shares its gate net."""
+    where = extents(layout)
+    devices = layout.netlist.instances
+    for p in (i for i in devices if i.device == "sg13_lv_pmos"):
+        n = next(i for i in devices if i.device == "sg13_lv_nmos" and i.pins["g"] == p.pins["g"])
+        middle = sum(where[p.name]) / 2
+        print(f"  {p.name} at {middle / 1000:.2f} um over {n.name} at "
+              f"{where[n.name][0] / 1000:.2f} to {where[n.name][1] / 1000:.2f} um")
+        assert where[n.name][0] <= middle <= where[n.name][1], f"{p.name} is not above {n.name}"
 
 
 @pytest.mark.parametrize("module", GEOMETRY)
@@ -154,7 +211,6 @@ def test_layout_is_mirror_symmetric(buffer):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("no_partner.spice", "no mirror partner"),
     ("body_on_vdd.spice", "XM1: body is VDD"),
     ("no_vbn.spice", "needs a port VBN"),
     ("riser_too_wide.spice", "XM1: its current needs Metal1 wider"),
@@ -162,12 +218,123 @@ def test_layout_is_mirror_symmetric(buffer):
     ("rppd_few_contacts.spice", "XR1: its heads hold 1 contacts"),
     ("too_many_nets.spice", "cannot hold nets"),
     ("rppd_too_wide.spice", "XR1: w 2.275 with its SalBlock and pSD margins is wider than the P row"),
+    ("nmos_on_vdd.spice", "XM1: a terminal on VDD in the N row, which reaches only the VSS rail"),
+    ("pmos_on_vss.spice", "XM2: a terminal on VSS in the P row, which reaches only the VDD rail"),
+    ("single_too_many_nets.spice", "cannot hold nets A, B, C, P, Q, R in any of the"),
 ])
 def test_bad_cell_stops_the_build(case, message, rules, template):
     print("building", case)
     with pytest.raises(BuildError) as error:
         build_layout(CASES / case, rules, template)
     assert message in str(error.value)
+
+
+# Singles
+
+def test_buffer_keeps_its_spaces(buffer, rules):
+    check_drawn(buffer, rules)
+
+
+def test_lone_device_sits_beside_the_pair(rules, template):
+    layout = build_layout(CASES / "no_partner.spice", rules, template)
+    check_drawn(layout, rules)
+    where = extents(layout)
+    print("lone device beside the pair:", {name: (x0 / 1000, x1 / 1000) for name, (x0, x1) in where.items()})
+    assert where["XM1"][0] + where["XM2"][1] == layout.width
+    assert where["XM3"][0] >= where["XM2"][1] or where["XM3"][1] <= where["XM1"][0]
+
+
+@pytest.mark.parametrize("case", ["cmos_inv_1.spice", "cmos_buf_1.spice", "cmos_nand2_1.spice"])
+def test_cmos_cell_is_placed_by_nets(case, rules, template):
+    layout = build_layout(CASES / case, rules, template)
+    print(f"{layout.name}: {layout.width / 1000:.2f} um wide")
+    check_drawn(layout, rules)
+    check_stacked(layout)
+
+
+def kit_subcircuit(name):
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / KIT_CDL
+    assert path.is_file(), f"{path}: no such file"
+    lines = path.read_text().splitlines()
+    starts = [i for i, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", f"sg13g2_{name}"]]
+    assert len(starts) == 1, f"{path} holds {len(starts)} subcircuits sg13g2_{name}"
+    ends = [i for i in range(starts[0], len(lines)) if lines[i].strip().upper() == ".ENDS"]
+    assert ends, f"{path}: sg13g2_{name} has no .ENDS"
+    return lines[starts[0]:ends[0] + 1]
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_1"])
+def test_kit_sized_cmos_cell_builds(name, tmp_path, rules, template):
+    lines = kit_subcircuit(name)
+    header = lines[0].split()
+    header[1] = f"kit_sized_{name}"
+    path = tmp_path / f"kit_sized_{name}.cdl"
+    path.write_text("\n".join([" ".join(header + ["VBN"])] + lines[1:]) + "\n")
+    print(f"building kit_sized_{name} from the kit's sg13g2_{name}")
+    layout = build_layout(path, rules, template)
+    assert [i.name for i in layout.netlist.instances] == [line.split()[0] for line in lines[1:-1]
+                                                          if not line.startswith("*")]
+    check_drawn(layout, rules)
+    check_stacked(layout)
+
+
+@pytest.mark.parametrize("case", [CASES / "vbn_amplifier.spice", CASES / "vbn_p_gate.spice", ROOT / "cells" / "cml_bias_1.spice"],
+                         ids=["vbn_amplifier", "vbn_p_gate", "cml_bias_1"])
+def test_vbn_reaches_down_from_the_p_row(case, rules, template):
+    layout = build_layout(case, rules, template)
+    print(f"{layout.name}: {layout.width / 1000:.2f} um wide")
+    check_drawn(layout, rules)
+    y = template.track_y(template["tracks.bias"])
+    on_track = [r for r in layout.rects if r.layer in ("Via1", "Metal2") and r.y0 < y < r.y1]
+    assert {r.net for r in on_track} == {"VBN"}
+    vias = [r for r in on_track if r.layer == "Via1"]
+    p_row = template.nm("row.p.activ_y0")
+    drops = [r for r in shapes(layout, "Metal1", "VBN") if r.y1 > p_row
+             and any(r.x0 <= v.x0 and v.x1 <= r.x1 and r.y0 <= v.y0 for v in vias)]
+    assert drops, "no VBN riser runs from the P row down to the bias track"
+
+
+def test_gate_is_contacted_at_one_pad_beside_a_vbn_riser(rules, template):
+    text = (".subckt pads Y A B VBN VDD VSS\n"
+            "XMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1\n"
+            "XMP0 VBN B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1\n"
+            ".ends pads\n")
+    cell = parse_netlist(text, frame=("VBN", "VDD", "VSS"))
+    kit = Kit(rules, template)
+    n, p = (primitive(i, cell, kit) for i in cell.instances)
+
+    # Put the PMOS drain on VBN right above the left gate pad of the NMOS
+    pads = sorted((t for t in n.terminals if t.kind == "gate"), key=lambda t: t.x0)
+    drain = next(t for t in p.terminals if t.net == "VBN")
+    shift = (pads[0].x0 + pads[0].x1) // 2 - (drain.x0 + drain.x1) // 2
+    x = -shift + nm(template["frame.site"])
+    routing = route([n.placed(x), p.placed(x + shift)], cell, kit)
+
+    nmos = next(q for q in routing.placed if q.name == "XMN0")
+    contacted = [t for t in nmos.terminals if t.kind == "gate"]
+    print("NMOS gate contacted at", [(t.x0 + x) / 1000 for t in contacted])
+    assert [t.x0 for t in contacted] == [pads[1].x0 + x]
+    poly_pads = [r for r in nmos.rects if r.layer == "GatPoly" and r.y0 == template.nm("row.n.pad_y0")]
+    assert len(poly_pads) == 1 and poly_pads[0].width == n.width
+    rects = routing.rects + [r for q in routing.placed for r in q.rects]
+    assert not too_close(rects, rules)
+
+
+def test_row_past_the_widest_block_stops(tmp_path, capsys):
+    assert main(["build", str(CASES / "row_overflow.spice"), "--out", str(tmp_path)]) == 1
+    assert not [p for p in tmp_path.rglob("*") if p.is_file()]
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert error.count("\n") == 1
+    assert "the N row needs 60.01 um, wider than the 60.00 um that the template draws (frame.max_sites)" in error
+
+
+def test_row_at_the_widest_block_builds(rules, template):
+    layout = build_layout(CASES / "row_at_limit.spice", rules, template)
+    assert layout.width == template.max_width() == nm(60.0)
+    check_drawn(layout, rules)
 
 
 def test_widest_rppd_fits(rules, template):

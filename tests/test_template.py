@@ -96,6 +96,12 @@ def test_api_unchanged():
     assert "tracks.nothing" not in template
 
 
+def test_widest_block():
+    template = load_template()
+    print(f"widest block {template['frame.max_sites']} sites, {template.max_width() / 1000:.2f} um")
+    assert template.max_width() == 125 * 480
+
+
 def test_core_site_matches_kit():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
@@ -331,7 +337,7 @@ def test_garbled_toml_fails(tmp_path, rules):
 
 
 @pytest.mark.parametrize("key", ["row.n.pad_y0", "rail.VDD.via_y", "tracks.bias", "keepout.halo",
-                                 "rail_budget.feed_ma", "tie.well.inset"])
+                                 "rail_budget.feed_ma", "tie.well.inset", "frame.max_sites"])
 def test_missing_entry_fails(tmp_path, rules, key):
     with pytest.raises(TemplateError, match=re.escape(f"no entry {key}")):
         load_template(variant(tmp_path, {key: None}), rules)
@@ -343,6 +349,9 @@ def test_missing_entry_fails(tmp_path, rules, key):
     ("rail.VSS.via_y", "[]"),
     ("rail.VSS.via_y", '["low", 0.72]'),
     ("tracks.bias", "10.0"),
+    ("frame.max_sites", "0"),
+    ("frame.max_sites", "125.0"),
+    ("frame.max_sites", '"wide"'),
 ])
 def test_entry_of_wrong_type_fails(tmp_path, rules, key, value):
     with pytest.raises(TemplateError, match=re.escape(key)):
