@@ -1,18 +1,26 @@
 # spandiff
 
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PYTHON := .venv/bin/python
+ENVIRONMENT := .venv/ready
 SIGNOFF ?= signoff
 CONFIG := signoff/spandiff.toml
-CELLS := cml_buf_1
+CELLS := cml_buf_1 cml_bias_1
 NETLISTS := $(CELLS:%=cells/%.spice)
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells views pictures check-rules unit extract char signoff test clean
+.PHONY: all cells views pictures check-rules unit extract char startup signoff test clean
 
 all: cells
 
+# Python environment
+# Remove the environment when the install fails, so that the next run builds it afresh. Without HOME, pip would put its cache in /.cache.
+$(ENVIRONMENT):
+	rm -rf .venv
+	python3 -m venv .venv && .venv/bin/python -m pip install -q --disable-pip-version-check --no-cache-dir gdstk numpy pytest || { rm -rf .venv; exit 1; }
+	touch $@
+
 # draw every cell from its netlist into build/gds, build/lef and build/cdl
-cells:
+cells: $(ENVIRONMENT)
 	$(PYTHON) -m spandiff build $(NETLISTS)
 
 # copy the built LEF and CDL over the committed views
@@ -28,28 +36,33 @@ pictures: cells
 	done
 
 # compare the rule table with the values that the kit deck enforces
-check-rules:
+check-rules: $(ENVIRONMENT)
 	$(PYTHON) -m spandiff.rules check
 
-unit:
+unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
 extract: cells
 	$(SIGNOFF) extract $(CONFIG)
 
-# measure cml_buf_1 at both corners, schematic and extracted, into doc/datasheet.md
-char: extract
+# measure cml_buf_1 and cml_bias_1 at both corners, schematic and extracted, into doc/datasheet.md
+char: extract $(ENVIRONMENT)
 	$(PYTHON) -m spandiff.char --jobs $(JOBS)
+
+# the start-up current out of the zero-current state of each cell that names one
+startup: $(ENVIRONMENT)
+	$(PYTHON) -m spandiff.char.startup cells/cml_bias_1.spice
 
 signoff: cells
 	$(SIGNOFF) run $(CONFIG)
 
 # what CI runs; the pending list is printed whatever the verdict
-test:
+test: $(ENVIRONMENT)
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
 	[ $$status -ne 0 ] || $(SIGNOFF) extract $(CONFIG) || status=1; \
 	[ $$status -ne 0 ] || $(PYTHON) -m spandiff.char --jobs $(JOBS) || status=1; \
+	$(MAKE) --no-print-directory startup || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	[ $$status -ne 0 ] || $(SIGNOFF) run $(CONFIG) || status=1; \
 	[ $$status -ne 0 ] || $(PYTHON) -m spandiff.char.compare || status=1; \

@@ -6,9 +6,8 @@ VSS vss 0 0
 VDDT vddt 0 {vdd}
 VSST vsst 0 0
 
-* VBN stand-in for cml_bias_1
-IBN vdd vbn dc 50u
-XMBN vbn vbn vss vss sg13_lv_nmos w=16.32u l=0.3u ng=6 m=1
+* One bias cell feeds the VBN rail of every buffer
+XBIAS vbn vdd vss cml_bias_1
 
 * One rising and one falling input edge, 0.38 V differential at CML levels
 VCTL ctl 0 dc -1 pulse(-1 1 200p 30p 30p 970p 2n)

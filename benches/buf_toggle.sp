@@ -1,16 +1,15 @@
 * cml_buf_1 output amplitude at one toggle frequency
 
 * spandiff.char.toggle sets freq (Hz) and periods, and includes the corner and the cells.
-* The stand-in's VBN takes several nanoseconds to settle once the tails switch, so each run
-* toggles for 10 ns before the two periods that it measures.
+* VBN moves by a few millivolts once the tails switch and settles within nanoseconds, so each
+* run toggles for 10 ns before the two periods that it measures.
 
 * Supplies
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* VBN stand-in for cml_bias_1
-IBN vdd vbn dc 50u
-XMBN vbn vbn vss vss sg13_lv_nmos w=16.32u l=0.3u ng=6 m=1
+* One bias cell feeds the VBN rail of every buffer
+XBIAS vbn vdd vss cml_bias_1
 
 * Square wave at freq, 0.38 V differential at CML levels
 VCTL ctl 0 dc -1 pulse(-1 1 0 {0.1 / freq} {0.1 / freq} {0.4 / freq} {1 / freq})

@@ -7,7 +7,8 @@ the project took and the test or sign-off check that covers the fix. When a
 part is not built yet, the last column says so and names the row of
 ``signoff/pending`` that stays open until the part is built. Findings R1 to R11
 are those of the Design review of the first plan. Cases S1 to S4 were raised
-after it, and their table adds a status.
+after it, and D1 and D2 come from the Review of the placement and bias change.
+Those two tables add a status.
 
 First design review
 -------------------
@@ -26,14 +27,14 @@ First design review
        the rppd loads 9 % more resistance, and the cml_buf_1 swing reached
        0.451 V against 0.44 V.
      - medium
-     - The swing window is 0.34 to 0.46 V, and the typical swing is centred
-       near 0.38 V. The operating-point study ``study/buf_op.md`` gives
-       0.380 V typical and 0.377 V slow with a stand-in bias.
-     - Spec row buf_swing, met at both corners by ``benches/buf.sp`` on the
-       extracted cell (0.377 V typical, 0.368 V slow, ``doc/datasheet.md``),
-       still with the stand-in bias. The joint study with cml_bias_1 and
-       to_cml_swing are pending (``plan:cell:cml_bias_1``,
-       ``plan:cell:cmos_to_cml_1``).
+     - The swing window is 0.34 to 0.46 V. cml_bias_1 and the buffer were
+       studied together at both corners before layout
+       (``study/bias_op.md``): the tail falls by 6.4 % from the typical to
+       the slow corner, and the swing is 0.365 V typical and 0.372 V slow.
+     - Spec rows buf_swing and bias_tail, met at both corners with
+       cml_bias_1 feeding the extracted buffer (swing 0.362 V typical and
+       0.368 V slow, ``doc/datasheet.md``). to_cml_swing is pending
+       (``plan:cell:cmos_to_cml_1``).
    * - R2
      - With body effect the pair leaves the 40/0.3 tail at its knee at the
        slow corner, and the mirror loses 14 % (344 to 365 uA against a
@@ -41,12 +42,12 @@ First design review
      - medium
      - The tail is 130.56/0.3 in 48 fingers of 2.72 um, since the plan's
        60/0.3 still gave a Vdsat of 0.189 V at the slow corner against
-       0.17 V. The mirror diode uses the finger width of the tail.
-     - ``study/buf_op.md`` (Vdsat 0.166 V, tail 422 uA typical and 381 uA
-       slow with the stand-in bias) and ``tests/test_run_buf_op.py``. Spec
-       row buf_tail is met at both corners with the stand-in bias (421.3 uA
-       typical, 379.2 uA slow, ``doc/datasheet.md``). bias_tail and the
-       tail fed by cml_bias_1 are pending (``plan:cell:cml_bias_1``).
+       0.17 V. cml_bias_1 sets VBN through a replica on 12 of those fingers,
+       held at the tail's own drain voltage.
+     - ``study/buf_op.md`` (Vdsat 0.166 V at the slow corner, replica within
+       1 mV of the tail node) and ``tests/test_run_buf_op.py``. Spec rows
+       buf_tail and bias_tail are met at both corners (406.0 uA typical and
+       379.1 uA slow in the buf bench, ``doc/datasheet.md``).
    * - R3
      - In cmos_to_cml_1 the complementary inputs cross at 0.54 V, where the
        tail current falls to 138 uA and the output common mode jumps about
@@ -187,3 +188,52 @@ Second review of the plan
        under test through two cml_buf_1 stages and load it with a third,
        each output with 5 fF more. The converters' benches are not built
        yet (``plan:cell:cml_to_cmos_1``, ``plan:cell:cmos_to_cml_1``).
+
+Review of the placement and bias change
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 10 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Status
+     - Covered by
+   * - D1
+     - A replica removes the stand-in's Vds offset, so the spread of a
+       beta-multiplier reference reaches the tail. At a slow-to-typical
+       ratio of 1.10 to 1.17 the slow tail reached 441 to 468 uA and the
+       slow swing 0.451 to 0.477 V.
+     - medium
+     - cml_bias_1 is a beta multiplier with its rppd in the source of the
+       wider PMOS, which works in moderate inversion. Its current changes by
+       -0.2 % from the typical to the slow corner, and the tail by -6.4 %
+       (ratio 0.936), with a typical swing of 0.365 V (``study/bias_op.md``,
+       schematic). A PMOS-input amplifier sets VBN until the source of a
+       replica pair half equals that of a reference branch, so a quarter of
+       the tail runs at the tail's own drain voltage (within 1 mV of the
+       buffer's tail node). Rail feeds are counted at 460 uA a buffer.
+     - fixed
+     - ``study/bias_op.md`` and ``tests/test_run_bias_op.py`` hold the ratio
+       to at most 1.12 and the typical swing to 0.35 to 0.39 V. Spec rows
+       buf_swing, buf_tail and bias_tail at both corners, with cml_bias_1
+       feeding the buffer in every bench (``doc/datasheet.md``).
+       ``tests/test_template.py`` holds the rail rating against the 1.6 mA
+       feed budget.
+   * - D2
+     - At 11.34 um height and 300 um² the N row holds at most 32 tail
+       fingers of 0.3 um, and 87.04/0.3 in 32 fingers has a slow Vdsat of
+       0.177 to 0.179 V. A re-size bound only by buf_tail and buf_swing
+       picks a 3-finger tail in triode with nothing failing.
+     - medium
+     - The re-size is to keep a Vdsat of at most 0.17 V at the slow current
+       that cml_bias_1 delivers, and the tail may use 0.13 um.
+     - not built yet
+     - The operating-point study ``study/buf_op.md`` gives the tail's Vdsat
+       at the slow corner with cml_bias_1 feeding it (0.166 V at
+       130.56/0.3). The re-size and the area figure
+       ``cml_buf_1.area_um2`` within 300 um² are pending
+       (``plan:cell:cml_buf_1``).

@@ -2,6 +2,7 @@
 
 .include corner.inc
 .include cml_buf_1.spice
+.include cml_bias_1_sense.spice
 
 .param in_swing=0.38
 
@@ -12,13 +13,15 @@ VA a 0 {vdd}
 VAN a_n 0 {vdd-in_swing}
 VX x 0 {vdd-in_swing/2}
 
-* VBN stand-in
-IBN vdd vbn dc 50u
-XMBN vbn vbn vss vss sg13_lv_nmos w=16.32u l=0.3u ng=6 m=1
+* Bias cell, with the source of XMNT on a port of its own
+VMNT xmnt_s 0 0
+XBIAS vbn vdd vss xmnt_s cml_bias_1
 
-* Buffers
-XDUT a a_n y y_n vbn vdd vss cml_buf_1
-XCROSS x x y_x y_n_x vbn vdd vss cml_buf_1
+* Buffers, each on its own ground
+VTAIL tail_gnd 0 0
+VCROSS cross_gnd 0 0
+XDUT a a_n y y_n vbn vdd tail_gnd cml_buf_1
+XCROSS x x y_x y_n_x vbn vdd cross_gnd cml_buf_1
 
 .control
 set num_threads=1
@@ -26,7 +29,7 @@ set rndseed=1
 op
 
 * Static levels
-let tail_ua = @n.xdut.xm3.nsg13_lv_nmos[ids] * 1e6
+let tail_ua = i(vtail) * 1e6
 let swing_v = v(vdd) - v(y_n)
 let high_drop_v = v(vdd) - v(y)
 let out_cm_v = (v(y) + v(y_n)) / 2
@@ -46,7 +49,7 @@ echo figure vbn_v $&vbn_v
 echo figure load_ohm $&load_ohm
 
 * Inputs at the crossing
-let cross_tail_ua = @n.xcross.xm3.nsg13_lv_nmos[ids] * 1e6
+let cross_tail_ua = i(vcross) * 1e6
 let cross_out_cm_v = (v(y_x) + v(y_n_x)) / 2
 let cross_tail_vds_v = v(xcross.tail)
 let cross_tail_vdsat_v = @n.xcross.xm3.nsg13_lv_nmos[vdss]
@@ -57,15 +60,19 @@ echo figure cross_tail_vds_v $&cross_tail_vds_v
 echo figure cross_tail_vdsat_v $&cross_tail_vdsat_v
 echo figure cross_pair_vgs_v $&cross_pair_vgs_v
 
-* Mirror geometry
+* Replica tail
+let replica_ua = i(vmnt) * 1e6
+let replica_vds_v = v(xbias.t)
 let tail_w = @n.xdut.xm3.nsg13_lv_nmos[w]
 let tail_nf = @n.xdut.xm3.nsg13_lv_nmos[nf]
-let diode_w = @n.xmbn.nsg13_lv_nmos[w]
-let diode_nf = @n.xmbn.nsg13_lv_nmos[nf]
-let mirror_ratio = tail_w / diode_w
-let finger_ratio = (tail_w / tail_nf) / (diode_w / diode_nf)
-let length_ratio = @n.xdut.xm3.nsg13_lv_nmos[l] / @n.xmbn.nsg13_lv_nmos[l]
-echo figure mirror_ratio $&mirror_ratio
+let replica_w = @n.xbias.xmnt.nsg13_lv_nmos[w]
+let replica_nf = @n.xbias.xmnt.nsg13_lv_nmos[nf]
+let width_ratio = tail_w / replica_w
+let finger_ratio = (tail_w / tail_nf) / (replica_w / replica_nf)
+let length_ratio = @n.xdut.xm3.nsg13_lv_nmos[l] / @n.xbias.xmnt.nsg13_lv_nmos[l]
+echo figure replica_ua $&replica_ua
+echo figure replica_vds_v $&replica_vds_v
+echo figure width_ratio $&width_ratio
 echo figure finger_ratio $&finger_ratio
 echo figure length_ratio $&length_ratio
 .endc

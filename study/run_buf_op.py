@@ -2,99 +2,57 @@
 # cml_buf_1 operating-point study
 
 import argparse
-import math
+import datetime
 import os
-import shutil
-import subprocess
 import sys
-import tempfile
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from spandiff.char.spice import CharError, figure_value, load_corners, ngspice_version  # noqa: E402
+from spandiff.char.spice import ngspice_version  # noqa: E402
+from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
+from study import opstudy  # noqa: E402
+from study.opstudy import StudyError, corner_include  # noqa: E402, F401
 
 DECK = ROOT / "study" / "buf_op.sp"
 CELL = ROOT / "cells" / "cml_buf_1.spice"
+BIAS = ROOT / "cells" / "cml_bias_1.spice"
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
-KIT = "ihp-sg13g2"
+REPORT = ROOT / "study" / "buf_op.md"
+SENSE = ("XMNT",)
 
 STATIC = ("tail_ua", "swing_v", "high_drop_v", "out_cm_v", "tail_vds_v", "tail_vdsat_v", "pair_vgs_v", "vbn_v", "load_ohm")
 CROSSING = ("cross_tail_ua", "cross_out_cm_v", "cross_tail_vds_v", "cross_tail_vdsat_v", "cross_pair_vgs_v")
-MIRROR = ("mirror_ratio", "finger_ratio", "length_ratio")
-FIGURES = STATIC + CROSSING + MIRROR
+REPLICA = ("replica_ua", "replica_vds_v", "width_ratio", "finger_ratio", "length_ratio")
+FIGURES = STATIC + CROSSING + REPLICA
+DERIVED = ("replica_ratio",)
 
 # Study targets
 VDSAT_MAX = 0.17
-MIRROR_RATIO = 8.0
+REPLICA_WIDTH = 4.0
 RATIO_TOLERANCE = 1e-4
-
-
-StudyError = CharError
+REPLICA_TOLERANCE = 0.01
 
 
 # Corners and limits
 
-def _number(entry, key, where):
-    value = entry.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise StudyError(f"{where} has no number {key} (found {value!r})")
-    return float(value)
-
-
 def load_limits(path=LIMITS):
     """Return the corners and the swing and tail windows of the limits file."""
-    corners = [{"name": corner["name"], "mos": f"mos_{corner['process']}", "res": f"res_{corner['res']}",
-                "vdd": corner["vdd"], "temp": corner["temp"]} for corner in load_corners(path)]
-
-    data = tomllib.loads(Path(path).read_text())
-    windows = {}
-    specs = {spec.get("name"): spec for spec in data.get("spec", [])}
-    for row, figure in (("buf_swing", "swing_v"), ("buf_tail", "tail_ua")):
-        if row not in specs:
-            raise StudyError(f"{path}: spec row {row} is missing")
-        where = f"{path}: spec row {row}"
-        windows[figure] = (_number(specs[row], "min", where), _number(specs[row], "max", where))
+    corners, specs = opstudy.load_limits(path, ("buf_swing", "buf_tail"))
+    windows = {"swing_v": opstudy.window(specs, "buf_swing", path),
+               "tail_ua": opstudy.window(specs, "buf_tail", path)}
     return corners, windows
-
-
-def corner_include(corner):
-    return "\n".join([
-        f"* {corner['name']}",
-        f".lib cornerMOSlv.lib {corner['mos']}",
-        f".lib cornerRES.lib {corner['res']}",
-        f".param vdd={corner['vdd']:g}",
-        f".temp {corner['temp']:g}",
-        "",
-    ])
 
 
 # Simulator output
 
 def parse_output(stdout, stderr):
-    """Return the figures echoed by the deck, or raise on any error or missing figure."""
-    lines = stdout.splitlines() + stderr.splitlines()
-    errors = [line.strip() for line in lines if line.strip().lower().startswith("error")]
-    if errors:
-        raise StudyError("ngspice reported: " + "; ".join(errors))
-
-    figures = {}
-    for line in stdout.splitlines():
-        tokens = line.split()
-        if not tokens or tokens[0] != "figure":
-            continue
-        if len(tokens) != 3:
-            raise StudyError(f"figure line does not parse: {line.strip()!r}")
-        name, text = tokens[1], tokens[2]
-        if name in figures:
-            raise StudyError(f"figure {name} reported twice")
-        figures[name] = figure_value(name, text)
-
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise StudyError("figures missing from the ngspice output: " + ", ".join(missing))
+    """Return the figures echoed by the deck and the replica ratio, or raise on any error or missing figure."""
+    figures = opstudy.parse_output(stdout, stderr, FIGURES)
+    if figures["replica_ua"] <= 0:
+        raise StudyError(f"the replica tail carries {figures['replica_ua']:g} uA")
+    figures["replica_ratio"] = figures["tail_ua"] / (REPLICA_WIDTH * figures["replica_ua"])
     return figures
 
 
@@ -115,10 +73,14 @@ def judge(figures, windows):
         if vds <= vdsat:
             misses.append(f"{prefix}tail_vds_v {vds:g} is not above its Vdsat {vdsat:g}")
 
-    expected = {"mirror_ratio": MIRROR_RATIO, "finger_ratio": 1.0, "length_ratio": 1.0}
+    expected = {"width_ratio": REPLICA_WIDTH, "finger_ratio": 1.0, "length_ratio": 1.0}
     for name, target in expected.items():
         if abs(figures[name] - target) > RATIO_TOLERANCE * target:
             misses.append(f"{name} {figures[name]:g} is not {target:g}")
+
+    ratio = figures["replica_ratio"]
+    if abs(ratio - 1) > REPLICA_TOLERANCE:
+        misses.append(f"replica_ratio {ratio:.4g} is more than {100 * REPLICA_TOLERANCE:g} % from 1")
     return misses
 
 
@@ -126,46 +88,197 @@ def judge(figures, windows):
 
 def run_corner(corner, ngspice, pdk_root):
     """Run the deck at one corner in a fresh folder and return its figures."""
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    for path in (spiceinit, DECK, CELL):
-        if not path.is_file():
-            raise StudyError(f"{path}: no such file")
-
-    folder = Path(tempfile.mkdtemp(prefix=f"buf_op_{corner['name']}_"))
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    shutil.copy(DECK, folder / DECK.name)
-    shutil.copy(CELL, folder / CELL.name)
-    (folder / "corner.inc").write_text(corner_include(corner))
-
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", DECK.name], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except OSError as error:
-        raise StudyError(f"{corner['name']}: ngspice did not run: {error} (run folder {folder})")
-    (folder / "ngspice.out").write_text(result.stdout)
-    (folder / "ngspice.err").write_text(result.stderr)
-
-    if result.returncode != 0:
-        raise StudyError(f"{corner['name']}: ngspice exited with {result.returncode} (run folder {folder})")
-    try:
-        figures = parse_output(result.stdout, result.stderr)
-    except StudyError as error:
-        raise StudyError(f"{corner['name']}: {error} (run folder {folder})")
-    shutil.rmtree(folder)
-    return figures
+    if not CELL.is_file():
+        raise StudyError(f"{CELL}: no such file")
+    sense, _ = opstudy.sense_copy(BIAS, SENSE)
+    files = {CELL.name: CELL.read_text(), "cml_bias_1_sense.spice": sense}
+    return opstudy.run_corner("buf_op", DECK, files, corner, ngspice, pdk_root, parse_output)
 
 
 def report(figures):
     print(f"  {'figure':<20} {'value':>10}")
-    for name in FIGURES:
+    for name in FIGURES + DERIVED:
         print(f"  {name:<20} {figures[name]:>10.4g}")
+
+
+# Report
+
+DESIGN = """\
+cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and an NMOS tail (XM3) whose \
+gate is VBN, which cml_bias_1 sets. This study gives the DC operating point of the buffer at the two corners \
+of the specification, with the bias cell feeding VBN, on the schematic `cells/cml_buf_1.spice`, which is also \
+the LVS reference. The logic is Y = A, so when A is high XM1 conducts and pulls Y_N low. \
+`study/run_buf_op.py` writes this file on each run, and `study/bias_op.md` covers the bias cell."""
+
+LOAD_WIDTH = """\
+The load width stays at 1.0 um, whose heads need two contacts for the 460 uA tail limit and hold three as \
+drawn at 0.3 mA a contact. The current density in the load is then at most 0.46 mA/um against 1.2 mA/um \
+(SG13G2 Process Specification, Rev. 1.2, 2.8 for rppd and 2.15 for Cont)."""
+
+TESTBENCH = """\
+`study/buf_op.sp` holds one cml_bias_1 (XBIAS) and two copies of the buffer on its VBN net, with no load \
+on the outputs. Each buffer has a ground of its own, whose 0 V source carries its tail current.
+
+| Instance | Inputs | Purpose |
+|---|---|---|
+| XDUT | A at VDD, A_N at VDD minus 0.38 V | static CML levels of a previous stage |
+| XCROSS | A and A_N at VDD minus 0.19 V | the crossing point of an input edge, where the tail node sits lowest |
+
+The replica in cml_bias_1 copies one pair half with XMNT, a tail of a quarter of the width of XM3 with the \
+same finger width and length. The deck includes a copy of cml_bias_1 in which the source of XMNT is on a port \
+of its own, so a 0 V source carries the current of XMNT without a device-current probe. The copy is written \
+into the run folder and the cell file is not changed. The replica is held at the drain voltage of XDUT, so \
+XCROSS, whose tail node sits lower, draws less.
+
+The deck includes a file `corner.inc`, which holds the model sections, VDD and the temperature of one \
+corner."""
+
+RUNNING = """\
+You run the study from the top of the work tree, with `PDK_ROOT` set to the folder that holds `ihp-sg13g2`.
+
+```
+study/run_buf_op.py
+```
+
+The driver reads the corners and the windows from `signoff/spandiff.limits.toml`. Each corner runs with \
+ngspice in batch mode and one thread, in a new folder under the system temporary directory, which receives \
+the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed after a good \
+run and kept after a failed one, and its path is printed. The driver prints the figures of each corner and \
+exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when a target is missed. \
+It rewrites this file when every corner has run. The unit tests of the driver are in \
+`tests/test_run_buf_op.py`."""
+
+DEFINITIONS = [
+    ("tail_ua", "current in the ground of XDUT, which is the drain current of XM3"),
+    ("swing_v", "single-ended swing, VDD minus the low output V(Y_N)"),
+    ("high_drop_v", "VDD minus the high output V(Y)"),
+    ("out_cm_v", "output common mode, the mean of V(Y) and V(Y_N)"),
+    ("tail_vds_v", "tail Vds, the voltage of node tail"),
+    ("tail_vdsat_v", "drain saturation voltage of XM3 (vdss of the PSP model at the operating point)"),
+    ("pair_vgs_v", "Vgs of XM1"),
+    ("vbn_v", "voltage of VBN"),
+    ("load_ohm", "DC resistance of XR1 (r_dc of the model)"),
+    ("replica_ua", "current in the source of XMNT"),
+    ("replica_vds_v", "Vds of XMNT, the voltage of node T of the bias cell"),
+    ("replica_ratio", "tail_ua divided by four times replica_ua"),
+    ("width_ratio", "w of XM3 divided by w of XMNT"),
+    ("finger_ratio", "finger width of XM3 divided by that of XMNT"),
+    ("length_ratio", "l of XM3 divided by l of XMNT"),
+]
+
+TAIL_WIDTH = """\
+The tail was sized before cml_bias_1 existed, with a stand-in on VBN (an ideal 50 uA into a diode-connected \
+sg13_lv_nmos with the length and finger width of the tail and one eighth of its fingers). It was widened in \
+steps of eight fingers, with the diode following at one eighth, and the table gives the figures of XDUT with \
+the loads at 3.255 um.
+
+| Tail w (um) | Tail ng | Finger (um) | Diode w (um), ng | Tail typ (uA) | Tail slow (uA) | Vdsat typ (V) | Vdsat slow (V) | Swing typ (V) | Swing slow (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 60 | 24 | 2.5 | 7.5, 3 | 403.7 | 369.5 | 0.1514 | 0.1890 | 0.364 | 0.366 |
+| 65.28 | 24 | 2.72 | 8.16, 3 | 405.7 | 370.8 | 0.1487 | 0.1859 | 0.366 | 0.367 |
+| 87.04 | 32 | 2.72 | 10.88, 4 | 412.0 | 374.5 | 0.1410 | 0.1766 | 0.371 | 0.371 |
+| 108.8 | 40 | 2.72 | 13.6, 5 | 417.3 | 377.7 | 0.1360 | 0.1706 | 0.376 | 0.374 |
+| 120 | 48 | 2.5 | 15, 6 | 419.3 | 378.8 | 0.1341 | 0.1683 | 0.378 | 0.375 |
+| 130.56 | 48 | 2.72 | 16.32, 6 | 422.0 | 380.6 | 0.1325 | 0.1664 | 0.380 | 0.377 |
+
+A tail of 60/0.3 reaches a Vdsat of 0.189 V at the slow corner. At 125 C the tail works in moderate \
+inversion, where the saturation voltage of the model tends to a few kT/q rather than to zero, and widening \
+lowers it slowly. Forty fingers stop 0.6 mV above the 0.17 V bound, and the schematic takes 48 fingers at \
+the full row width. The loads were trimmed to 3.255 um with the stand-in, which drew 422.0 uA for a typical \
+swing of 0.380 V."""
+
+
+def size_rows(cell):
+    rows = []
+    for instance in cell.instances:
+        nets = " ".join(instance.pins.values())
+        mos = instance.device != "rppd"
+        rows.append([instance.name, instance.device, nets, f"{instance.w:g}", f"{instance.l:g}",
+                     str(instance.ng) if mos else "", f"{instance.finger_w:g}" if mos else ""])
+    return rows
+
+
+def write_report(path, corners, results, windows, misses, version, date):
+    """Write the Markdown report of one run."""
+    try:
+        cell = read_netlist(CELL)
+    except NetlistError as error:
+        raise StudyError(str(error))
+    names = [corner["name"] for corner in corners]
+    lines = ["# cml_buf_1 operating-point study", "", DESIGN, "", "## Sizes", ""]
+    lines += opstudy.table(["Instance", "Device", "Nets", "w (um)", "l (um)", "ng", "Finger (um)"], size_rows(cell))
+    loads = " and ".join(f"{results[name]['load_ohm']:.0f} Ohm at {name}" for name in names)
+    lines += ["", f"At its operating point each load reads {loads}. {LOAD_WIDTH}", ""]
+
+    lines += ["## Testbench", "", TESTBENCH, ""]
+    lines += opstudy.table(["Corner", "MOS section", "Resistor section", "VDD (V)", "Temperature (C)"],
+                           [[c["name"], c["mos"], c["res"], f"{c['vdd']:.2f}", f"{c['temp']:g}"] for c in corners])
+    lines += ["", "## Running the study", "", RUNNING, ""]
+
+    # Figures and targets
+    lines += ["## Figures and targets", ""]
+    lines += opstudy.table(["Figure", "Definition"], DEFINITIONS)
+    swing, tail = windows["swing_v"], windows["tail_ua"]
+    lines += ["", "A figure prefixed `cross_` is taken at XCROSS. The driver holds the figures to the targets "
+              "below at each corner.", ""]
+    lines += opstudy.table(["Target", "Limit"], [
+        ["swing_v", f"the buf_swing row of the limits file ({swing[0]:g} to {swing[1]:g} V)"],
+        ["tail_ua", f"the buf_tail row of the limits file ({tail[0]:g} to {tail[1]:g} uA)"],
+        ["tail_vdsat_v and cross_tail_vdsat_v", f"at most {VDSAT_MAX:g} V"],
+        ["tail_vds_v and cross_tail_vds_v", "above the tail Vdsat of the same copy"],
+        ["replica_ratio", f"1, within {100 * REPLICA_TOLERANCE:g} %"],
+        ["width_ratio", f"{REPLICA_WIDTH:g}, within {RATIO_TOLERANCE:g}"],
+        ["finger_ratio and length_ratio", f"1, within {RATIO_TOLERANCE:g}"],
+    ])
+
+    # Results
+    rows = [
+        ("Tail current (uA)", "tail_ua", ".1f"), ("Single-ended swing (V)", "swing_v", ".3f"),
+        ("High-output droop (mV)", "high_drop_v", "mV"), ("Output common mode (V)", "out_cm_v", ".3f"),
+        ("Tail Vds (V)", "tail_vds_v", ".3f"), ("Tail Vdsat (V)", "tail_vdsat_v", ".3f"),
+        ("Pair Vgs (V)", "pair_vgs_v", ".3f"), ("VBN (V)", "vbn_v", ".3f"),
+    ]
+    head = ["Figure"]
+    for name in names:
+        head += [f"{name} static", f"{name} crossing"]
+    table_rows = []
+    for label, key, spec in rows:
+        row = [label]
+        for name in names:
+            for prefix in ("", "cross_"):
+                value = results[name].get(prefix + key)
+                if value is None:
+                    row.append("")
+                elif spec == "mV":
+                    row.append(f"{1000 * value:.1f}")
+                else:
+                    row.append(format(value, spec))
+        table_rows.append(row)
+    lines += ["", "## Results", "", f"Run on {date} with {version} and the PSP 103.6 models of the kit.", ""]
+    lines += opstudy.table(head, table_rows)
+
+    replica = [[f"{label}"] + [format(results[name][key], spec) for name in names] for label, key, spec in (
+        ("Replica tail current (uA)", "replica_ua", ".2f"), ("Replica Vds, node T (V)", "replica_vds_v", ".4f"),
+        ("Tail Vds of XDUT (V)", "tail_vds_v", ".4f"), ("replica_ratio", "replica_ratio", ".4f"),
+        ("width_ratio", "width_ratio", "g"), ("finger_ratio", "finger_ratio", "g"), ("length_ratio", "length_ratio", "g"),
+    )]
+    lines += ["", "The replica against the tail of XDUT:", ""]
+    lines += opstudy.table(["Figure"] + names, replica)
+    lines += [""]
+    if misses:
+        lines += ["The run misses these targets:", ""] + [f"- {miss}" for miss in misses]
+    else:
+        lines += ["Both corners meet every target."]
+
+    lines += ["", "## Tail width", "", TAIL_WIDTH]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Operating point of cml_buf_1 at every corner of the limits file.")
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: ngspice)")
     parser.add_argument("--limits", default=str(LIMITS), help="limits file with the corners")
+    parser.add_argument("--report", default=str(REPORT), help="Markdown report to write (default: study/buf_op.md)")
     options = parser.parse_args(argv)
 
     try:
@@ -173,15 +286,20 @@ def main(argv=None):
         if not pdk_root:
             raise StudyError("PDK_ROOT is not set")
         corners, windows = load_limits(options.limits)
-        print(f"buf_op: {ngspice_version(options.ngspice)}, {len(corners)} corners")
+        version = ngspice_version(options.ngspice)
+        print(f"buf_op: {version}, {len(corners)} corners")
 
+        results = {}
         misses = []
         for corner in corners:
             print(f"buf_op: running {corner['name']} ({corner['mos']}, {corner['res']}, "
-                  f"{corner['vdd']:g} V, {corner['temp']:g} C)")
+                  f"{corner['vdd']:g} V, {corner['temp']:g} C)", flush=True)
             figures = run_corner(corner, options.ngspice, pdk_root)
             report(figures)
+            results[corner["name"]] = figures
             misses += [f"{corner['name']}: {miss}" for miss in judge(figures, windows)]
+        write_report(options.report, corners, results, windows, misses, version, datetime.date.today().isoformat())
+        print(f"buf_op: wrote {options.report}")
     except StudyError as error:
         print(f"buf_op: FAIL {error}")
         return 1

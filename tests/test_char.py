@@ -1,4 +1,4 @@
-# Characteriser of cml_buf_1
+# Characteriser of cml_buf_1 and cml_bias_1
 
 import json
 import math
@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from spandiff.char import checks, compare, datasheet, measure, picture, toggle
+from spandiff.char import checks, compare, datasheet, measure, picture, spice, toggle
 from spandiff.char import __main__ as char
 from spandiff.char.spice import CharError, deck_body, header, load_corners, parse_figures, require, run_deck
 
@@ -16,6 +16,8 @@ CASES = ROOT / "tests" / "cases" / "char"
 LIMITS_CASES = ROOT / "tests" / "cases" / "buf_op"
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 FAKE = CASES / "fake_ngspice"
+BUF = ROOT / "cells" / "cml_buf_1.spice"
+BIAS = ROOT / "cells" / "cml_bias_1.spice"
 TYPICAL = {"name": "typ", "process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "vdd": 1.2, "temp": 25.0}
 
 
@@ -100,10 +102,10 @@ def pdk(tmp_path):
     return root
 
 
-def fake_run(tmp_path, pdk, monkeypatch, output, status=0, netlist=ROOT / "cells" / "cml_buf_1.spice"):
+def fake_run(tmp_path, pdk, monkeypatch, output, status=0, netlists=(BUF, BIAS)):
     monkeypatch.setenv("FAKE_OUTPUT", str(CASES / output) if output else "")
     monkeypatch.setenv("FAKE_STATUS", str(status))
-    return run_deck(tmp_path / "run", toggle.DECK, TYPICAL, netlist, pdk, {"freq": 5e9, "periods": 52}, str(FAKE))
+    return run_deck(tmp_path / "run", toggle.DECK, TYPICAL, netlists, pdk, {"freq": 5e9, "periods": 52}, str(FAKE))
 
 
 def test_run_writes_its_deck_and_returns_figures(tmp_path, pdk, monkeypatch):
@@ -113,6 +115,32 @@ def test_run_writes_its_deck_and_returns_figures(tmp_path, pdk, monkeypatch):
     assert deck.startswith("* buf_toggle at typ\n")
     assert ".param freq=5e+09 periods=52" in deck and deck.rstrip().endswith(".end")
     assert (tmp_path / "run" / ".spiceinit").is_file()
+
+
+def test_run_includes_both_netlists_in_order(tmp_path, pdk, monkeypatch):
+    fake_run(tmp_path, pdk, monkeypatch, "toggle_y_worse.out")
+    includes = [line for line in (tmp_path / "run" / "run.sp").read_text().splitlines()
+                if line.startswith(".include") and line.endswith(".spice")]
+    assert includes == [f".include {BUF}", f".include {BIAS}"]
+
+
+def test_run_takes_both_cells_from_one_file(tmp_path, pdk, monkeypatch):
+    both = tmp_path / "cells.spice"
+    both.write_text(BUF.read_text() + BIAS.read_text())
+    assert fake_run(tmp_path, pdk, monkeypatch, "toggle_y_worse.out", netlists=both)["amp_y"] == [0.32]
+
+
+@pytest.mark.parametrize("netlists, message", [
+    ((BUF,), "instantiates cml_bias_1, which no netlist defines"),
+    ((BIAS,), "instantiates cml_buf_1, which no netlist defines"),
+    ((BUF, CASES / "absent.spice"), "absent.spice: no such file"),
+    ((BUF, BIAS, CASES / "extracted_style.spice"), "cml_buf_1 is defined twice"),
+    ((BUF, CASES / "values_good.csv"), "values_good.csv: no subcircuit"),
+])
+def test_run_needs_each_cell_once(tmp_path, pdk, monkeypatch, netlists, message):
+    with pytest.raises(CharError, match=message):
+        fake_run(tmp_path, pdk, monkeypatch, "toggle_y_worse.out", netlists=netlists)
+    assert not (tmp_path / "run").exists()
 
 
 def test_failed_ngspice_run_fails(tmp_path, pdk, monkeypatch):
@@ -133,12 +161,12 @@ def test_run_with_no_output_gives_no_figures(tmp_path, pdk, monkeypatch):
 
 def test_missing_netlist_fails(tmp_path, pdk, monkeypatch):
     with pytest.raises(CharError, match="no such file"):
-        fake_run(tmp_path, pdk, monkeypatch, "toggle_y_worse.out", netlist=tmp_path / "absent.spice")
+        fake_run(tmp_path, pdk, monkeypatch, "toggle_y_worse.out", netlists=(tmp_path / "absent.spice", BIAS))
 
 
 def test_missing_ngspice_fails(tmp_path, pdk):
     with pytest.raises(CharError, match="did not start"):
-        run_deck(tmp_path / "run", toggle.DECK, TYPICAL, ROOT / "cells" / "cml_buf_1.spice", pdk,
+        run_deck(tmp_path / "run", toggle.DECK, TYPICAL, (BUF, BIAS), pdk,
                  {"freq": 5e9, "periods": 52}, str(tmp_path / "absent_ngspice"))
 
 
@@ -252,6 +280,38 @@ def test_command_fails_without_the_header(tmp_path, capsys):
     assert "no such file" in capsys.readouterr().err
 
 
+def signoff_run(tmp_path, monkeypatch, cells):
+    """Run the command on fake ngspice runs whose amplitude falls with frequency past 5.4 GHz."""
+    environment = signoff_environment(tmp_path)
+    spiceinit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit.parent.mkdir(parents=True)
+    spiceinit.write_text("* empty\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("".join(cell.read_text() for cell in cells))
+    monkeypatch.setenv("FAKE_OUTPUT", str(CASES / "toggle_y_worse.out"))
+    monkeypatch.setenv("FAKE_STATUS", "0")
+
+    def run(folder, deck, corner, netlists, pdk_root, params, ngspice):
+        figures = run_deck(folder, deck, corner, netlists, pdk_root, params, str(FAKE))
+        share = 0.8 * math.exp(-(params["freq"] / 1e9 - 5.4) / 3)
+        return dict(figures, amp_y=[share * 0.4], amp_y_n=[share * 0.4], dc_swing_y=[0.4], dc_swing_y_n=[0.4])
+
+    monkeypatch.setattr(toggle, "run_deck", run)
+    return toggle.main(environment)
+
+
+def test_command_runs_on_both_cells_in_one_netlist(tmp_path, monkeypatch, capsys):
+    assert signoff_run(tmp_path, monkeypatch, (BUF, BIAS)) == 0
+    assert "toggle_ghz = 5.39" in capsys.readouterr().out
+    deck = (tmp_path / "probe_01" / "run.sp").read_text()
+    assert deck.count(f".include {tmp_path / 'cells.spice'}") == 1
+
+
+def test_command_fails_without_the_bias_cell(tmp_path, monkeypatch, capsys):
+    assert signoff_run(tmp_path, monkeypatch, (BUF,)) == 1
+    assert "instantiates cml_bias_1, which no netlist defines" in capsys.readouterr().err
+
+
 # Buffer figures
 
 @pytest.mark.parametrize("rise, fall, delay, edge", [(20.0, 22.0, 22.0, "fall"), (22.0, 20.0, 22.0, "rise")])
@@ -283,6 +343,49 @@ def test_buf_output_of_a_real_run():
     summary = measure.summarise_buf(figures_of("buf_typ.out"))
     assert 0.34 < summary["swing_low_v"] < 0.46 and 340 < summary["tail_low_ua"] < 460
     assert summary["delay_ps"] == max(summary["delay_rise_ps"], summary["delay_fall_ps"])
+
+
+# Bias figures
+
+def bias_figures(tails=(411.95,) * 4, startups=(136.2,) * 4, vbn=0.3707, supply=193.8):
+    return {"tail_ua": list(tails), "startup_ns": list(startups), "vbn_v": [vbn], "bias_supply_ua": [supply]}
+
+
+def bias_summary(**change):
+    return measure.summarise_bias(bias_figures(**change))
+
+
+@pytest.mark.parametrize("startups, buffer", [((130.0, 150.0, 140.0, 120.0), 2), ((120.0, 140.0, 150.0, 130.0), 3)])
+def test_slowest_startup_is_reported(startups, buffer):
+    bias = bias_summary(startups=startups)
+    assert (bias["startup_ns"], bias["startup_buffer"]) == (150.0, buffer)
+    assert bias["startups_ns"] == list(startups)
+
+
+@pytest.mark.parametrize("tails", [(410.0, 413.0, 409.5, 412.0), (412.0, 409.5, 413.0, 410.0)])
+def test_bias_tail_range_in_both_orders(tails):
+    bias = bias_summary(tails=tails)
+    assert (bias["tail_low_ua"], bias["tail_high_ua"]) == (409.5, 413.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"startup_ns": [136.2] * 3}, "4 tail currents and 3 start-up times"),
+    ({"vbn_v": [0.37, 0.38]}, "2 values for vbn_v"),
+    ({"bias_supply_ua": []}, "no value for bias_supply_ua"),
+    ({"startup_ns": [136.2, 136.2, -1.0, 136.2]}, "startup_ns is -1, not positive"),
+    ({"tail_ua": [411.9, 0.0, 411.9, 411.9]}, "tail_ua is 0, not positive"),
+])
+def test_bad_bias_figures_fail(change, message):
+    figures = bias_figures()
+    figures.update(change)
+    with pytest.raises(CharError, match=message):
+        measure.summarise_bias(figures)
+
+
+def test_bias_output_of_a_real_run():
+    bias = measure.summarise_bias(figures_of("bias_typ.out"))
+    assert bias["tails_ua"] == [406.585] * 4 and bias["startup_ns"] == 141.966
+    assert bias["vbn_v"] == 0.369777 and bias["supply_ua"] == 185.874
 
 
 # Waveforms
@@ -360,6 +463,75 @@ def test_toggle_waveform_sees_a_factor_of_two(tmp_path):
     assert frequency == pytest.approx(2.5, rel=1e-3)
 
 
+def startup_waveform(path, crossings_ns, tails=(400.0,) * 4, ramp_ns=100.0, vdd=1.2):
+    """A bias bench waveform: each tail rises linearly to its settled value, through 90 % at its crossing."""
+    times = [k * 1e-9 for k in range(401)]
+    supply = [vdd * min(t / (ramp_ns * 1e-9), 1.0) for t in times]
+    vbn = [0.37 * value / vdd for value in supply]
+    currents = [[tail * min(t / (crossing * 1e-9 / 0.9), 1.0) for t in times]
+                for crossing, tail in zip(crossings_ns, tails)]
+    return write_waveform(path, times, supply, vbn, *currents)
+
+
+def test_startup_is_measured_again_from_the_ramp(tmp_path):
+    path = startup_waveform(tmp_path / "waveform.txt", (136.2, 40.0, 90.0, 200.0), (411.95, 400.0, 390.0, 420.0))
+    found = measure.startup_times(path, (411.95, 400.0, 390.0, 420.0))
+    assert found == pytest.approx([136.2, 40.0, 90.0, 200.0], rel=1e-6)
+
+
+@pytest.mark.parametrize("crossing, printed, passed", [
+    # 0.5 % of a printed 136.9 ns is 0.684 ns, and of 135.5 ns 0.678 ns, both more than 0.5 ns
+    (136.2, 136.2 + 0.684, True), (136.2, 136.2 + 0.685, False), (136.2, 136.2 - 0.677, True),
+    (136.2, 136.2 - 0.678, False),
+    # 0.5 % of 40 ns is 0.2 ns, so 0.5 ns holds
+    (40.0, 40.499, True), (40.0, 40.501, False), (40.0, 39.501, True), (40.0, 39.499, False),
+    # a factor of 2, and a time taken from the end of the ramp
+    (136.2, 272.4, False), (136.2, 36.2, False),
+])
+def test_startup_check_just_past_its_tolerance(tmp_path, crossing, printed, passed):
+    path = startup_waveform(tmp_path / "waveform.txt", (crossing,) * 4)
+    remeasured = measure.startup_times(path, (400.0,) * 4)
+    rows = checks.startup_check(bias_summary(tails=(400.0,) * 4, startups=(crossing, printed, crossing, crossing)),
+                                remeasured)
+    assert [row["passed"] for row in rows] == [True, passed, True, True]
+
+
+def test_startup_check_catches_a_falling_crossing():
+    # the tail rises through 360 uA at 94.74 ns, falls through it at 116.67 ns and rises again at 175 ns
+    remeasured = measure.startup_times(CASES / "bias_waveform_dip.txt", (400.0,) * 4)
+    assert remeasured == pytest.approx([360 / 380 * 100] * 4)
+    rows = checks.startup_check(bias_summary(tails=(400.0,) * 4, startups=(94.737, 116.667, 94.737, 94.737)),
+                                remeasured)
+    assert [row["passed"] for row in rows] == [True, False, True, True]
+
+
+def test_startup_skips_a_falling_crossing(tmp_path):
+    times = [0.0, 10e-9, 50e-9, 100e-9, 150e-9]
+    supply = [0.0, 0.12, 0.6, 1.2, 1.2]
+    tail = [400.0, 300.0, 300.0, 380.0, 400.0]
+    write_waveform(tmp_path / "waveform.txt", times, supply, supply, tail, tail, tail, tail)
+    assert measure.startup_times(tmp_path / "waveform.txt", (400.0,) * 4) == pytest.approx([87.5] * 4)
+
+
+def test_startup_check_needs_every_buffer():
+    with pytest.raises(CharError, match="3 start-up times measured again for 4 printed"):
+        checks.startup_check(bias_summary(), [136.2] * 3)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.txt", "no such file"),
+    ("bias_waveform_garbled.txt", "not a row of numbers"),
+    ("bias_waveform_columns.txt", "10 columns, not 12"),
+    ("bias_waveform_backwards.txt", "time runs backwards"),
+    ("bias_waveform_before_ramp.txt", "starts at -5e-08 s, not at the start of the ramp"),
+    ("bias_waveform_late_ramp.txt", "does not ramp up from 0 V at t = 0"),
+    ("bias_waveform_no_rise.txt", "buffer 3 never rises through 360.0 uA"),
+])
+def test_bad_startup_waveform_fails(name, message):
+    with pytest.raises(CharError, match=message):
+        measure.startup_times(CASES / name, (400.0,) * 4)
+
+
 # Netlists
 
 @pytest.mark.parametrize("text, value", [("3.255u", 3.255e-6), ("740.00n", 740e-9), ("5f", 5e-15),
@@ -374,46 +546,42 @@ def test_garbled_spice_number_fails(text):
         checks.si(text)
 
 
-def test_loads_and_tail_of_the_schematic():
-    netlist = ROOT / "cells" / "cml_buf_1.spice"
-    assert checks.load_resistor(netlist, "cml_buf_1") == pytest.approx((1e-6, 3.255e-6))
-    width, length = checks.gate_width(netlist, "cml_buf_1", "VBN")
-    assert (width, length) == (pytest.approx(130.56e-6), pytest.approx(0.3e-6))
+def test_loads_of_the_schematic():
+    assert checks.load_resistor(BUF, "cml_buf_1") == pytest.approx((1e-6, 3.255e-6))
 
 
-def test_loads_and_tail_of_an_extracted_netlist():
-    netlist = CASES / "extracted_style.spice"
-    assert checks.load_resistor(netlist, "cml_buf_1") == pytest.approx((1e-6, 3.255e-6))
-    assert checks.gate_width(netlist, "cml_buf_1", "VBN")[0] == pytest.approx(5.44e-6)
+def test_loads_of_an_extracted_netlist():
+    assert checks.load_resistor(CASES / "extracted_style.spice", "cml_buf_1") == pytest.approx((1e-6, 3.255e-6))
 
 
-@pytest.mark.parametrize("name, call, message", [
-    ("unequal_loads.spice", "load", "not one size"),
-    ("two_tail_lengths.spice", "tail", "single-length"),
-    ("bad_parameter.spice", "load", "without a value"),
-    ("absent.spice", "load", "no such file"),
+def test_loads_of_the_buffer_beside_the_bias_cell(tmp_path):
+    both = tmp_path / "cells.spice"
+    both.write_text(BIAS.read_text() + BUF.read_text())
+    assert checks.load_resistor(both, "cml_buf_1") == pytest.approx((1e-6, 3.255e-6))
+
+
+@pytest.mark.parametrize("name, cell, message", [
+    ("unequal_loads.spice", "cml_buf_1", "not one size"),
+    ("bad_parameter.spice", "cml_buf_1", "without a value"),
+    ("absent.spice", "cml_buf_1", "no such file"),
     ("extracted_style.spice", "other", "no devices of subcircuit other"),
 ])
-def test_bad_netlist_fails(name, call, message):
+def test_bad_netlist_fails(name, cell, message):
     with pytest.raises(CharError, match=message):
-        if call == "load":
-            checks.load_resistor(CASES / name, "cml_buf_1")
-        elif call == "tail":
-            checks.gate_width(CASES / name, "cml_buf_1", "VBN")
-        else:
-            checks.load_resistor(CASES / name, "other")
+        checks.load_resistor(CASES / name, cell)
 
 
-def test_stand_in_of_the_bench():
-    assert checks.stand_in(ROOT / "benches" / "buf.sp") == (pytest.approx(50e-6), pytest.approx(16.32e-6),
-                                                            pytest.approx(0.3e-6))
-    assert checks.stand_in(ROOT / "benches" / "buf_toggle.sp") == checks.stand_in(ROOT / "benches" / "buf.sp")
+@pytest.mark.parametrize("deck, cells", [
+    ("buf.sp", {"cml_buf_1", "cml_bias_1"}),
+    ("buf_toggle.sp", {"cml_buf_1", "cml_bias_1"}),
+    ("bias.sp", {"cml_buf_1", "cml_bias_1"}),
+])
+def test_benches_instantiate_both_cells(deck, cells):
+    assert spice.instantiated_subcircuits((ROOT / "benches" / deck).read_text()) == cells
 
 
-def test_stand_in_must_be_there(tmp_path):
-    (tmp_path / "deck.sp").write_text("* deck\nVDD vdd 0 1\n")
-    with pytest.raises(CharError, match="no VBN stand-in"):
-        checks.stand_in(tmp_path / "deck.sp")
+def test_load_deck_instantiates_only_the_kit_resistor():
+    assert spice.instantiated_subcircuits(char.LOAD_DECK.read_text()) == {"rppd"}
 
 
 # Second methods
@@ -435,16 +603,26 @@ def test_swing_check_catches_a_swapped_sense():
     assert not any(row["passed"] for row in rows)
 
 
-@pytest.mark.parametrize("tail, passed", [(400 * 1.099, True), (400 * 1.101, False), (400 * 0.901, True),
-                                          (400 * 0.899, False), (800.0, False)])
-def test_tail_check_just_past_its_tolerance(tail, passed):
-    rows = checks.tail_check(summary(tails=(tail, tail)), 50e-6, 16.32e-6, 130.56e-6, 0.3e-6, 0.3e-6)
-    assert all(row["passed"] is passed for row in rows)
+@pytest.mark.parametrize("tail, passed", [(400 * 1.0199, True), (400 * 1.0201, False), (400 * 0.9801, True),
+                                          (400 * 0.9799, False), (800.0, False)])
+def test_bias_tail_check_just_past_its_tolerance(tail, passed):
+    rows = checks.bias_tail_check(summary(tails=(tail, tail)), bias_summary(tails=(400.0,) * 4))
+    assert [row["passed"] for row in rows] == [passed, passed]
 
 
-def test_tail_check_needs_equal_lengths():
-    with pytest.raises(CharError, match="is not the tail"):
-        checks.tail_check(summary(), 50e-6, 16.32e-6, 130.56e-6, 0.3e-6, 0.13e-6)
+@pytest.mark.parametrize("tails", [(396.0, 400.0, 402.0, 405.0), (405.0, 402.0, 400.0, 396.0)])
+def test_bias_tail_check_takes_the_farthest_tail(tails):
+    # 404 uA is within 2 % of 405 uA but 2.02 % above 396 uA
+    rows = checks.bias_tail_check(summary(tails=(404.0, 404.0)), bias_summary(tails=tails))
+    assert [row["expected"] for row in rows] == [396.0, 396.0]
+    assert not any(row["passed"] for row in rows)
+
+
+@pytest.mark.parametrize("tails, passed", [((398.0, 404.0), [True, False]), ((404.0, 398.0), [True, False])])
+def test_bias_tail_check_judges_each_input_state(tails, passed):
+    # 398 uA is within 2 % of 392 uA and 404 uA is not
+    rows = checks.bias_tail_check(summary(tails=tails), bias_summary(tails=(392.0,) * 4))
+    assert [row["passed"] for row in rows] == passed
 
 
 @pytest.mark.parametrize("supply, passed", [(420 * 1.0049, True), (420 * 1.0051, False), (420 * 0.9949, False)])
@@ -496,26 +674,49 @@ def test_toggle_check_at_and_above_the_found_rate(at_found, above, passed):
 # Datasheet and command line
 
 def fake_results():
-    result = {"buf": summary(), "toggle_ghz": 5.4, "probes": 6,
-              "checks": checks.supply_check(summary()), "seconds": 1.0}
+    bias = bias_summary(tails=(411.9, 412.0, 411.9, 411.9), startups=(136.2, 136.2, 140.3, 136.2))
+    result = {"buf": summary(), "toggle_ghz": 5.4, "probes": 6, "bias": bias,
+              "checks": checks.supply_check(summary()) + checks.startup_check(bias, [136.2, 136.2, 140.3, 136.2]),
+              "seconds": 1.0}
     return {kind: {"typ": result, "slow": result} for kind in ("schematic", "extracted")}
 
 
+def render(built=None):
+    run = {"command": "python -m spandiff.char", "date": "D", "built": built or {"cml_buf_1": "B", "cml_bias_1": "B"},
+           "ngspice": "ngspice-45", "seconds": 12.0, "jobs": 2}
+    return datasheet.render(["typ", "slow"], char.load_specs(LIMITS), fake_results(), run)
+
+
 def test_datasheet_lists_every_figure_and_the_run():
-    specs = char.load_specs(LIMITS)
-    run = {"command": "python -m spandiff.char", "date": "D", "built": "B", "ngspice": "ngspice-45",
-           "seconds": 12.0, "jobs": 2}
-    text = datasheet.render("cml_buf_1", ["typ", "slow"], specs, fake_results(), run)
-    assert text.startswith("# cml_buf_1 datasheet\n")
-    assert "made on D from the extracted netlist that `signoff extract` wrote on B" in text
+    text = render()
+    assert text.startswith("# cml_buf_1 and cml_bias_1 datasheet\n")
+    assert "made on D from the extracted netlists that `signoff extract` wrote on B," in text
     for label in ("Single-ended swing", "Tail current", "Delay, slower edge", "Toggle rate", "Supply current"):
         assert f"| {label} |" in text
     assert "| 0.34 to 0.46 |" in text and "at least 4 (at least 5 at typ_1p20V_25C)" in text
     assert "22.00 (fall)" in text and "| +0.0 % |" in text
 
 
+def test_datasheet_gives_the_bias_cell_and_which_bias_fed_the_buffer():
+    text = render()
+    assert "| Tail current of each buffer | uA | 340 to 460 | 411.9 to 412.0 | 411.9 to 412.0 | +0.0 % |" in text
+    assert "| Start-up time, slowest buffer | ns | at most 1000 | 140.3 | 140.3 | +0.0 % |" in text
+    assert "| VBN | V |  | 0.3707 |" in text and "| Bias cell supply current | uA |  | 193.8 |" in text
+    assert "Every buffer figure is taken with VBN from one cml_bias_1" in text
+    assert "The schematic columns use the schematics of both cells, and the extracted columns use the " \
+           "extracted netlists of both." in text
+    assert "| typ | startup_ns | start-up of buffer 3 against the written waveform |" in text
+
+
+def test_datasheet_gives_both_extraction_dates_when_they_differ():
+    text = render({"cml_buf_1": "A", "cml_bias_1": "B"})
+    assert "wrote on A (cml_buf_1) and B (cml_bias_1)," in text
+
+
 @pytest.mark.parametrize("arguments, message", [
     (["--schematic", "absent.spice"], "absent.spice: no such file"),
+    (["--bias-schematic", "absent_bias.spice"], "absent_bias.spice: no such file"),
+    (["--bias-extracted", "absent_bias.spice"], "absent_bias.spice: no such file"),
     (["--jobs", "0"], "not a count of runs"),
     (["--limits", str(LIMITS_CASES / "no_corner.toml")], "no [[corner]]"),
 ])
@@ -523,7 +724,8 @@ def test_command_line_fails_and_writes_nothing(tmp_path, capsys, monkeypatch, ar
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     (tmp_path / "extracted.spice").write_text("* cells\n")
     out = tmp_path / "datasheet.md"
-    status = char.main(["--extracted", str(tmp_path / "extracted.spice"), "--out", str(out),
+    status = char.main(["--extracted", str(tmp_path / "extracted.spice"),
+                        "--bias-extracted", str(tmp_path / "extracted.spice"), "--out", str(out),
                         "--runs", str(tmp_path / "runs"), *arguments])
     assert status == 1
     assert message in capsys.readouterr().out
@@ -567,7 +769,9 @@ def compared_results(**change):
     buf = measure.summarise_buf(buf_figures(rise=27.1057, fall=27.0967, swings=(0.377103, 0.377102),
                                             tails=(421.325, 421.324)))
     buf.update(change.get("buf", {}))
-    return {"extracted": {"typ": {"buf": buf, "toggle_ghz": change.get("toggle", 5.4194)}}}
+    bias = bias_summary(tails=change.get("bias_tails", (411.95, 411.96, 411.95, 411.94)),
+                        startups=change.get("startups", (136.224, 136.3, 136.224, 136.1)))
+    return {"extracted": {"typ": {"buf": buf, "toggle_ghz": change.get("toggle", 5.4194), "bias": bias}}}
 
 
 def test_equal_runs_agree():
@@ -586,6 +790,32 @@ def test_slower_delay_disagreeing_in_either_order(rise, fall):
     results = compared_results(buf={"delay_rise_ps": rise, "delay_fall_ps": fall})
     misses = compare.compare(results, compare.read_values(CASES / "values_good.csv"))
     assert misses == ["buf_delay at typ: the greatest value is 27.2057 here and 27.1057 in signoff's run"]
+
+
+@pytest.mark.parametrize("change, miss", [
+    ({"startups": (136.224, 136.3, 136.224, 136.1 * 0.9989)}, "bias_startup at typ: the least value"),
+    ({"startups": (136.3 * 1.0011, 136.224, 136.224, 136.1)}, "bias_startup at typ: the greatest value"),
+    ({"bias_tails": (411.95, 411.96, 411.94 * 0.9989, 411.95)}, "bias_tail at typ: the least value"),
+    ({"bias_tails": (411.96 * 1.0011, 411.95, 411.94, 411.95)}, "bias_tail at typ: the greatest value"),
+])
+def test_bias_rows_just_past_the_tolerance(change, miss):
+    misses = compare.compare(compared_results(**change), compare.read_values(CASES / "values_good.csv"))
+    assert len(misses) == 1 and misses[0].startswith(miss)
+
+
+@pytest.mark.parametrize("change", [
+    {"startups": (136.224, 136.3, 136.224, 136.1 * 0.9991)}, {"startups": (136.3 * 1.0009, 136.224, 136.224, 136.1)},
+    {"bias_tails": (411.95, 411.96, 411.94 * 0.9991, 411.95)}, {"bias_tails": (411.96 * 1.0009, 411.95, 411.94, 411.95)},
+])
+def test_bias_rows_just_inside_the_tolerance(change):
+    assert compare.compare(compared_results(**change), compare.read_values(CASES / "values_good.csv")) == []
+
+
+def test_results_without_bias_figures_fail():
+    results = compared_results()
+    del results["extracted"]["typ"]["bias"]
+    with pytest.raises(CharError, match="no bias figures for bias_tail"):
+        compare.compare(results, compare.read_values(CASES / "values_good.csv"))
 
 
 def test_missing_row_fails():
@@ -614,7 +844,7 @@ def test_compare_command_passes_equal_runs(tmp_path, capsys):
     (tmp_path / "results.json").write_text(json.dumps({"results": compared_results()}))
     assert compare.main(["--results", str(tmp_path / "results.json"),
                          "--values", str(CASES / "values_good.csv")]) == 0
-    assert "PASS, 4 of 4 row and corner pairs agree" in capsys.readouterr().out
+    assert "PASS, 6 of 6 row and corner pairs agree" in capsys.readouterr().out
 
 
 def test_failed_run_removes_the_old_results(tmp_path, pdk, capsys, monkeypatch):
@@ -625,8 +855,8 @@ def test_failed_run_removes_the_old_results(tmp_path, pdk, capsys, monkeypatch):
     runs.mkdir()
     (runs / "results.json").write_text("{}")
     out = tmp_path / "datasheet.md"
-    status = char.main(["--extracted", str(CASES / "extracted_style.spice"), "--out", str(out),
-                        "--runs", str(runs), "--ngspice", str(FAKE), "--jobs", "2"])
+    status = char.main(["--extracted", str(CASES / "extracted_style.spice"), "--bias-extracted", str(BIAS),
+                        "--out", str(out), "--runs", str(runs), "--ngspice", str(FAKE), "--jobs", "2"])
     assert status == 1
     assert "exited with 1" in capsys.readouterr().out
     assert not (runs / "results.json").exists() and not out.exists()

@@ -1,5 +1,6 @@
 # cml_buf_1 operating-point driver
 
+import datetime
 import importlib.util
 import os
 import shutil
@@ -69,9 +70,16 @@ def test_corner_include_names_the_sections():
 
 def test_good_output_gives_every_figure():
     figures = good_figures()
-    assert set(figures) == set(run_buf_op.FIGURES)
-    assert figures["tail_ua"] == pytest.approx(380.598)
-    assert figures["cross_tail_vds_v"] == pytest.approx(0.249469)
+    assert set(figures) == set(run_buf_op.FIGURES + run_buf_op.DERIVED)
+    assert figures["tail_ua"] == pytest.approx(385.546)
+    assert figures["cross_tail_vds_v"] == pytest.approx(0.247986)
+    assert figures["replica_ratio"] == pytest.approx(385.546 / (4 * 96.3049))
+
+
+@pytest.mark.parametrize("value", ["0", "-96.3049"])
+def test_replica_without_current_fails(value):
+    with pytest.raises(StudyError, match="replica tail carries"):
+        run_buf_op.parse_output(case("slow.out").replace("replica_ua 96.3049", f"replica_ua {value}"), "")
 
 
 @pytest.mark.parametrize("name, message", [
@@ -106,7 +114,8 @@ def test_good_figures_meet_every_target():
 @pytest.mark.parametrize("name, value", [
     ("swing_v", 0.34), ("swing_v", 0.46), ("tail_ua", 340.0), ("tail_ua", 460.0),
     ("tail_vdsat_v", 0.17), ("cross_tail_vdsat_v", 0.17),
-    ("mirror_ratio", 8.0005), ("finger_ratio", 0.99995), ("length_ratio", 1.00005),
+    ("replica_ratio", 0.9901), ("replica_ratio", 1.0099),
+    ("width_ratio", 4.0003), ("finger_ratio", 0.99995), ("length_ratio", 1.00005),
 ])
 def test_figure_on_its_limit_passes(name, value):
     figures = good_figures()
@@ -117,7 +126,8 @@ def test_figure_on_its_limit_passes(name, value):
 @pytest.mark.parametrize("name, value", [
     ("swing_v", 0.3399), ("swing_v", 0.4601), ("tail_ua", 339.9), ("tail_ua", 460.1),
     ("tail_vdsat_v", 0.1701), ("cross_tail_vdsat_v", 0.1701),
-    ("mirror_ratio", 7.998), ("mirror_ratio", 8.002),
+    ("replica_ratio", 0.9899), ("replica_ratio", 1.0101),
+    ("width_ratio", 3.999), ("width_ratio", 4.001),
     ("finger_ratio", 0.9998), ("finger_ratio", 1.0002),
     ("length_ratio", 0.9998), ("length_ratio", 1.0002),
 ])
@@ -136,6 +146,45 @@ def test_tail_at_its_knee_fails(prefix):
     assert run_buf_op.judge(figures, WINDOWS) == [f"{prefix}tail_vds_v 0.15 is not above its Vdsat 0.15"]
     figures[f"{prefix}tail_vds_v"] = 0.1501
     assert run_buf_op.judge(figures, WINDOWS) == []
+
+
+# Report
+
+def test_report_gives_the_run_and_the_figures(tmp_path):
+    corners, windows = run_buf_op.load_limits()
+    results = {corner["name"]: good_figures() for corner in corners}
+    today = datetime.date.today().isoformat()
+    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, windows, [], "ngspice-45", today)
+    text = (tmp_path / "buf_op.md").read_text()
+    assert text.startswith("# cml_buf_1 operating-point study\n")
+    assert f"Run on {today} with ngspice-45" in text
+    assert "| XM3 | sg13_lv_nmos | tail VBN VSS VSS | 130.56 | 0.3 | 48 | 2.72 |" in text
+    assert "| Tail current (uA) | 385.5 | 360.6 | 385.5 | 360.6 |" in text
+    assert "| replica_ratio | 1.0008 | 1.0008 |" in text
+    assert "Both corners meet every target." in text
+
+
+def test_report_lists_the_misses(tmp_path):
+    corners, windows = run_buf_op.load_limits()
+    results = {corner["name"]: good_figures() for corner in corners}
+    misses = ["slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1"]
+    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, windows, misses, "ngspice-45",
+                            datetime.date.today().isoformat())
+    text = (tmp_path / "buf_op.md").read_text()
+    assert "- slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1" in text
+    assert "Both corners meet every target." not in text
+
+
+def test_driver_names_a_missed_target(tmp_path, monkeypatch, capsys):
+    figures = good_figures()
+    figures["replica_ratio"] = 1.02
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(run_buf_op, "ngspice_version", lambda ngspice: "ngspice-45")
+    monkeypatch.setattr(run_buf_op, "run_corner", lambda corner, ngspice, pdk_root: dict(figures))
+    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md")]) == 1
+    out = capsys.readouterr().out
+    assert "buf_op: MISS slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1" in out
+    assert "buf_op: FAIL, 2 targets missed" in out
 
 
 # Runs
@@ -177,8 +226,9 @@ def test_missing_spiceinit_fails(tmp_path):
 
 def test_absent_ngspice_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(fake_pdk(tmp_path)))
-    assert run_buf_op.main(["--ngspice", str(tmp_path / "absent")]) == 1
+    assert run_buf_op.main(["--ngspice", str(tmp_path / "absent"), "--report", str(tmp_path / "buf_op.md")]) == 1
     assert "cannot start" in capsys.readouterr().out
+    assert not (tmp_path / "buf_op.md").exists()
 
 
 def test_unset_pdk_root_fails(monkeypatch, capsys):
@@ -202,11 +252,13 @@ def test_unknown_corner_section_fails_in_ngspice():
         run_buf_op.run_corner(corners[0], "ngspice", kit_root())
 
 
-def test_study_meets_its_targets_at_both_corners(capsys):
+def test_study_meets_its_targets_at_both_corners(tmp_path, capsys):
     kit_root()
-    status = run_buf_op.main([])
+    report = tmp_path / "buf_op.md"
+    status = run_buf_op.main(["--report", str(report)])
     out = capsys.readouterr().out
     print(out)
     assert status == 0, out
     assert "running typ_1p20V_25C" in out and "running slow_1p08V_125C" in out
     assert "buf_op: PASS" in out
+    assert "Both corners meet every target." in report.read_text()

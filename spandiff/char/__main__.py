@@ -1,4 +1,4 @@
-# Characterise cml_buf_1 after extraction
+# Characterise cml_buf_1 and cml_bias_1 after extraction
 
 import argparse
 import json
@@ -16,9 +16,12 @@ from spandiff.char.spice import CharError, load_corners, ngspice_version, requir
 
 ROOT = Path(__file__).resolve().parents[2]
 BUF_DECK = ROOT / "benches" / "buf.sp"
+BIAS_DECK = ROOT / "benches" / "bias.sp"
 LOAD_DECK = Path(__file__).resolve().parent / "decks" / "load_ohm.sp"
 AC_DECK = Path(__file__).resolve().parent / "decks" / "buf_ac.sp"
 CELL = "cml_buf_1"
+BIAS_CELL = "cml_bias_1"
+FIGURES = ("swing_v", "tail_ua", "supply_ua", "delay_ps", "toggle_ghz", "startup_ns")
 
 _print_lock = threading.Lock()
 
@@ -33,40 +36,39 @@ def load_specs(path):
     return {spec["name"]: spec for spec in data.get("spec", []) if "name" in spec}
 
 
-# One netlist at one corner
+# One pair of netlists at one corner
 
-def characterise(kind, netlist, corner, base, pdk_root, ngspice):
-    """Run the buf bench, the toggle search and the second methods; return the figures."""
+def characterise(kind, netlists, corner, base, pdk_root, ngspice):
+    """Run the buf bench, the toggle search and their second methods; return the figures.
+
+    netlists holds the cml_buf_1 netlist and the cml_bias_1 netlist, in that order.
+    """
     start = time.monotonic()
     where = f"{kind} {corner['name']}"
 
-    figures = run_deck(base / "buf", BUF_DECK, corner, netlist, pdk_root, ngspice=ngspice)
+    figures = run_deck(base / "buf", BUF_DECK, corner, netlists, pdk_root, ngspice=ngspice)
     buf = measure.summarise_buf(figures)
     say(f"{where}: swing {buf['swing_low_v']:.4f} V, tail {buf['tail_low_ua']:.1f} uA, "
         f"delay {buf['delay_ps']:.2f} ps ({buf['delay_edge']})")
 
-    probe = toggle.make_probe(base / "buf_toggle", corner, netlist, pdk_root, ngspice)
+    probe = toggle.make_probe(base / "buf_toggle", corner, netlists, pdk_root, ngspice)
     found = toggle.search(probe, log=lambda text: say(f"{where}: {text}"))
     say(f"{where}: toggle rate {found:.4f} GHz after {len(probe.runs)} probes")
 
     # Second methods
     rows = []
-    width, length = checks.load_resistor(netlist, CELL)
-    load = run_deck(base / "load_ohm", LOAD_DECK, corner, netlist, pdk_root,
+    width, length = checks.load_resistor(netlists[0], CELL)
+    load = run_deck(base / "load_ohm", LOAD_DECK, corner, netlists, pdk_root,
                     {"w": width, "l": length, "drop": buf["swing_high_v"] + buf["high_drop_high_v"]}, ngspice)
     require(load, ["load_ohm"], f"{where} load run")
     rows += checks.swing_check(buf, load["load_ohm"][0])
-
-    reference, diode_width, diode_length = checks.stand_in(BUF_DECK)
-    tail_width, tail_length = checks.gate_width(netlist, CELL, "VBN")
-    rows += checks.tail_check(buf, reference, diode_width, tail_width, diode_length, tail_length)
     rows += checks.supply_check(buf)
 
     times, (c, c_n, y, y_n) = measure.read_waveform(base / "buf" / "waveform.txt", 4)
     rise, fall = measure.edge_delays(times, [a - b for a, b in zip(c, c_n)],
                                      [a - b for a, b in zip(y, y_n)])
     rows += checks.delay_check(buf, rise, fall)
-    small_signal = run_deck(base / "buf_ac", AC_DECK, corner, netlist, pdk_root, ngspice=ngspice)
+    small_signal = run_deck(base / "buf_ac", AC_DECK, corner, netlists, pdk_root, ngspice=ngspice)
     require(small_signal, ["bandwidth_hz"], f"{where} small-signal run")
     rows += checks.bandwidth_check(buf, small_signal["bandwidth_hz"][-1])
 
@@ -76,7 +78,7 @@ def characterise(kind, netlist, corner, base, pdk_root, ngspice):
                                        toggle.MEASURED_PERIODS)
     above_ghz = checks.ABOVE * found
     above_folder = base / "buf_toggle_above"
-    above_figures = run_deck(above_folder, toggle.DECK, corner, netlist, pdk_root,
+    above_figures = run_deck(above_folder, toggle.DECK, corner, netlists, pdk_root,
                              {"freq": above_ghz * 1e9, "periods": toggle.periods(above_ghz)}, ngspice)
     require(above_figures, toggle.NAMES, f"{where} run above the found rate")
     above = measure.toggle_waveform(above_folder, above_ghz,
@@ -84,14 +86,35 @@ def characterise(kind, netlist, corner, base, pdk_root, ngspice):
                                     toggle.MEASURED_PERIODS)
     rows += checks.toggle_check(found, at_found, above)
 
+    return {"buf": buf, "toggle_ghz": found, "probes": len(probe.runs), "checks": rows,
+            "found_folder": str(found_folder), "seconds": time.monotonic() - start}
+
+
+def characterise_bias(kind, netlists, corner, base, pdk_root, ngspice):
+    """Run the bias bench and measure each start-up time again from its waveform; return the figures."""
+    start = time.monotonic()
+    where = f"{kind} {corner['name']}"
+
+    figures = run_deck(base / "bias", BIAS_DECK, corner, netlists, pdk_root, ngspice=ngspice)
+    bias = measure.summarise_bias(figures)
+    say(f"{where}: bias tail {bias['tail_low_ua']:.1f} to {bias['tail_high_ua']:.1f} uA, "
+        f"VBN {bias['vbn_v']:.4f} V, start-up {bias['startup_ns']:.1f} ns (buffer {bias['startup_buffer']})")
+
+    remeasured = measure.startup_times(base / "bias" / "waveform.txt", bias["tails_ua"])
+    return {"bias": bias, "checks": checks.startup_check(bias, remeasured), "seconds": time.monotonic() - start}
+
+
+def merge(where, result, bias):
+    """Add the bias figures to a buf result and check the buffer's tail against the bias bench's."""
+    rows = result["checks"] + checks.bias_tail_check(result["buf"], bias["bias"]) + bias["checks"]
+    rows.sort(key=lambda row: FIGURES.index(row["figure"]))
     failed = [row for row in rows if not row["passed"]]
     for row in failed:
         say(f"{where}: second method FAILED for {row['figure']}: {row['method']}, expected "
             f"{row['expected']:.4g}, measured {row['measured']:.4g}, {row['rule']}")
-    say(f"{where}: {len(rows) - len(failed)} of {len(rows)} second methods passed "
-        f"in {time.monotonic() - start:.0f} s")
-    return {"buf": buf, "toggle_ghz": found, "probes": len(probe.runs), "checks": rows,
-            "found_folder": str(found_folder), "seconds": time.monotonic() - start}
+    say(f"{where}: {len(rows) - len(failed)} of {len(rows)} second methods passed, after "
+        f"{result['seconds']:.0f} s of buf runs and {bias['seconds']:.0f} s of bias runs")
+    return dict(result, bias=bias["bias"], checks=rows, bias_seconds=bias["seconds"])
 
 
 def toggle_picture(result, corner):
@@ -113,10 +136,13 @@ def toggle_picture(result, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spandiff.char",
-                                     description=f"Characterise {CELL} at every corner of the limits file.")
+                                     description=f"Characterise {CELL} fed by {BIAS_CELL}, and {BIAS_CELL}, "
+                                                 f"at every corner of the limits file.")
     parser.add_argument("--limits", default="signoff/spandiff.limits.toml")
     parser.add_argument("--schematic", default=f"cells/{CELL}.spice")
     parser.add_argument("--extracted", default=f"build/extracted/{CELL}.spice")
+    parser.add_argument("--bias-schematic", default=f"cells/{BIAS_CELL}.spice")
+    parser.add_argument("--bias-extracted", default=f"build/extracted/{BIAS_CELL}.spice")
     parser.add_argument("--runs", default="build/char", help="folder for the run folders and results.json")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -130,10 +156,12 @@ def main(argv=None):
             raise CharError("PDK_ROOT is not set")
         if options.jobs < 1:
             raise CharError(f"--jobs {options.jobs} is not a count of runs")
-        netlists = {"schematic": Path(options.schematic), "extracted": Path(options.extracted)}
-        for path in netlists.values():
-            if not path.is_file():
-                raise CharError(f"{path}: no such file")
+        netlists = {"schematic": (Path(options.schematic), Path(options.bias_schematic)),
+                    "extracted": (Path(options.extracted), Path(options.bias_extracted))}
+        for pair in netlists.values():
+            for path in pair:
+                if not path.is_file():
+                    raise CharError(f"{path}: no such file")
         corners = load_corners(options.limits)
         specs = load_specs(options.limits)
         version = ngspice_version(options.ngspice)
@@ -141,28 +169,36 @@ def main(argv=None):
         (runs / "results.json").unlink(missing_ok=True)
         say(f"{version}, {len(corners)} corners, {options.jobs} runs at a time, run folders in {runs}")
 
-        # Extracted first: those runs are the longest
+        # Buf runs first, extracted before schematic: those take longest
+        pairs = [(kind, corner) for kind in ("extracted", "schematic") for corner in corners]
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            futures = {(kind, corner["name"]): pool.submit(characterise, kind, netlists[kind], corner,
-                                                          runs / kind / corner["name"], pdk_root,
-                                                          options.ngspice)
-                       for kind in ("extracted", "schematic") for corner in corners}
-            results = {"schematic": {}, "extracted": {}}
-            errors = []
-            for (kind, name), future in futures.items():
+            futures = {}
+            for task, work in (("buf", characterise), ("bias", characterise_bias)):
+                for kind, corner in pairs:
+                    futures[task, kind, corner["name"]] = pool.submit(
+                        work, kind, netlists[kind], corner, runs / kind / corner["name"], pdk_root,
+                        options.ngspice)
+            finished, errors = {}, []
+            for (task, kind, name), future in futures.items():
                 try:
-                    results[kind][name] = future.result()
+                    finished[task, kind, name] = future.result()
                 except CharError as error:
-                    errors.append(f"{kind} {name}: {error}")
+                    errors.append(f"{kind} {name}, {task} bench: {error}")
         if errors:
             raise CharError("; ".join(errors))
+        results = {"schematic": {}, "extracted": {}}
+        for kind, corner in pairs:
+            name = corner["name"]
+            results[kind][name] = merge(f"{kind} {name}", finished["buf", kind, name],
+                                        finished["bias", kind, name])
     except CharError as error:
         say(f"FAIL {error}")
         return 1
 
     seconds = time.monotonic() - start
     run = {"command": "python -m spandiff.char" + "".join(" " + shlex.quote(a) for a in (argv or sys.argv[1:])),
-           "date": datasheet.now(), "built": datasheet.stamp(netlists["extracted"]),
+           "date": datasheet.now(),
+           "built": {cell: datasheet.stamp(path) for cell, path in zip((CELL, BIAS_CELL), netlists["extracted"])},
            "ngspice": version, "seconds": seconds, "jobs": options.jobs}
     runs.mkdir(parents=True, exist_ok=True)
     (runs / "results.json").write_text(json.dumps({"run": run, "results": results}, indent=1) + "\n")
@@ -180,7 +216,7 @@ def main(argv=None):
     except CharError as error:
         say(f"FAIL the toggle picture: {error}")
         return 1
-    text = datasheet.render(CELL, [corner["name"] for corner in corners], specs, results, run,
+    text = datasheet.render([corner["name"] for corner in corners], specs, results, run,
                             image.relative_to(out.parent).as_posix())
 
     # Write both files only once both are made

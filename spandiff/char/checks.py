@@ -4,21 +4,22 @@ import math
 import re
 from pathlib import Path
 
-from spandiff.char.spice import CharError
+from spandiff.char.spice import DEVICES, CharError
 from spandiff.char.toggle import SHARE
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")
 
 SWING_TOLERANCE = 0.01
-MIRROR_TOLERANCE = 0.10
+BIAS_TAIL_TOLERANCE = 0.02
 SUPPLY_TOLERANCE = 0.005
 DELAY_TOLERANCE_PS = 0.2
 FREQUENCY_TOLERANCE = 0.01
 SHARE_TOLERANCE = 0.002
 ABOVE = 1.2
 DELAY_OVER_TAU = (0.6, 1.1)
+STARTUP_TOLERANCE_NS = 0.5
+STARTUP_TOLERANCE = 0.005
 
 
 def si(text):
@@ -55,7 +56,7 @@ def instances(path, cell):
         elif keyword == ".ends":
             inside = False
         elif inside and keyword[0] in "xm":
-            models = [k for k, token in enumerate(tokens) if token in MODELS]
+            models = [k for k, token in enumerate(tokens) if token in DEVICES]
             if not models:
                 continue
             at = models[0]
@@ -80,28 +81,6 @@ def load_resistor(path, cell, outputs=("Y", "Y_N")):
     if len(sizes) != 1:
         raise CharError(f"{path}: the loads of {', '.join(outputs)} are not one size ({len(sizes)} sizes)")
     return sizes.pop()
-
-
-def gate_width(path, cell, gate):
-    """Return the total width (m) and the one length of the NMOS devices whose gate is the given net."""
-    total, lengths = 0.0, set()
-    for name, nodes, model, parameters in instances(path, cell):
-        if model == "sg13_lv_nmos" and len(nodes) == 4 and nodes[1] == gate:
-            total += si(parameters["w"]) * si(parameters.get("m", "1"))
-            lengths.add(si(parameters["l"]))
-    if total <= 0 or len(lengths) != 1:
-        raise CharError(f"{path}: no single-length NMOS devices with gate {gate}")
-    return total, lengths.pop()
-
-
-def stand_in(deck):
-    """Return the reference current (A), width and length (m) of the bench's VBN stand-in."""
-    text = Path(deck).read_text()
-    current = re.search(r"^IBN\s+\S+\s+\S+\s+dc\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    diode = re.search(r"^XMBN\s.*\bw=(\S+)\s.*\bl=(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    if not current or not diode:
-        raise CharError(f"{deck}: no VBN stand-in (IBN and XMBN)")
-    return si(current.group(1)), si(diode.group(1)), si(diode.group(2))
 
 
 # Comparisons
@@ -130,15 +109,15 @@ def swing_check(buf, load_ohm):
             for which, measured in (("lower", buf["swing_low_v"]), ("higher", buf["swing_high_v"]))]
 
 
-def tail_check(buf, reference_a, diode_width, tail_width, diode_length, tail_length):
-    """Tail current against the mirror ratio times the reference current."""
-    if abs(diode_length - tail_length) > 1e-12:
-        raise CharError(f"the stand-in's length {diode_length:g} m is not the tail's {tail_length:g} m")
-    ratio = tail_width / diode_width
-    expected = ratio * reference_a * 1e6
-    return [compare("tail_ua", f"{which} tail current against {ratio:g} x {reference_a * 1e6:g} uA mirror",
-                    expected, measured, MIRROR_TOLERANCE)
-            for which, measured in (("lower", buf["tail_low_ua"]), ("higher", buf["tail_high_ua"]))]
+def bias_tail_check(buf, bias):
+    """Tail current at each input state against the farthest of the bias bench's tails."""
+    rows = []
+    for which, measured in (("lower", buf["tail_low_ua"]), ("higher", buf["tail_high_ua"])):
+        expected = max(bias["tails_ua"], key=lambda tail: abs(measured / tail - 1))
+        rows.append(compare("tail_ua", f"{which} tail current against the bias bench's tail of "
+                            f"{expected:.1f} uA, the farthest of {len(bias['tails_ua'])}",
+                            expected, measured, BIAS_TAIL_TOLERANCE))
+    return rows
 
 
 def supply_check(buf):
@@ -191,5 +170,22 @@ def toggle_check(found_ghz, at_found, above):
             "figure": "toggle_ghz", "method": f"share of the DC swing {label}", "expected": SHARE,
             "measured": share, "rule": f"at least {floor:g}" if wanted else f"below {SHARE:g}",
             "passed": share >= floor if wanted else share < SHARE,
+        })
+    return rows
+
+
+def startup_check(bias, remeasured_ns):
+    """Each printed start-up time against the one measured again from the written waveform."""
+    printed = bias["startups_ns"]
+    if len(remeasured_ns) != len(printed):
+        raise CharError(f"{len(remeasured_ns)} start-up times measured again for {len(printed)} printed")
+    rows = []
+    for k, (expected, measured) in enumerate(zip(remeasured_ns, printed), 1):
+        tolerance = max(STARTUP_TOLERANCE_NS, STARTUP_TOLERANCE * measured)
+        rows.append({
+            "figure": "startup_ns", "method": f"start-up of buffer {k} against the written waveform",
+            "expected": expected, "measured": measured,
+            "rule": f"within {STARTUP_TOLERANCE_NS:g} ns or {100 * STARTUP_TOLERANCE:g} %, the larger",
+            "passed": abs(measured - expected) <= tolerance,
         })
     return rows

@@ -11,10 +11,12 @@ from spandiff.char.spice import CharError
 
 TOLERANCE = 1e-3
 ROWS = {
-    "buf_swing": ("swing_low_v", "swing_high_v"),
-    "buf_tail": ("tail_low_ua", "tail_high_ua"),
-    "buf_delay": ("delay_fall_ps", "delay_rise_ps"),
-    "buf_toggle": ("toggle_ghz",),
+    "buf_swing": ("buf", "swing_low_v", "swing_high_v"),
+    "buf_tail": ("buf", "tail_low_ua", "tail_high_ua"),
+    "buf_delay": ("buf", "delay_fall_ps", "delay_rise_ps"),
+    "buf_toggle": (None, "toggle_ghz"),
+    "bias_tail": ("bias", "tails_ua"),
+    "bias_startup": ("bias", "startups_ns"),
 }
 
 
@@ -41,9 +43,17 @@ def read_values(path):
 
 
 def char_values(result, row):
-    if row == "buf_toggle":
-        return [result["toggle_ghz"]]
-    return [result["buf"][key] for key in ROWS[row]]
+    """Return the characteriser's values of one row; a list kept under one key gives all its values."""
+    bench, *keys = ROWS[row]
+    try:
+        source = result[bench] if bench else result
+        found = [source[key] for key in keys]
+    except (KeyError, TypeError):
+        raise CharError(f"the results file has no {bench or 'toggle'} figures for {row}")
+    values = []
+    for value in found:
+        values += value if isinstance(value, list) else [value]
+    return values
 
 
 def compare(results, values):

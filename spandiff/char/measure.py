@@ -6,6 +6,9 @@ from pathlib import Path
 from spandiff.char.spice import CharError, require
 
 BUF_NAMES = ("swing_v", "high_drop_v", "tail_ua", "supply_ua", "delay_rise_ps", "delay_fall_ps")
+BIAS_NAMES = ("tail_ua", "bias_supply_ua", "vbn_v", "startup_ns")
+SETTLED_SHARE = 0.9
+START_LEVEL_V = 1e-3
 
 
 # Worst values
@@ -134,3 +137,48 @@ def toggle_waveform(folder, freq_ghz, swings, measured_periods):
             raise CharError(f"{folder}: a DC swing of {swing:g} V")
         shares.append(amplitude(times, values, start) / swing)
     return frequency, min(shares)
+
+
+# Bias bench
+
+def summarise_bias(figures):
+    """Return the datasheet figures of one run of the bias bench."""
+    require(figures, BIAS_NAMES, "bias run")
+    for name in ("bias_supply_ua", "vbn_v"):
+        if len(figures[name]) != 1:
+            raise CharError(f"bias run printed {len(figures[name])} values for {name}")
+    tails, startups = figures["tail_ua"], figures["startup_ns"]
+    if len(tails) != len(startups):
+        raise CharError(f"bias run printed {len(tails)} tail currents and {len(startups)} start-up times")
+    for name in BIAS_NAMES:
+        if min(figures[name]) <= 0:
+            raise CharError(f"bias run: {name} is {min(figures[name]):g}, not positive")
+    tail = span(tails, "tail_ua")
+    slowest = max(range(len(startups)), key=lambda k: startups[k])
+    return {
+        "tails_ua": list(tails), "tail_low_ua": tail[0], "tail_high_ua": tail[1],
+        "startups_ns": list(startups), "startup_ns": startups[slowest], "startup_buffer": slowest + 1,
+        "vbn_v": figures["vbn_v"][0], "supply_ua": figures["bias_supply_ua"][0],
+    }
+
+
+def startup_times(path, tails_ua):
+    """Return each buffer's start-up time (ns) measured again from the bias bench's waveform.
+
+    The waveform holds v(vdd), v(vbn) and the tail current (uA) of each buffer. The time runs from the
+    start of the supply ramp at t = 0 to the first rising crossing of 90 % of the settled tail.
+    """
+    times, (vdd, _, *currents) = read_waveform(path, 2 + len(tails_ua))
+    if times[0] != 0:
+        raise CharError(f"{path}: the waveform starts at {times[0]:g} s, not at the start of the ramp (t = 0)")
+    if abs(vdd[0]) > START_LEVEL_V or vdd[1] <= vdd[0]:
+        raise CharError(f"{path}: the supply does not ramp up from 0 V at t = 0 "
+                        f"({vdd[0]:g} V, then {vdd[1]:g} V)")
+    found = []
+    for k, (current, tail) in enumerate(zip(currents, tails_ua), 1):
+        level = SETTLED_SHARE * tail
+        rising = crossings(times, current, level, 1)
+        if not rising:
+            raise CharError(f"{path}: the tail of buffer {k} never rises through {level:.1f} uA")
+        found.append(rising[0] * 1e9)
+    return found

@@ -10,6 +10,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 SEED = 1
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 
 
@@ -131,16 +132,85 @@ def deck_body(deck):
     return "\n".join(body) + "\n"
 
 
-def run_deck(folder, deck, corner, netlist, pdk_root, params=None, ngspice="ngspice"):
+def logical_lines(text):
+    """Return the lines of a SPICE text with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def defined_subcircuits(text):
+    names = []
+    for line in logical_lines(text):
+        tokens = line.split()
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt":
+            names.append(tokens[1].lower())
+    return names
+
+
+def instantiated_subcircuits(text):
+    """Return the subcircuits that the X instances of a deck name, outside its .control block."""
+    names, control = set(), False
+    for line in logical_lines(text):
+        tokens = line.split()
+        if not tokens:
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif not control and keyword[0] == "x":
+            nodes = [token for token in tokens[1:] if "=" not in token]
+            if nodes:
+                names.add(nodes[-1].lower())
+    return names
+
+
+def netlist_paths(netlists):
+    """Return a list of netlist paths from one path or a sequence of them."""
+    if isinstance(netlists, (str, os.PathLike)):
+        return [Path(netlists)]
+    return [Path(path) for path in netlists]
+
+
+def check_netlists(deck, netlists):
+    """Fail unless the netlists define each subcircuit of the deck that the kit does not, once."""
+    owner = {}
+    for path in netlists:
+        names = defined_subcircuits(path.read_text())
+        if not names:
+            raise CharError(f"{path}: no subcircuit")
+        for name in names:
+            if name in owner:
+                raise CharError(f"subcircuit {name} is defined twice ({owner[name]} and {path})")
+            owner[name] = path
+    text = Path(deck).read_text()
+    missing = instantiated_subcircuits(text) - set(owner) - set(defined_subcircuits(text)) - set(DEVICES)
+    if missing:
+        raise CharError(f"{deck} instantiates {', '.join(sorted(missing))}, which no netlist defines "
+                        f"(netlists {', '.join(str(path) for path in netlists)})")
+
+
+def run_deck(folder, deck, corner, netlists, pdk_root, params=None, ngspice="ngspice"):
     """Run a bench deck at one corner in its own folder and return its figures.
 
+    netlists is one path or a sequence of paths, included in that order.
     The corner's header is written here, or included from corner["header"] where signoff gives it.
     """
     folder = Path(folder)
+    netlists = netlist_paths(netlists)
     spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    for path in (spiceinit, Path(deck), Path(netlist), Path(corner.get("header") or deck)):
+    for path in (spiceinit, Path(deck), *netlists, Path(corner.get("header") or deck)):
         if not path.is_file():
             raise CharError(f"{path}: no such file")
+    if not netlists:
+        raise CharError(f"{deck}: no netlist given")
+    check_netlists(deck, netlists)
 
     if folder.exists():
         shutil.rmtree(folder)
@@ -153,7 +223,7 @@ def run_deck(folder, deck, corner, netlist, pdk_root, params=None, ngspice="ngsp
         lines.append(header(corner, pdk_root))
     if params:
         lines.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()))
-    lines.append(f".include {Path(netlist).resolve()}")
+    lines += [f".include {path.resolve()}" for path in netlists]
     lines.append(deck_body(deck))
     lines.append(".end\n")
     (folder / "run.sp").write_text("\n".join(lines))

@@ -111,14 +111,14 @@ def probe_folder(base, count):
     return Path(base) / f"probe_{count:02d}"
 
 
-def make_probe(base, corner, netlist, pdk_root, ngspice="ngspice", deck=DECK):
+def make_probe(base, corner, netlists, pdk_root, ngspice="ngspice", deck=DECK):
     """Return a probe that runs the toggle deck once per frequency, each in a folder of its own."""
     runs = []
 
     def probe(freq_ghz):
         folder = probe_folder(base, len(runs) + 1)
         params = {"freq": freq_ghz * 1e9, "periods": periods(freq_ghz)}
-        figures = run_deck(folder, deck, corner, netlist, pdk_root, params, ngspice)
+        figures = run_deck(folder, deck, corner, netlists, pdk_root, params, ngspice)
         runs.append((freq_ghz, folder, figures))
         return share_of_swing(figures)
 
@@ -154,7 +154,8 @@ def main(environment=None):
         for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT"):
             if not environment.get(key):
                 raise CharError(f"{key} is not set")
-        probe = make_probe(environment["SIGNOFF_DIR"], corner, environment["SIGNOFF_NETLIST"],
+        # SIGNOFF_NETLIST holds every cell that the bench lists, in one file
+        probe = make_probe(environment["SIGNOFF_DIR"], corner, [environment["SIGNOFF_NETLIST"]],
                            environment["PDK_ROOT"])
         found = search(probe, log=lambda text: print(f"buf_toggle: {text}", flush=True))
     except CharError as error:

@@ -6,9 +6,8 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* VBN stand-in for cml_bias_1
-IBN vdd vbn dc 50u
-XMBN vbn vbn vss vss sg13_lv_nmos w=16.32u l=0.3u ng=6 m=1
+* One bias cell feeds the VBN rail of every buffer
+XBIAS vbn vdd vss cml_bias_1
 
 * Inputs held at their crossing, with a small differential signal
 VCTL ctl 0 dc 0 ac 1

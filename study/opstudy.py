@@ -1,0 +1,173 @@
+# Operating-point study runs
+
+import math
+import os
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from pathlib import Path
+
+from spandiff.char.spice import CharError, figure_value, load_corners
+from spandiff.netlist import NetlistError, read_netlist
+
+KIT = "ihp-sg13g2"
+
+StudyError = CharError
+
+
+# Corners and limits
+
+def number(entry, key, where):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"{where} has no number {key} (found {value!r})")
+    return float(value)
+
+
+def load_limits(path, rows):
+    """Return the corners of a limits file and its spec rows named in rows."""
+    corners = [{"name": corner["name"], "mos": f"mos_{corner['process']}", "res": f"res_{corner['res']}",
+                "vdd": corner["vdd"], "temp": corner["temp"]} for corner in load_corners(path)]
+
+    data = tomllib.loads(Path(path).read_text())
+    specs = {spec.get("name"): spec for spec in data.get("spec", [])}
+    found = {}
+    for row in rows:
+        if row not in specs:
+            raise StudyError(f"{path}: spec row {row} is missing")
+        found[row] = specs[row]
+    return corners, found
+
+
+def window(specs, row, path):
+    where = f"{path}: spec row {row}"
+    return number(specs[row], "min", where), number(specs[row], "max", where)
+
+
+def corner_include(corner):
+    return "\n".join([
+        f"* {corner['name']}",
+        f".lib cornerMOSlv.lib {corner['mos']}",
+        f".lib cornerRES.lib {corner['res']}",
+        f".param vdd={corner['vdd']:g}",
+        f".temp {corner['temp']:g}",
+        "",
+    ])
+
+
+# Sense copy of a cell
+
+def sense_copy(path, instances):
+    """Return a copy of a cell in which each named MOS instance has its source on a port of its own.
+
+    A 0 V source on that port then carries the current of the one device. The new ports follow the
+    cell's own ports in the order of instances, named after the instance (XMNT gives xmnt_s).
+    """
+    try:
+        cell = read_netlist(path)
+    except NetlistError as error:
+        raise StudyError(str(error))
+    lines = Path(path).read_text().splitlines()
+
+    # Ports on one line
+    head = lines[cell.line - 1].split()
+    if head[2:] != cell.ports:
+        raise StudyError(f"{path}:{cell.line}: the .subckt line does not hold all the ports of {cell.name}")
+
+    # Move each source to a port
+    ports = []
+    nets = cell.nets()
+    for name in instances:
+        instance = next((item for item in cell.instances if item.name == name), None)
+        if instance is None:
+            raise StudyError(f"{path}: {cell.name} has no instance {name}")
+        if "s" not in instance.pins:
+            raise StudyError(f"{path}:{instance.line}: {name} is not a MOS device")
+        net = f"{name.lower()}_s"
+        if net in nets:
+            raise StudyError(f"{path}: net {net} is already in {cell.name}")
+        tokens = lines[instance.line - 1].split()
+        if len(tokens) < 6 or tokens[0] != name or tokens[3] != instance.pins["s"]:
+            raise StudyError(f"{path}:{instance.line}: {name} does not give its pins on one line")
+        tokens[3] = net
+        lines[instance.line - 1] = " ".join(tokens)
+        ports.append(net)
+
+    lines[cell.line - 1] = " ".join(head + ports)
+    return "\n".join(lines) + "\n", ports
+
+
+# Simulator output
+
+def parse_output(stdout, stderr, names):
+    """Return the figures echoed by a deck, or raise on any error or missing figure."""
+    lines = stdout.splitlines() + stderr.splitlines()
+    errors = [line.strip() for line in lines if line.strip().lower().startswith("error")]
+    if errors:
+        raise StudyError("ngspice reported: " + "; ".join(errors))
+
+    figures = {}
+    for line in stdout.splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0] != "figure":
+            continue
+        if len(tokens) != 3:
+            raise StudyError(f"figure line does not parse: {line.strip()!r}")
+        name, text = tokens[1], tokens[2]
+        if name in figures:
+            raise StudyError(f"figure {name} reported twice")
+        figures[name] = figure_value(name, text)
+
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise StudyError("figures missing from the ngspice output: " + ", ".join(missing))
+    return figures
+
+
+# Runs
+
+def run_corner(study, deck, files, corner, ngspice, pdk_root, parse):
+    """Run a deck at one corner in a fresh folder and return parse(stdout, stderr).
+
+    files maps each file name that the deck includes to its text. The folder is removed after a
+    good run and kept, with its path in the message, after a failed one.
+    """
+    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    for path in (spiceinit, Path(deck)):
+        if not path.is_file():
+            raise StudyError(f"{path}: no such file")
+
+    folder = Path(tempfile.mkdtemp(prefix=f"{study}_{corner['name']}_"))
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    shutil.copy(deck, folder / Path(deck).name)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    (folder / "corner.inc").write_text(corner_include(corner))
+
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run([ngspice, "-b", Path(deck).name], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise StudyError(f"{corner['name']}: ngspice did not run: {error} (run folder {folder})")
+    (folder / "ngspice.out").write_text(result.stdout)
+    (folder / "ngspice.err").write_text(result.stderr)
+
+    if result.returncode != 0:
+        raise StudyError(f"{corner['name']}: ngspice exited with {result.returncode} (run folder {folder})")
+    try:
+        figures = parse(result.stdout, result.stderr)
+    except StudyError as error:
+        raise StudyError(f"{corner['name']}: {error} (run folder {folder})")
+    shutil.rmtree(folder)
+    return figures
+
+
+# Report
+
+def table(head, rows):
+    """Return the lines of a Markdown table."""
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines

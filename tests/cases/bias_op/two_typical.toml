@@ -1,0 +1,31 @@
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "typ_1p08V_25C"
+process = "tt"
+vdd = 1.08
+temp = 25
+
+[[spec]]
+name = "buf_swing"
+figure = "buf.swing_v"
+min = 0.34
+max = 0.46
+
+[[spec]]
+name = "buf_tail"
+figure = "buf.tail_ua"
+min = 340
+max = 460
+
+[[spec]]
+name = "bias_startup"
+figure = "bias.startup_ns"
+max = 1000

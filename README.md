@@ -1,6 +1,6 @@
 # spandiff
 
-spandiff draws current-mode logic (CML) cells for the IHP SG13G2 process. You give it a hand-sized SPICE subcircuit of `sg13_lv_nmos`, `sg13_lv_pmos` and `rppd` instances, and it places them mirror-symmetric in one differential template, routes them on Metal1 and Metal2, and writes the cell's GDS, block LEF and CDL. Every width, space and enclosure comes from the rule table `rules/sg13g2.toml`, which is transcribed from the kit's rules and compared with the kit's DRC deck. Sign-off is left to the kit's own decks through the `signoff` command.
+spandiff draws current-mode logic (CML) cells for the IHP SG13G2 process. You give it a hand-sized SPICE or CDL subcircuit of `sg13_lv_nmos`, `sg13_lv_pmos` and `rppd` instances, and it places them in one differential template, mirror pairs symmetric about the cell's axis, routes them on Metal1 and Metal2, and writes the cell's GDS, block LEF and CDL. Every width, space and enclosure comes from the rule table `rules/sg13g2.toml`, which is transcribed from the kit's rules and compared with the kit's DRC deck. Sign-off is left to the kit's own decks through the `signoff` command.
 
 ![cml_buf_1](doc/img/cml_buf_1.png)
 
@@ -10,21 +10,16 @@ The picture shows `cml_buf_1` as drawn by `make cells` and rendered by `make pic
 
 You need the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout, Magic, Netgen and ngspice on your `PATH`, and the `signoff` command, which judges the drawn cells with the kit's DRC and LVS decks. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`.
 
-The Python side needs gdstk, numpy and pytest in a virtual environment:
-
-```
-python3 -m venv .venv
-.venv/bin/pip install gdstk numpy pytest
-```
-
 Two commands cover normal work:
 
 | Command | What it does |
 |---|---|
 | `make cells` | draws every cell from `cells/NAME.spice` into `build/gds`, `build/lef` and `build/cdl` |
-| `make test` | builds every cell, runs `signoff extract`, characterises cml_buf_1, runs the unit tests and `signoff run signoff/spandiff.toml`, compares the characterisation with the values of that run, prints `signoff/pending`, and fails when sign-off or the comparison fails |
+| `make test` | builds every cell, runs `signoff extract`, characterises cml_buf_1 and cml_bias_1, checks the start-up of cml_bias_1, runs the unit tests and `signoff run signoff/spandiff.toml`, compares the characterisation with the values of that run, prints `signoff/pending`, and fails when sign-off or the comparison fails |
 
-CI runs `.ci/run`, which installs the Debian packages and the virtual environment that the project uses and then calls `make test`.
+The Python side runs in the virtual environment `.venv`, with gdstk, numpy and pytest. The first run of `make cells`, `make test` or any other target that needs Python creates it with `python3 -m venv` and pip, and later runs use it as it is. When the install fails, `.venv` is removed. To rebuild the environment, delete `.venv`.
+
+CI runs `.ci/run`, which installs the Debian packages that the project uses and then calls `make test`.
 
 Other targets:
 
@@ -33,13 +28,14 @@ Other targets:
 | `make views` | copies the built LEF and CDL over the committed ones in `lef/` and `cdl/` |
 | `make pictures` | renders each built cell into `doc/img/NAME.png` with KLayout |
 | `make check-rules` | compares every entry of the rule table with the value that the kit's deck enforces |
-| `make char` | characterises cml_buf_1 at both corners, schematic and extracted, into `doc/datasheet.md` |
+| `make char` | characterises cml_buf_1 and cml_bias_1 at both corners, schematic and extracted, into `doc/datasheet.md` |
+| `make startup` | checks that the start-up circuit of cml_bias_1 pulls the reference out of its zero-current state |
 | `make unit` | runs the unit tests alone |
 | `make signoff` | runs `signoff run` alone |
 
 ## Describing a cell
 
-A cell is one subcircuit in `cells/NAME.spice`, which is also the LVS reference. Every cell has the ports VDD, VSS and VBN, which the template's rails and bias rail carry.
+A cell is one subcircuit in `cells/NAME.spice`, which is also the LVS reference. Every cell has the ports VDD, VSS and VBN, which the template's rails and bias rail carry. Devices are X instances as below, or M and R instances with `*.PININFO` lines as the kit's own CDL writes them (`MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1`, `RR1 VDD Y $SUB=VDD $[rppd] m=1 w=1u l=3.255u b=0`).
 
 ```
 * cml_buf_1
@@ -54,7 +50,9 @@ XM1 Y_N A tail VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 
 A `*@ current NET VALUE` line gives the largest DC current that a net carries. The generator widens each Metal1 riser of that net for its share of the current, gives the net as many parallel Metal2 tracks as the current needs, and checks the contacts of each rppd head. The ratings are those of the SG13G2 Process Specification, section 2.15 (Metal1 1 mA/um, Metal2 2 mA/um, Cont 0.3 mA and Via1 0.4 mA a cut) and section 2.8 (rppd 1.2 mA/um).
 
-A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs, and a device that maps onto itself is centred on the axis.
+A `*@ dead NET PORT` line names an inner net of a self-biased reference and the supply port that holds it in the reference's zero-current state. `make startup` holds those nets there and checks that the start-up circuit pulls the reference out (see Benches and characterisation).
+
+A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs about the axis, and a device that maps onto itself and shares a signal net with a pair (a tail) is centred between them. Every other device is placed by its nets: each PMOS goes above the NMOS it shares most nets with, preferring a shared gate, and these stacks are ordered to keep the nets short. In a cell that mixes pairs with such devices, they are placed on both sides of the pairs. When a placement does not route, up to 40 others are tried (flips, then neighbour swaps) before the build stops. A gate is contacted at one pad only where the other pad's riser would clash with another net.
 
 A netlist that the template cannot hold stops the build with one message that names the file, the line and the instance, and nothing is written. Examples are in `tests/cases/netlist` and `tests/cases/build`.
 
@@ -74,42 +72,53 @@ A netlist that the template cannot hold stops the build with one message that na
 | P device row (Activ) | 7.51 to 10.18 |
 | VDD rail, Metal1 and Metal2, with the well tie under it | 10.38 to 11.34 |
 
-The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is a whole number of 0.48 um sites. Metal keeps half its wide-metal space from a side of the cell (0.11 um for Metal1, 0.12 um for Metal2). A placed block keeps two sites (0.96 um) between itself and any kit cell.
+The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is a whole number of 0.48 um sites, at most 125 sites (60.00 um, `frame.max_sites`) for one cell. Metal keeps half its wide-metal space from a side of the cell (0.11 um for Metal1, 0.12 um for Metal2). A placed block keeps two sites (0.96 um) between itself and any kit cell.
 
 ## Cells
 
 | Cell | Ports | Size (um) | Status |
 |---|---|---|---|
 | cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 41.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass |
+| cml_bias_1 | VBN VDD VSS | 57.12 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass |
 
-The tail of `cml_buf_1` is 130.56/0.3 um in 48 fingers, twice the plan's width, because the operating-point study `study/buf_op.md` found that 60/0.3 gives a Vdsat of 0.189 V at the slow corner against the 0.17 V budget. Its area, 468.12 um², is the figure `cml_buf_1.area_um2` that `signoff run signoff/spandiff.toml` reported in the `.ci/run` of 2026-12-20, which also gave the check results in the table.
+The tail of `cml_buf_1` is 130.56/0.3 um in 48 fingers, twice the plan's width, because the operating-point study `study/buf_op.md` found that 60/0.3 gives a Vdsat of 0.189 V at the slow corner against the 0.17 V budget. The areas, 468.12 um² and 647.74 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported on 2026-12-20 at 20:10 UTC, which also gave the check results in the table.
+
+`cml_bias_1` sets VBN for every cell that abuts it. A beta-multiplier reference with a start-up circuit feeds a replica of one pair half on a quarter of the buffer's tail, and a PMOS-input amplifier drives VBN until the replica's source equals that of a reference branch. The quarter tail then copies its current at the tail's own drain voltage, and a MOS capacitor holds VBN. The study `study/bias_op.md` gives the design and its operating point at both corners. One cml_bias_1 draws about 186 uA at the typical corner.
+
+![cml_bias_1](doc/img/cml_bias_1.png)
+
+The picture shows `cml_bias_1` as drawn by `make cells` and rendered by `make pictures`. No device of the bias cell has a mirror partner, so each is placed by its nets, with each PMOS above the NMOS it shares most nets with. The 12-finger replica tail is at the left of the N row and the decoupling capacitor at the right, and the rppd of the reference sits at the right of the P row.
 
 The other cells of the first release, their benches and Liberty are listed on `signoff/pending`.
 
 ## Benches and characterisation
 
-The specification's buffer rows are measured by two benches, which `signoff run` simulates on the netlist that `signoff extract` writes. Both drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output.
+The specification's buffer and bias rows are measured by three benches, which `signoff run` simulates on the netlists that `signoff extract` writes. In each, one cml_bias_1 feeds the VBN rail of every buffer. The buffer benches drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output.
 
 | Bench | Prints | Rows |
 |---|---|---|
 | `benches/buf.sp` | `swing_v` for Y and Y_N, `tail_ua` and `supply_ua` at both input states, `delay_ps` for the rising and the falling edge | buf_swing, buf_tail, buf_delay |
 | `buf_toggle` (`python3 -m spandiff.char.toggle`) | `toggle_ghz`, found by running `benches/buf_toggle.sp` once for each frequency it tries | buf_toggle, buf_toggle_typ |
+| `benches/bias.sp` | `tail_ua` of each of four cml_buf_1 on one cml_bias_1, and `startup_ns`, the time from the start of a 100 ns VDD ramp to 90 % of each settled tail current | bias_tail, bias_startup |
 
-Until cml_bias_1 is drawn, VBN comes from a stand-in in both benches and in the logic fixture: an ideal 50 uA into a diode-connected sg13_lv_nmos with one eighth of the tail's fingers.
+The logic check of cml_buf_1 feeds VBN from cml_bias_1 too (the `fixture` of its entry in `signoff/spandiff.toml`).
 
-The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. Each run toggles the input for 10 ns before it measures the last two periods. The stand-in's VBN is loaded by four 48-finger tail gates, and the tail nodes pump it as they switch. In a single run of 40 periods at 5 GHz on the extracted chain at the typical corner, made while the bench was written, VBN rose by 3 mV with a time constant of about 2 ns, and the output amplitude grew from 0.300 V in the fourth period to 0.322 V in the fortieth.
+The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. Each run toggles the input for 10 ns before it measures the last two periods. When the four tails start switching, VBN falls by 2.2 to 3.4 mV and recovers with a time constant of 23 to 29 ns (runs of 60 periods at 5 GHz, on the schematic at both corners and on the extracted chain at the typical corner, made while this bench was changed). The rate is therefore measured before VBN has fully recovered, which gives a rate a little below the settled one.
 
-`make char` runs the same two benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
+`make char` runs the same three benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. Every buffer figure is taken with cml_bias_1 feeding VBN, schematic with schematic and extracted with extracted. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
 
 | Figure | Second method |
 |---|---|
 | swing | tail current times the load resistance, which a separate ngspice run of the extracted rppd gives, less twice the high output's drop below VDD (within 1 %) |
-| tail current | mirror ratio times the 50 uA reference (within 10 %) |
+| tail current | the tail of the buf bench at each input state against each of the four tails of the bias bench, at the same corner on the same kind of netlist (within 2 %) |
 | supply current | equal to the tail current (within 0.5 %) |
 | delay | each edge measured again from the written waveform (within 0.2 ps), and the slower edge against the time constant of the cell's own small-signal bandwidth in a separate AC run of the same chain (0.6 to 1.1 times it, since a single pole delays a step by ln 2 times its time constant and a slow ramp by the whole of it) |
 | toggle rate | transients at the found rate and at 1.2 times it, measured from the written waveform: the output's frequency within 1 % of the input's, at least 79.8 % of the DC swing at the found rate and less than 80 % above it |
+| start-up time | each buffer's start-up measured again from the written waveform, from t = 0 to the first rising crossing of 90 % of its settled tail (within 0.5 ns or 0.5 %, whichever is larger) |
 
-After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay and toggle rate at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed (`build/signoff/spandiff/spec/values.csv`).
+The simulator starts cml_bias_1 without its start-up circuit as well: from the zero-current state, the reference's own off-state current starts it within 35 to 68 ns at both corners and at -40 C. `make startup` (`python -m spandiff.char.startup`) therefore judges the start-up where the dead state shows. At each corner it holds the nets that the cell's `*@ dead` lines name (nb at VSS and pg at VDD) with ideal sources and takes the current that those sources deliver. That current must be at least 1 % of the cell's supply current at its operating point. With the start-up circuit it is 62 % at the typical corner and 30 % at the slow one. Without it, only off-state current flows, and the check fails with "no start-up".
+
+After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay, toggle rate, bias tail current and start-up time at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed (`build/signoff/spandiff/spec/values.csv`).
 
 ## Views
 
@@ -137,5 +146,6 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | the substrate tie left out of the frame | drc (LU.b) |
 | the buf bench's rising delay ending at the output's falling crossing | spec row buf_delay |
 | the characteriser reporting the faster edge as the slower one | `make unit` naming test_slower_edge_is_reported |
+| the start-up circuit removed from cml_bias_1 | `make startup`, which says "no start-up" |
 
 The findings of the design reviews and the test that covers each are in `doc/design_review.rst`.
