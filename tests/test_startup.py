@@ -57,8 +57,14 @@ def test_held_deck_counts_each_kick_away_from_its_level():
 
 
 def test_alone_deck_leaves_the_other_ports_open():
-    deck = startup.alone_deck(read_netlist(BIAS))
+    deck = startup.alone_deck(read_netlist(BIAS), DEAD)
     assert "\nXCELL open_1 vdd vss cml_bias_1\n" in deck and "\nlet supply_ua = -i(vdd) * 1e6\n" in deck
+
+
+def test_alone_deck_measures_each_dead_net_away_from_its_level():
+    deck = startup.alone_deck(read_netlist(BIAS), DEAD)
+    assert "\nlet clear_1_v = v(xcell.nb)\n" in deck
+    assert "\nlet clear_2_v = v(vdd) - v(xcell.pg)\n" in deck
 
 
 @pytest.mark.parametrize("dead, message", [
@@ -98,6 +104,17 @@ def test_run_gives_the_supply_current_and_each_kick(tmp_path, pdk, monkeypatch):
         assert (tmp_path / "run" / name).is_file()
 
 
+@pytest.mark.parametrize("output, net", [("alone_nb_dead.out", "nb"), ("alone_pg_dead.out", "pg")])
+def test_alone_run_in_its_dead_state_fails(tmp_path, pdk, monkeypatch, output, net):
+    with pytest.raises(CharError, match=f"leaves {net} 0.119 V from .*not the working state"):
+        fake_check(tmp_path, pdk, monkeypatch, output)
+
+
+def test_alone_run_just_clear_of_its_dead_state_passes(tmp_path, pdk, monkeypatch):
+    supply, kicks = fake_check(tmp_path, pdk, monkeypatch, "alone_just_clear.out")
+    assert supply == 200.0 and startup.judge(supply, sum(kicks.values())) is None
+
+
 def test_run_with_a_kick_just_below_one_percent_fails(tmp_path, pdk, monkeypatch):
     supply, kicks = fake_check(tmp_path, pdk, monkeypatch, "kick_below.out")
     assert startup.judge(supply, sum(kicks.values())).startswith("no start-up")
@@ -109,6 +126,7 @@ def test_run_with_a_kick_just_below_one_percent_fails(tmp_path, pdk, monkeypatch
     ("kick_above.out", 1, "exited with 1"),
     ("missing_kick.out", 0, "0 values for kick_2_ua"),
     ("supply_twice.out", 0, "2 values for supply_ua"),
+    ("missing_clearance.out", 0, "0 values for clear_2_v"),
 ])
 def test_bad_run_fails(tmp_path, pdk, monkeypatch, output, status, message):
     with pytest.raises(CharError, match=message):

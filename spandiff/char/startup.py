@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 FOLDER = ROOT / "build" / "startup"
 SHARE = 0.01
+CLEARANCE = 0.1
 SUPPLIES = ("VDD", "VSS")
 
 
@@ -86,9 +87,10 @@ def port_nets(ports, dead):
     return nets
 
 
-def alone_deck(cell):
+def alone_deck(cell, dead):
+    """Return a deck of the cell alone that prints its supply current and how far each dead net sits from its level."""
     nets = port_nets(cell.ports, {})
-    return "\n".join([
+    lines = [
         f"* {cell.name} alone",
         "VDD vdd 0 {vdd}",
         "VSS vss 0 0",
@@ -98,10 +100,14 @@ def alone_deck(cell):
         "op",
         "let supply_ua = -i(vdd) * 1e6",
         "echo supply_ua = $&supply_ua",
-        ".endc",
-        ".end",
-        "",
-    ])
+        "let vdd_v = v(vdd)",
+        "echo vdd_v = $&vdd_v",
+    ]
+    for number, net in enumerate(sorted(dead), 1):
+        away = f"v(vdd) - v(xcell.{net})" if dead[net] == "VDD" else f"v(xcell.{net})"
+        lines += [f"let clear_{number}_v = {away}", f"echo clear_{number}_v = $&clear_{number}_v"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def held_deck(name, ports, dead):
@@ -141,12 +147,19 @@ def check_corner(path, cell, dead, corner, folder, pdk_root, ngspice="ngspice"):
     name, ports, text = held_copy(cell, dead)
     copy = folder / f"{name}.spice"
     copy.write_text(text)
-    (folder / "alone.sp").write_text(alone_deck(cell))
+    (folder / "alone.sp").write_text(alone_deck(cell, dead))
     (folder / "held.sp").write_text(held_deck(name, ports, dead))
 
-    # Cell alone
+    # Cell alone, which must sit in its working state
     figures = run_deck(folder / "alone", folder / "alone.sp", corner, path, pdk_root, ngspice=ngspice)
     supply = single(figures, "supply_ua", f"{corner['name']} alone")
+    vdd = single(figures, "vdd_v", f"{corner['name']} alone")
+    for number, net in enumerate(sorted(dead), 1):
+        clear = single(figures, f"clear_{number}_v", f"{corner['name']} alone")
+        if clear < CLEARANCE * vdd:
+            raise CharError(f"{corner['name']}: the operating point of {cell.name} alone leaves {net} "
+                            f"{clear:.4g} V from {dead[net]}, less than {100 * CLEARANCE:g} % of VDD, "
+                            "so it is not the working state to start into")
 
     # Dead nets held
     figures = run_deck(folder / "held", folder / "held.sp", corner, copy, pdk_root, ngspice=ngspice)

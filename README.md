@@ -116,7 +116,7 @@ The toggle search keeps a bracket of one frequency at which both outputs reach 8
 | toggle rate | transients at the found rate and at 1.2 times it, measured from the written waveform: the output's frequency within 1 % of the input's, at least 79.8 % of the DC swing at the found rate and less than 80 % above it |
 | start-up time | each buffer's start-up measured again from the written waveform, from t = 0 to the first rising crossing of 90 % of its settled tail (within 0.5 ns or 0.5 %, whichever is larger) |
 
-The simulator starts cml_bias_1 without its start-up circuit as well: from the zero-current state, the reference's own off-state current starts it within 35 to 68 ns at both corners and at -40 C. `make startup` (`python -m spandiff.char.startup`) therefore judges the start-up where the dead state shows. At each corner it holds the nets that the cell's `*@ dead` lines name (nb at VSS and pg at VDD) with ideal sources and takes the current that those sources deliver. That current must be at least 1 % of the cell's supply current at its operating point. With the start-up circuit it is 62 % at the typical corner and 30 % at the slow one. Without it, only off-state current flows, and the check fails with "no start-up".
+The simulator starts cml_bias_1 without its start-up circuit as well: from the zero-current state, the reference's own off-state current starts it within 35 to 68 ns at both corners and at -40 C. `make startup` (`python -m spandiff.char.startup`) therefore judges the start-up where the dead state shows. At each corner it holds the nets that the cell's `*@ dead` lines name (nb at VSS and pg at VDD) with ideal sources and takes the current that those sources deliver. That current must be at least 1 % of the cell's supply current at its operating point, and that operating point must hold each dead net at least 10 % of VDD away from its dead level, so that the kick is compared with the working state. With the start-up circuit it is 62 % at the typical corner and 30 % at the slow one. Without it, only off-state current flows, and the check fails with "no start-up".
 
 After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay, toggle rate, bias tail current and start-up time at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed (`build/signoff/spandiff/spec/values.csv`).
 
