@@ -215,14 +215,16 @@ Review of the placement and bias change
        schematic). A PMOS-input amplifier sets VBN until the source of a
        replica pair half equals that of a reference branch, so a quarter of
        the tail runs at the tail's own drain voltage (within 1 mV of the
-       buffer's tail node). Rail feeds are counted at 460 uA a buffer.
-     - fixed
+       buffer's tail node). The feed budget counts a buffer at the 460 uA
+       limit of its tail, three buffers a feed.
+     - fixed for the bias cell; the row with its feeds not built yet
      - ``study/bias_op.md`` and ``tests/test_run_bias_op.py`` hold the ratio
        to at most 1.12 and the typical swing to 0.35 to 0.39 V. Spec rows
        buf_swing, buf_tail and bias_tail at both corners, with cml_bias_1
        feeding the buffer in every bench (``doc/datasheet.md``).
        ``tests/test_template.py`` holds the rail rating against the 1.6 mA
-       feed budget.
+       feed budget. The cml_row bench with its feeds is not built yet
+       (``plan:array:cml_row``).
    * - D2
      - At 11.34 um height and 300 um² the N row holds at most 32 tail
        fingers of 0.3 um, and 87.04/0.3 in 32 fingers has a slow Vdsat of

@@ -81,7 +81,7 @@ The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is
 | cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 41.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass |
 | cml_bias_1 | VBN VDD VSS | 57.12 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass |
 
-The tail of `cml_buf_1` is 130.56/0.3 um in 48 fingers, twice the plan's width, because the operating-point study `study/buf_op.md` found that 60/0.3 gives a Vdsat of 0.189 V at the slow corner against the 0.17 V budget. The areas, 468.12 um² and 647.74 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported on 2026-12-20 at 20:10 UTC, which also gave the check results in the table.
+The tail of `cml_buf_1` is 130.56/0.3 um in 48 fingers, twice the plan's width, because the operating-point study `study/buf_op.md` found that 60/0.3 gives a Vdsat of 0.189 V at the slow corner against the 0.17 V budget. The areas, 468.12 um² and 647.74 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported in its run started on 2026-12-20 at 20:03 UTC, which also gave the check results in the table.
 
 `cml_bias_1` sets VBN for every cell that abuts it. A beta-multiplier reference with a start-up circuit feeds a replica of one pair half on a quarter of the buffer's tail, and a PMOS-input amplifier drives VBN until the replica's source equals that of a reference branch. The quarter tail then copies its current at the tail's own drain voltage, and a MOS capacitor holds VBN. The study `study/bias_op.md` gives the design and its operating point at both corners. One cml_bias_1 draws about 186 uA at the typical corner.
 
