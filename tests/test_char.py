@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 LIMITS_CASES = ROOT / "tests" / "cases" / "buf_op"
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
-FAKE = CASES / "fake_ngspice"
+FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
 BUF = ROOT / "cells" / "cml_buf_1.spice"
 BIAS = ROOT / "cells" / "cml_bias_1.spice"
 TYPICAL = {"name": "typ", "process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "vdd": 1.2, "temp": 25.0}
@@ -92,15 +92,6 @@ def test_deck_needs_a_title(tmp_path):
 
 
 # Runs
-
-@pytest.fixture
-def pdk(tmp_path):
-    root = tmp_path / "pdk"
-    spiceinit = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("* empty\n")
-    return root
-
 
 def fake_run(tmp_path, pdk, monkeypatch, output, status=0, netlists=(BUF, BIAS)):
     monkeypatch.setenv("FAKE_OUTPUT", str(CASES / output) if output else "")

@@ -267,32 +267,25 @@ def fake_ngspice(tmp_path, code, text=""):
     return str(script)
 
 
-def fake_pdk(tmp_path):
-    folder = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("* empty\n")
-    return tmp_path / "pdk"
-
-
 CORNER = {"name": TYPICAL, "mos": "mos_tt", "res": "res_typ", "vdd": 1.2, "temp": 25.0}
 
 
-def test_ngspice_exit_status_fails(tmp_path):
+def test_ngspice_exit_status_fails(tmp_path, pdk):
     ngspice = fake_ngspice(tmp_path, 1, case("typ.out"))
     with pytest.raises(StudyError, match="exited with 1"):
-        run_bias_op.run_corner(CORNER, ngspice, fake_pdk(tmp_path))
+        run_bias_op.run_corner(CORNER, ngspice, pdk)
 
 
-def test_silent_ngspice_fails(tmp_path):
+def test_silent_ngspice_fails(tmp_path, pdk):
     ngspice = fake_ngspice(tmp_path, 0)
     with pytest.raises(StudyError, match="missing"):
-        run_bias_op.run_corner(CORNER, ngspice, fake_pdk(tmp_path))
+        run_bias_op.run_corner(CORNER, ngspice, pdk)
 
 
-def test_failed_run_keeps_its_folder(tmp_path):
+def test_failed_run_keeps_its_folder(tmp_path, pdk):
     ngspice = fake_ngspice(tmp_path, 0)
     with pytest.raises(StudyError, match="run folder") as error:
-        run_bias_op.run_corner(CORNER, ngspice, fake_pdk(tmp_path))
+        run_bias_op.run_corner(CORNER, ngspice, pdk)
     folder = Path(str(error.value).rsplit("run folder ", 1)[1].rstrip(")"))
     assert (folder / "cml_bias_1_sense.spice").is_file() and (folder / "corner.inc").is_file()
 
@@ -303,8 +296,8 @@ def test_missing_spiceinit_fails(tmp_path):
         run_bias_op.run_corner(CORNER, ngspice, tmp_path / "nokit")
 
 
-def test_absent_ngspice_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PDK_ROOT", str(fake_pdk(tmp_path)))
+def test_absent_ngspice_fails(tmp_path, pdk, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
     assert run_bias_op.main(["--ngspice", str(tmp_path / "absent"), "--report", str(tmp_path / "bias_op.md")]) == 1
     assert "cannot start" in capsys.readouterr().out
     assert not (tmp_path / "bias_op.md").exists()

@@ -196,26 +196,19 @@ def fake_ngspice(tmp_path, code, text=""):
     return str(script)
 
 
-def fake_pdk(tmp_path):
-    folder = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("* empty\n")
-    return tmp_path / "pdk"
-
-
 CORNER = {"name": "typ_1p20V_25C", "mos": "mos_tt", "res": "res_typ", "vdd": 1.2, "temp": 25.0}
 
 
-def test_ngspice_exit_status_fails(tmp_path):
+def test_ngspice_exit_status_fails(tmp_path, pdk):
     ngspice = fake_ngspice(tmp_path, 1, case("slow.out"))
     with pytest.raises(StudyError, match="exited with 1"):
-        run_buf_op.run_corner(CORNER, ngspice, fake_pdk(tmp_path))
+        run_buf_op.run_corner(CORNER, ngspice, pdk)
 
 
-def test_silent_ngspice_fails(tmp_path):
+def test_silent_ngspice_fails(tmp_path, pdk):
     ngspice = fake_ngspice(tmp_path, 0)
     with pytest.raises(StudyError, match="missing"):
-        run_buf_op.run_corner(CORNER, ngspice, fake_pdk(tmp_path))
+        run_buf_op.run_corner(CORNER, ngspice, pdk)
 
 
 def test_missing_spiceinit_fails(tmp_path):
@@ -224,8 +217,8 @@ def test_missing_spiceinit_fails(tmp_path):
         run_buf_op.run_corner(CORNER, ngspice, tmp_path / "nokit")
 
 
-def test_absent_ngspice_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PDK_ROOT", str(fake_pdk(tmp_path)))
+def test_absent_ngspice_fails(tmp_path, pdk, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
     assert run_buf_op.main(["--ngspice", str(tmp_path / "absent"), "--report", str(tmp_path / "buf_op.md")]) == 1
     assert "cannot start" in capsys.readouterr().out
     assert not (tmp_path / "buf_op.md").exists()

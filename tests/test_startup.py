@@ -13,7 +13,7 @@ from spandiff.netlist import read_netlist
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "startup"
 BIAS = ROOT / "cells" / "cml_bias_1.spice"
-FAKE = CASES / "fake_ngspice"
+FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
 SMALL = CASES / "no_dead_lines.spice"
 DEAD = {"nb": "VSS", "pg": "VDD"}
 TYPICAL = {"name": "typ", "process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "vdd": 1.2, "temp": 25.0}
@@ -79,15 +79,6 @@ def test_bad_dead_net_fails(dead, message):
 
 
 # Runs with a stand-in for ngspice
-
-@pytest.fixture
-def pdk(tmp_path):
-    root = tmp_path / "pdk"
-    spiceinit = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("* empty\n")
-    return root
-
 
 def fake_check(tmp_path, pdk, monkeypatch, output, status=0, netlist=SMALL):
     monkeypatch.setenv("FAKE_OUTPUT", str(CASES / output))
