@@ -18,15 +18,15 @@ XMS3 x nb VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMPH h nb VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XRL VDD D VDD rppd w=0.5u l=4.5u m=1 b=0
 XMNP D h T VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XMNT T VBN VSS VSS sg13_lv_nmos w=32.64u l=0.3u ng=12 m=1
+XMNT T VBN VSS VSS sg13_lv_nmos w=19.04u l=0.13u ng=7 m=1
 XMNQ D h TR VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMNS TR nb VSS VSS sg13_lv_nmos w=6u l=0.5u ng=3 m=1
 * Amplifier driving VBN
 XMPT s pg VDD VDD sg13_lv_pmos w=2.5u l=0.5u ng=1 m=1
 XMPA a T s VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1
 XMPB VBN TR s VDD sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-XMNA a a VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-XMNB VBN a VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XMNA a a VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+XMNB VBN a VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1 m=1
 * Decoupling
 XMCD VSS VBN VSS VSS sg13_lv_nmos w=13.6u l=2.5u ng=5 m=1
 .ends cml_bias_1

@@ -29,25 +29,26 @@ First design review
      - medium
      - The swing window is 0.34 to 0.46 V. cml_bias_1 and the buffer were
        studied together at both corners before layout
-       (``study/bias_op.md``): the tail falls by 6.4 % from the typical to
-       the slow corner, and the swing is 0.365 V typical and 0.372 V slow.
+       (``study/bias_op.md``): the tail falls by 5.7 % from the typical to
+       the slow corner, and the swing is 0.359 V typical and 0.369 V slow.
      - Spec rows buf_swing and bias_tail, met at both corners with
-       cml_bias_1 feeding the extracted buffer (swing 0.362 V typical and
-       0.368 V slow, ``doc/datasheet.md``). to_cml_swing is pending
+       cml_bias_1 feeding the extracted buffer (swing 0.355 V typical and
+       0.364 V slow, ``doc/datasheet.md``). to_cml_swing is pending
        (``plan:cell:cmos_to_cml_1``).
    * - R2
      - With body effect the pair leaves the 40/0.3 tail at its knee at the
        slow corner, and the mirror loses 14 % (344 to 365 uA against a
        360 uA floor).
      - medium
-     - The tail is 130.56/0.3 in 48 fingers of 2.72 um, since the plan's
-       60/0.3 still gave a Vdsat of 0.189 V at the slow corner against
-       0.17 V. cml_bias_1 sets VBN through a replica on 12 of those fingers,
-       held at the tail's own drain voltage.
-     - ``study/buf_op.md`` (Vdsat 0.166 V at the slow corner, replica within
+     - The tail was first drawn at 130.56/0.3 in 48 fingers of 2.72 um,
+       since the plan's 60/0.3 still gave a Vdsat of 0.189 V at the slow
+       corner against 0.17 V. It is now 76.16/0.13 in 28 fingers of the same
+       width (D2). cml_bias_1 sets VBN through a replica on a quarter of
+       those fingers, held at the tail's own drain voltage.
+     - ``study/buf_op.md`` (Vdsat 0.167 V at the slow corner, replica within
        1 mV of the tail node) and ``tests/test_run_buf_op.py``. Spec rows
-       buf_tail and bias_tail are met at both corners (406.0 uA typical and
-       379.1 uA slow in the buf bench, ``doc/datasheet.md``).
+       buf_tail and bias_tail are met at both corners (399.2 uA typical and
+       375.5 uA slow in the buf bench, ``doc/datasheet.md``).
    * - R3
      - In cmos_to_cml_1 the complementary inputs cross at 0.54 V, where the
        tail current falls to 138 uA and the output common mode jumps about
@@ -115,8 +116,11 @@ First design review
        (13.44 um) in one row, not 12 um.
      - low
      - The budget was restated to about 16 x 11.34 um. The 48-finger tail of
-       R2 makes the cell 41.28 x 11.34 um, far above that budget.
-     - The sign-off figure cml_buf_1.area_um2, now 468.12 um².
+       R2 made the first cell 41.28 x 11.34 um. With the tail at 0.13 um
+       (D2) and split into halves outside the pair, the cell is 24.48 x
+       11.34 um, within the plan's later area budget of 300 um².
+     - The sign-off figure cml_buf_1.area_um2, now 277.6 um², and the
+       Layout section of ``doc/datasheet.md``.
    * - R10
      - cmos_to_cml_1 with an input stage as light as buf_1 took 209 to 233 ps
        at the slow corner against a 130 ps limit.
@@ -210,8 +214,8 @@ Review of the placement and bias change
      - medium
      - cml_bias_1 is a beta multiplier with its rppd in the source of the
        wider PMOS, which works in moderate inversion. Its current changes by
-       -0.2 % from the typical to the slow corner, and the tail by -6.4 %
-       (ratio 0.936), with a typical swing of 0.365 V (``study/bias_op.md``,
+       -0.2 % from the typical to the slow corner, and the tail by -5.7 %
+       (ratio 0.943), with a typical swing of 0.359 V (``study/bias_op.md``,
        schematic). A PMOS-input amplifier sets VBN until the source of a
        replica pair half equals that of a reference branch, so a quarter of
        the tail runs at the tail's own drain voltage (within 1 mV of the
@@ -231,11 +235,15 @@ Review of the placement and bias change
        0.177 to 0.179 V. A re-size bound only by buf_tail and buf_swing
        picks a 3-finger tail in triode with nothing failing.
      - medium
-     - The re-size is to keep a Vdsat of at most 0.17 V at the slow current
-       that cml_bias_1 delivers, and the tail may use 0.13 um.
-     - not built yet
-     - The operating-point study ``study/buf_op.md`` gives the tail's Vdsat
-       at the slow corner with cml_bias_1 feeding it (0.166 V at
-       130.56/0.3). The re-size and the area figure
-       ``cml_buf_1.area_um2`` within 300 um² are pending
-       (``plan:cell:cml_buf_1``).
+     - The re-size keeps a Vdsat of at most 0.17 V at the slow current that
+       cml_bias_1 delivers. The tail is 76.16/0.13 in 28 fingers (0.167 V
+       at 377 uA). 24 fingers reach 0.1699 V, 0.1 mV from the bound. At the
+       0.13 um tail VBN rose to about 0.49 V and the bias amplifier's offset
+       to 7 mV, so its NMOS mirror is now 0.5/1 um.
+     - fixed
+     - The Tail size table of ``study/buf_op.md`` (every size from 16 to 36
+       fingers at 0.13 um and two at 0.3 um, judged at both corners) and
+       ``tests/test_run_buf_op.py``. The area figure ``cml_buf_1.area_um2``
+       is 277.6 um². The layout-loss budget of the same re-placement is
+       missed and pending (``plan:cell:cml_buf_1``,
+       ``study/buf_layout.md``).

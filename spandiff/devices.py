@@ -75,9 +75,9 @@ class Kit:
         return max(least, snap_up(needed, 2 * self.grid))
 
 
-def net_current(instance, cell, pins):
+def net_current(instance, cell, pins, share=1.0):
     declared = [cell.currents[instance.pins[p]] for p in pins if instance.pins[p] in cell.currents]
-    return min(declared) if declared else 0.0
+    return share * min(declared) if declared else 0.0
 
 
 def row_edges(kit, row):
@@ -87,7 +87,7 @@ def row_edges(kit, row):
     return kit.t("row.p.activ_y0"), -1
 
 
-def mos(instance, cell, kit):
+def mos(instance, cell, kit, share=1.0):
     row = "n" if instance.device == "sg13_lv_nmos" else "p"
     supply = kit.template["nets.ground" if row == "n" else "nets.power"]
     if instance.pins["b"] != supply:
@@ -107,7 +107,7 @@ def mos(instance, cell, kit):
         raise BuildError(f"{instance.name}: finger {instance.finger_w} is wider than the {row.upper()} row")
 
     # column currents
-    current = net_current(instance, cell, ("d", "s"))
+    current = net_current(instance, cell, ("d", "s"), share)
     column_current = [current * (1 if j in (0, fingers) else 2) / fingers for j in range(fingers + 1)]
     widths = [kit.riser_width(i) for i in column_current]
     gate_width = kit.riser_width(0.0)
@@ -224,9 +224,10 @@ def rppd(instance, cell, kit):
                      {"GatPoly", "SalBlock", "EXTBlock", "Cont", "Metal1"})
 
 
-def primitive(instance, cell, kit):
+def primitive(instance, cell, kit, share=1.0):
+    """The drawn device; share is the part of its nets' declared current that it carries."""
     if instance.device in MOS:
-        return mos(instance, cell, kit)
+        return mos(instance, cell, kit, share)
     if instance.device == "rppd":
         return rppd(instance, cell, kit)
     raise BuildError(f"{instance.name}: the template has no primitive for {instance.device}")

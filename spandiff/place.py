@@ -1,7 +1,8 @@
 # Placement in the differential template
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
+from spandiff.devices import MOS, primitive
 from spandiff.geometry import BuildError, snap_up
 
 # Placements that a cell may try before the build gives up on it
@@ -77,13 +78,29 @@ def row_width(instances, primitives, gap):
     return sum(primitives[i.name].width for i in instances) + gap * max(len(instances) - 1, 0)
 
 
-def place_row(name, centre, pairs, primitives, gap, supplies):
-    middle = [(instance, False) for instance in centre]
+def halves(instance):
+    """The two halves of a self-symmetric device, or None where its fingers do not split evenly."""
+    if instance.device not in MOS or instance.ng < 2 or instance.ng % 2:
+        return None
+    half = replace(instance, w=instance.w / 2, ng=instance.ng // 2)
+    return replace(half, name=f"{instance.name}/1"), replace(half, name=f"{instance.name}/2")
+
+
+def place_row(name, centre, pairs, primitives, gap, supplies, split=None):
+    """Pairs outward from the axis, each self-symmetric device in two halves outside them or
+    centred where split holds no halves for it."""
+    split = split or {}
+    middle = [(instance, False) for instance in centre if instance.name not in split]
     left, right = [], []
     for a, b in pairs:
         flip = supply_outward(a, supplies)
         left.insert(0, (a, flip))
         right.append((b, not flip))
+    for instance in centre:
+        if instance.name in split:
+            first, second = split[instance.name]
+            left.insert(0, (first, False))
+            right.append((second, True))
 
     order = left + middle + right
     return Row(name, order, row_width([i for i, _ in order], primitives, gap))
@@ -323,8 +340,9 @@ class Layouter:
         return placed, width
 
     def length(self, stacks, signals):
-        """Cost of a sequence of stacks: the net spans between device centres, and the extent
-        counted once for each signal net, so that a narrower cell outweighs a little net length."""
+        """Cost of a sequence of stacks: first the nets that overlap at one place beyond the
+        channel's tracks, then the net spans between device centres and the extent counted once
+        for each signal net, so that a narrower cell outweighs a little net length."""
         where, extent = self.offsets(stacks)
         ends = {}
         for stack in stacks:
@@ -334,7 +352,20 @@ class Layouter:
                     if net in signals:
                         low, high = ends.get(net, (middle, middle))
                         ends[net] = (min(low, middle), max(high, middle))
-        return sum(high - low for low, high in ends.values()) + extent * len(signals)
+        tracks = len(self.kit.template.channel())
+        return (crowding(ends.values(), tracks),
+                sum(high - low for low, high in ends.values()) + extent * len(signals))
+
+
+def crowding(spans, tracks):
+    """How many more spans than tracks overlap at the most crowded place; spans between device
+    centres that meet at one centre overlap there."""
+    edges = sorted([(low, 0) for low, _ in spans] + [(high, 1) for _, high in spans])
+    count = most = 0
+    for _, end in edges:
+        count += -1 if end else 1
+        most = max(most, count)
+    return max(0, most - tracks)
 
 
 # Flips
@@ -447,8 +478,19 @@ def placements(cell, primitives, kit):
             raise BuildError(f"the {row.upper()} row needs {needed / 1000:.2f} um, wider than the "
                              f"{widest / 1000:.2f} um that the template draws (frame.max_sites)")
 
+    # Split each self-symmetric device of the differential part where its fingers allow
     parts, singles = split_cell(rows, nets, signals)
-    block = {row: place_row(row, centre, pairs, primitives, gap, supplies) for row, (centre, pairs) in parts.items()}
+    primitives = dict(primitives)
+    split = {}
+    for centre, _ in parts.values():
+        for instance in centre:
+            found = halves(instance)
+            if found:
+                split[instance.name] = found
+                for half in found:
+                    primitives[half.name] = primitive(half, cell, kit, share=1 / len(found))
+    block = {row: place_row(row, centre, pairs, primitives, gap, supplies, split)
+             for row, (centre, pairs) in parts.items()}
     layouter = Layouter(primitives, kit, gap, margin)
     loose = singles["n"] + singles["p"]
     if not loose:

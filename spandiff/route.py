@@ -109,8 +109,26 @@ def clashes(kit, net, first, count, assigned, terminals, spans, obstacles=()):
     return False
 
 
+def crowded(kit, nets, spans, needs):
+    """Tracks that the nets need at the most crowded place, where spans closer than M2.b overlap."""
+    half = kit("M2.b") / 2
+    edges = sorted([(spans[n][0] - half, 1, needs[n]) for n in nets] +
+                   [(spans[n][1] + half, 0, needs[n]) for n in nets])
+    count = most = 0
+    for _, start, need in edges:
+        count += need if start else -need
+        most = max(most, count)
+    return most
+
+
 def assign(kit, nets, terminals, spans, needs, fixed, obstacles=()):
     channel = kit.template.channel()
+
+    # Give up at once where more nets overlap than the channel holds
+    most = crowded(kit, nets, spans, needs)
+    if most > len(channel):
+        raise ChannelError(f"the channel's {len(channel)} tracks cannot hold nets {', '.join(sorted(nets))}, "
+                           f"which need {most} tracks at one place")
     order = sorted(nets, key=lambda n: (-needs[n], spans[n][0], n))
     tries = [0]
 

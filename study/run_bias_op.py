@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from spandiff.char.spice import ngspice_version  # noqa: E402
+from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
 from study.opstudy import StudyError, number  # noqa: E402
 
@@ -135,7 +136,7 @@ of the bias cell at the two corners of the specification, with one cml_buf_1 on 
 |---|---|---|
 | Reference | XMP1, XMP2, XR1, XMN1, XMN2 | beta multiplier that sets nb and pg, with the rppd XR1 in the source of XMP2 |
 | Start-up | XMS1, XMS2, XMS3 | XMS2, a long PMOS diode, pulls x up, XMS1 pulls pg down while x is high, and XMS3 pulls x low once nb is up |
-| Replica | XMPH, XRL, XMNP, XMNT | one pair half (XMNP, its gate h held high by XMPH, its drain D on the rppd XRL) on a tail of 12 of the 48 tail fingers of the buffer (XMNT, gate VBN) |
+| Replica | XMPH, XRL, XMNP, XMNT | one pair half (XMNP, its gate h held high by XMPH, its drain D on the rppd XRL) on a tail of {replica} of the {tail} tail fingers of the buffer (XMNT, gate VBN) |
 | Reference branch | XMNQ, XMNS | half the width of XMNP on D, on a mirror of nb (XMNS) |
 | Amplifier | XMPT, XMPA, XMPB, XMNA, XMNB | PMOS-input stage, its tail fed from pg, that drives VBN until T equals TR |
 | Decoupling | XMCD | MOS capacitor on VBN |
@@ -144,6 +145,17 @@ When T equals TR, XMNP and XMNQ see the same gate, drain and source voltages, an
 of XMNQ, which is that of XMNS, in the ratio of their widths. XMNT carries the current of XMNP, and the tail \
 of the buffer, four times as wide with the same finger width and length, carries four times as much."""
 
+def instance(path, name):
+    try:
+        cell = read_netlist(path)
+    except NetlistError as error:
+        raise StudyError(str(error))
+    found = next((item for item in cell.instances if item.name == name), None)
+    if found is None:
+        raise StudyError(f"{path}: {cell.name} has no instance {name}")
+    return found
+
+
 COPY_STEPS = (
     ("XMNS against XMN1 (mirror of nb)", "mirror_ua", "ref_ua"),
     ("XMNT against XMNS (XMNP against XMNQ)", "replica_ua", "mirror_ua"),
@@ -151,12 +163,13 @@ COPY_STEPS = (
 )
 
 
-def replica_paragraph(typical):
+def replica_paragraph(typical, length):
     lift = 1000 * (typical["tail_node_v"] - typical["vbn_v"])
+    side, share = ("higher", "more") if lift >= 0 else ("lower", "less")
     return (
-        "The replica is there because of the output resistance of the 0.3 um tail. A diode-connected mirror "
-        f"copies its current at VBN, while the tail node of the buffer sits {lift:.0f} mV higher at the typical "
-        "corner, and the tail then carries more than its share. The replica runs XMNT at the current density "
+        f"The replica is there because of the output resistance of the {length:g} um tail. A diode-connected mirror "
+        f"copies its current at VBN, while the tail node of the buffer sits {abs(lift):.0f} mV {side} at the typical "
+        f"corner, and the tail then carries {share} than its share. The replica runs XMNT at the current density "
         "and gate voltage of the pair half, so its source T follows the tail node of the buffer and XMNT "
         "copies the tail at the tail's own drain voltage.")
 
@@ -217,7 +230,9 @@ def write_report(path, corners, results, pair, windows, startup_max, misses, ver
     typical, slow = results[pair[0]], results[pair[1]]
     ratio = tail_ratio(typical, slow)
     temperatures = [next(c["temp"] for c in corners if c["name"] == name) for name in pair]
-    lines = ["# cml_bias_1 operating-point study", "", DESIGN, "", replica_paragraph(typical), "",
+    tail, replica = instance(BUFFER, "XM3"), instance(BIAS, "XMNT")
+    design = DESIGN.format(replica=replica.ng, tail=tail.ng)
+    lines = ["# cml_bias_1 operating-point study", "", design, "", replica_paragraph(typical, tail.l), "",
              ratio_paragraph(typical, slow, temperatures), ""]
     lines += opstudy.table(["Current ratio", pair[0], pair[1], "Change"], copy_rows(typical, slow))
     lines += ["", mirror_sentence(typical, slow), ""]

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from spandiff.char.spice import ngspice_version  # noqa: E402
-from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
+from spandiff.netlist import MOS, NetlistError, parse_netlist, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
 from study.opstudy import StudyError, corner_include  # noqa: E402, F401
 
@@ -30,9 +30,13 @@ DERIVED = ("replica_ratio",)
 
 # Study targets
 VDSAT_MAX = 0.17
-REPLICA_WIDTH = 4.0
+REPLICA_WIDTH = 4
 RATIO_TOLERANCE = 1e-4
 REPLICA_TOLERANCE = 0.01
+
+# Tail sizes, as length and fingers
+FINGER_W = 2.72
+TAIL_SIZES = ((0.13, 16), (0.13, 20), (0.13, 24), (0.13, 28), (0.13, 32), (0.13, 36), (0.3, 32), (0.3, 48))
 
 
 # Corners and limits
@@ -58,8 +62,8 @@ def parse_output(stdout, stderr):
 
 # Targets
 
-def judge(figures, windows):
-    """Return one message for each target that the figures miss."""
+def rule_misses(figures, windows):
+    """Return one message for each target of the tail-size rule that the figures of one corner miss."""
     misses = []
     for name, (low, high) in windows.items():
         value = figures[name]
@@ -72,16 +76,114 @@ def judge(figures, windows):
             misses.append(f"{prefix}tail_vdsat_v {vdsat:g} is above {VDSAT_MAX:g}")
         if vds <= vdsat:
             misses.append(f"{prefix}tail_vds_v {vds:g} is not above its Vdsat {vdsat:g}")
+    return misses
 
+
+def ratio_misses(figures):
+    """Return one message for each size ratio of XM3 to XMNT that is not that of a quarter tail."""
+    misses = []
     expected = {"width_ratio": REPLICA_WIDTH, "finger_ratio": 1.0, "length_ratio": 1.0}
     for name, target in expected.items():
         if abs(figures[name] - target) > RATIO_TOLERANCE * target:
             misses.append(f"{name} {figures[name]:g} is not {target:g}")
+    return misses
 
+
+def judge(figures, windows):
+    """Return one message for each target that the figures miss."""
+    misses = rule_misses(figures, windows) + ratio_misses(figures)
     ratio = figures["replica_ratio"]
     if abs(ratio - 1) > REPLICA_TOLERANCE:
         misses.append(f"replica_ratio {ratio:.4g} is more than {100 * REPLICA_TOLERANCE:g} % from 1")
     return misses
+
+
+# Tail sizes
+
+def tail_width(size):
+    return size[1] * FINGER_W
+
+
+def gate_area(size):
+    return tail_width(size) * size[0]
+
+
+def microns(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
+
+
+def size_name(size):
+    return f"{microns(tail_width(size))}/{microns(size[0])} in {size[1]} fingers"
+
+
+def resize(text, path, name, w, l, ng):
+    """Return a copy of a cell's text in which the MOS instance name has the given w, l (um) and ng."""
+    try:
+        cell = parse_netlist(text, str(path))
+    except NetlistError as error:
+        raise StudyError(str(error))
+    instance = next((item for item in cell.instances if item.name == name), None)
+    if instance is None:
+        raise StudyError(f"{path}: {cell.name} has no instance {name}")
+    if instance.device not in MOS:
+        raise StudyError(f"{path}:{instance.line}: {name} is not a MOS device")
+
+    # Replace the sizes on the instance line
+    lines = text.splitlines()
+    tokens = lines[instance.line - 1].split()
+    values = {"w": f"{microns(w)}u", "l": f"{microns(l)}u", "ng": str(ng)}
+    for key, value in values.items():
+        places = [i for i, token in enumerate(tokens) if token.lower().startswith(key + "=")]
+        if len(places) != 1:
+            raise StudyError(f"{path}:{instance.line}: {name} does not give {key} on its first line")
+        tokens[places[0]] = f"{key}={value}"
+    lines[instance.line - 1] = " ".join(tokens)
+    copy = "\n".join(lines) + "\n"
+
+    # Read the copy back
+    try:
+        changed = next(item for item in parse_netlist(copy, str(path)).instances if item.name == name)
+    except NetlistError as error:
+        raise StudyError(f"{name} at w={microns(w)} l={microns(l)} ng={ng}: {error}")
+    if (changed.w, changed.l, changed.ng) != (round(w, 6), round(l, 6), ng):
+        raise StudyError(f"{path}: {name} reads back as w={changed.w:g} l={changed.l:g} ng={changed.ng}")
+    return copy
+
+
+def size_copies(size, cell=CELL, bias=BIAS):
+    """Return the buffer with XM3 at size and the sense copy of the bias cell with XMNT at a quarter of it."""
+    length, fingers = size
+    if fingers % REPLICA_WIDTH:
+        raise StudyError(f"XMNT takes a quarter of the tail fingers, and {fingers} is not a multiple of "
+                         f"{REPLICA_WIDTH}")
+    try:
+        text = Path(cell).read_text()
+    except OSError as error:
+        raise StudyError(f"{cell}: cannot read the file ({error.strerror})")
+    buffer = resize(text, cell, "XM3", tail_width(size), length, fingers)
+    sense, _ = opstudy.sense_copy(bias, SENSE)
+    replica = fingers // REPLICA_WIDTH
+    return buffer, resize(sense, bias, "XMNT", replica * FINGER_W, length, replica)
+
+
+def size_misses(results, windows):
+    """Return the tail-size rule misses of one size, each after the name of its corner."""
+    return [f"{name}: {miss}" for name, figures in results.items() for miss in rule_misses(figures, windows)]
+
+
+def worst_vdsat(results):
+    """Return the greatest tail Vdsat of XDUT and XCROSS over the corners, and its corner."""
+    candidates = [(figures[f"{prefix}tail_vdsat_v"], name)
+                  for name, figures in results.items() for prefix in ("", "cross_")]
+    return max(candidates, key=lambda item: item[0])
+
+
+def smallest_passing(sweep, windows):
+    """Return the size of least gate area among those that meet the rule, or None."""
+    passing = [size for size, results in sweep if not size_misses(results, windows)]
+    if not passing:
+        return None
+    return min(passing, key=lambda size: (gate_area(size), size[1], size[0]))
 
 
 # Runs
@@ -93,6 +195,18 @@ def run_corner(corner, ngspice, pdk_root):
     sense, _ = opstudy.sense_copy(BIAS, SENSE)
     files = {CELL.name: CELL.read_text(), "cml_bias_1_sense.spice": sense}
     return opstudy.run_corner("buf_op", DECK, files, corner, ngspice, pdk_root, parse_output)
+
+
+def run_size(size, corner, ngspice, pdk_root):
+    """Run the deck at one corner with the tail at size and XMNT at a quarter of it, and return its figures."""
+    buffer, sense = size_copies(size)
+    files = {CELL.name: buffer, "cml_bias_1_sense.spice": sense}
+    study = f"buf_op_{size[1]}x{microns(size[0])}"
+    figures = opstudy.run_corner(study, DECK, files, corner, ngspice, pdk_root, parse_output)
+    wrong = ratio_misses(figures)
+    if wrong:
+        raise StudyError(f"{corner['name']}: the copy of {size_name(size)} is not as written: " + "; ".join(wrong))
+    return figures
 
 
 def report(figures):
@@ -140,12 +254,13 @@ You run the study from the top of the work tree, with `PDK_ROOT` set to the fold
 study/run_buf_op.py
 ```
 
-The driver reads the corners and the windows from `signoff/spandiff.limits.toml`. Each corner runs with \
-ngspice in batch mode and one thread, in a new folder under the system temporary directory, which receives \
-the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed after a good \
-run and kept after a failed one, and its path is printed. The driver prints the figures of each corner and \
-exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when a target is missed. \
-It rewrites this file when every corner has run. The unit tests of the driver are in \
+The driver reads the corners and the windows from `signoff/spandiff.limits.toml`. It runs the cells as drawn \
+at each corner, and then each size of the tail-size table at each corner, one ngspice at a time. Each run \
+uses ngspice in batch mode and one thread, in a new folder under the system temporary directory, which \
+receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed \
+after a good run and kept after a failed one, and its path is printed. The driver prints the figures of each \
+run and exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when the cells as \
+drawn miss a target. It rewrites this file when every run has finished. The unit tests of the driver are in \
 `tests/test_run_buf_op.py`."""
 
 DEFINITIONS = [
@@ -183,9 +298,19 @@ the loads at 3.255 um.
 
 A tail of 60/0.3 reaches a Vdsat of 0.189 V at the slow corner. At 125 C the tail works in moderate \
 inversion, where the saturation voltage of the model tends to a few kT/q rather than to zero, and widening \
-lowers it slowly. Forty fingers stop 0.6 mV above the 0.17 V bound, and the schematic takes 48 fingers at \
+lowers it slowly. Forty fingers stop 0.6 mV above the 0.17 V bound, and the first schematic took 48 fingers at \
 the full row width. The loads were trimmed to 3.255 um with the stand-in, which drew 422.0 uA for a typical \
 swing of 0.380 V."""
+
+
+TAIL_SIZE = """\
+The tail is sized as the smallest that keeps tail_ua and swing_v in their windows at both corners, with a \
+tail Vdsat of at most {vdsat:g} V and a tail Vds above it in XDUT and XCROSS, at the current that cml_bias_1 \
+delivers. After the runs of the cells as drawn, the driver runs each size below at both corners with the same \
+deck. The buffer is a copy with XM3 at that size, and the bias cell is the sense copy with XMNT at a quarter \
+of the tail fingers, of the same finger width and length. Both copies are written into the run folder. The \
+table gives the figures of XDUT, and its last column names the rule targets that a size misses at each \
+corner, in XDUT or XCROSS. The greatest tail Vdsat of a size is taken over both corners and both copies."""
 
 
 def size_rows(cell):
@@ -198,7 +323,70 @@ def size_rows(cell):
     return rows
 
 
-def write_report(path, corners, results, windows, misses, version, date):
+def drawn_tail():
+    try:
+        cell = read_netlist(CELL)
+    except NetlistError as error:
+        raise StudyError(str(error))
+    tail = next((item for item in cell.instances if item.name == "XM3"), None)
+    if tail is None:
+        raise StudyError(f"{CELL}: {cell.name} has no instance XM3")
+    return tail
+
+
+def distance(value, reference):
+    gap = 1000 * (reference - value)
+    return f"{abs(gap):.1f} mV {'under' if gap >= 0 else 'over'}"
+
+
+def tail_size_rows(sweep, names, windows):
+    rows = []
+    for size, results in sweep:
+        replica = size[1] // REPLICA_WIDTH
+        row = [microns(tail_width(size)), microns(size[0]), str(size[1]), microns(replica * FINGER_W), str(replica)]
+        for name in names:
+            figures = results[name]
+            row += [f"{figures['tail_ua']:.1f}", f"{figures['tail_vds_v']:.3f}", f"{figures['tail_vdsat_v']:.4f}",
+                    f"{figures['swing_v']:.3f}"]
+        missed = []
+        for name in names:
+            targets = [miss.split()[0] for miss in rule_misses(results[name], windows)]
+            if targets:
+                missed.append(f"{', '.join(targets)} at {name}")
+        row.append(" and ".join(missed) if missed else "meets")
+        rows.append(row)
+    return rows
+
+
+def size_verdict(sweep, results, windows, tail):
+    """Return the sentences that name the smallest passing size and place the drawn tail against it and the bound."""
+    drawn_vdsat, drawn_corner = worst_vdsat(results)
+    bound = f"the {VDSAT_MAX:g} V bound"
+    best = smallest_passing(sweep, windows)
+    if best is None:
+        sentences = ["No size in the table meets the rule."]
+    else:
+        best_vdsat, best_corner = worst_vdsat(dict(sweep)[best])
+        sentences = [f"The smallest size in the table that meets the rule, by gate area, is {size_name(best)}, "
+                     f"with a greatest tail Vdsat of {best_vdsat:.4f} V ({best_corner}), "
+                     f"{distance(best_vdsat, VDSAT_MAX)} {bound}."]
+
+    name = f"{microns(tail.w)}/{microns(tail.l)} in {tail.ng} fingers"
+    same = best == (tail.l, tail.ng) and abs(tail.finger_w - FINGER_W) < RATIO_TOLERANCE
+    if same:
+        sentences.append(f"The drawn XM3 is that size, and its run gives a greatest tail Vdsat of {drawn_vdsat:.4f} V "
+                         f"({drawn_corner}), {distance(drawn_vdsat, VDSAT_MAX)} {bound}.")
+    elif best is None:
+        sentences.append(f"The drawn XM3 ({name}) has a greatest tail Vdsat of {drawn_vdsat:.4f} V "
+                         f"({drawn_corner}), {distance(drawn_vdsat, VDSAT_MAX)} {bound}.")
+    else:
+        sentences.append(f"The drawn XM3 ({name}) has a greatest tail Vdsat of {drawn_vdsat:.4f} V "
+                         f"({drawn_corner}), {distance(drawn_vdsat, best_vdsat)} that of the smallest passing "
+                         f"size and {distance(drawn_vdsat, VDSAT_MAX)} {bound}.")
+    return " ".join(sentences)
+
+
+def write_report(path, corners, results, sweep, windows, misses, version, date):
     """Write the Markdown report of one run."""
     try:
         cell = read_netlist(CELL)
@@ -270,7 +458,15 @@ def write_report(path, corners, results, windows, misses, version, date):
     else:
         lines += ["Both corners meet every target."]
 
-    lines += ["", "## Tail width", "", TAIL_WIDTH]
+    # Tail size
+    head = ["Tail w (um)", "l (um)", "ng", "Replica w (um)", "Replica ng"]
+    for name in names:
+        head += [f"{name} tail (uA)", f"{name} Vds (V)", f"{name} Vdsat (V)", f"{name} swing (V)"]
+    lines += ["", "## Tail size", "", TAIL_SIZE.format(vdsat=VDSAT_MAX), ""]
+    lines += opstudy.table(head + ["Rule"], tail_size_rows(sweep, names, windows))
+    lines += ["", size_verdict(sweep, results, windows, drawn_tail())]
+
+    lines += ["", "## First sizing, with a stand-in bias", "", TAIL_WIDTH]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -289,6 +485,10 @@ def main(argv=None):
         version = ngspice_version(options.ngspice)
         print(f"buf_op: {version}, {len(corners)} corners")
 
+        # Check the copies first
+        for size in TAIL_SIZES:
+            size_copies(size)
+
         results = {}
         misses = []
         for corner in corners:
@@ -298,7 +498,25 @@ def main(argv=None):
             report(figures)
             results[corner["name"]] = figures
             misses += [f"{corner['name']}: {miss}" for miss in judge(figures, windows)]
-        write_report(options.report, corners, results, windows, misses, version, datetime.date.today().isoformat())
+
+        # Tail sizes
+        sweep = []
+        for size in TAIL_SIZES:
+            print(f"buf_op: tail {size_name(size)}", flush=True)
+            size_results = {}
+            for corner in corners:
+                figures = run_size(size, corner, options.ngspice, pdk_root)
+                size_results[corner["name"]] = figures
+                print(f"  {corner['name']:<20} tail {figures['tail_ua']:.1f} uA, Vds {figures['tail_vds_v']:.3f} V, "
+                      f"Vdsat {figures['tail_vdsat_v']:.4f} V, swing {figures['swing_v']:.3f} V, "
+                      f"replica_ratio {figures['replica_ratio']:.4f}", flush=True)
+            missed = size_misses(size_results, windows)
+            print(f"  {'meets the rule' if not missed else 'misses ' + '; '.join(missed)}")
+            sweep.append((size, size_results))
+        print(f"buf_op: {size_verdict(sweep, results, windows, drawn_tail())}")
+
+        write_report(options.report, corners, results, sweep, windows, misses, version,
+                     datetime.date.today().isoformat())
         print(f"buf_op: wrote {options.report}")
     except StudyError as error:
         print(f"buf_op: FAIL {error}")

@@ -13,6 +13,7 @@ from spandiff.char.spice import CharError, deck_body, header, load_corners, pars
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
+NETCAP_CASES = ROOT / "tests" / "cases" / "netcap"
 LIMITS_CASES = ROOT / "tests" / "cases" / "buf_op"
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
@@ -672,10 +673,22 @@ def fake_results():
     return {kind: {"typ": result, "slow": result} for kind in ("schematic", "extracted")}
 
 
-def render(built=None):
+def fake_layout(shorted=()):
+    results = fake_results()
+    wiring = {"Y": {"net": "Y", "total_ff": 4.6, "shorted": list(shorted),
+                    "split_ff": {"tail": 2.468, "VDD": 0.817, "VSS": 0.709, "A_N": 0.318}},
+              "Y_N": {"net": "Y_N", "total_ff": 4.5, "shorted": [],
+                      "split_ff": {"VDD": 2.0, "tail": 1.5, "A": 0.6, "VSS": 0.4}}}
+    empty = {net: {"net": net, "total_ff": 0.0, "split_ff": {}, "shorted": []} for net in char.OUTPUTS}
+    return {"lef": "lef/cml_buf_1.lef", "area_um2": 468.1152, "width_um": 41.28, "height_um": 11.34,
+            "wiring": {"schematic": empty, "extracted": wiring},
+            "budgets": checks.layout_budgets(468.1152, results, ["typ", "slow"])}
+
+
+def render(built=None, layout=None):
     run = {"command": "python -m spandiff.char", "date": "D", "built": built or {"cml_buf_1": "B", "cml_bias_1": "B"},
            "ngspice": "ngspice-45", "seconds": 12.0, "jobs": 2}
-    return datasheet.render(["typ", "slow"], char.load_specs(LIMITS), fake_results(), run)
+    return datasheet.render(["typ", "slow"], char.load_specs(LIMITS), fake_results(), run, layout or fake_layout())
 
 
 def test_datasheet_lists_every_figure_and_the_run():
@@ -710,6 +723,9 @@ def test_datasheet_gives_both_extraction_dates_when_they_differ():
     (["--bias-extracted", "absent_bias.spice"], "absent_bias.spice: no such file"),
     (["--jobs", "0"], "not a count of runs"),
     (["--limits", str(LIMITS_CASES / "no_corner.toml")], "no [[corner]]"),
+    (["--lef", "absent.lef"], "absent.lef: no such file"),
+    (["--lef", str(CASES / "no_size.lef")], "macro cml_buf_1 has no SIZE line"),
+    (["--lef", str(CASES / "size_300.lef")], "no subcircuit cml_buf_1"),
 ])
 def test_command_line_fails_and_writes_nothing(tmp_path, capsys, monkeypatch, arguments, message):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
@@ -727,6 +743,137 @@ def test_command_line_needs_the_kit(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert char.main(["--out", str(tmp_path / "datasheet.md")]) == 1
     assert "PDK_ROOT is not set" in capsys.readouterr().out
+
+
+# Layout budgets
+
+def budget_results(schematic_toggle, extracted_toggle, schematic_delay, extracted_delay, corner="typ"):
+    """Results at two corners, the given figures at one and the budgets just met at the other."""
+    results = {"schematic": {}, "extracted": {}}
+    for name in ("typ", "slow"):
+        figures = ((schematic_toggle, extracted_toggle, schematic_delay, extracted_delay) if name == corner
+                   else (5.0, 5.0, 20.0, 20.0))
+        results["schematic"][name] = {"toggle_ghz": figures[0], "buf": {"delay_ps": figures[2]}}
+        results["extracted"][name] = {"toggle_ghz": figures[1], "buf": {"delay_ps": figures[3]}}
+    return results
+
+
+def met(rows, figure, corner=None):
+    return [row["met"] for row in rows if row["figure"] == figure and row["corner"] == corner]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("extracted, passed", [(4.25, True), (4.2495, False), (5.5, True)])
+def test_toggle_budget_just_past_its_limit(corner, extracted, passed):
+    # 4.25 GHz of 5 GHz is 85 %, and 4.2495 GHz is 84.99 %
+    rows = checks.layout_budgets(200.0, budget_results(5.0, extracted, 20.0, 20.0, corner), ["typ", "slow"])
+    other = "slow" if corner == "typ" else "typ"
+    assert met(rows, "toggle_kept", corner) == [passed] and met(rows, "toggle_kept", other) == [True]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("extracted, passed", [(23.0, True), (23.002, False), (19.0, True)])
+def test_delay_budget_just_past_its_limit(corner, extracted, passed):
+    # 23 ps over 20 ps is 1.15 times, and 23.002 ps is 1.1501 times
+    rows = checks.layout_budgets(200.0, budget_results(5.0, 5.0, 20.0, extracted, corner), ["typ", "slow"])
+    other = "slow" if corner == "typ" else "typ"
+    assert met(rows, "delay_growth", corner) == [passed] and met(rows, "delay_growth", other) == [True]
+
+
+@pytest.mark.parametrize("area, passed", [(300.0, True), (300.01, False), (299.99, True)])
+def test_area_budget_just_past_its_limit(area, passed):
+    rows = checks.layout_budgets(area, budget_results(5.0, 5.0, 20.0, 20.0), ["typ", "slow"])
+    assert met(rows, "area_um2") == [passed]
+
+
+def test_budget_numbers():
+    assert (checks.TOGGLE_KEPT_BUDGET, checks.DELAY_GROWTH_BUDGET, checks.AREA_BUDGET_UM2) == (0.85, 1.15, 300)
+
+
+@pytest.mark.parametrize("name, area, passed", [("size_300.lef", 300.0, True), ("size_300p01.lef", 300.01, False)])
+def test_area_from_the_lef_just_past_its_limit(name, area, passed):
+    area_um2, width, height = checks.lef_area(CASES / name, "cml_buf_1")
+    assert area_um2 == area and height == 10.0
+    assert met(checks.layout_budgets(area_um2, budget_results(5.0, 5.0, 20.0, 20.0), ["typ"]), "area_um2") == [passed]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.lef", "absent.lef: no such file"),
+    ("no_size.lef", "macro cml_buf_1 has no SIZE line"),
+    ("size_of_another_macro.lef", "macro cml_buf_1 has no SIZE line"),
+    ("garbled_size.lef", r"garbled_size.lef:4: not a SIZE line of width BY height"),
+])
+def test_bad_lef_fails(name, message):
+    with pytest.raises(CharError, match=message):
+        checks.lef_area(CASES / name, "cml_buf_1")
+
+
+def test_committed_lef_gives_an_area():
+    area_um2, width, height = checks.lef_area(ROOT / "lef" / "cml_buf_1.lef", "cml_buf_1")
+    print(f"cml_buf_1 is {width:g} x {height:g} um, {area_um2:.2f} um2")
+    assert area_um2 == pytest.approx(width * height) and area_um2 > 0
+
+
+def test_datasheet_gives_the_layout_section():
+    text = render()
+    layout = text[text.index("## Layout"):text.index("## Second methods")]
+    print(layout)
+    assert "(41.28 x 11.34 um)" in layout
+    assert "| Y | 0.000 | 4.600 | tail 2.468, VDD 0.817, VSS 0.709 |" in layout
+    assert "| Y_N | 0.000 | 4.500 | VDD 2.000, tail 1.500, A 0.600 |" in layout
+    assert "| Cell area | any | 468.12 um² | at most 300 um² | missed |" in layout
+    assert "| Extracted toggle rate over the schematic one | typ | 100.00 % | at least 85 % | met |" in layout
+    assert "| Extracted delay over the schematic one, slower edges | slow | 1.0000 times | at most 1.15 times | met |" \
+        in layout
+    assert "to itself" not in layout
+
+
+def test_datasheet_lists_self_capacitors():
+    text = render(layout=fake_layout(shorted=["Cw40"]))
+    assert "capacitors from a net to itself (Cw40 on Y), which count zero" in text
+
+
+def test_datasheet_gives_the_wiring_check():
+    text = render()
+    assert "The same comparisons, except that of the wiring capacitance, run on the schematics" in text
+
+
+def test_missed_budgets_are_printed(capsys):
+    rows = checks.layout_budgets(300.01, budget_results(5.0, 4.2495, 20.0, 23.0, "slow"), ["typ", "slow"])
+    char.report_budgets(rows)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["char: MISS Cell area: 300.01 um², budget at most 300 um²",
+                     "char: MISS Extracted toggle rate over the schematic one at slow: 84.99 %, budget at least 85 %"]
+
+
+def wiring_rows(tmp_path, pdk, monkeypatch, output):
+    monkeypatch.setenv("FAKE_OUTPUT", str(NETCAP_CASES / output))
+    monkeypatch.setenv("FAKE_STATUS", "0")
+    return char.wiring_checks("extracted typ", NETCAP_CASES / "cml_buf_1_wiring.spice", TYPICAL, tmp_path / "runs",
+                              pdk, str(FAKE))
+
+
+def test_wiring_checks_of_both_outputs(tmp_path, pdk, monkeypatch, capsys):
+    # each output has 6 fF (2 fF, 3 fF and 1 fF between the two), and the stand-in prints 6.05 fF
+    rows = wiring_rows(tmp_path, pdk, monkeypatch, "net_cap_6p05.out")
+    assert [(row["figure"], row["passed"]) for row in rows] == [("wiring_ff", True), ("wiring_ff", True)]
+    assert [row["measured"] for row in rows] == pytest.approx([6.0, 6.0])
+    assert rows[0]["method"].startswith("Y wiring") and rows[1]["method"].startswith("Y_N wiring")
+    assert "char: extracted typ: Y_N wiring 6.000 fF summed, 6.050 fF from the AC run" in capsys.readouterr().out
+    assert (tmp_path / "runs" / "net_cap_Y_N.spice").is_file()
+
+
+def test_wiring_checks_fail_on_a_distant_run(tmp_path, pdk, monkeypatch):
+    # 6 fF is 1.15 % below 6.07 fF
+    assert [row["passed"] for row in wiring_rows(tmp_path, pdk, monkeypatch, "net_cap_6p07.out")] == [False, False]
+
+
+def test_layout_figures_of_both_netlists():
+    netlists = {"schematic": (BUF, BIAS), "extracted": (CASES / "extracted_style.spice", BIAS)}
+    layout = char.layout_figures(CASES / "size_300.lef", netlists)
+    assert layout["area_um2"] == 300.0
+    assert layout["wiring"]["schematic"]["Y"]["total_ff"] == 0.0
+    assert layout["wiring"]["extracted"]["Y"]["total_ff"] == 0.0 and set(layout["wiring"]["extracted"]) == {"Y", "Y_N"}
 
 
 # Picture

@@ -12,7 +12,8 @@ from spandiff.cli import main
 from spandiff.devices import Kit, primitive
 from spandiff.geometry import BuildError
 from spandiff.netlist import parse_netlist
-from spandiff.route import route
+from spandiff.place import crowding, halves
+from spandiff.route import ChannelError, assign, crowded, route
 from spandiff.rules import load_rules
 from spandiff.template import load_template
 
@@ -135,7 +136,7 @@ def test_contact_pitch_is_exactly_cnt_a_plus_cnt_b(buffer, rules, template):
     columns = {}
     for c in contacts:
         columns.setdefault(c.x0, []).append(c.y0)
-    assert len(columns) == (4 + 1) * 2 + 48 + 1
+    assert len(columns) == (4 + 1) * 2 + (14 + 1) * 2
     pitch = nm(rules["Cnt.a"]) + nm(rules["Cnt.b"])
     for x, ys in columns.items():
         ys.sort()
@@ -210,6 +211,71 @@ def test_layout_is_mirror_symmetric(buffer):
     assert geometry == mirrored
 
 
+def test_pair_sits_at_the_axis_with_the_tail_halves_outside(buffer):
+    where = extents(buffer)
+    print("cml_buf_1:", {name: (x0 / 1000, x1 / 1000) for name, (x0, x1) in sorted(where.items())})
+    axis = buffer.width // 2
+    assert where["XM1"][1] < axis < where["XM2"][0]
+    assert where["XM3/1"][1] < where["XM1"][0] and where["XM2"][1] < where["XM3/2"][0]
+    assert "XM3" not in where
+    for load, half in (("XR1", "XM1"), ("XR2", "XM2")):
+        assert where[load][0] < where[half][1] and where[half][0] < where[load][1], f"{load} is not above {half}"
+
+
+def test_tail_halves_hold_half_the_fingers_each(buffer):
+    tail = next(i for i in buffer.netlist.instances if i.name == "XM3")
+    first, second = halves(tail)
+    assert (first.ng, second.ng) == (tail.ng // 2, tail.ng // 2)
+    assert first.w + second.w == pytest.approx(tail.w)
+    assert first.finger_w == tail.finger_w
+
+
+def test_odd_tail_stays_centred(rules, template):
+    layout = build_layout(CASES / "odd_tail.spice", rules, template)
+    check_drawn(layout, rules)
+    where = extents(layout)
+    print("odd tail:", {name: (x0 / 1000, x1 / 1000) for name, (x0, x1) in sorted(where.items())})
+    assert where["XM3"][0] + where["XM3"][1] == layout.width
+    assert where["XM1"][1] < where["XM3"][0] and where["XM3"][1] < where["XM2"][0]
+
+
+def test_single_finger_and_rppd_do_not_split(rules, template):
+    cell = parse_netlist(".subckt c A VDD VSS\nXM1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"
+                         "XR1 VDD A VDD rppd w=1u l=3u m=1 b=0\n.ends c\n")
+    assert [halves(i) for i in cell.instances] == [None, None]
+
+
+def test_crowding_counts_overlapping_spans():
+    assert crowding([(0, 9), (10, 20)], 1) == 0
+    assert crowding([(0, 10), (10, 20)], 1) == 1
+    assert crowding([(0, 11), (10, 20), (5, 12)], 2) == 1
+    assert crowding([(5, 12), (10, 20), (0, 11)], 2) == 1
+    assert crowding([], 6) == 0
+
+
+def test_crowded_keeps_m2_space_between_spans(rules, template):
+    kit = Kit(rules, template)
+    space = kit("M2.b")
+    apart = {"P": (0, 1000), "Q": (1000 + space, 2000)}
+    close = {"P": (0, 1000), "Q": (1000 + space - kit.grid, 2000)}
+    needs = {"P": 1, "Q": 1}
+    assert crowded(kit, ["P", "Q"], apart, needs) == 1
+    assert crowded(kit, ["P", "Q"], close, needs) == 2
+    assert crowded(kit, ["Q", "P"], close, {"P": 3, "Q": 2}) == 5
+    assert crowded(kit, ["Q", "P"], apart, {"P": 3, "Q": 2}) == 3
+
+
+def test_assign_stops_at_once_where_spans_need_more_tracks(rules, template):
+    kit = Kit(rules, template)
+    tracks = len(template.channel())
+    nets = [f"N{k}" for k in range(tracks + 1)]
+    spans = {net: (0, 1000) for net in nets}
+    with pytest.raises(ChannelError, match=f"which need {tracks + 1} tracks at one place"):
+        assign(kit, nets, {net: [] for net in nets}, spans, dict.fromkeys(nets, 1), {})
+    found = assign(kit, nets[:-1], {net: [] for net in nets[:-1]}, spans, dict.fromkeys(nets[:-1], 1), {})
+    assert sorted(first for first, _ in found.values()) == template.channel()
+
+
 @pytest.mark.parametrize("case, message", [
     ("body_on_vdd.spice", "XM1: body is VDD"),
     ("no_vbn.spice", "needs a port VBN"),
@@ -220,7 +286,7 @@ def test_layout_is_mirror_symmetric(buffer):
     ("rppd_too_wide.spice", "XR1: w 2.275 with its SalBlock and pSD margins is wider than the P row"),
     ("nmos_on_vdd.spice", "XM1: a terminal on VDD in the N row, which reaches only the VSS rail"),
     ("pmos_on_vss.spice", "XM2: a terminal on VSS in the P row, which reaches only the VDD rail"),
-    ("single_too_many_nets.spice", "cannot hold nets A, B, C, P, Q, R in any of the"),
+    ("single_too_many_nets.spice", "cannot hold nets A, B, C, P, Q, R, which need 10 tracks at one place in any of the"),
 ])
 def test_bad_cell_stops_the_build(case, message, rules, template):
     print("building", case)
@@ -345,7 +411,7 @@ def test_widest_rppd_fits(rules, template):
 def test_pmos_row_builds(rules, template):
     layout = build_layout(CASES / "pmos_pair.spice", rules, template)
     p_activ = [r for r in shapes(layout, "Activ") if r.net is None and r.y0 >= nm(template["row.p.activ_y0"])]
-    assert len(p_activ) == 3
+    assert len(p_activ) == 4
     assert all(r.y0 == template.nm("row.p.activ_y0") for r in p_activ)
 
 
@@ -384,7 +450,7 @@ def test_cdl_lists_every_device(buffer):
     text = write_cdl(buffer.netlist, "test")
     assert ".SUBCKT cml_buf_1 A A_N Y Y_N VBN VDD VSS" in text
     lines = text.splitlines()
-    assert "MM3 tail VBN VSS VSS sg13_lv_nmos m=1 w=130.56u l=0.3u ng=48" in lines
+    assert "MM3 tail VBN VSS VSS sg13_lv_nmos m=1 w=76.16u l=0.13u ng=28" in lines
     assert any(line.startswith("RR1 VDD Y_N $SUB=VDD $[rppd] ") for line in lines)
 
 

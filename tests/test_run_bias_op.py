@@ -87,7 +87,7 @@ def test_sense_copy_puts_each_source_on_a_port():
     lines = text.splitlines()
     assert "\n.subckt cml_bias_1 VBN VDD VSS xmn1_s xmnt_s\n" in text
     assert "\nXMN1 nb nb xmn1_s VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1\n" in text
-    assert "\nXMNT T VBN xmnt_s VSS sg13_lv_nmos w=32.64u l=0.3u ng=12 m=1\n" in text
+    assert "\nXMNT T VBN xmnt_s VSS sg13_lv_nmos w=19.04u l=0.13u ng=7 m=1\n" in text
     assert len([pair for pair in zip(original, lines) if pair[0] != pair[1]]) == 3
 
 
@@ -218,6 +218,28 @@ def test_report_gives_the_run_and_the_figures(tmp_path):
     assert "| XMNS against XMN1 (mirror of nb) | 2.587 | 2.421 | -6.4 % |" in text
     assert "| Buffer tail against XMNT | 3.999 | 4.003 | +0.1 % |" in text
     assert text.rstrip().endswith("Both corners meet every target.")
+
+
+def test_report_gives_the_drawn_tail_and_replica(tmp_path):
+    text = write_report(tmp_path / "bias_op.md", {TYPICAL: typical_figures(), SLOW: slow_figures()})
+    assert "on a tail of 7 of the 28 tail fingers of the buffer" in text
+    assert "the output resistance of the 0.13 um tail" in text
+
+
+@pytest.mark.parametrize("tail_node, words", [
+    (0.45, "sits 50 mV higher at the typical corner, and the tail then carries more than its share"),
+    (0.35, "sits 50 mV lower at the typical corner, and the tail then carries less than its share"),
+])
+def test_replica_paragraph_follows_the_side_of_the_tail_node(tail_node, words):
+    assert words in run_bias_op.replica_paragraph({"tail_node_v": tail_node, "vbn_v": 0.4}, 0.13)
+
+
+def test_report_without_a_replica_in_the_bias_cell_fails(tmp_path, monkeypatch):
+    bias = tmp_path / "cml_bias_1.spice"
+    bias.write_text(run_bias_op.BIAS.read_text().replace("XMNT T", "XMNU T"))
+    monkeypatch.setattr(run_bias_op, "BIAS", bias)
+    with pytest.raises(StudyError, match="cml_bias_1 has no instance XMNT"):
+        write_report(tmp_path / "bias_op.md", {TYPICAL: typical_figures(), SLOW: slow_figures()})
 
 
 def test_report_lists_the_misses(tmp_path):

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from spandiff.netlist import Instance
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "buf_op"
 
@@ -150,41 +152,242 @@ def test_tail_at_its_knee_fails(prefix):
 
 # Report
 
+def good_sweep(corners):
+    return [(size, {corner["name"]: good_figures() for corner in corners}) for size in run_buf_op.TAIL_SIZES]
+
+
 def test_report_gives_the_run_and_the_figures(tmp_path):
     corners, windows = run_buf_op.load_limits()
     results = {corner["name"]: good_figures() for corner in corners}
     today = datetime.date.today().isoformat()
-    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, windows, [], "ngspice-45", today)
+    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, good_sweep(corners), windows, [], "ngspice-45",
+                            today)
     text = (tmp_path / "buf_op.md").read_text()
     assert text.startswith("# cml_buf_1 operating-point study\n")
     assert f"Run on {today} with ngspice-45" in text
-    assert "| XM3 | sg13_lv_nmos | tail VBN VSS VSS | 130.56 | 0.3 | 48 | 2.72 |" in text
+    assert "| XM3 | sg13_lv_nmos | tail VBN VSS VSS | 76.16 | 0.13 | 28 | 2.72 |" in text
     assert "| Tail current (uA) | 385.5 | 360.6 | 385.5 | 360.6 |" in text
     assert "| replica_ratio | 1.0008 | 1.0008 |" in text
     assert "Both corners meet every target." in text
+
+
+def test_report_gives_the_tail_sizes_before_the_first_sizing(tmp_path):
+    corners, windows = run_buf_op.load_limits()
+    results = {corner["name"]: good_figures() for corner in corners}
+    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, good_sweep(corners), windows, [], "ngspice-45",
+                            datetime.date.today().isoformat())
+    text = (tmp_path / "buf_op.md").read_text()
+    assert text.index("## Results") < text.index("## Tail size") < text.index("## First sizing, with a stand-in bias")
+    assert ("| 43.52 | 0.13 | 16 | 10.88 | 4 | 385.5 | 0.310 | 0.1668 | 0.381 "
+            "| 385.5 | 0.310 | 0.1668 | 0.381 | meets |") in text
+    assert "| 130.56 | 0.3 | 48 | 32.64 | 12 |" in text
+    assert "is 43.52/0.13 in 16 fingers, with a greatest tail Vdsat of 0.1668 V" in text
+    assert "| 120 | 48 | 2.5 | 15, 6 | 419.3 | 378.8 |" in text
+
+
+def test_report_names_the_rule_targets_a_size_misses(tmp_path):
+    corners, windows = run_buf_op.load_limits()
+    results = {corner["name"]: good_figures() for corner in corners}
+    sweep = good_sweep(corners)
+    sweep[0][1]["typ_1p20V_25C"]["swing_v"] = 0.33
+    sweep[0][1]["slow_1p08V_125C"].update(tail_vdsat_v=0.18, cross_tail_vdsat_v=0.18)
+    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, sweep, windows, [], "ngspice-45",
+                            datetime.date.today().isoformat())
+    text = (tmp_path / "buf_op.md").read_text()
+    assert ("| swing_v at typ_1p20V_25C and tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |\n"
+            "| 54.4 | 0.13 | 20 |") in text
+    assert "is 54.4/0.13 in 20 fingers" in text
 
 
 def test_report_lists_the_misses(tmp_path):
     corners, windows = run_buf_op.load_limits()
     results = {corner["name"]: good_figures() for corner in corners}
     misses = ["slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1"]
-    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, windows, misses, "ngspice-45",
-                            datetime.date.today().isoformat())
+    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, good_sweep(corners), windows, misses,
+                            "ngspice-45", datetime.date.today().isoformat())
     text = (tmp_path / "buf_op.md").read_text()
     assert "- slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1" in text
     assert "Both corners meet every target." not in text
 
 
-def test_driver_names_a_missed_target(tmp_path, monkeypatch, capsys):
-    figures = good_figures()
-    figures["replica_ratio"] = 1.02
+def fake_study(monkeypatch, tmp_path, figures):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setattr(run_buf_op, "ngspice_version", lambda ngspice: "ngspice-45")
     monkeypatch.setattr(run_buf_op, "run_corner", lambda corner, ngspice, pdk_root: dict(figures))
+    monkeypatch.setattr(run_buf_op, "run_size", lambda size, corner, ngspice, pdk_root: dict(figures))
+
+
+def test_driver_names_a_missed_target(tmp_path, monkeypatch, capsys):
+    figures = good_figures()
+    figures["replica_ratio"] = 1.02
+    fake_study(monkeypatch, tmp_path, figures)
     assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md")]) == 1
     out = capsys.readouterr().out
     assert "buf_op: MISS slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1" in out
     assert "buf_op: FAIL, 2 targets missed" in out
+
+
+def test_driver_runs_every_tail_size(tmp_path, monkeypatch, capsys):
+    fake_study(monkeypatch, tmp_path, good_figures())
+    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md")]) == 0
+    out = capsys.readouterr().out
+    for size in run_buf_op.TAIL_SIZES:
+        assert f"buf_op: tail {run_buf_op.size_name(size)}\n" in out
+    assert "buf_op: The smallest size in the table that meets the rule" in out
+    assert "buf_op: PASS, 0 targets missed" in out
+
+
+def test_driver_stops_on_a_size_without_a_replica(tmp_path, monkeypatch, capsys):
+    fake_study(monkeypatch, tmp_path, good_figures())
+    monkeypatch.setattr(run_buf_op, "TAIL_SIZES", ((0.13, 28), (0.13, 30)))
+    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md")]) == 1
+    assert "30 is not a multiple of 4" in capsys.readouterr().out
+    assert not (tmp_path / "buf_op.md").exists()
+
+
+# Tail-size copies
+
+def changed_lines(before, after):
+    return [pair for pair in zip(before.splitlines(), after.splitlines()) if pair[0] != pair[1]]
+
+
+@pytest.mark.parametrize("size, tail, replica", [
+    ((0.13, 24), "w=65.28u l=0.13u ng=24", "w=16.32u l=0.13u ng=6"),
+    ((0.3, 48), "w=130.56u l=0.3u ng=48", "w=32.64u l=0.3u ng=12"),
+])
+def test_copies_replace_the_tail_and_the_replica(size, tail, replica):
+    cell, bias = run_buf_op.CELL.read_text(), run_buf_op.BIAS.read_text()
+    buffer, sense = run_buf_op.size_copies(size)
+    assert changed_lines(cell, buffer) == [(next(line for line in cell.splitlines() if line.startswith("XM3 ")),
+                                            f"XM3 tail VBN VSS VSS sg13_lv_nmos {tail} m=1")]
+    drawn, _ = run_buf_op.opstudy.sense_copy(run_buf_op.BIAS, run_buf_op.SENSE)
+    assert changed_lines(drawn, sense) == [(next(line for line in drawn.splitlines() if line.startswith("XMNT ")),
+                                            f"XMNT T VBN xmnt_s VSS sg13_lv_nmos {replica} m=1")]
+    assert (run_buf_op.CELL.read_text(), run_buf_op.BIAS.read_text()) == (cell, bias)
+
+
+def test_every_listed_size_can_be_copied():
+    for size in run_buf_op.TAIL_SIZES:
+        run_buf_op.size_copies(size)
+
+
+@pytest.mark.parametrize("fingers", [26, 30])
+def test_tail_without_a_quarter_of_its_fingers_fails(fingers):
+    with pytest.raises(StudyError, match=f"{fingers} is not a multiple of 4"):
+        run_buf_op.size_copies((0.13, fingers))
+
+
+def test_buffer_without_its_tail_fails(tmp_path):
+    cell = tmp_path / "cml_buf_1.spice"
+    cell.write_text(run_buf_op.CELL.read_text().replace("XM3 tail", "XM4 tail"))
+    with pytest.raises(StudyError, match="cml_buf_1 has no instance XM3"):
+        run_buf_op.size_copies((0.13, 28), cell=cell)
+
+
+def test_bias_cell_without_its_replica_fails(tmp_path):
+    bias = tmp_path / "cml_bias_1.spice"
+    bias.write_text(run_buf_op.BIAS.read_text().replace("XMNT T", "XMNU T"))
+    with pytest.raises(StudyError, match="cml_bias_1 has no instance XMNT"):
+        run_buf_op.size_copies((0.13, 28), bias=bias)
+
+
+def test_tail_with_sizes_on_a_continuation_line_fails(tmp_path):
+    cell = tmp_path / "cml_buf_1.spice"
+    cell.write_text(run_buf_op.CELL.read_text().replace("l=0.13u ng=28 m=1", "l=0.13u\n+ ng=28 m=1"))
+    with pytest.raises(StudyError, match="XM3 does not give ng on its first line"):
+        run_buf_op.size_copies((0.13, 28), cell=cell)
+
+
+# Tail-size rule
+
+NAMES = ("typ_1p20V_25C", "slow_1p08V_125C")
+
+
+def size_results(changes=None):
+    """Return good figures at both corners, with changes given as {(corner index, figure): value}."""
+    results = {name: good_figures() for name in NAMES}
+    for (corner, name), value in (changes or {}).items():
+        results[NAMES[corner]][name] = value
+    return results
+
+
+@pytest.mark.parametrize("corner", [0, 1])
+@pytest.mark.parametrize("name, inside, past", [
+    ("tail_ua", 340.0, 339.9), ("tail_ua", 460.0, 460.1), ("swing_v", 0.34, 0.3399), ("swing_v", 0.46, 0.4601),
+    ("tail_vdsat_v", 0.17, 0.1701), ("cross_tail_vdsat_v", 0.17, 0.1701),
+])
+def test_size_rule_bounds(corner, name, inside, past):
+    assert run_buf_op.size_misses(size_results({(corner, name): inside}), WINDOWS) == []
+    misses = run_buf_op.size_misses(size_results({(corner, name): past}), WINDOWS)
+    assert len(misses) == 1 and misses[0].startswith(f"{NAMES[corner]}: {name} ")
+
+
+@pytest.mark.parametrize("corner", [0, 1])
+@pytest.mark.parametrize("prefix", ["", "cross_"])
+def test_size_with_its_tail_at_the_knee_fails(corner, prefix):
+    changes = {(corner, f"{prefix}tail_vdsat_v"): 0.15, (corner, f"{prefix}tail_vds_v"): 0.15}
+    assert run_buf_op.size_misses(size_results(changes), WINDOWS) == [
+        f"{NAMES[corner]}: {prefix}tail_vds_v 0.15 is not above its Vdsat 0.15"]
+    changes[(corner, f"{prefix}tail_vds_v")] = 0.1501
+    assert run_buf_op.size_misses(size_results(changes), WINDOWS) == []
+
+
+def test_size_rule_leaves_out_the_replica_targets():
+    results = size_results({(1, "replica_ratio"): 1.02})
+    assert run_buf_op.size_misses(results, WINDOWS) == []
+    assert run_buf_op.judge(results[NAMES[1]], WINDOWS) != []
+
+
+@pytest.mark.parametrize("first, second", [(0.161, 0.162), (0.162, 0.161)])
+@pytest.mark.parametrize("prefix", ["", "cross_"])
+def test_worst_vdsat_is_the_greatest(first, second, prefix):
+    changes = {(corner, name): 0.15 for corner in (0, 1) for name in ("tail_vdsat_v", "cross_tail_vdsat_v")}
+    changes.update({(0, f"{prefix}tail_vdsat_v"): first, (1, f"{prefix}tail_vdsat_v"): second})
+    results = size_results(changes)
+    assert run_buf_op.worst_vdsat(results) == (max(first, second), NAMES[0] if first > second else NAMES[1])
+
+
+def sweep_of(sizes, failing=()):
+    return [(size, size_results({(1, "tail_vdsat_v"): 0.18} if size in failing else None)) for size in sizes]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("sizes, failing, smallest", [
+    (((0.13, 20), (0.13, 24), (0.13, 28)), ((0.13, 20),), (0.13, 24)),
+    (((0.13, 36), (0.3, 32)), (), (0.13, 36)),
+    (((0.13, 24), (0.3, 48)), ((0.13, 24),), (0.3, 48)),
+    (((0.13, 20), (0.13, 24)), ((0.13, 20), (0.13, 24)), None),
+])
+def test_smallest_passing_size_is_the_least_gate_area(order, sizes, failing, smallest):
+    assert run_buf_op.smallest_passing(sweep_of(sizes[::order], failing), WINDOWS) == smallest
+
+
+def tail(l, ng):
+    return Instance("XM3", "sg13_lv_nmos", {}, round(ng * 2.72, 6), l, ng, 2.72, 1)
+
+
+def test_verdict_places_the_drawn_tail_against_the_smallest_size_and_the_bound():
+    sweep = sweep_of(((0.13, 20), (0.13, 24), (0.13, 28)), ((0.13, 20),))
+    sweep[1][1][NAMES[1]]["tail_vdsat_v"] = 0.1699
+    drawn = size_results({(1, "tail_vdsat_v"): 0.1669})
+    text = run_buf_op.size_verdict(sweep, drawn, WINDOWS, tail(0.13, 28))
+    assert "is 65.28/0.13 in 24 fingers, with a greatest tail Vdsat of 0.1699 V (slow_1p08V_125C), 0.1 mV under" in text
+    assert "The drawn XM3 (76.16/0.13 in 28 fingers) has a greatest tail Vdsat of 0.1669 V (slow_1p08V_125C), " \
+           "3.0 mV under that of the smallest passing size and 3.1 mV under the 0.17 V bound." in text
+
+
+def test_verdict_on_a_drawn_tail_of_the_smallest_size():
+    sweep = sweep_of(((0.13, 24), (0.13, 28)))
+    text = run_buf_op.size_verdict(sweep, size_results(), WINDOWS, tail(0.13, 24))
+    assert "The drawn XM3 is that size, and its run gives a greatest tail Vdsat of 0.1668 V" in text
+
+
+def test_verdict_with_no_passing_size_gives_the_drawn_tail_over_the_bound():
+    sweep = sweep_of(((0.13, 20),), ((0.13, 20),))
+    drawn = size_results({(1, "cross_tail_vdsat_v"): 0.1712})
+    text = run_buf_op.size_verdict(sweep, drawn, WINDOWS, tail(0.13, 20))
+    assert text.startswith("No size in the table meets the rule.")
+    assert "0.1712 V (slow_1p08V_125C), 1.2 mV over the 0.17 V bound." in text
 
 
 # Runs
@@ -209,6 +412,38 @@ def test_silent_ngspice_fails(tmp_path, pdk):
     ngspice = fake_ngspice(tmp_path, 0)
     with pytest.raises(StudyError, match="missing"):
         run_buf_op.run_corner(CORNER, ngspice, pdk)
+
+
+FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
+
+
+def test_size_run_gives_its_figures(pdk, monkeypatch):
+    monkeypatch.setenv("FAKE_OUTPUT", str(CASES / "slow.out"))
+    figures = run_buf_op.run_size((0.13, 24), CORNER, str(FAKE), pdk)
+    assert figures["tail_ua"] == pytest.approx(385.546)
+
+
+def test_failed_size_run_keeps_its_copies(pdk, monkeypatch):
+    cell, bias = run_buf_op.CELL.read_text(), run_buf_op.BIAS.read_text()
+    monkeypatch.setenv("FAKE_OUTPUT", str(CASES / "slow.out"))
+    monkeypatch.setenv("FAKE_STATUS", "1")
+    with pytest.raises(StudyError, match="exited with 1") as error:
+        run_buf_op.run_size((0.13, 24), CORNER, str(FAKE), pdk)
+    folder = Path(str(error.value).rsplit("run folder ", 1)[1].rstrip(")"))
+    assert "\nXM3 tail VBN VSS VSS sg13_lv_nmos w=65.28u l=0.13u ng=24 m=1\n" in \
+        (folder / "cml_buf_1.spice").read_text()
+    assert "\nXMNT T VBN xmnt_s VSS sg13_lv_nmos w=16.32u l=0.13u ng=6 m=1\n" in \
+        (folder / "cml_bias_1_sense.spice").read_text()
+    assert (run_buf_op.CELL.read_text(), run_buf_op.BIAS.read_text()) == (cell, bias)
+
+
+def test_size_run_on_a_wrong_copy_fails(tmp_path, pdk, monkeypatch):
+    output = tmp_path / "wide.out"
+    output.write_text(case("slow.out").replace("width_ratio 4", "width_ratio 4.5"))
+    monkeypatch.setenv("FAKE_OUTPUT", str(output))
+    message = "copy of 65.28/0.13 in 24 fingers is not as written: width_ratio 4.5 is not 4"
+    with pytest.raises(StudyError, match=message):
+        run_buf_op.run_size((0.13, 24), CORNER, str(FAKE), pdk)
 
 
 def test_missing_spiceinit_fails(tmp_path):
@@ -254,4 +489,8 @@ def test_study_meets_its_targets_at_both_corners(tmp_path, capsys):
     assert status == 0, out
     assert "running typ_1p20V_25C" in out and "running slow_1p08V_125C" in out
     assert "buf_op: PASS" in out
-    assert "Both corners meet every target." in report.read_text()
+    text = report.read_text()
+    assert "Both corners meet every target." in text
+    assert "| 76.16 | 0.13 | 28 | 19.04 | 7 |" in text
+    assert next(line for line in text.splitlines() if line.startswith("| 76.16 | 0.13 | 28 |")).endswith("| meets |")
+    assert "The smallest size in the table that meets the rule" in text

@@ -11,7 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spandiff.char import checks, datasheet, measure, picture, toggle
+from spandiff.char import checks, datasheet, measure, netcap, picture, toggle
 from spandiff.char.spice import CharError, load_corners, ngspice_version, require, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,7 +21,8 @@ LOAD_DECK = Path(__file__).resolve().parent / "decks" / "load_ohm.sp"
 AC_DECK = Path(__file__).resolve().parent / "decks" / "buf_ac.sp"
 CELL = "cml_buf_1"
 BIAS_CELL = "cml_bias_1"
-FIGURES = ("swing_v", "tail_ua", "supply_ua", "delay_ps", "toggle_ghz", "startup_ns")
+OUTPUTS = ("Y", "Y_N")
+FIGURES = ("swing_v", "tail_ua", "supply_ua", "delay_ps", "toggle_ghz", "startup_ns", "wiring_ff")
 
 _print_lock = threading.Lock()
 
@@ -86,8 +87,22 @@ def characterise(kind, netlists, corner, base, pdk_root, ngspice):
                                     toggle.MEASURED_PERIODS)
     rows += checks.toggle_check(found, at_found, above)
 
+    if kind == "extracted":
+        rows += wiring_checks(where, netlists[0], corner, base, pdk_root, ngspice)
+
     return {"buf": buf, "toggle_ghz": found, "probes": len(probe.runs), "checks": rows,
             "found_folder": str(found_folder), "seconds": time.monotonic() - start}
+
+
+def wiring_checks(where, netlist, corner, base, pdk_root, ngspice):
+    """Compare the summed wiring capacitance of each output with an AC run of the capacitors alone."""
+    rows = []
+    for net in OUTPUTS:
+        summed = netcap.wiring(netlist, CELL, net)["total_ff"]
+        simulated = netcap.simulate(base / f"net_cap_{net}", netlist, CELL, net, corner, pdk_root, ngspice)
+        say(f"{where}: {net} wiring {summed:.3f} fF summed, {simulated:.3f} fF from the AC run")
+        rows += checks.wiring_check(net, simulated, summed)
+    return rows
 
 
 def characterise_bias(kind, netlists, corner, base, pdk_root, ngspice):
@@ -117,6 +132,22 @@ def merge(where, result, bias):
     return dict(result, bias=bias["bias"], checks=rows, bias_seconds=bias["seconds"])
 
 
+def layout_figures(lef, netlists):
+    """Return the cell area from its LEF and the wiring capacitance of each output in both kinds of netlist."""
+    area_um2, width, height = checks.lef_area(lef, CELL)
+    wiring = {kind: {net: netcap.wiring(pair[0], CELL, net) for net in OUTPUTS} for kind, pair in netlists.items()}
+    return {"lef": str(lef), "area_um2": area_um2, "width_um": width, "height_um": height, "wiring": wiring}
+
+
+def report_budgets(budgets):
+    """Print one MISS line for each missed layout budget; a miss does not fail the run."""
+    for row in budgets:
+        if not row["met"]:
+            label, value, rule = datasheet.budget_text(row)
+            where = f" at {row['corner']}" if row["corner"] else ""
+            say(f"MISS {label}{where}: {value}, budget {rule}")
+
+
 def toggle_picture(result, corner):
     """Return an SVG of both outputs over the last two periods at the found toggle rate."""
     times, (y, y_n) = measure.read_waveform(Path(result["found_folder"]) / "waveform.txt", 2)
@@ -143,6 +174,7 @@ def main(argv=None):
     parser.add_argument("--extracted", default=f"build/extracted/{CELL}.spice")
     parser.add_argument("--bias-schematic", default=f"cells/{BIAS_CELL}.spice")
     parser.add_argument("--bias-extracted", default=f"build/extracted/{BIAS_CELL}.spice")
+    parser.add_argument("--lef", default=f"lef/{CELL}.lef", help=f"the committed LEF of {CELL}, for its area")
     parser.add_argument("--runs", default="build/char", help="folder for the run folders and results.json")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -168,6 +200,9 @@ def main(argv=None):
         runs = Path(options.runs)
         (runs / "results.json").unlink(missing_ok=True)
         say(f"{version}, {len(corners)} corners, {options.jobs} runs at a time, run folders in {runs}")
+        layout = layout_figures(options.lef, netlists)
+        say(f"{CELL} area {layout['area_um2']:.2f} um2; wiring " + ", ".join(
+            f"{net} {layout['wiring']['extracted'][net]['total_ff']:.3f} fF" for net in OUTPUTS) + " extracted")
 
         # Buf runs first, extracted before schematic: those take longest
         pairs = [(kind, corner) for kind in ("extracted", "schematic") for corner in corners]
@@ -191,6 +226,8 @@ def main(argv=None):
             name = corner["name"]
             results[kind][name] = merge(f"{kind} {name}", finished["buf", kind, name],
                                         finished["bias", kind, name])
+        layout["budgets"] = checks.layout_budgets(layout["area_um2"], results,
+                                                  [corner["name"] for corner in corners])
     except CharError as error:
         say(f"FAIL {error}")
         return 1
@@ -201,12 +238,14 @@ def main(argv=None):
            "built": {cell: datasheet.stamp(path) for cell, path in zip((CELL, BIAS_CELL), netlists["extracted"])},
            "ngspice": version, "seconds": seconds, "jobs": options.jobs}
     runs.mkdir(parents=True, exist_ok=True)
-    (runs / "results.json").write_text(json.dumps({"run": run, "results": results}, indent=1) + "\n")
+    (runs / "results.json").write_text(json.dumps({"run": run, "results": results, "layout": layout},
+                                                  indent=1) + "\n")
 
     failed = sum(not row["passed"] for kind in results.values() for result in kind.values()
                  for row in result["checks"])
     if failed:
         say(f"FAIL {failed} second methods failed; {options.out} is left as it was")
+        report_budgets(layout["budgets"])
         return 1
 
     out = Path(options.out)
@@ -216,7 +255,7 @@ def main(argv=None):
     except CharError as error:
         say(f"FAIL the toggle picture: {error}")
         return 1
-    text = datasheet.render([corner["name"] for corner in corners], specs, results, run,
+    text = datasheet.render([corner["name"] for corner in corners], specs, results, run, layout,
                             image.relative_to(out.parent).as_posix())
 
     # Write both files only once both are made
@@ -227,6 +266,7 @@ def main(argv=None):
     for target in partials:
         target.with_name(target.name + ".part").replace(target)
     say(f"wrote {out} in {seconds:.0f} s")
+    report_budgets(layout["budgets"])
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import math
 import re
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from spandiff.char.spice import DEVICES, CharError
@@ -20,6 +21,12 @@ ABOVE = 1.2
 DELAY_OVER_TAU = (0.6, 1.1)
 STARTUP_TOLERANCE_NS = 0.5
 STARTUP_TOLERANCE = 0.005
+WIRING_TOLERANCE = 0.01
+
+# Layout budgets of cml_buf_1
+TOGGLE_KEPT_BUDGET = 0.85
+DELAY_GROWTH_BUDGET = 1.15
+AREA_BUDGET_UM2 = 300
 
 
 def si(text):
@@ -188,4 +195,54 @@ def startup_check(bias, remeasured_ns):
             "rule": f"within {STARTUP_TOLERANCE_NS:g} ns or {100 * STARTUP_TOLERANCE:g} %, the larger",
             "passed": abs(measured - expected) <= tolerance,
         })
+    return rows
+
+
+def wiring_check(net, simulated_ff, summed_ff):
+    """A net's wiring capacitance summed from the netlist against an AC run of the capacitors alone."""
+    return [compare("wiring_ff", f"{net} wiring capacitance summed from the netlist against the AC current "
+                    f"into {net} from a run of the capacitors alone", simulated_ff, summed_ff, WIRING_TOLERANCE)]
+
+
+# Layout budgets
+
+def lef_area(path, cell):
+    """Return the area in um2 of a LEF macro from its SIZE line, with its width and height."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path}: no such file")
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        tokens = line.split()
+        if tokens[:2] == ["MACRO", cell]:
+            inside = True
+        elif tokens[:2] == ["END", cell]:
+            inside = False
+        elif inside and tokens[:1] == ["SIZE"]:
+            if len(tokens) != 5 or tokens[2] != "BY" or tokens[4] != ";":
+                raise CharError(f"{path}:{number}: not a SIZE line of width BY height: {line.strip()}")
+            try:
+                width, height = Decimal(tokens[1]), Decimal(tokens[3])
+            except InvalidOperation:
+                raise CharError(f"{path}:{number}: not a SIZE line of width BY height: {line.strip()}")
+            if not (width.is_finite() and height.is_finite() and width > 0 and height > 0):
+                raise CharError(f"{path}:{number}: the size {tokens[1]} by {tokens[3]} is not positive")
+            return float(width * height), float(width), float(height)
+    raise CharError(f"{path}: macro {cell} has no SIZE line")
+
+
+def budget(figure, corner, value, limit, at_least):
+    return {"figure": figure, "corner": corner, "value": value, "limit": limit, "at_least": at_least,
+            "met": value >= limit if at_least else value <= limit}
+
+
+def layout_budgets(area_um2, results, corners):
+    """The cell area and, at each corner, the extracted toggle rate and slower delay over the schematic ones."""
+    rows = [budget("area_um2", None, area_um2, AREA_BUDGET_UM2, at_least=False)]
+    for corner in corners:
+        schematic, extracted = results["schematic"][corner], results["extracted"][corner]
+        rows.append(budget("toggle_kept", corner, extracted["toggle_ghz"] / schematic["toggle_ghz"],
+                           TOGGLE_KEPT_BUDGET, at_least=True))
+        rows.append(budget("delay_growth", corner, extracted["buf"]["delay_ps"] / schematic["buf"]["delay_ps"],
+                           DELAY_GROWTH_BUDGET, at_least=False))
     return rows

@@ -77,6 +77,60 @@ def table(corners, specs, results, rows, text_of):
     return lines
 
 
+BUDGETS = {
+    "area_um2": ("Cell area", lambda value: f"{value:.2f} um²", lambda limit: f"{limit:g} um²"),
+    "toggle_kept": ("Extracted toggle rate over the schematic one", lambda value: f"{100 * value:.2f} %",
+                    lambda limit: f"{100 * limit:g} %"),
+    "delay_growth": ("Extracted delay over the schematic one, slower edges", lambda value: f"{value:.4f} times",
+                     lambda limit: f"{limit:g} times"),
+}
+LARGEST = 3
+
+
+def budget_text(row):
+    """Return the label, the value and the rule of one layout budget as text."""
+    label, value_text, limit_text = BUDGETS[row["figure"]]
+    return label, value_text(row["value"]), f"{'at least' if row['at_least'] else 'at most'} {limit_text(row['limit'])}"
+
+
+def layout_lines(layout, cell):
+    """Return the lines of the layout section: area, wiring capacitance of the outputs and the budgets."""
+    lines = [
+        "## Layout",
+        "",
+        f"The area of {cell} is taken from the SIZE line of its LEF abstract ({layout['width_um']:g} x "
+        f"{layout['height_um']:g} um). The wiring capacitance of a net is the sum of the extracted capacitors "
+        f"with one terminal on it. The table also gives the largest parts of it by the net at the other "
+        f"terminal. The schematic has no wiring capacitors.",
+        "",
+        "| Net | Schematic (fF) | Extracted (fF) | Largest other nets, extracted (fF) |",
+        "|---|---|---|---|",
+    ]
+    shorted = []
+    for net, extracted in layout["wiring"]["extracted"].items():
+        schematic = layout["wiring"]["schematic"][net]
+        largest = list(extracted["split_ff"].items())[:LARGEST]
+        lines.append(f"| {net} | {schematic['total_ff']:.3f} | {extracted['total_ff']:.3f} | "
+                     + ", ".join(f"{other} {value:.3f}" for other, value in largest) + " |")
+        shorted += [f"{name} on {net}" for name in extracted["shorted"]]
+    lines.append("")
+    if shorted:
+        lines += [f"The extracted netlist also has capacitors from a net to itself ({', '.join(shorted)}), "
+                  f"which count zero.", ""]
+    lines += [
+        "The layout loss compares the extracted toggle rate and delay with the schematic ones at each corner. "
+        "A missed budget does not fail the characterisation, and the run prints it at its end.",
+        "",
+        "| Budget | Corner | Value | Limit | Result |",
+        "|---|---|---|---|---|",
+    ]
+    for row in layout["budgets"]:
+        label, value, rule = budget_text(row)
+        lines.append(f"| {label} | {row['corner'] or 'any'} | {value} | {rule} | {'met' if row['met'] else 'missed'} |")
+    lines.append("")
+    return lines
+
+
 def built_text(built):
     """Return when the extracted netlists were written, once when both dates agree."""
     if len(set(built.values())) == 1:
@@ -84,7 +138,7 @@ def built_text(built):
     return " and ".join(f"{date} ({cell})" for cell, date in built.items())
 
 
-def render(corners, specs, results, run, image=None):
+def render(corners, specs, results, run, layout, image=None):
     """Return the datasheet in Markdown."""
     lines = [
         "# cml_buf_1 and cml_bias_1 datasheet",
@@ -141,11 +195,18 @@ def render(corners, specs, results, run, image=None):
         "A tail current printed as a range differs between the four buffers. The change is taken from the "
         "lower end.",
         "",
+    ]
+    lines += layout_lines(layout, "cml_buf_1")
+    lines += [
         "## Second methods",
         "",
         "Each kind of figure is compared with a hand calculation or with a second measurement of the "
-        "extracted cells. The same comparisons run on the schematics and are not listed here. The "
-        "characterisation fails when one of them fails.",
+        "extracted cells. The same comparisons, except that of the wiring capacitance, run on the schematics "
+        "and are not listed here. The characterisation fails when one of them fails.",
+        "",
+        "The wiring capacitance of a net is compared with an ngspice AC run of the extracted capacitors "
+        "alone at 1 MHz, with 1 V on the net and every other net grounded. The capacitance is the imaginary "
+        "part of the current over 2 pi f.",
         "",
         "| Corner | Figure | Method | Expected | Measured | Rule | Result |",
         "|---|---|---|---|---|---|---|",

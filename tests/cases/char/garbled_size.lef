@@ -1,0 +1,6 @@
+VERSION 5.8 ;
+MACRO cml_buf_1
+  CLASS BLOCK ;
+  SIZE 30.000 BY ;
+END cml_buf_1
+END LIBRARY

@@ -4,7 +4,7 @@ spandiff draws current-mode logic (CML) cells for the IHP SG13G2 process. You gi
 
 ![cml_buf_1](doc/img/cml_buf_1.png)
 
-The picture shows `cml_buf_1` as drawn by `make cells` and rendered by `make pictures`. The NMOS row holds the pair halves at the sides and the 48-finger tail in the middle. The two rppd loads sit in the NWell above, and the channel between the rows carries the signal tracks on Metal2.
+The picture shows `cml_buf_1` as drawn by `make cells` and rendered by `make pictures`. The NMOS row holds the pair halves next to the axis and the tail in two 14-finger halves outside them. The two rppd loads sit in the NWell straight above the pair, and the channel between the rows carries the signal tracks on Metal2. `study/buf_layout.md` compares this layout with the first one, which put the pair halves at the sides.
 
 ## Setting up
 
@@ -52,7 +52,7 @@ A `*@ current NET VALUE` line gives the largest DC current that a net carries. T
 
 A `*@ dead NET PORT` line names an inner net of a self-biased reference and the supply port that holds it in the reference's zero-current state. `make startup` holds those nets there and checks that the start-up circuit pulls the reference out (see Benches and characterisation).
 
-A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs about the axis, and a device that maps onto itself and shares a signal net with a pair (a tail) is centred between them. Every other device is placed by its nets: each PMOS goes above the NMOS it shares most nets with, preferring a shared gate, and these stacks are ordered to keep the nets short. In a cell that mixes pairs with such devices, they are placed on both sides of the pairs. When a placement does not route, up to 40 others are tried (flips, then neighbour swaps) before the build stops. A gate is contacted at one pad only where the other pad's riser would clash with another net.
+A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs about the axis, and a device that maps onto itself and shares a signal net with a pair (a tail) is split into two halves of equal fingers, one outside the pairs on each side. Where its fingers do not split evenly (one finger, or an odd number), it is centred between the pairs instead. Every other device is placed by its nets: each PMOS goes above the NMOS it shares most nets with, preferring a shared gate, and these stacks are ordered to keep the nets short. In a cell that mixes pairs with such devices, they are placed on both sides of the pairs. Orders that would put more nets at one place than the channel has tracks are passed over. When a placement does not route, up to 40 others are tried (flips, then neighbour swaps) before the build stops. A gate is contacted at one pad only where the other pad's riser would clash with another net.
 
 A netlist that the template cannot hold stops the build with one message that names the file, the line and the instance, and nothing is written. Examples are in `tests/cases/netlist` and `tests/cases/build`.
 
@@ -78,16 +78,16 @@ The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is
 
 | Cell | Ports | Size (um) | Status |
 |---|---|---|---|
-| cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 41.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass |
-| cml_bias_1 | VBN VDD VSS | 57.12 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass |
+| cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 24.48 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass; the layout-loss budget is missed (`study/buf_layout.md`) |
+| cml_bias_1 | VBN VDD VSS | 54.72 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass |
 
-The tail of `cml_buf_1` is 130.56/0.3 um in 48 fingers, twice the plan's width, because the operating-point study `study/buf_op.md` found that 60/0.3 gives a Vdsat of 0.189 V at the slow corner against the 0.17 V budget. The areas, 468.12 um² and 647.74 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported in its run started on 2026-12-20 at 20:03 UTC, which also gave the check results in the table.
+The tail of `cml_buf_1` is 76.16/0.13 um in 28 fingers, the smallest size in steps of four fingers that keeps the tail current, the swing and a Vdsat of at most 0.17 V at both corners with 3 mV to spare (the Tail size table of `study/buf_op.md`). The areas, 277.60 um² and 620.52 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported in its run started on 2026-12-20 at 21:13 UTC, which also gave the check results in the table.
 
 `cml_bias_1` sets VBN for every cell that abuts it. A beta-multiplier reference with a start-up circuit feeds a replica of one pair half on a quarter of the buffer's tail, and a PMOS-input amplifier drives VBN until the replica's source equals that of a reference branch. The quarter tail then copies its current at the tail's own drain voltage, and a MOS capacitor holds VBN. The study `study/bias_op.md` gives the design and its operating point at both corners. One cml_bias_1 draws about 186 uA at the typical corner.
 
 ![cml_bias_1](doc/img/cml_bias_1.png)
 
-The picture shows `cml_bias_1` as drawn by `make cells` and rendered by `make pictures`. No device of the bias cell has a mirror partner, so each is placed by its nets, with each PMOS above the NMOS it shares most nets with. The 12-finger replica tail is at the left of the N row and the decoupling capacitor at the right, and the rppd of the reference sits at the right of the P row.
+The picture shows `cml_bias_1` as drawn by `make cells` and rendered by `make pictures`. No device of the bias cell has a mirror partner, so each is placed by its nets, with each PMOS above the NMOS it shares most nets with. The 7-finger replica tail is at the left of the N row and the decoupling capacitor at the right, and the rppd of the reference sits at the right of the P row.
 
 The other cells of the first release, their benches and Liberty are listed on `signoff/pending`.
 
@@ -114,7 +114,10 @@ The toggle search keeps a bracket of one frequency at which both outputs reach 8
 | supply current | equal to the tail current (within 0.5 %) |
 | delay | each edge measured again from the written waveform (within 0.2 ps), and the slower edge against the time constant of the cell's own small-signal bandwidth in a separate AC run of the same chain (0.6 to 1.1 times it, since a single pole delays a step by ln 2 times its time constant and a slow ramp by the whole of it) |
 | toggle rate | transients at the found rate and at 1.2 times it, measured from the written waveform: the output's frequency within 1 % of the input's, at least 79.8 % of the DC swing at the found rate and less than 80 % above it |
+| wiring capacitance of Y and Y_N | an ngspice AC run of the extracted capacitors alone, with 1 V on the net and every other net at ground (within 1 %, extracted netlist only) |
 | start-up time | each buffer's start-up measured again from the written waveform, from t = 0 to the first rising crossing of 90 % of its settled tail (within 0.5 ns or 0.5 %, whichever is larger) |
+
+The datasheet's Layout section gives the area of cml_buf_1 from its LEF, the wiring capacitance of Y and Y_N with its largest parts, and the extracted toggle rate and delay over the schematic ones at each corner, each against the plan's budget (area at most 300 um², at least 85 % of the toggle rate and at most 1.15 times the delay). A missed budget does not fail the characterisation; the run prints a `char: MISS` line for it at the end, and the budget stays on `signoff/pending`.
 
 The simulator starts cml_bias_1 without its start-up circuit as well: from the zero-current state, the reference's own off-state current starts it within 35 to 68 ns at both corners and at -40 C. `make startup` (`python -m spandiff.char.startup`) therefore judges the start-up where the dead state shows. At each corner it holds the nets that the cell's `*@ dead` lines name (nb at VSS and pg at VDD) with ideal sources and takes the current that those sources deliver. That current must be at least 1 % of the cell's supply current at its operating point, and that operating point must hold each dead net at least 10 % of VDD away from its dead level, so that the kick is compared with the working state. With the start-up circuit it is 62 % at the typical corner and 30 % at the slow one. Without it, only off-state current flows, and the check fails with "no start-up".
 

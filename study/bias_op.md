@@ -8,26 +8,26 @@ cml_bias_1 sets VBN, the tail gate of cml_buf_1. This study gives the operating 
 |---|---|---|
 | Reference | XMP1, XMP2, XR1, XMN1, XMN2 | beta multiplier that sets nb and pg, with the rppd XR1 in the source of XMP2 |
 | Start-up | XMS1, XMS2, XMS3 | XMS2, a long PMOS diode, pulls x up, XMS1 pulls pg down while x is high, and XMS3 pulls x low once nb is up |
-| Replica | XMPH, XRL, XMNP, XMNT | one pair half (XMNP, its gate h held high by XMPH, its drain D on the rppd XRL) on a tail of 12 of the 48 tail fingers of the buffer (XMNT, gate VBN) |
+| Replica | XMPH, XRL, XMNP, XMNT | one pair half (XMNP, its gate h held high by XMPH, its drain D on the rppd XRL) on a tail of 7 of the 28 tail fingers of the buffer (XMNT, gate VBN) |
 | Reference branch | XMNQ, XMNS | half the width of XMNP on D, on a mirror of nb (XMNS) |
 | Amplifier | XMPT, XMPA, XMPB, XMNA, XMNB | PMOS-input stage, its tail fed from pg, that drives VBN until T equals TR |
 | Decoupling | XMCD | MOS capacitor on VBN |
 
 When T equals TR, XMNP and XMNQ see the same gate, drain and source voltages, and XMNP carries the current of XMNQ, which is that of XMNS, in the ratio of their widths. XMNT carries the current of XMNP, and the tail of the buffer, four times as wide with the same finger width and length, carries four times as much.
 
-The replica is there because of the output resistance of the 0.3 um tail. A diode-connected mirror copies its current at VBN, while the tail node of the buffer sits 65 mV higher at the typical corner, and the tail then carries more than its share. The replica runs XMNT at the current density and gate voltage of the pair half, so its source T follows the tail node of the buffer and XMNT copies the tail at the tail's own drain voltage.
+The replica is there because of the output resistance of the 0.13 um tail. A diode-connected mirror copies its current at VBN, while the tail node of the buffer sits 57 mV lower at the typical corner, and the tail then carries less than its share. The replica runs XMNT at the current density and gate voltage of the pair half, so its source T follows the tail node of the buffer and XMNT copies the tail at the tail's own drain voltage.
 
-The reference current is the drop across XR1 divided by its resistance, and that drop is the difference between the gate-source voltages of XMP1 and XMP2. XMP2 works in moderate inversion (gm/Id 16.5 /V at the typical corner and 13.3 /V at the slow one). In weak inversion the difference would follow absolute temperature, which rises by 33.5 % from the typical to the slow corner. Here the drop changes by +11.6 % and XR1 by +11.9 %, so the reference current changes by -0.2 %. The tail current changes by -6.4 %, and the table splits that change along the copy from XMN1 to the tail.
+The reference current is the drop across XR1 divided by its resistance, and that drop is the difference between the gate-source voltages of XMP1 and XMP2. XMP2 works in moderate inversion (gm/Id 16.5 /V at the typical corner and 13.3 /V at the slow one). In weak inversion the difference would follow absolute temperature, which rises by 33.5 % from the typical to the slow corner. Here the drop changes by +11.6 % and XR1 by +11.9 %, so the reference current changes by -0.2 %. The tail current changes by -5.7 %, and the table splits that change along the copy from XMN1 to the tail.
 
 | Current ratio | typ_1p20V_25C | slow_1p08V_125C | Change |
 |---|---|---|---|
 | XMNS against XMN1 (mirror of nb) | 3.011 | 2.810 | -6.7 % |
-| XMNT against XMNS (XMNP against XMNQ) | 2.294 | 2.303 | +0.4 % |
-| Buffer tail against XMNT | 3.999 | 4.003 | +0.1 % |
+| XMNT against XMNS (XMNP against XMNQ) | 2.256 | 2.282 | +1.2 % |
+| Buffer tail against XMNT | 3.999 | 4.004 | +0.1 % |
 | Reference current (uA) | 14.72 | 14.69 | -0.2 % |
-| Tail current (uA) | 406.6 | 380.5 | -6.4 % |
+| Tail current (uA) | 399.9 | 377.2 | -5.7 % |
 
-XMNS has its drain at TR (0.435 V at the typical corner and 0.313 V at the slow one), while XMN1 has its drain at nb (0.429 V and 0.445 V).
+XMNS has its drain at TR (0.436 V at the typical corner and 0.313 V at the slow one), while XMN1 has its drain at nb (0.429 V and 0.445 V).
 
 ## Testbench
 
@@ -67,23 +67,23 @@ Run on 2026-12-20 with ngspice-45 and the PSP 103.6 models of the kit.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| Tail current (uA) | 406.6 | 380.5 |
-| Swing (V) | 0.365 | 0.372 |
-| Tail node of the buffer (V) | 0.4343 | 0.3120 |
-| Replica source T (V) | 0.4345 | 0.3112 |
-| T minus the tail node (mV) | 0.25 | -0.81 |
-| VBN (V) | 0.370 | 0.363 |
-| Bias supply current (uA) | 185.9 | 174.1 |
+| Tail current (uA) | 399.9 | 377.2 |
+| Swing (V) | 0.359 | 0.369 |
+| Tail node of the buffer (V) | 0.4366 | 0.3133 |
+| Replica source T (V) | 0.4368 | 0.3125 |
+| T minus the tail node (mV) | 0.16 | -0.80 |
+| VBN (V) | 0.494 | 0.496 |
+| Bias supply current (uA) | 184.2 | 173.3 |
 | Reference current (XMN1) (uA) | 14.72 | 14.69 |
-| XMNS current (uA) | 44.32 | 41.27 |
-| XMNT current (uA) | 101.67 | 95.04 |
+| XMNS current (uA) | 44.33 | 41.27 |
+| XMNT current (uA) | 100.00 | 94.19 |
 | nb (V) | 0.429 | 0.445 |
-| TR (V) | 0.435 | 0.313 |
+| TR (V) | 0.436 | 0.313 |
 | Drop across XR1 (V) | 0.1030 | 0.1149 |
 | XR1 (Ohm) | 6993 | 7823 |
 | gm/Id of XMP2 (1/V) | 16.5 | 13.3 |
-| Start-up time (ns) | 99.5 | 116.1 |
+| Start-up time (ns) | 102.3 | 114.6 |
 
-The slow-to-typical ratio of the tail current is 0.936.
+The slow-to-typical ratio of the tail current is 0.943.
 
 Both corners meet every target.

@@ -8,7 +8,7 @@ cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and 
 |---|---|---|---|---|---|---|
 | XM1 | sg13_lv_nmos | Y_N A tail VSS | 8 | 0.13 | 4 | 2 |
 | XM2 | sg13_lv_nmos | Y A_N tail VSS | 8 | 0.13 | 4 | 2 |
-| XM3 | sg13_lv_nmos | tail VBN VSS VSS | 130.56 | 0.3 | 48 | 2.72 |
+| XM3 | sg13_lv_nmos | tail VBN VSS VSS | 76.16 | 0.13 | 28 | 2.72 |
 | XR1 | rppd | VDD Y_N VDD | 1 | 3.255 |  |  |
 | XR2 | rppd | VDD Y VDD | 1 | 3.255 |  |  |
 
@@ -40,7 +40,7 @@ You run the study from the top of the work tree, with `PDK_ROOT` set to the fold
 study/run_buf_op.py
 ```
 
-The driver reads the corners and the windows from `signoff/spandiff.limits.toml`. Each corner runs with ngspice in batch mode and one thread, in a new folder under the system temporary directory, which receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed after a good run and kept after a failed one, and its path is printed. The driver prints the figures of each corner and exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when a target is missed. It rewrites this file when every corner has run. The unit tests of the driver are in `tests/test_run_buf_op.py`.
+The driver reads the corners and the windows from `signoff/spandiff.limits.toml`. It runs the cells as drawn at each corner, and then each size of the tail-size table at each corner, one ngspice at a time. Each run uses ngspice in batch mode and one thread, in a new folder under the system temporary directory, which receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed after a good run and kept after a failed one, and its path is printed. The driver prints the figures of each run and exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when the cells as drawn miss a target. It rewrites this file when every run has finished. The unit tests of the driver are in `tests/test_run_buf_op.py`.
 
 ## Figures and targets
 
@@ -80,30 +80,47 @@ Run on 2026-12-20 with ngspice-45 and the PSP 103.6 models of the kit.
 
 | Figure | typ_1p20V_25C static | typ_1p20V_25C crossing | slow_1p08V_125C static | slow_1p08V_125C crossing |
 |---|---|---|---|---|
-| Tail current (uA) | 406.6 | 379.1 | 380.5 | 355.7 |
-| Single-ended swing (V) | 0.367 |  | 0.376 |  |
-| High-output droop (mV) | 1.9 |  | 4.9 |  |
-| Output common mode (V) | 1.016 | 1.028 | 0.889 | 0.902 |
-| Tail Vds (V) | 0.434 | 0.361 | 0.312 | 0.250 |
-| Tail Vdsat (V) | 0.132 | 0.132 | 0.166 | 0.166 |
-| Pair Vgs (V) | 0.766 | 0.649 | 0.768 | 0.640 |
-| VBN (V) | 0.370 |  | 0.363 |  |
+| Tail current (uA) | 399.9 | 367.3 | 377.2 | 346.1 |
+| Single-ended swing (V) | 0.361 |  | 0.373 |  |
+| High-output droop (mV) | 1.7 |  | 4.7 |  |
+| Output common mode (V) | 1.019 | 1.034 | 0.891 | 0.907 |
+| Tail Vds (V) | 0.437 | 0.364 | 0.313 | 0.252 |
+| Tail Vdsat (V) | 0.144 | 0.144 | 0.167 | 0.167 |
+| Pair Vgs (V) | 0.763 | 0.646 | 0.767 | 0.638 |
+| VBN (V) | 0.494 |  | 0.496 |  |
 
 The replica against the tail of XDUT:
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| Replica tail current (uA) | 101.67 | 95.04 |
-| Replica Vds, node T (V) | 0.4345 | 0.3112 |
-| Tail Vds of XDUT (V) | 0.4343 | 0.3120 |
-| replica_ratio | 0.9998 | 1.0008 |
+| Replica tail current (uA) | 100.00 | 94.19 |
+| Replica Vds, node T (V) | 0.4368 | 0.3125 |
+| Tail Vds of XDUT (V) | 0.4366 | 0.3133 |
+| replica_ratio | 0.9998 | 1.0011 |
 | width_ratio | 4 | 4 |
 | finger_ratio | 1 | 1 |
 | length_ratio | 1 | 1 |
 
 Both corners meet every target.
 
-## Tail width
+## Tail size
+
+The tail is sized as the smallest that keeps tail_ua and swing_v in their windows at both corners, with a tail Vdsat of at most 0.17 V and a tail Vds above it in XDUT and XCROSS, at the current that cml_bias_1 delivers. After the runs of the cells as drawn, the driver runs each size below at both corners with the same deck. The buffer is a copy with XM3 at that size, and the bias cell is the sense copy with XMNT at a quarter of the tail fingers, of the same finger width and length. Both copies are written into the run folder. The table gives the figures of XDUT, and its last column names the rule targets that a size misses at each corner, in XDUT or XCROSS. The greatest tail Vdsat of a size is taken over both corners and both copies.
+
+| Tail w (um) | l (um) | ng | Replica w (um) | Replica ng | typ_1p20V_25C tail (uA) | typ_1p20V_25C Vds (V) | typ_1p20V_25C Vdsat (V) | typ_1p20V_25C swing (V) | slow_1p08V_125C tail (uA) | slow_1p08V_125C Vds (V) | slow_1p08V_125C Vdsat (V) | slow_1p08V_125C swing (V) | Rule |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 43.52 | 0.13 | 16 | 10.88 | 4 | 395.0 | 0.438 | 0.1569 | 0.356 | 371.5 | 0.316 | 0.1796 | 0.368 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
+| 54.4 | 0.13 | 20 | 13.6 | 5 | 397.1 | 0.438 | 0.1510 | 0.358 | 373.9 | 0.315 | 0.1739 | 0.370 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
+| 65.28 | 0.13 | 24 | 16.32 | 6 | 398.6 | 0.437 | 0.1469 | 0.360 | 375.7 | 0.314 | 0.1699 | 0.372 | meets |
+| 76.16 | 0.13 | 28 | 19.04 | 7 | 399.9 | 0.437 | 0.1438 | 0.361 | 377.2 | 0.313 | 0.1669 | 0.373 | meets |
+| 87.04 | 0.13 | 32 | 21.76 | 8 | 401.0 | 0.436 | 0.1414 | 0.362 | 378.4 | 0.313 | 0.1646 | 0.374 | meets |
+| 97.92 | 0.13 | 36 | 24.48 | 9 | 401.9 | 0.436 | 0.1395 | 0.362 | 379.4 | 0.312 | 0.1627 | 0.375 | meets |
+| 87.04 | 0.3 | 32 | 21.76 | 8 | 412.9 | 0.432 | 0.1411 | 0.372 | 390.1 | 0.308 | 0.1780 | 0.386 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
+| 130.56 | 0.3 | 48 | 32.64 | 12 | 416.3 | 0.431 | 0.1322 | 0.375 | 394.4 | 0.306 | 0.1674 | 0.390 | meets |
+
+The smallest size in the table that meets the rule, by gate area, is 65.28/0.13 in 24 fingers, with a greatest tail Vdsat of 0.1699 V (slow_1p08V_125C), 0.1 mV under the 0.17 V bound. The drawn XM3 (76.16/0.13 in 28 fingers) has a greatest tail Vdsat of 0.1669 V (slow_1p08V_125C), 3.0 mV under that of the smallest passing size and 3.1 mV under the 0.17 V bound.
+
+## First sizing, with a stand-in bias
 
 The tail was sized before cml_bias_1 existed, with a stand-in on VBN (an ideal 50 uA into a diode-connected sg13_lv_nmos with the length and finger width of the tail and one eighth of its fingers). It was widened in steps of eight fingers, with the diode following at one eighth, and the table gives the figures of XDUT with the loads at 3.255 um.
 
@@ -116,4 +133,4 @@ The tail was sized before cml_bias_1 existed, with a stand-in on VBN (an ideal 5
 | 120 | 48 | 2.5 | 15, 6 | 419.3 | 378.8 | 0.1341 | 0.1683 | 0.378 | 0.375 |
 | 130.56 | 48 | 2.72 | 16.32, 6 | 422.0 | 380.6 | 0.1325 | 0.1664 | 0.380 | 0.377 |
 
-A tail of 60/0.3 reaches a Vdsat of 0.189 V at the slow corner. At 125 C the tail works in moderate inversion, where the saturation voltage of the model tends to a few kT/q rather than to zero, and widening lowers it slowly. Forty fingers stop 0.6 mV above the 0.17 V bound, and the schematic takes 48 fingers at the full row width. The loads were trimmed to 3.255 um with the stand-in, which drew 422.0 uA for a typical swing of 0.380 V.
+A tail of 60/0.3 reaches a Vdsat of 0.189 V at the slow corner. At 125 C the tail works in moderate inversion, where the saturation voltage of the model tends to a few kT/q rather than to zero, and widening lowers it slowly. Forty fingers stop 0.6 mV above the 0.17 V bound, and the first schematic took 48 fingers at the full row width. The loads were trimmed to 3.255 um with the stand-in, which drew 422.0 uA for a typical swing of 0.380 V.
