@@ -4,6 +4,7 @@ from dataclasses import dataclass, field, replace
 
 from spandiff.devices import MOS, primitive
 from spandiff.geometry import BuildError, snap_up
+from spandiff.route import crowded, tracks_needed
 
 # Placements that a cell may try before the build gives up on it
 ORDER_LIMIT = 40
@@ -207,12 +208,13 @@ def chain(stacks, nets, cost):
 # Positions
 
 class Layouter:
-    def __init__(self, primitives, kit, gap, margin, alone=False):
+    def __init__(self, primitives, kit, gap, margin, alone=False, needs=None):
         self.primitives = primitives
         self.kit = kit
         self.gap = gap
         self.margin = margin
         self.alone = alone
+        self.needs = needs or {}
         self.supplies = {kit.template["nets.ground"], kit.template["nets.power"]}
         self.bias = kit.template["nets.bias"]
         self.shifts = {}
@@ -352,20 +354,9 @@ class Layouter:
                     if net in signals:
                         low, high = ends.get(net, (middle, middle))
                         ends[net] = (min(low, middle), max(high, middle))
-        tracks = len(self.kit.template.channel())
-        return (crowding(ends.values(), tracks),
-                sum(high - low for low, high in ends.values()) + extent * len(signals))
-
-
-def crowding(spans, tracks):
-    """How many more spans than tracks overlap at the most crowded place; spans between device
-    centres that meet at one centre overlap there."""
-    edges = sorted([(low, 0) for low, _ in spans] + [(high, 1) for _, high in spans])
-    count = most = 0
-    for _, end in edges:
-        count += -1 if end else 1
-        most = max(most, count)
-    return max(0, most - tracks)
+        needs = {net: self.needs.get(net, 1) for net in ends}
+        excess = crowded(self.kit, list(ends), ends, needs) - len(self.kit.template.channel())
+        return max(0, excess), sum(high - low for low, high in ends.values()) + extent * len(signals)
 
 
 # Flips
@@ -442,7 +433,7 @@ def variants(layouter, block, left, right, loose, flips, kit, signals, bias):
         return way.arrange(block, trial_left, trial_right, turned)
 
     # The same order with no device above another one that shares no net with it
-    apart = Layouter(layouter.primitives, kit, layouter.gap, layouter.margin, alone=True)
+    apart = Layouter(layouter.primitives, kit, layouter.gap, layouter.margin, alone=True, needs=layouter.needs)
     yield lambda: settled(apart, left, right, {})
 
     # Each device turned
@@ -491,7 +482,8 @@ def placements(cell, primitives, kit):
                     primitives[half.name] = primitive(half, cell, kit, share=1 / len(found))
     block = {row: place_row(row, centre, pairs, primitives, gap, supplies, split)
              for row, (centre, pairs) in parts.items()}
-    layouter = Layouter(primitives, kit, gap, margin)
+    needs = {net: tracks_needed(kit, cell.currents.get(net, 0.0)) for net in signals}
+    layouter = Layouter(primitives, kit, gap, margin, needs=needs)
     loose = singles["n"] + singles["p"]
     if not loose:
         yield layouter.arrange(block, [], [], {})

@@ -11,8 +11,8 @@ from spandiff.cell import build_layout
 from spandiff.cli import main
 from spandiff.devices import Kit, primitive
 from spandiff.geometry import BuildError
-from spandiff.netlist import parse_netlist
-from spandiff.place import crowding, halves
+from spandiff.netlist import Instance, Subcircuit, parse_netlist
+from spandiff.place import Layouter, Stack, halves
 from spandiff.route import ChannelError, assign, crowded, route
 from spandiff.rules import load_rules
 from spandiff.template import load_template
@@ -245,12 +245,29 @@ def test_single_finger_and_rppd_do_not_split(rules, template):
     assert [halves(i) for i in cell.instances] == [None, None]
 
 
-def test_crowding_counts_overlapping_spans():
-    assert crowding([(0, 9), (10, 20)], 1) == 0
-    assert crowding([(0, 10), (10, 20)], 1) == 1
-    assert crowding([(0, 11), (10, 20), (5, 12)], 2) == 1
-    assert crowding([(5, 12), (10, 20), (0, 11)], 2) == 1
-    assert crowding([], 6) == 0
+def test_order_cost_counts_nets_past_the_channel_first(rules, template):
+    kit = Kit(rules, template)
+    tracks = len(template.channel())
+    nets = [f"N{k}" for k in range(tracks + 1)]
+    pins = {"d": "VSS", "s": "VSS", "b": "VSS"}
+    left = [Instance(f"XL{k}", "sg13_lv_nmos", dict(pins, g=net), 1.0, 0.13, 1, 1.0, 0) for k, net in enumerate(nets)]
+    right = [Instance(f"XR{k}", "sg13_lv_nmos", dict(pins, g=net), 1.0, 0.13, 1, 1.0, 0) for k, net in enumerate(nets)]
+    cell = Subcircuit("c", [], left + right)
+    layouter = Layouter({i.name: primitive(i, cell, kit) for i in left + right}, kit, 0, 0)
+    signals = set(nets)
+
+    # Every net across the middle, or each net on two neighbours
+    nested = [Stack([i]) for i in left + right]
+    paired = [Stack([i]) for pair in zip(left, right) for i in pair]
+    print("order costs:", layouter.length(nested, signals), layouter.length(paired, signals))
+    assert layouter.length(nested, signals)[0] == 1
+    assert layouter.length(nested, signals) > layouter.length(paired, signals)
+    assert layouter.length(paired, signals)[0] == 0
+    at_limit = [stack for stack in nested if stack.n[0].pins["g"] != nets[0]]
+    assert layouter.length(at_limit, signals - {nets[0]})[0] == 0
+    layouter.needs = {nets[1]: 2}
+    assert layouter.length(nested, signals)[0] == 2
+    assert layouter.length(paired, signals)[0] == 0
 
 
 def test_crowded_keeps_m2_space_between_spans(rules, template):

@@ -52,7 +52,7 @@ A `*@ current NET VALUE` line gives the largest DC current that a net carries. T
 
 A `*@ dead NET PORT` line names an inner net of a self-biased reference and the supply port that holds it in the reference's zero-current state. `make startup` holds those nets there and checks that the start-up circuit pulls the reference out (see Benches and characterisation).
 
-A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs about the axis, and a device that maps onto itself and shares a signal net with a pair (a tail) is split into two halves of equal fingers, one outside the pairs on each side. Where its fingers do not split evenly (one finger, or an odd number), it is centred between the pairs instead. Every other device is placed by its nets: each PMOS goes above the NMOS it shares most nets with, preferring a shared gate, and these stacks are ordered to keep the nets short. In a cell that mixes pairs with such devices, they are placed on both sides of the pairs. Orders that would put more nets at one place than the channel has tracks are passed over. When a placement does not route, up to 40 others are tried (flips, then neighbour swaps) before the build stops. A gate is contacted at one pad only where the other pad's riser would clash with another net.
+A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs about the axis, and a device that maps onto itself and shares a signal net with a pair (a tail) is split into two halves of equal fingers, one outside the pairs on each side. Where its fingers do not split evenly (one finger, or an odd number), it is centred between the pairs instead. Every other device is placed by its nets: each PMOS goes above the NMOS it shares most nets with, preferring a shared gate, and these stacks are ordered to keep the nets short. In a cell that mixes pairs with such devices, they are placed on both sides of the pairs. An order that would need more tracks at one place than the channel has is ranked below every order that does not, and the router gives up on such a placement at once. When a placement does not route, up to 40 others are tried (flips, then neighbour swaps) before the build stops. A gate is contacted at one pad only where the other pad's riser would clash with another net.
 
 A netlist that the template cannot hold stops the build with one message that names the file, the line and the instance, and nothing is written. Examples are in `tests/cases/netlist` and `tests/cases/build`.
 
