@@ -156,13 +156,18 @@ def good_sweep(corners):
     return [(size, {corner["name"]: good_figures() for corner in corners}) for size in run_buf_op.TAIL_SIZES]
 
 
-def test_report_gives_the_run_and_the_figures(tmp_path):
+def report_text(tmp_path, sweep=None, misses=(), today=None):
+    """Write the report from good figures at every corner and return its text."""
     corners, windows = run_buf_op.load_limits()
     results = {corner["name"]: good_figures() for corner in corners}
+    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, sweep or good_sweep(corners), windows,
+                            list(misses), "ngspice-45", today or datetime.date.today().isoformat())
+    return (tmp_path / "buf_op.md").read_text()
+
+
+def test_report_gives_the_run_and_the_figures(tmp_path):
     today = datetime.date.today().isoformat()
-    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, good_sweep(corners), windows, [], "ngspice-45",
-                            today)
-    text = (tmp_path / "buf_op.md").read_text()
+    text = report_text(tmp_path, today=today)
     assert text.startswith("# cml_buf_1 operating-point study\n")
     assert f"Run on {today} with ngspice-45" in text
     assert "| XM3 | sg13_lv_nmos | tail VBN VSS VSS | 76.16 | 0.13 | 28 | 2.72 |" in text
@@ -172,11 +177,7 @@ def test_report_gives_the_run_and_the_figures(tmp_path):
 
 
 def test_report_gives_the_tail_sizes_before_the_first_sizing(tmp_path):
-    corners, windows = run_buf_op.load_limits()
-    results = {corner["name"]: good_figures() for corner in corners}
-    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, good_sweep(corners), windows, [], "ngspice-45",
-                            datetime.date.today().isoformat())
-    text = (tmp_path / "buf_op.md").read_text()
+    text = report_text(tmp_path)
     assert text.index("## Results") < text.index("## Tail size") < text.index("## First sizing, with a stand-in bias")
     assert ("| 43.52 | 0.13 | 16 | 10.88 | 4 | 385.5 | 0.310 | 0.1668 | 0.381 "
             "| 385.5 | 0.310 | 0.1668 | 0.381 | meets |") in text
@@ -186,26 +187,18 @@ def test_report_gives_the_tail_sizes_before_the_first_sizing(tmp_path):
 
 
 def test_report_names_the_rule_targets_a_size_misses(tmp_path):
-    corners, windows = run_buf_op.load_limits()
-    results = {corner["name"]: good_figures() for corner in corners}
+    corners, _ = run_buf_op.load_limits()
     sweep = good_sweep(corners)
     sweep[0][1]["typ_1p20V_25C"]["swing_v"] = 0.33
     sweep[0][1]["slow_1p08V_125C"].update(tail_vdsat_v=0.18, cross_tail_vdsat_v=0.18)
-    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, sweep, windows, [], "ngspice-45",
-                            datetime.date.today().isoformat())
-    text = (tmp_path / "buf_op.md").read_text()
+    text = report_text(tmp_path, sweep=sweep)
     assert ("| swing_v at typ_1p20V_25C and tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |\n"
             "| 54.4 | 0.13 | 20 |") in text
     assert "is 54.4/0.13 in 20 fingers" in text
 
 
 def test_report_lists_the_misses(tmp_path):
-    corners, windows = run_buf_op.load_limits()
-    results = {corner["name"]: good_figures() for corner in corners}
-    misses = ["slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1"]
-    run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, good_sweep(corners), windows, misses,
-                            "ngspice-45", datetime.date.today().isoformat())
-    text = (tmp_path / "buf_op.md").read_text()
+    text = report_text(tmp_path, misses=["slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1"])
     assert "- slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1" in text
     assert "Both corners meet every target." not in text
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from spandiff.char.spice import CharError, require, run_deck
+from spandiff.char.spice import CharError, numbered_lines, require, run_deck
 from spandiff.netlist import spice_number
 
 DECK = Path(__file__).resolve().parent / "decks" / "net_cap.sp"
@@ -25,17 +25,6 @@ class Subcircuit:
     path: Path
     nets: dict
     capacitors: list
-
-
-def joined_lines(path):
-    """Return (line number, text) for each line of a SPICE file, continuation lines joined to theirs."""
-    lines = []
-    for number, text in enumerate(path.read_text().splitlines(), 1):
-        if text.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
-        else:
-            lines.append((number, text))
-    return lines
 
 
 def capacitor(where, tokens, text):
@@ -68,7 +57,7 @@ def read_subcircuit(path, cell):
         raise CharError(f"{path}: no such file")
 
     nets, capacitors, inside, found = {}, [], False, False
-    for number, text in joined_lines(path):
+    for number, text in numbered_lines(path.read_text()):
         tokens = text.split()
         if not tokens or tokens[0].startswith("*"):
             continue

@@ -132,15 +132,20 @@ def deck_body(deck):
     return "\n".join(body) + "\n"
 
 
+def numbered_lines(text):
+    """Return (line number, text) for each line of a SPICE text, continuation lines joined to theirs."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
 def logical_lines(text):
     """Return the lines of a SPICE text with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
+    return [line for _, line in numbered_lines(text)]
 
 
 def defined_subcircuits(text):
