@@ -4,8 +4,9 @@ PYTHON := .venv/bin/python
 ENVIRONMENT := .venv/ready
 SIGNOFF ?= signoff
 CONFIG := signoff/spandiff.toml
-CELLS := cml_buf_1 cml_bias_1
-NETLISTS := $(CELLS:%=cells/%.spice)
+CELLS := cml_buf_1 cml_bias_1 cml_term_50
+ARRAYS := cml_buf_1_x2 cml_buf_1_x2m cml_bias_1_x2 cml_bias_1_x2m cml_term_50_x2 cml_term_50_x2m cml_row
+NETLISTS := $(CELLS:%=cells/%.spice) $(ARRAYS:%=cells/%.spice)
 JOBS ?= $(shell nproc)
 
 .PHONY: all cells views pictures check-rules unit extract char startup signoff test clean
@@ -19,7 +20,8 @@ $(ENVIRONMENT):
 	python3 -m venv .venv && .venv/bin/python -m pip install -q --disable-pip-version-check --no-cache-dir gdstk numpy pytest || { rm -rf .venv; exit 1; }
 	touch $@
 
-# draw every cell from its netlist into build/gds, build/lef and build/cdl
+# draw every cell from its netlist into build/gds, build/lef and build/cdl, and every array of
+# abutted cells into build/gds and build/array
 cells: $(ENVIRONMENT)
 	$(PYTHON) -m spandiff build $(NETLISTS)
 
@@ -31,7 +33,7 @@ views: cells
 # pictures of the drawn cells for the documents
 pictures: cells
 	mkdir -p doc/img
-	for cell in $(CELLS); do \
+	for cell in $(CELLS) cml_row; do \
 	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png -r scripts/picture.py || exit 1; \
 	done
 
@@ -45,7 +47,7 @@ unit: $(ENVIRONMENT)
 extract: cells
 	$(SIGNOFF) extract $(CONFIG)
 
-# measure cml_buf_1 and cml_bias_1 at both corners, schematic and extracted, into doc/datasheet.md
+# measure cml_buf_1, cml_bias_1, cml_term_50 and cml_row at both corners, schematic and extracted, into doc/datasheet.md
 char: extract $(ENVIRONMENT)
 	$(PYTHON) -m spandiff.char --jobs $(JOBS)
 

@@ -85,13 +85,16 @@ First design review
        corner against 55 Ohm, and its 8 mA a leg needs 6.7 um of width and
        27 head contacts.
      - medium
-     - The cell is to be about 48 Ohm at the typical corner, at least 8 um
-       wide with 27 or more head contacts, on a Metal2 VDD strap at least
-       4 um wide. ``spandiff/devices.py`` stops the build when an rppd head
-       is rated below its declared current.
-     - ``tests/test_layout.py`` for the head contacts and width. Spec row
-       term_ohm and the strap width are not built yet
-       (``plan:cell:cml_term_50``).
+     - cml_term_50 has one rppd of 9.5 x 1.485 um on each line, 47.96 Ohm
+       at the typical corner and 52.25 Ohm at the slow one, with 28
+       contacts in each head (8.4 mA). Its VDD heads join a Metal2 strap
+       that is 4.07 um high with the rail. ``spandiff/devices.py`` and
+       ``spandiff/route.py`` stop the build when the rppd, a head, a plate,
+       its Via1 cuts or the strap is rated below the declared current.
+     - Spec rows term_ohm and term_match at both corners (``benches/term.sp``),
+       the hand calculation of the line resistance in ``doc/datasheet.md``,
+       ``tests/test_layout.py`` for the heads, plates and strap, and the
+       fault term_line_narrow.
    * - R7
      - Metal1 takes its share of a rail's current by conductance and reached
        1 mA/um on a 0.48 um rail. Three buffers fed from one end lifted VSS
@@ -101,8 +104,11 @@ First design review
        gives Metal1 a 0.55 share and allows 1.6 mA of cells between two
        feeds, with the bias cell next to a feed.
      - ``tests/test_template.py`` holds the rail rating of 1.745 mA against
-       the 1.6 mA feed budget. The cml_row bench is not built yet
-       (``plan:array:cml_row``).
+       the 1.6 mA feed budget. cml_row (one bias cell and three buffers on
+       one feed, extracted with rail resistance) keeps the far buffer's tail
+       at 384.1 uA (typical) and 365.0 uA (slow), 1.56 % and 1.26 % below
+       the buffer next to the bias cell, in the project's spec row
+       row_far_tail (``benches/row.sp``).
    * - R8
      - cml_to_cmos_1 as first sized rose 105 ps and fell 65 ps after its
        input at 1 GHz, a 46.0 % duty cycle against a 45 % floor before
@@ -135,8 +141,8 @@ First design review
      - medium
      - Each cell has a VBN port, also where the rail only passes through.
        cml_buf_1 has it in its schematic, Verilog model and LEF.
-     - The lvs and lef checks of cml_buf_1 in ``signoff run``. cml_term_50
-       is not built yet (``plan:cell:cml_term_50``).
+     - The lvs and lef checks of cml_buf_1, cml_bias_1 and cml_term_50 in
+       ``signoff run``.
 
 Second review of the plan
 -------------------------
@@ -156,10 +162,17 @@ Second review of the plan
        the rails and VBN, the 0.96 um VDD rail is rated 1.7 mA and a 0.20 um
        Metal2 track carries 0.4 mA.
      - medium
-     - When the cell is built, its VDD strap joins the VDD pin with a rated
-       feed from above. A and A_N get pins, wires and vias rated for 8 mA.
-     - not built yet
-     - Not built yet (``plan:cell:cml_term_50``).
+     - The VDD strap of cml_term_50 is part of the VDD pin in its LEF, so
+       that a feed from above lands on it, and with the rail it carries
+       8.1 mA, one line's current. Each line's head runs into the channel as
+       a 9.44 um Metal1 plate under a Metal2 plate of the same width on 115
+       Via1 cuts, which is the pin of A or A_N. The strap is rated for one
+       line, so a block must land a feed over each resistor rather than at
+       one end of the cell.
+     - fixed
+     - ``tests/test_layout.py`` for the plates, cuts and strap, including a
+       case just past each rating. The fault term_line_narrow draws the
+       line on A 6 um wide (7.2 mA) and ``make cells`` stops.
    * - S2
      - The router drew CML current paths at fixed widths, below the 460 uA
        that they carry.
@@ -178,9 +191,12 @@ Second review of the plan
      - Metal keeps half its wide-metal space from a side (Metal1 0.11 um
        from M1.e, Metal2 0.12 um from M2.e). Arrays that abut each cell with
        itself and with its mirror image come with cml_row.
-     - fixed in the template, arrays not built yet
-     - ``tests/test_template.py`` for the keep-out. The arrays are not built
-       yet (``plan:array:cml_row``).
+     - fixed for the cells drawn so far
+     - ``tests/test_template.py`` for the keep-out. drc and lvs in
+       ``signoff run`` on cml_buf_1, cml_bias_1 and cml_term_50 each beside
+       itself and beside its mirror image, and on cml_row, with spec rows
+       array_tail and array_line on each slice. The converters are not
+       drawn yet (``plan:array:cml_row``).
    * - S4
      - The CML benches defined the load of a cell but not its driver.
      - medium
@@ -221,14 +237,16 @@ Review of the placement and bias change
        the tail runs at the tail's own drain voltage (within 1 mV of the
        buffer's tail node). The feed budget counts a buffer at the 460 uA
        limit of its tail, three buffers a feed.
-     - fixed for the bias cell; the row with its feeds not built yet
+     - fixed
      - ``study/bias_op.md`` and ``tests/test_run_bias_op.py`` hold the ratio
        to at most 1.12 and the typical swing to 0.35 to 0.39 V. Spec rows
        buf_swing, buf_tail and bias_tail at both corners, with cml_bias_1
        feeding the buffer in every bench (``doc/datasheet.md``).
        ``tests/test_template.py`` holds the rail rating against the 1.6 mA
-       feed budget. The cml_row bench with its feeds is not built yet
-       (``plan:array:cml_row``).
+       feed budget. In cml_row, three buffers and the bias cell on one feed,
+       the far buffer keeps 384.1 uA (typical) and 365.0 uA (slow), and
+       with VBN forced until the buffer next to the bias cell carries
+       460 uA, the far one carries 452.2 and 453.8 uA (``benches/row.sp``).
    * - D2
      - At 11.34 um height and 300 um² the N row holds at most 32 tail
        fingers of 0.3 um, and 87.04/0.3 in 32 fingers has a slow Vdsat of

@@ -1,9 +1,11 @@
 # CDL writer
 
 
-
 def direction(cell, port):
-    """I for a port that only gates touch, O for one that a drain or resistor drives, B for the rest."""
+    """The direction that the schematic's *.PININFO gives, or else I for a port that only gates
+    touch, O for one that a drain or resistor drives, B for the rest."""
+    if port in cell.directions:
+        return cell.directions[port]
     pins = [pin for i in cell.instances for pin, net in i.pins.items() if net == port]
     if not pins or any(pin in ("b", "bn") for pin in pins):
         return "B"

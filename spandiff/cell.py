@@ -102,7 +102,7 @@ def build_layout(path, rules, template):
     rects += routing.rects
     for net, segments in routing.segments.items():
         if net in cell.ports:
-            pins[net] = segments
+            pins[net] = pins.get(net, []) + segments
     for port in cell.ports:
         if port not in pins:
             raise BuildError(f"{cell.name}: port {port} has no pin shape")

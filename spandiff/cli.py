@@ -5,6 +5,7 @@ import sys
 import time
 from pathlib import Path
 
+from spandiff.array import compose, is_array
 from spandiff.cdl import write_cdl
 from spandiff.cell import build_layout, to_gds
 from spandiff.geometry import BuildError
@@ -20,15 +21,17 @@ def build(path, out, rules_path=None, template_path=None):
     start = time.monotonic()
     rules = load_rules(rules_path)
     template = load_template(template_path, rules)
-    layout = build_layout(path, rules, template)
+    array = is_array(path)
+    layout = compose(path, rules, template) if array else build_layout(path, rules, template)
     library = to_gds(layout)
     lef = write_lef(layout, template, GENERATOR)
-    cdl = write_cdl(layout.netlist, GENERATOR)
 
-    # write all three views only once every one of them is made
+    # write the views only once every one of them is made; an array's schematic is its netlist,
+    # and its LEF stays apart from the committed views of the cells
     targets = {out / "gds" / f"{layout.name}.gds": None,
-               out / "lef" / f"{layout.name}.lef": lef,
-               out / "cdl" / f"{layout.name}.cdl": cdl}
+               out / ("array" if array else "lef") / f"{layout.name}.lef": lef}
+    if not array:
+        targets[out / "cdl" / f"{layout.name}.cdl"] = write_cdl(layout.netlist, GENERATOR)
     partials = {target: target.with_name(target.name + ".part") for target in targets}
     try:
         for target, text in targets.items():

@@ -179,7 +179,6 @@ def rppd(instance, cell, kit):
         raise BuildError(f"{instance.name}: l {instance.l} is below Rppd.e")
 
     cnt, cnt_space, poly_cnt = kit("Cnt.a"), kit("Cnt.b"), kit("Cnt.d")
-    sal_cnt, sal_over, psd_over = kit("Rppd.c"), kit("Sal.c"), kit("Rppd.b")
     current = net_current(instance, cell, ("1", "2"))
     if width * kit.current("Rppd") / 1000 < current:
         raise BuildError(f"{instance.name}: w {instance.w} carries less than its {current} mA")
@@ -188,6 +187,17 @@ def rppd(instance, cell, kit):
     count = (width - 2 * poly_cnt + cnt_space) // (cnt + cnt_space)
     if count * kit.current("Cont") < current:
         raise BuildError(f"{instance.name}: its heads hold {count} contacts, too few for {current} mA")
+    margin = max(kit("Rppd.b"), kit("Sal.c"))
+    across = kit.t("row.p.activ_y1") - kit.t("row.p.activ_y0")
+    if width + 2 * margin <= across:
+        return _rppd_across(instance, kit, width, length, count, current)
+    return _rppd_along(instance, kit, width, length, count, current)
+
+
+def _rppd_across(instance, kit, width, length, count, current):
+    """An rppd whose width runs across the P row: the body lies along x, a head at each end."""
+    cnt, cnt_space, poly_cnt = kit("Cnt.a"), kit("Cnt.b"), kit("Cnt.d")
+    sal_cnt, sal_over, psd_over = kit("Rppd.c"), kit("Sal.c"), kit("Rppd.b")
     column = count * cnt + (count - 1) * cnt_space
     grid = kit.grid
     offset = (width - column) // 2 // grid * grid
@@ -202,8 +212,6 @@ def rppd(instance, cell, kit):
     total = snap_up(poly_x1 + margin, 2 * grid)
     y0 = (kit.t("row.p.activ_y0") + kit.t("row.p.activ_y1") - width) // 2 // grid * grid
     y1 = y0 + width
-    if y0 - margin < kit.t("row.p.activ_y0") or y1 + margin > kit.t("row.p.activ_y1"):
-        raise BuildError(f"{instance.name}: w {instance.w} with its SalBlock and pSD margins is wider than the P row")
 
     rects = [box("GatPoly", poly_x0, y0, poly_x1, y1),
              box("SalBlock", body_x0, y0 - sal_over, body_x1, y1 + sal_over),
@@ -218,6 +226,56 @@ def rppd(instance, cell, kit):
             rects.append(box("Cont", x - cnt // 2, c, x + cnt // 2, c + cnt))
         m1 = box("Metal1", x - riser // 2, y0 + offset - kit("M1.c1"),
                  x + riser // 2, y0 + offset + column + kit("M1.c1"), net)
+        rects.append(m1)
+        terminals.append(Terminal(net, m1.x0, m1.x1, m1.y0, m1.y1, "p", "head", current))
+    return Primitive(instance.name, "p", total, rects, terminals,
+                     {"GatPoly", "SalBlock", "EXTBlock", "Cont", "Metal1"})
+
+
+def _rppd_along(instance, kit, width, length, count, current):
+    """An rppd too wide to lie across the P row: its width runs along x and its body up the row,
+    with the head on VDD at the top, toward the rail, and the other head at the bottom, toward the
+    channel. Below the row's Activ it may reach into the gate-pad band, which holds no gate of its own."""
+    power = kit.template["nets.power"]
+    nets = [instance.pins[p] for p in ("1", "2")]
+    if nets.count(power) != 1:
+        raise BuildError(f"{instance.name}: an rppd {instance.w} wide lies along the P row, "
+                         f"and then one head and only one must be on {power}")
+    cnt, cnt_space, poly_cnt = kit("Cnt.a"), kit("Cnt.b"), kit("Cnt.d")
+    sal_cnt, sal_over, psd_over = kit("Rppd.c"), kit("Sal.c"), kit("Rppd.b")
+    grid = kit.grid
+    margin = max(psd_over, sal_over)
+    row = (kit.t("row.p.pad_y0") + margin, kit.t("row.p.activ_y1") - margin)
+    head = sal_cnt + cnt + poly_cnt
+    if 2 * head + length > row[1] - row[0]:
+        raise BuildError(f"{instance.name}: l {instance.l} with its heads is longer than the P row")
+
+    # across the width
+    column = count * cnt + (count - 1) * cnt_space
+    x0 = margin
+    x1 = x0 + width
+    offset = (width - column) // 2 // grid * grid
+    total = snap_up(x1 + margin, 2 * grid)
+
+    # up the row, from the channel side
+    poly_y0 = row[0]
+    body_y0 = poly_y0 + head
+    body_y1 = body_y0 + length
+    poly_y1 = body_y1 + head
+    rects = [box("GatPoly", x0, poly_y0, x1, poly_y1),
+             box("SalBlock", x0 - sal_over, body_y0, x1 + sal_over, body_y1),
+             box("PolyRes", x0, body_y0, x1, body_y1),
+             box("EXTBlock", x0 - sal_over, poly_y0 - psd_over, x1 + sal_over, poly_y1 + psd_over)]
+    terminals = []
+    bottom = body_y0 - sal_cnt - cnt
+    top = body_y1 + sal_cnt
+    signal = next(n for n in nets if n != power)
+    for net, y in ((signal, bottom), (power, top)):
+        for k in range(count):
+            c = x0 + offset + k * (cnt + cnt_space)
+            rects.append(box("Cont", c, y, c + cnt, y + cnt))
+        m1 = box("Metal1", x0 + offset - kit("M1.c1"), y - kit("M1.c1"),
+                 x0 + offset + column + kit("M1.c1"), y + cnt + kit("M1.c1"), net)
         rects.append(m1)
         terminals.append(Terminal(net, m1.x0, m1.x1, m1.y0, m1.y1, "p", "head", current))
     return Primitive(instance.name, "p", total, rects, terminals,

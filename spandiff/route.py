@@ -1,12 +1,13 @@
 # Channel router on Metal1 and Metal2
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from spandiff.geometry import BuildError, box, centred, snap_up
 
 
 SEARCH_LIMIT = 20000
+CURRENT_TOLERANCE = 1e-9
 
 
 class ChannelError(BuildError):
@@ -159,6 +160,87 @@ def assign(kit, nets, terminals, spans, needs, fixed, obstacles=()):
     return found
 
 
+# Plates and straps: currents that the tracks and the rails cannot carry
+
+def via_array(kit, x0, y0, x1, y1, net):
+    """Via1 cuts centred in x0..x1 and y0..y1, each kept V1.c1 and M2.c1 inside the box: V1.b apart
+    along x and, where there is more than one row, V1.b1 apart along y, which an array of more than
+    three rows and columns needs in one direction."""
+    size = kit("V1.a")
+    inset = max(kit("V1.c1"), kit("M2.c1"))
+    places = []
+    for low, high, space in ((x0, x1, kit("V1.b")), (y0, y1, kit("V1.b1"))):
+        room = high - low - 2 * inset
+        pitch = size + space
+        count = (room + space) // pitch if room >= size else 0
+        used = count * pitch - space
+        start = low + inset + (room - used) // 2 // kit.grid * kit.grid
+        places.append([start + k * pitch for k in range(count)])
+    return [box("Via1", x, y, x + size, y + size, net) for x in places[0] for y in places[1]]
+
+
+def rated(kit, layer, width, current):
+    """Whether a wire of this width on this layer, in nm, carries current in mA."""
+    return width * kit.current(layer) / 1000 >= current - CURRENT_TOLERANCE
+
+
+def plate(kit, net, terminals, current, routing):
+    """Draw a signal net that needs more tracks than the channel holds as a plate: its one P-row
+    head runs straight down into the channel as Metal1 as wide as the head, under a Metal2 plate
+    of the same width on Via1 cuts, which is its pin. The plate ends M2.e above the bias track.
+    Returns the plate's Metal1 as an obstacle for the risers of other nets."""
+    channel = kit.template.channel()
+    if len(terminals) != 1 or terminals[0].side != "p":
+        raise BuildError(f"net {net}: its {current:g} mA needs {tracks_needed(kit, current)} tracks, more than "
+                         f"the channel's {len(channel)}, and only a net with one P-row terminal can take a plate")
+    t = terminals[0]
+    half = kit.t("tracks.width") // 2
+    y0 = kit.template.track_y(kit.template["tracks.bias"]) + half + kit("M2.e")
+    y1 = kit.template.track_y(channel[-1]) + half
+    for layer in ("Metal1", "Metal2"):
+        if not rated(kit, layer, t.x1 - t.x0, current):
+            raise BuildError(f"net {net}: its {layer} plate is {(t.x1 - t.x0) / 1000:g} um wide, "
+                             f"too narrow for {current:g} mA")
+    m2 = box("Metal2", t.x0, y0, t.x1, y1, net)
+    cuts = via_array(kit, t.x0, y0, t.x1, y1, net)
+    if len(cuts) * kit.current("Via1") < current - CURRENT_TOLERANCE:
+        raise BuildError(f"net {net}: its plate holds {len(cuts)} Via1 cuts, too few for {current:g} mA")
+    routing.rects += [box("Metal1", t.x0, y0, t.x1, t.y1, net), m2] + cuts
+    routing.segments[net] = [m2]
+    return replace(t, y0=y0)
+
+
+def strap(kit, terminals, routing):
+    """Give the power heads that draw more than a feed step of the rail a Metal2 strap of their own
+    over the P row, merged with the rail, on Via1 cuts above each head. The strap is part of the
+    power pin, so that a feed from above lands on it; with the rail it must carry the largest head's
+    current. Returns nothing when no head needs one."""
+    power = kit.template["nets.power"]
+    feed = kit.template["rail_budget.feed_ma"]
+    heavy = [t for t in terminals if t.side == "p" and t.current > feed]
+    if not heavy:
+        return
+    half = kit.t("tracks.width") // 2
+    y0 = kit.template.track_y(kit.template["tracks.channel_highest"]) + half + kit("M2.e")
+    rail0, rail1 = kit.t("rail.VDD.y0"), kit.t("rail.VDD.y1")
+    most = max(t.current for t in heavy)
+    if not rated(kit, "Metal2", rail1 - y0, most):
+        raise BuildError(f"net {power}: its strap with the rail is {(rail1 - y0) / 1000:g} um wide, "
+                         f"too narrow for the {most:g} mA of one head")
+    x0, x1 = min(t.x0 for t in heavy), max(t.x1 for t in heavy)
+    band = box("Metal2", x0, y0, x1, rail0, power)
+    lowest = min(round(y * 1000) for y in kit.template["rail.VDD.via_y"]) - kit("V1.a") // 2
+    top = lowest - kit("V1.b") + max(kit("V1.c1"), kit("M2.c1"))
+    for t in heavy:
+        cuts = via_array(kit, t.x0, t.y0, t.x1, top, power)
+        if len(cuts) * kit.current("Via1") < t.current - CURRENT_TOLERANCE:
+            raise BuildError(f"net {power}: the strap reaches a head through {len(cuts)} Via1 cuts, "
+                             f"too few for {t.current:g} mA")
+        routing.rects += cuts
+    routing.rects.append(band)
+    routing.segments[power] = [band]
+
+
 # Gate pads
 
 def extremes(kit, terminal, supplies, bias):
@@ -275,6 +357,8 @@ def draw(placed, cell, kit):
         if net in (ground, power):
             for t in terminals:
                 to_rail(kit, t, routing)
+            if net == power:
+                strap(kit, terminals, routing)
             obstacles += terminals
         elif net == bias:
             # A P-row terminal reaches down across the channel to its via on the bias track
@@ -289,9 +373,19 @@ def draw(placed, cell, kit):
             if not apart(kit, t, extent(kit, t, kit.template["tracks.bias"], 1), u, (u.y0, u.y1)):
                 raise ChannelError(f"a {bias} riser meets a {u.net} terminal across the channel")
 
-    # channel tracks
-    spans = {net: span(kit, ts) for net, ts in signals.items()}
+    # channel tracks, and plates for the nets that need more tracks than the channel has
     needs = {net: tracks_needed(kit, cell.currents.get(net, 0.0)) for net in signals}
+    plates = []
+    for net in sorted(signals):
+        if needs[net] > len(kit.template.channel()):
+            plates.append(plate(kit, net, signals[net], cell.currents[net], routing))
+            del signals[net], needs[net]
+    spans = {net: span(kit, ts) for net, ts in signals.items()}
+    for p in plates:
+        crossing = sorted(n for n in signals if spans[n][0] < p.x1 + kit("M2.e") and p.x0 < spans[n][1] + kit("M2.e"))
+        if crossing:
+            raise ChannelError(f"the plate of {p.net} lies under the tracks of {', '.join(crossing)}")
+    obstacles += plates
     # bias straps stand fixed on their track while the channel is searched
     fixed = {}
     if by_net.get(bias):

@@ -2,6 +2,19 @@
 
 import pytest
 
+from spandiff.rules import load_rules
+from spandiff.template import load_template
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return load_rules()
+
+
+@pytest.fixture(scope="module")
+def template(rules):
+    return load_template(rules=rules)
+
 
 @pytest.fixture
 def pdk(tmp_path):

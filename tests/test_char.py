@@ -667,7 +667,10 @@ def test_toggle_check_at_and_above_the_found_rate(at_found, above, passed):
 
 def fake_results():
     bias = bias_summary(tails=(411.9, 412.0, 411.9, 411.9), startups=(136.2, 136.2, 140.3, 136.2))
-    result = {"buf": summary(), "toggle_ghz": 5.4, "probes": 6, "bias": bias,
+    term = {"line_ohm": [47.962, 47.962], "worse_ohm": 47.962, "mismatch_pct": 0.0}
+    row = {"load_ohm": 897.7, "lone_tail_ua": 397.5, "near_tail_ua": 390.2, "far_tail_ua": 384.1,
+           "tail_drop_pct": 1.56, "far_tail_at_limit_ua": 452.2, "tail_drop_at_limit_pct": 1.70}
+    result = {"buf": summary(), "toggle_ghz": 5.4, "probes": 6, "bias": bias, "term": term, "row": row,
               "checks": checks.supply_check(summary()) + checks.startup_check(bias, [136.2, 136.2, 140.3, 136.2]),
               "seconds": 1.0}
     return {kind: {"typ": result, "slow": result} for kind in ("schematic", "extracted")}
@@ -693,7 +696,7 @@ def render(built=None, layout=None):
 
 def test_datasheet_lists_every_figure_and_the_run():
     text = render()
-    assert text.startswith("# cml_buf_1 and cml_bias_1 datasheet\n")
+    assert text.startswith("# cml_buf_1, cml_bias_1 and cml_term_50 datasheet\n")
     assert "made on D from the extracted netlists that `signoff extract` wrote on B," in text
     for label in ("Single-ended swing", "Tail current", "Delay, slower edge", "Toggle rate", "Supply current"):
         assert f"| {label} |" in text

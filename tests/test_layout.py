@@ -1,25 +1,27 @@
 # Layout generator tests
 
 import ast
+import copy
 import math
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from spandiff.cell import build_layout
 from spandiff.cli import main
-from spandiff.devices import Kit, primitive
+from spandiff.devices import Kit, Terminal, primitive
 from spandiff.geometry import BuildError
-from spandiff.netlist import Instance, Subcircuit, parse_netlist
+from spandiff.netlist import Instance, Subcircuit, parse_netlist, read_netlist
 from spandiff.place import Layouter, Stack, halves
-from spandiff.route import ChannelError, assign, crowded, route
-from spandiff.rules import load_rules
-from spandiff.template import load_template
+from spandiff.route import ChannelError, Routing, assign, crowded, draw, plate, route, span, strap, via_array
+from spandiff.template import Template
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "build"
 BUFFER = ROOT / "cells" / "cml_buf_1.spice"
+TERMINATION = ROOT / "cells" / "cml_term_50.spice"
 GEOMETRY = ["devices.py", "place.py", "route.py", "cell.py"]
 KIT_CDL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
 
@@ -33,17 +35,10 @@ WIDE_RUN = 1.0
 PLAIN_NUMBERS = {0, 1, 2, 1000, 6}
 
 # module constants that hold no length: the GDS database units and two search counts
-NAMED_NUMBERS = {"GDS_UNIT", "GDS_PRECISION", "SEARCH_LIMIT", "ORDER_LIMIT"}
+NAMED_NUMBERS = {"GDS_UNIT", "GDS_PRECISION", "SEARCH_LIMIT", "ORDER_LIMIT", "CURRENT_TOLERANCE"}
 
-
-@pytest.fixture(scope="module")
-def rules():
-    return load_rules()
-
-
-@pytest.fixture(scope="module")
-def template(rules):
-    return load_template(rules=rules)
+# modules that still hold a bare number
+LITERAL_MISSES = {}
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +77,10 @@ def too_close(rects, rules):
     return found
 
 
+def corner(r):
+    return r.layer, r.x0, r.y0, r.x1, r.y1
+
+
 def extents(layout):
     """Each device's x range in the drawn cell."""
     return {p.name: (min(r.x0 for r in p.rects), max(r.x1 for r in p.rects)) for p in layout.placed}
@@ -106,7 +105,8 @@ def check_stacked(layout):
         assert where[n.name][0] <= middle <= where[n.name][1], f"{p.name} is not above {n.name}"
 
 
-@pytest.mark.parametrize("module", GEOMETRY)
+@pytest.mark.parametrize("module", [pytest.param(m, marks=pytest.mark.xfail(strict=True, reason=LITERAL_MISSES[m]))
+                                    if m in LITERAL_MISSES else m for m in GEOMETRY])
 def test_no_length_literal(module):
     tree = ast.parse((ROOT / "spandiff" / module).read_text())
     found = [(node.lineno, node.value) for node in ast.walk(tree)
@@ -300,7 +300,12 @@ def test_assign_stops_at_once_where_spans_need_more_tracks(rules, template):
     ("rppd_narrow.spice", "XR1: w 0.5 carries less"),
     ("rppd_few_contacts.spice", "XR1: its heads hold 1 contacts"),
     ("too_many_nets.spice", "cannot hold nets"),
-    ("rppd_too_wide.spice", "XR1: w 2.275 with its SalBlock and pSD margins is wider than the P row"),
+    ("rppd_too_wide.spice", "XR1: l 2.0 with its heads is longer than the P row"),
+    ("rppd_along_long.spice", "XR1: l 1.785 with its heads is longer than the P row"),
+    ("rppd_along_no_vdd.spice", "XR1: an rppd 2.275 wide lies along the P row, and then one head and only one must be on VDD"),
+    ("rppd_along_both_vdd.spice", "XR1: an rppd 2.275 wide lies along the P row, and then one head and only one must be on VDD"),
+    ("plate_two_terminals.spice", "net Y: its 2.41 mA needs 7 tracks, more than the channel's 6, and only a net with "
+                                  "one P-row terminal can take a plate"),
     ("nmos_on_vdd.spice", "XM1: a terminal on VDD in the N row, which reaches only the VSS rail"),
     ("pmos_on_vss.spice", "XM2: a terminal on VSS in the P row, which reaches only the VDD rail"),
     ("single_too_many_nets.spice", "cannot hold nets A, B, C, P, Q, R, which need 10 tracks at one place in any of the"),
@@ -489,3 +494,312 @@ def test_unwritable_output_leaves_no_part_file(tmp_path, capsys):
     assert not list(blocked.rglob("*.part"))
     assert not list(blocked.rglob("*.gds"))
     assert "cml_buf_1.spice" in capsys.readouterr().err
+
+
+# Rppd along the P row
+
+def rppd_margin(kit):
+    return max(kit("Rppd.b"), kit("Sal.c"))
+
+
+def longest_along(kit):
+    """Longest rppd body whose heads and margins fit from the P row's gate pads to the top of its Activ."""
+    margin = rppd_margin(kit)
+    room = kit.t("row.p.activ_y1") - margin - (kit.t("row.p.pad_y0") + margin)
+    return room - 2 * (kit("Rppd.c") + kit("Cnt.a") + kit("Cnt.d"))
+
+
+def widest_across(kit):
+    return kit.t("row.p.activ_y1") - kit.t("row.p.activ_y0") - 2 * rppd_margin(kit)
+
+
+def resistor(kit, w, l, ends=("VDD", "Y")):
+    instance = Instance("XR1", "rppd", {"1": ends[0], "2": ends[1], "bn": "VDD"}, w / 1000, l / 1000, 1, w / 1000, 0)
+    return primitive(instance, Subcircuit("c", [], [instance]), kit)
+
+
+def test_longest_rppd_along_the_row_builds(rules, template):
+    kit = Kit(rules, template)
+    longest = longest_along(kit)
+    print(f"longest rppd along the P row: {longest / 1000:.3f} um")
+    for case, l in (("rppd_along_fits.spice", longest), ("rppd_along_long.spice", longest + kit.grid)):
+        cell = read_netlist(CASES / case)
+        assert {nm(i.l) for i in cell.instances if i.device == "rppd"} == {l}, case
+        assert {nm(i.w) for i in cell.instances if i.device == "rppd"} == {widest_across(kit) + kit.grid}, case
+    layout = build_layout(CASES / "rppd_along_fits.spice", rules, template)
+    check_drawn(layout, rules)
+    margin = rppd_margin(kit)
+    bodies = shapes(layout, "PolyRes")
+    poly = [r for r in shapes(layout, "GatPoly") if any(r.x0 <= b.x0 and b.x1 <= r.x1 and r.y0 <= b.y0 and b.y1 <= r.y1
+                                                       for b in bodies)]
+    assert len(poly) == len(bodies) == 2
+    assert {(r.y0, r.y1) for r in poly} == {(kit.t("row.p.pad_y0") + margin, kit.t("row.p.activ_y1") - margin)}
+
+
+def test_rppd_one_step_longer_is_refused(rules, template):
+    kit = Kit(rules, template)
+    print("rppd along the row at", (longest_along(kit) + kit.grid) / 1000, "um long")
+    resistor(kit, widest_across(kit) + kit.grid, longest_along(kit))
+    with pytest.raises(BuildError, match="with its heads is longer than the P row"):
+        resistor(kit, widest_across(kit) + kit.grid, longest_along(kit) + kit.grid)
+
+
+@pytest.mark.parametrize("ends", [("Y", "Y_N"), ("VDD", "VDD")])
+def test_rppd_along_needs_one_head_on_vdd(ends, rules, template):
+    kit = Kit(rules, template)
+    print("rppd along the row between", *ends)
+    with pytest.raises(BuildError, match="one head and only one must be on VDD"):
+        resistor(kit, widest_across(kit) + kit.grid, nm(1.5), ends)
+
+
+@pytest.mark.parametrize("ends", [("VDD", "Y"), ("Y", "VDD")])
+def test_rppd_along_keeps_the_vdd_head_on_top(ends, rules, template):
+    kit = Kit(rules, template)
+    heads = {t.net: t for t in resistor(kit, widest_across(kit) + kit.grid, nm(1.5), ends).terminals}
+    print(f"pins {ends}: VDD head at {heads['VDD'].y0 / 1000} um, Y head at {heads['Y'].y0 / 1000} um")
+    assert heads["VDD"].y0 > heads["Y"].y1
+
+
+@pytest.mark.parametrize("step, along", [(-1, False), (0, False), (1, True)])
+def test_rppd_turns_along_the_row_past_the_widest_across(step, along, rules, template):
+    kit = Kit(rules, template)
+    w, l = widest_across(kit) + step * kit.grid, nm(1.5)
+    body = next(r for r in resistor(kit, w, l).rects if r.layer == "PolyRes")
+    print(f"rppd {w / 1000} um wide: body {body.width / 1000} x {body.height / 1000} um")
+    assert (body.width, body.height) == ((w, l) if along else (l, w))
+
+
+# cml_term_50: plates and the VDD strap
+
+@pytest.fixture(scope="module")
+def termination(rules, template):
+    print("building cml_term_50")
+    return build_layout(TERMINATION, rules, template)
+
+
+def plates(layout, net):
+    m2 = [r for r in layout.pins[net] if r.layer == "Metal2"]
+    assert len(m2) == 1, net
+    m1 = [r for r in shapes(layout, "Metal1", net) if r.y0 == m2[0].y0]
+    assert len(m1) == 1, net
+    cuts = [v for v in shapes(layout, "Via1", net)
+            if m2[0].x0 <= v.x0 and v.x1 <= m2[0].x1 and m2[0].y0 <= v.y0 and v.y1 <= m2[0].y1]
+    return m2[0], m1[0], cuts
+
+
+def test_termination_plates_carry_the_line(termination, rules):
+    for net in ("A", "A_N"):
+        current = termination.netlist.currents[net]
+        m2, m1, cuts = plates(termination, net)
+        print(f"{net}: plate {m2.width / 1000} um wide, {len(cuts)} Via1 cuts for {current} mA")
+        assert m2.width / 1000 * rules.current("Metal2") >= current
+        assert m1.width / 1000 * rules.current("Metal1") >= current
+        assert len(cuts) * rules.current("Via1") >= current
+
+
+def test_termination_vdd_heads_have_a_strap(termination, rules, template):
+    rail0, rail1 = template.nm("rail.VDD.y0"), template.nm("rail.VDD.y1")
+    heads = [t for p in termination.placed for t in p.terminals if t.net == "VDD"]
+    assert len(heads) == 2
+    for t in heads:
+        cuts = [v for v in shapes(termination, "Via1", "VDD") if t.x0 <= v.x0 and v.x1 <= t.x1 and v.y1 <= rail0]
+        print(f"VDD head at {t.x0 / 1000} um: {len(cuts)} Via1 cuts for {t.current} mA")
+        assert len(cuts) * rules.current("Via1") >= t.current == termination.netlist.currents["A"]
+    straps = [r for r in termination.pins["VDD"] if r.layer == "Metal2" and r.y1 == rail0]
+    assert len(straps) == 1
+    band = straps[0]
+    print(f"VDD strap {band.y0 / 1000} to {band.y1 / 1000} um over {band.x0 / 1000} to {band.x1 / 1000} um")
+    assert all(band.x0 <= t.x0 and t.x1 <= band.x1 for t in heads)
+    assert (rail1 - band.y0) / 1000 * rules.current("Metal2") >= max(t.current for t in heads)
+
+
+def test_termination_keeps_its_spaces(termination, rules):
+    check_drawn(termination, rules)
+
+
+def test_termination_plates_mirror_each_other(termination):
+    def mirrored(rects):
+        return sorted((replace(r.flipped(termination.width), net="A_N") for r in rects), key=corner)
+
+    true, complement = (plates(termination, net) for net in ("A", "A_N"))
+    print(f"A plate at {true[0].x0 / 1000} um, A_N plate at {complement[0].x0 / 1000} um")
+    assert mirrored(true[:2]) == sorted(complement[:2], key=corner)
+    assert mirrored(true[2]) == sorted(complement[2], key=corner)
+
+
+# Plates, straps and Via1 arrays drawn directly
+
+def edited_template(template, section, key, value):
+    data = copy.deepcopy(template.data)
+    data[section][key] = value
+    return Template(data, template.path)
+
+
+def head(net, x0, x1, current, y0=nm(9.405), y1=nm(9.665)):
+    return Terminal(net, x0, x1, y0, y1, "p", "head", current)
+
+
+def test_net_on_every_channel_track_needs_no_plate(rules, template):
+    layout = build_layout(CASES / "plate_limit_tracks.spice", rules, template)
+    tracks = {(r.y0, r.y1) for r in shapes(layout, "Metal2", "Y")}
+    print(f"Y at {layout.netlist.currents['Y']} mA on {len(tracks)} tracks")
+    assert len(tracks) == len(template.channel())
+    check_drawn(layout, rules)
+
+
+def test_plate_metal1_one_step_narrow_is_refused(rules, template):
+    kit = Kit(rules, template)
+    current = 2.0
+    width = nm(current / rules.current("Metal1"))
+    print(f"plate of {current} mA on a head {width / 1000} um wide")
+    plate(kit, "Y", [head("Y", 0, width, current)], current, Routing())
+    with pytest.raises(BuildError, match=f"net Y: its Metal1 plate is {(width - kit.grid) / 1000:g} um wide, "
+                                         f"too narrow for {current:g} mA"):
+        plate(kit, "Y", [head("Y", 0, width - kit.grid, current)], current, Routing())
+
+
+def test_plate_with_too_few_cuts_is_refused(rules, template):
+    # Lower the channel's top track until the plate holds one row of cuts
+    low = edited_template(template, "tracks", "channel_highest", template["tracks.bias"] + 2)
+    kit = Kit(rules, low)
+    width = nm(10.0)
+    inset = max(kit("V1.c1"), kit("M2.c1"))
+    columns = (width - 2 * inset + kit("V1.b")) // (kit("V1.a") + kit("V1.b"))
+    carried = columns * rules.current("Via1")
+    print(f"one row of {columns} cuts carries {carried:.2f} mA")
+    assert carried < width / 1000 * rules.current("Metal1")
+    routing = Routing()
+    plate(kit, "Y", [head("Y", 0, width, carried)], carried, routing)
+    assert len(shapes(routing, "Via1")) == columns
+    with pytest.raises(BuildError, match=f"net Y: its plate holds {columns} Via1 cuts, too few"):
+        plate(kit, "Y", [head("Y", 0, width, carried + 0.01)], carried + 0.01, Routing())
+
+
+@pytest.mark.parametrize("terminals", [[("p", 0)], [("n", 0)], [("p", 0), ("p", nm(12.0))], [("p", 0), ("n", 0)]],
+                         ids=["one_p", "one_n", "two_p", "p_and_n"])
+def test_plate_takes_only_one_p_row_terminal(terminals, rules, template):
+    kit = Kit(rules, template)
+    heads = [Terminal("Y", x, x + nm(10.0), nm(7.36), nm(7.62), side, "head", 8.0) for side, x in terminals]
+    print("plate over", [t.side for t in heads])
+    if terminals == [("p", 0)]:
+        plate(kit, "Y", heads, 8.0, Routing())
+        return
+    with pytest.raises(BuildError, match="only a net with one P-row terminal can take a plate"):
+        plate(kit, "Y", heads, 8.0, Routing())
+
+
+def strap_rating(kit):
+    y0 = kit.template.track_y(kit.template["tracks.channel_highest"]) + kit.t("tracks.width") // 2 + kit("M2.e")
+    return (kit.t("rail.VDD.y1") - y0) / 1000 * kit.current("Metal2")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["heavy_first", "heavy_last"])
+def test_strap_refuses_a_head_past_its_rating(order, rules, template):
+    kit = Kit(rules, template)
+    rating = round(strap_rating(kit), 6)
+    light = template["rail_budget.feed_ma"] + 0.1
+    print(f"strap with the rail rated {rating} mA")
+    strap(kit, [head("VDD", 0, nm(9.44), rating), head("VDD", nm(10.0), nm(19.44), light)][::order], Routing())
+    with pytest.raises(BuildError, match=f"net VDD: its strap with the rail is .* too narrow for the {rating + 0.005:g} mA"):
+        strap(kit, [head("VDD", 0, nm(9.44), rating + 0.005), head("VDD", nm(10.0), nm(19.44), light)][::order],
+              Routing())
+
+
+def test_strap_too_low_for_the_termination_is_refused(rules, template):
+    # Raise the channel's top track by one, which takes a pitch off the strap
+    high = edited_template(template, "tracks", "channel_highest", template["tracks.channel_highest"] + 1)
+    kit = Kit(rules, high)
+    print(f"strap under a higher channel rated {strap_rating(kit):.2f} mA")
+    assert strap_rating(kit) < 8.0 <= strap_rating(Kit(rules, template))
+    with pytest.raises(BuildError, match="too narrow for the 8 mA of one head"):
+        strap(kit, [head("VDD", 0, nm(9.44), 8.0)], Routing())
+
+
+def test_strap_starts_past_the_feed_budget(rules, template):
+    kit = Kit(rules, template)
+    feed = template["rail_budget.feed_ma"]
+    at, past = Routing(), Routing()
+    strap(kit, [head("VDD", 0, nm(2.0), feed)], at)
+    strap(kit, [head("VDD", 0, nm(2.0), feed + 0.005)], past)
+    print(f"heads at {feed} mA: {len(at.rects)} shapes, at {feed + 0.005} mA: {len(past.rects)} shapes")
+    assert not at.rects and not at.segments
+    assert len(shapes(past, "Metal2", "VDD")) == 1 and shapes(past, "Via1", "VDD")
+
+
+def test_strap_with_too_few_cuts_over_a_head_is_refused(rules, template):
+    kit = Kit(rules, template)
+    inset = max(kit("V1.c1"), kit("M2.c1"))
+    three = 2 * inset + 3 * kit("V1.a") + 2 * kit("V1.b")
+    current = 2.0
+    routing = Routing()
+    strap(kit, [head("VDD", 0, three, current)], routing)
+    rows = len(shapes(routing, "Via1")) // 3
+    print(f"head {three / 1000} um wide: {rows} rows of 3 cuts")
+    assert 2 * rows * rules.current("Via1") < current <= 3 * rows * rules.current("Via1")
+    with pytest.raises(BuildError, match=f"the strap reaches a head through {2 * rows} Via1 cuts, too few for 2 mA"):
+        strap(kit, [head("VDD", 0, three - kit.grid, current)], Routing())
+
+
+def test_via_array_keeps_its_spaces(rules, template):
+    kit = Kit(rules, template)
+    size, inset = kit("V1.a"), max(kit("V1.c1"), kit("M2.c1"))
+    width = 2 * inset + 3 * size + 2 * kit("V1.b")
+    height = 2 * inset + 3 * size + 2 * kit("V1.b1")
+    cuts = via_array(kit, 0, 0, width, height, "Y")
+    print(f"{width / 1000} x {height / 1000} um box: {len(cuts)} cuts")
+    assert len(cuts) == 9 and all(c.width == c.height == size and c.net == "Y" for c in cuts)
+    xs, ys = sorted({c.x0 for c in cuts}), sorted({c.y0 for c in cuts})
+    assert {b - a for a, b in zip(xs, xs[1:])} == {size + kit("V1.b")}
+    assert {b - a for a, b in zip(ys, ys[1:])} == {size + kit("V1.b1")}
+    assert (xs[0], ys[0], width - xs[-1] - size, height - ys[-1] - size) == (inset,) * 4
+    assert len(via_array(kit, 0, 0, width - kit.grid, height, "Y")) == 6
+    assert len(via_array(kit, 0, 0, width, height - kit.grid, "Y")) == 6
+
+
+@pytest.mark.parametrize("dx, dy, count", [(0, 0, 1), (-1, 0, 0), (0, -1, 0)])
+def test_via_array_needs_room_for_one_cut(dx, dy, count, rules, template):
+    kit = Kit(rules, template)
+    side = kit("V1.a") + 2 * max(kit("V1.c1"), kit("M2.c1"))
+    width, height = side + dx * kit.grid, side + dy * kit.grid
+    print(f"{width} x {height} nm box")
+    assert len(via_array(kit, 0, 0, width, height, "Y")) == count
+
+
+@pytest.mark.parametrize("side", ["right", "left"])
+@pytest.mark.parametrize("gap, crossing", [(0, False), (-1, True)])
+def test_plate_under_another_nets_tracks_stops(side, gap, crossing, rules, template):
+    kit = Kit(rules, template)
+    text = (".subckt c A B VBN VDD VSS\n"
+            "XR1 VDD A VDD rppd w=9.5u l=1.485u m=1 b=0\n"
+            "XM1 VSS VBN B VSS sg13_lv_nmos w=2u l=0.13u ng=2 m=1\n"
+            ".ends c\n")
+    cell = parse_netlist(text, frame=("VBN", "VDD", "VSS"))
+    cell.currents["A"] = 8.0
+    load, device = (primitive(i, cell, kit) for i in cell.instances)
+
+    # Put the span of B's tracks M2.e less gap grid steps from the plate, on one side of it
+    load = load.placed(nm(20.0))
+    line = next(t for t in load.terminals if t.net == "A")
+    start, end = span(kit, [t for t in device.terminals if t.net == "B"])
+    clear = kit("M2.e") + gap * kit.grid
+    x = line.x1 + clear - start if side == "right" else line.x0 - clear - end
+    print(f"B's tracks {clear / 1000} um {side} of the plate")
+    if not crossing:
+        assert draw([load, device.placed(x)], cell, kit).tracks["B"]
+        return
+    with pytest.raises(ChannelError, match="the plate of A lies under the tracks of B"):
+        draw([load, device.placed(x)], cell, kit)
+
+
+# Port directions
+
+def test_pininfo_direction_wins_over_the_devices():
+    from spandiff.cdl import direction
+    text = TERMINATION.read_text()
+    frame = ("VBN", "VDD", "VSS")
+    given = parse_netlist(text, frame=frame)
+    derived = parse_netlist("\n".join(line for line in text.splitlines() if not line.startswith("*.PININFO")),
+                            frame=frame)
+    senses = [(port, direction(given, port), direction(derived, port)) for port in given.ports]
+    print("cml_term_50 given and derived:", senses)
+    assert senses == [("A", "I", "O"), ("A_N", "I", "O"), ("VBN", "B", "B"), ("VDD", "B", "B"), ("VSS", "B", "B")]

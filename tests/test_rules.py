@@ -28,7 +28,7 @@ LITERALS = CASES / "literals"
 EXPECTED = """
     Act.a Act.b Act.d Gat.a Gat.b Gat.c Gat.d Gat.e
     Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f
-    M1.a M1.b M1.c M1.c1 M1.d M1.e V1.a V1.b V1.c V1.c1
+    M1.a M1.b M1.c M1.c1 M1.d M1.e V1.a V1.b V1.b1 V1.c V1.c1
     M2.a M2.b M2.c M2.c1 M2.d M2.e
     pSD.a pSD.b pSD.c pSD.c1 pSD.d pSD.d1 pSD.i pSD.j pSD.n
     NW.a NW.c NW.d NW.e NW.f LU.a LU.b

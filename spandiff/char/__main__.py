@@ -1,4 +1,4 @@
-# Characterise cml_buf_1 and cml_bias_1 after extraction
+# Characterise the cells and cml_row after extraction
 
 import argparse
 import json
@@ -11,7 +11,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spandiff.char import checks, datasheet, measure, netcap, picture, toggle
+from spandiff.char import checks, datasheet, measure, netcap, picture, term, toggle
 from spandiff.char.spice import CharError, load_corners, ngspice_version, require, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,7 +22,7 @@ AC_DECK = Path(__file__).resolve().parent / "decks" / "buf_ac.sp"
 CELL = "cml_buf_1"
 BIAS_CELL = "cml_bias_1"
 OUTPUTS = ("Y", "Y_N")
-FIGURES = ("swing_v", "tail_ua", "supply_ua", "delay_ps", "toggle_ghz", "startup_ns", "wiring_ff")
+FIGURES = ("swing_v", "tail_ua", "supply_ua", "delay_ps", "toggle_ghz", "startup_ns", "wiring_ff", "line_ohm")
 
 _print_lock = threading.Lock()
 
@@ -32,9 +32,16 @@ def say(text):
         print(f"char: {text}", flush=True)
 
 
-def load_specs(path):
-    data = tomllib.loads(Path(path).read_text())
-    return {spec["name"]: spec for spec in data.get("spec", []) if "name" in spec}
+def load_specs(*paths):
+    """Return the spec rows of the limits file and of the configuration, by name."""
+    specs = {}
+    for path in paths:
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CharError(f"{path}: {error}")
+        specs.update({spec["name"]: spec for spec in data.get("spec", []) if "name" in spec})
+    return specs
 
 
 # One pair of netlists at one corner
@@ -119,9 +126,11 @@ def characterise_bias(kind, netlists, corner, base, pdk_root, ngspice):
     return {"bias": bias, "checks": checks.startup_check(bias, remeasured), "seconds": time.monotonic() - start}
 
 
-def merge(where, result, bias):
-    """Add the bias figures to a buf result and check the buffer's tail against the bias bench's."""
-    rows = result["checks"] + checks.bias_tail_check(result["buf"], bias["bias"]) + bias["checks"]
+def merge(where, result, bias, termination, row):
+    """Add the bias, termination and row figures to a buf result and check the buffer's tail against
+    the bias bench's."""
+    rows = (result["checks"] + checks.bias_tail_check(result["buf"], bias["bias"]) + bias["checks"]
+            + termination["checks"] + row["checks"])
     rows.sort(key=lambda row: FIGURES.index(row["figure"]))
     failed = [row for row in rows if not row["passed"]]
     for row in failed:
@@ -129,7 +138,8 @@ def merge(where, result, bias):
             f"{row['expected']:.4g}, measured {row['measured']:.4g}, {row['rule']}")
     say(f"{where}: {len(rows) - len(failed)} of {len(rows)} second methods passed, after "
         f"{result['seconds']:.0f} s of buf runs and {bias['seconds']:.0f} s of bias runs")
-    return dict(result, bias=bias["bias"], checks=rows, bias_seconds=bias["seconds"])
+    return dict(result, bias=bias["bias"], term=termination["term"], row=row["row"], checks=rows,
+                bias_seconds=bias["seconds"])
 
 
 def layout_figures(lef, netlists):
@@ -167,13 +177,19 @@ def toggle_picture(result, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spandiff.char",
-                                     description=f"Characterise {CELL} fed by {BIAS_CELL}, and {BIAS_CELL}, "
-                                                 f"at every corner of the limits file.")
+                                     description=f"Characterise {CELL} fed by {BIAS_CELL}, {BIAS_CELL}, "
+                                                 f"{term.TERM_CELL} and {term.ROW_CELL} at every corner of the "
+                                                 f"limits file.")
     parser.add_argument("--limits", default="signoff/spandiff.limits.toml")
+    parser.add_argument("--config", default="signoff/spandiff.toml", help="for the project's own spec rows")
     parser.add_argument("--schematic", default=f"cells/{CELL}.spice")
     parser.add_argument("--extracted", default=f"build/extracted/{CELL}.spice")
     parser.add_argument("--bias-schematic", default=f"cells/{BIAS_CELL}.spice")
     parser.add_argument("--bias-extracted", default=f"build/extracted/{BIAS_CELL}.spice")
+    parser.add_argument("--term-schematic", default=f"cells/{term.TERM_CELL}.spice")
+    parser.add_argument("--term-extracted", default=f"build/extracted/{term.TERM_CELL}.spice")
+    parser.add_argument("--row-schematic", default=f"cells/{term.ROW_CELL}.spice")
+    parser.add_argument("--row-extracted", default=f"build/extracted/{term.ROW_CELL}.spice")
     parser.add_argument("--lef", default=f"lef/{CELL}.lef", help=f"the committed LEF of {CELL}, for its area")
     parser.add_argument("--runs", default="build/char", help="folder for the run folders and results.json")
     parser.add_argument("--out", default="doc/datasheet.md")
@@ -190,12 +206,20 @@ def main(argv=None):
             raise CharError(f"--jobs {options.jobs} is not a count of runs")
         netlists = {"schematic": (Path(options.schematic), Path(options.bias_schematic)),
                     "extracted": (Path(options.extracted), Path(options.bias_extracted))}
-        for pair in netlists.values():
-            for path in pair:
-                if not path.is_file():
-                    raise CharError(f"{path}: no such file")
+        terms = {"schematic": (Path(options.term_schematic),), "extracted": (Path(options.term_extracted),)}
+        rows = {"schematic": (Path(options.row_schematic), Path(options.bias_schematic), Path(options.schematic),
+                              Path(options.term_schematic)),
+                "extracted": (Path(options.row_extracted), Path(options.extracted))}
+        for group in (netlists, terms, rows):
+            for pair in group.values():
+                for path in pair:
+                    if not path.is_file():
+                        raise CharError(f"{path}: no such file")
         corners = load_corners(options.limits)
-        specs = load_specs(options.limits)
+        specs = load_specs(options.limits, options.config)
+        if "term_ohm" not in specs or not {"min", "max"} <= set(specs["term_ohm"]):
+            raise CharError(f"{options.limits}: no term_ohm row with a min and a max")
+        centre = (specs["term_ohm"]["min"] + specs["term_ohm"]["max"]) / 2
         version = ngspice_version(options.ngspice)
         runs = Path(options.runs)
         (runs / "results.json").unlink(missing_ok=True)
@@ -208,11 +232,16 @@ def main(argv=None):
         pairs = [(kind, corner) for kind in ("extracted", "schematic") for corner in corners]
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             futures = {}
-            for task, work in (("buf", characterise), ("bias", characterise_bias)):
+            for task, work, inputs in (("buf", characterise, netlists), ("bias", characterise_bias, netlists),
+                                       ("row", term.characterise_row, rows)):
                 for kind, corner in pairs:
                     futures[task, kind, corner["name"]] = pool.submit(
-                        work, kind, netlists[kind], corner, runs / kind / corner["name"], pdk_root,
+                        work, kind, inputs[kind], corner, runs / kind / corner["name"], pdk_root,
                         options.ngspice)
+            for kind, corner in pairs:
+                futures["term", kind, corner["name"]] = pool.submit(
+                    term.characterise_term, kind, terms[kind], corner, runs / kind / corner["name"], pdk_root,
+                    options.ngspice, centre)
             finished, errors = {}, []
             for (task, kind, name), future in futures.items():
                 try:
@@ -225,7 +254,8 @@ def main(argv=None):
         for kind, corner in pairs:
             name = corner["name"]
             results[kind][name] = merge(f"{kind} {name}", finished["buf", kind, name],
-                                        finished["bias", kind, name])
+                                        finished["bias", kind, name], finished["term", kind, name],
+                                        finished["row", kind, name])
         layout["budgets"] = checks.layout_budgets(layout["area_um2"], results,
                                                   [corner["name"] for corner in corners])
     except CharError as error:
@@ -235,7 +265,9 @@ def main(argv=None):
     seconds = time.monotonic() - start
     run = {"command": "python -m spandiff.char" + "".join(" " + shlex.quote(a) for a in (argv or sys.argv[1:])),
            "date": datasheet.now(),
-           "built": {cell: datasheet.stamp(path) for cell, path in zip((CELL, BIAS_CELL), netlists["extracted"])},
+           "built": {cell: datasheet.stamp(path) for cell, path in
+                     zip((CELL, BIAS_CELL, term.TERM_CELL, term.ROW_CELL),
+                         netlists["extracted"] + terms["extracted"] + rows["extracted"][:1])},
            "ngspice": version, "seconds": seconds, "jobs": options.jobs}
     runs.mkdir(parents=True, exist_ok=True)
     (runs / "results.json").write_text(json.dumps({"run": run, "results": results, "layout": layout},

@@ -1,0 +1,3 @@
+* an array without a slice
+.subckt empty VBN VDD VSS
+.ends empty

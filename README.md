@@ -80,6 +80,7 @@ The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is
 |---|---|---|---|
 | cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 24.48 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass; the layout-loss budget is missed (`study/buf_layout.md`) |
 | cml_bias_1 | VBN VDD VSS | 54.72 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass |
+| cml_term_50 | A A_N VBN VDD VSS | 20.64 x 11.34 | drawn; drc, lvs, pex, lef, original and the term rows of the specification pass |
 
 The tail of `cml_buf_1` is 76.16/0.13 um in 28 fingers, the smallest size in steps of four fingers that keeps the tail current, the swing and a Vdsat of at most 0.17 V at both corners with 3 mV to spare (the Tail size table of `study/buf_op.md`). The areas, 277.60 um² and 620.52 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported in its run started on 2026-12-20 at 21:13 UTC, which also gave the check results in the table.
 
@@ -89,23 +90,51 @@ The tail of `cml_buf_1` is 76.16/0.13 um in 28 fingers, the smallest size in ste
 
 The picture shows `cml_bias_1` as drawn by `make cells` and rendered by `make pictures`. No device of the bias cell has a mirror partner, so each is placed by its nets, with each PMOS above the NMOS it shares most nets with. The 7-finger replica tail is at the left of the N row and the decoupling capacitor at the right, and the rppd of the reference sits at the right of the P row.
 
+`cml_term_50` ends a CML line pair with one rppd of 9.5 x 1.485 um from each of A and A_N to VDD, 47.96 Ohm at the typical corner and 52.25 Ohm at the slow one. Each line carries 8 mA at a 400 mV single-ended swing. The resistor is too wide to lie across the P row, so its width runs along the cell and its body up the row, with the VDD head at the top and the line's head at the bottom, each with 28 contacts (8.4 mA). The line's head runs down into the channel as a Metal1 plate as wide as the head (9.44 um), under a Metal2 plate of the same width on 115 Via1 cuts, which is the pin of A or A_N. The VDD heads reach the rail directly on Metal1, and a Metal2 strap over the P row, merged with the rail (4.07 um high with it, 8.1 mA), joins them through 46 Via1 cuts each. The strap is part of the VDD pin in the LEF, so that a feed from above lands on it: one cml_term_50 draws 16 mA, ten times what the rail may carry between feeds. The strap is rated for one line's current, so a block lands a feed over each resistor.
+
+![cml_term_50](doc/img/cml_term_50.png)
+
+The picture shows `cml_term_50` as drawn by `make cells` and rendered by `make pictures`, with the two plates in the channel and the strap over both resistors.
+
+A net whose declared current needs more Metal2 tracks than the channel holds gets such a plate when it has one terminal in the P row, and the build stops otherwise. A VDD head that draws more than the template's feed step (`rail_budget.feed_ma`) gets the strap. The build stops where the rppd, its heads, a plate, its Via1 cuts or the strap do not carry the declared current, with a message that names the instance or net.
+
 The other cells of the first release, their benches and Liberty are listed on `signoff/pending`.
+
+## Arrays
+
+An array shows that cells abut. It is a schematic in `cells/` whose X instances are cells of the library, one slice each, which `make cells` draws side by side in the order of the X lines (`spandiff/array.py`). `*@ mirror X2` draws that slice as its mirror image, and `*@ feed X1` labels VDD and VSS on that slice only. Each array is listed as a cell in `signoff/spandiff.toml`, so drc, lvs and pex run on it, and its LEF goes to `build/array`, apart from the committed views.
+
+| Array | Slices | Size (um) |
+|---|---|---|
+| cml_buf_1_x2, cml_buf_1_x2m | cml_buf_1 beside itself, and beside its mirror image | 48.96 x 11.34 |
+| cml_bias_1_x2, cml_bias_1_x2m | cml_bias_1 beside itself, and beside its mirror image | 109.44 x 11.34 |
+| cml_term_50_x2, cml_term_50_x2m | cml_term_50 beside itself, and beside its mirror image | 41.28 x 11.34 |
+| cml_row | cml_bias_1, three cml_buf_1 and cml_term_50, fed from the bias end | 148.80 x 11.34 |
+
+![cml_row](doc/img/cml_row.png)
+
+cml_row follows the template's feed budget: a row is fed at least every 1.6 mA of cells, with each buffer counted at the 460 uA limit of its tail, so one feed holds the bias cell and three buffers. The termination takes its line current from its own strap and draws none from the row. The row is extracted with wire resistance (`parasitics = "rc"`), and because its supplies are labelled on the bias cell only, the bench feeds it from that end.
 
 ## Benches and characterisation
 
-The specification's buffer and bias rows are measured by three benches, which `signoff run` simulates on the netlists that `signoff extract` writes. In each, one cml_bias_1 feeds the VBN rail of every buffer. The buffer benches drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output.
+The specification's buffer, bias and termination rows are measured by four benches, which `signoff run` simulates on the netlists that `signoff extract` writes. In each, one cml_bias_1 feeds the VBN rail of every buffer. The buffer benches drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output.
 
 | Bench | Prints | Rows |
 |---|---|---|
 | `benches/buf.sp` | `swing_v` for Y and Y_N, `tail_ua` and `supply_ua` at both input states, `delay_ps` for the rising and the falling edge | buf_swing, buf_tail, buf_delay |
 | `buf_toggle` (`python3 -m spandiff.char.toggle`) | `toggle_ghz`, found by running `benches/buf_toggle.sp` once for each frequency it tries | buf_toggle, buf_toggle_typ |
 | `benches/bias.sp` | `tail_ua` of each of four cml_buf_1 on one cml_bias_1, and `startup_ns`, the time from the start of a 100 ns VDD ramp to 90 % of each settled tail current | bias_tail, bias_startup |
+| `benches/term.sp` | `line_ohm` of each line of cml_term_50 at its rated 8 mA, and `mismatch_pct`, their difference over their mean | term_ohm, term_match |
+| `benches/arrays.sp` | `tail_ua` of each buffer in the buffer arrays and of a buffer fed by each bias array, and `line_ohm` of each line of the termination arrays | array_tail, array_line |
+| `benches/row.sp` | `far_tail_ua`, the tail current of the buffer at the far end of cml_row, with the figures around it | row_far_tail |
+
+The rows array_tail, array_line and row_far_tail are the project's own, in `signoff/spandiff.toml`, with the windows of buf_tail and term_ohm. In the array and row benches a buffer's tail current is its static swing over the load resistance, which a lone buffer on a ground of its own and on the same VBN gives as its swing over its tail current.
 
 The logic check of cml_buf_1 feeds VBN from cml_bias_1 too (the `fixture` of its entry in `signoff/spandiff.toml`).
 
 The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. Each run toggles the input for 10 ns before it measures the last two periods. When the four tails start switching, VBN falls by 2.2 to 3.4 mV and recovers with a time constant of 23 to 29 ns (runs of 60 periods at 5 GHz, on the schematic at both corners and on the extracted chain at the typical corner, made while this bench was changed). The rate is therefore measured before VBN has fully recovered, which gives a rate a little below the settled one.
 
-`make char` runs the same three benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. Every buffer figure is taken with cml_bias_1 feeding VBN, schematic with schematic and extracted with extracted. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
+`make char` runs the buffer, bias, termination and row benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. Every buffer figure is taken with cml_bias_1 feeding VBN, schematic with schematic and extracted with extracted. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
 
 | Figure | Second method |
 |---|---|
@@ -116,6 +145,8 @@ The toggle search keeps a bracket of one frequency at which both outputs reach 8
 | toggle rate | transients at the found rate and at 1.2 times it, measured from the written waveform: the output's frequency within 1 % of the input's, at least 79.8 % of the DC swing at the found rate and less than 80 % above it |
 | wiring capacitance of Y and Y_N | an ngspice AC run of the extracted capacitors alone, with 1 V on the net and every other net at ground (within 1 %, extracted netlist only) |
 | start-up time | each buffer's start-up measured again from the written waveform, from t = 0 to the first rising crossing of 90 % of its settled tail (within 0.5 ns or 0.5 %, whichever is larger) |
+| line resistance of cml_term_50 | a hand calculation from the kit's rppd model: the sheet resistance of the corner (260 Ohm/sq typical, 286 at wcs) over a width widened by 0.006 um twice (once in the subcircuit, once in the model card), plus 35e-6 Ohm m over the width at each head, each with its temperature coefficient from 27 C (within 0.5 %) |
+| tail current in cml_row | in the schematic, which has no rail resistance, the near and the far buffer's tail taken as swing over load against the lone buffer's ground current (within 0.5 %) |
 
 The datasheet's Layout section gives the area of cml_buf_1 from its LEF, the wiring capacitance of Y and Y_N with its largest parts, and the extracted toggle rate and delay over the schematic ones at each corner, each against the plan's budget (area at most 300 um², at least 85 % of the toggle rate and at most 1.15 times the delay). A missed budget does not fail the characterisation; the run prints a `char: MISS` line for it at the end, and the budget stays on `signoff/pending`.
 
@@ -150,5 +181,6 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | the buf bench's rising delay ending at the output's falling crossing | spec row buf_delay |
 | the characteriser reporting the faster edge as the slower one | `make unit` naming test_slower_edge_is_reported |
 | the start-up circuit removed from cml_bias_1 | `make startup`, which says "no start-up" |
+| the line on A of cml_term_50 drawn 6 um wide (7.2 mA in rppd) for its declared 8 mA | `make cells`, which stops at "XR1: w 6.0 carries less than its 8.0 mA" |
 
 The findings of the design reviews and the test that covers each are in `doc/design_review.rst`.
