@@ -112,3 +112,11 @@ def test_row_check_runs_on_the_schematic_only():
 def test_row_check_fails_just_past_its_tolerance_either_way(far):
     rows = term.row_check("schematic", dict(ROW, far_tail_ua=far))
     assert [row["passed"] for row in rows] == [True, False]
+
+
+def test_percent_rows_change_in_points():
+    lines = datasheet.table(["typ"], {}, {"schematic": {"typ": {"row": {"tail_drop_pct": 1e-16}}},
+                                          "extracted": {"typ": {"row": {"tail_drop_pct": 1.56}}}},
+                            [("Fall", "%", "tail_drop_pct", None, 2)], datasheet.row_value)
+    print(lines[-1])
+    assert lines[-1] == "| Fall | % |  | 0.00 | 1.56 | +1.56 points |"

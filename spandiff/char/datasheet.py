@@ -97,7 +97,8 @@ def table(corners, specs, results, rows, text_of):
         for corner in corners:
             schematic_text, schematic = text_of(results["schematic"][corner], key, digits)
             extracted_text, extracted = text_of(results["extracted"][corner], key, digits)
-            cells += [schematic_text, extracted_text, change(schematic, extracted)]
+            moved = f"{extracted - schematic:+.{digits}f} points" if unit == "%" else change(schematic, extracted)
+            cells += [schematic_text, extracted_text, moved]
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
@@ -239,8 +240,8 @@ def render(corners, specs, results, run, layout, image=None):
     lines += table(corners, specs, results, ROW_ROWS, row_value)
     lines += [
         "",
-        "The schematic of cml_row has no rail resistance, so there its buffers differ only by the "
-        "bias cell's own ground current.",
+        "The schematic of cml_row has no rail resistance, so there every buffer carries the lone "
+        "buffer's tail current. A change in percent is given in points.",
         "",
     ]
     lines += layout_lines(layout, "cml_buf_1")
