@@ -145,16 +145,18 @@ def compose(path, rules, template, folder=None):
         for port, net in tied.items():
             if net not in ports:
                 raise ArrayError(f"{path}: {instance} ties {cell}'s {port} to {net}, which is not a port of {name}")
+        # Move each shape once, with the array's net, so that a pin is the same shape as in the layout
         inner = {net: f"{instance}/{net}" for net in slice_.netlist.nets() if net not in tied}
+        moved = {}
         for r in slice_.rects:
-            r = replace(r, net=tied.get(r.net, inner.get(r.net, r.net)))
-            rects.append((r.flipped(slice_.width) if mirror else r).moved(x))
+            shape = replace(r, net=tied.get(r.net, inner.get(r.net, r.net)))
+            moved[id(r)] = (shape.flipped(slice_.width) if mirror else shape).moved(x)
+            rects.append(moved[id(r)])
         for port, shapes in slice_.pins.items():
             net = tied[port]
             if net in frame_nets[:2] and feed is not None and instance != feed:
                 continue
-            pins.setdefault(net, []).extend((replace(r, net=net).flipped(slice_.width) if mirror else
-                                             replace(r, net=net)).moved(x) for r in shapes)
+            pins.setdefault(net, []).extend(moved[id(r)] for r in shapes)
             directions[net] = direction(slice_.netlist, port)
         x += slice_.width
     for port in ports:

@@ -19,14 +19,14 @@ def test_hand_resistance_matches_the_numbers_worked_out():
     # 260 x 1.485 / 9.512 x (1 - 340e-6 + 1.6e-6) + 2 x 35 / 9.5 x (1 + 1.9e-3)
     expected = 260 * 1.485 / 9.512 * (1 - 2 * 170e-6 + 4 * 0.4e-6) + 2 * 35 / 9.5 * (1 + 2 * 950e-6)
     found = term.hand_ohm(9.5e-6, 1.485e-6, TYP)
-    print("typical line by hand:", found)
+    print("typical line from the model values:", found)
     assert found == pytest.approx(expected, rel=1e-9)
     assert found == pytest.approx(47.96, abs=0.01)
 
 
 def test_slow_corner_raises_the_body_and_lowers_the_ends():
     typical, slow = (term.hand_ohm(9.5e-6, 1.485e-6, corner) for corner in (TYP, SLOW))
-    print("typical and slow by hand:", typical, slow)
+    print("typical and slow from the model values:", typical, slow)
     assert slow == pytest.approx(52.25, abs=0.02)
     assert 45 < typical < slow < 55
 

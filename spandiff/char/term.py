@@ -61,10 +61,11 @@ def summarise_term(figures, centre):
 
 
 def term_check(term, width_m, length_m, corner):
-    """Compare each measured line resistance with the hand calculation."""
+    """Compare each measured line resistance with the closed form from the kit's model values."""
     expected = hand_ohm(width_m, length_m, corner)
-    return [checks.compare("line_ohm", f"line {line}, rppd {width_m * 1e6:g} x {length_m * 1e6:g} um by hand",
-                           expected, measured, TERM_TOLERANCE)
+    size = f"rppd {width_m * 1e6:g} x {length_m * 1e6:g} um"
+    return [checks.compare("line_ohm", f"line {line}, {size} from the model values", expected, measured,
+                           TERM_TOLERANCE)
             for line, measured in zip(("A", "A_N"), term["line_ohm"])]
 
 
