@@ -42,7 +42,7 @@ def test_line_sizes_come_from_the_schematic_and_must_agree():
     width, length = term.line_resistors(ROOT / "cells" / "cml_term_50.spice")
     print("line size:", width, length)
     assert (width, length) == (pytest.approx(9.5e-6), pytest.approx(1.485e-6))
-    with pytest.raises(CharError, match="not one rppd size"):
+    with pytest.raises(CharError, match="the loads of A, A_N are not one size"):
         term.line_resistors(CASES / "unequal_lines.spice")
     with pytest.raises(CharError, match="no such file"):
         term.line_resistors(CASES / "missing.spice")
@@ -117,6 +117,6 @@ def test_row_check_fails_just_past_its_tolerance_either_way(far):
 def test_percent_rows_change_in_points():
     lines = datasheet.table(["typ"], {}, {"schematic": {"typ": {"row": {"tail_drop_pct": 1e-16}}},
                                           "extracted": {"typ": {"row": {"tail_drop_pct": 1.56}}}},
-                            [("Fall", "%", "tail_drop_pct", None, 2)], datasheet.row_value)
+                            [("Fall", "%", "tail_drop_pct", None, 2)], datasheet.section_value("row"))
     print(lines[-1])
     assert lines[-1] == "| Fall | % |  | 0.00 | 1.56 | +1.56 points |"

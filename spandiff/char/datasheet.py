@@ -64,14 +64,12 @@ def bias_value(result, key, digits):
     return f"{bias[key]:.{digits}f}", bias[key]
 
 
-def term_value(result, key, digits):
-    number = result["term"][key]
-    return f"{number:.{digits}f}", number
-
-
-def row_value(result, key, digits):
-    number = result["row"][key]
-    return f"{number:.{digits}f}", number
+def section_value(section):
+    """Return a reader of plain figures from one section of a result, such as "term" or "row"."""
+    def read(result, key, digits):
+        number = result[section][key]
+        return f"{number:.{digits}f}", number
+    return read
 
 
 def change(schematic, extracted):
@@ -235,9 +233,9 @@ def render(corners, specs, results, run, layout, image=None):
         "",
     ]
     lines += ["### cml_term_50", ""]
-    lines += table(corners, specs, results, TERM_ROWS, term_value)
+    lines += table(corners, specs, results, TERM_ROWS, section_value("term"))
     lines += ["", "### cml_row", ""]
-    lines += table(corners, specs, results, ROW_ROWS, row_value)
+    lines += table(corners, specs, results, ROW_ROWS, section_value("row"))
     lines += [
         "",
         "The schematic of cml_row has no rail resistance, so there every buffer carries the lone "

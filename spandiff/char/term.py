@@ -40,13 +40,7 @@ def hand_ohm(width_m, length_m, corner):
 
 def line_resistors(path):
     """Return the width and length (m) of the rppd on A and A_N, which must be one size."""
-    sizes = set()
-    for _, nodes, model, parameters in checks.instances(path, TERM_CELL):
-        if model == "rppd" and any(node in ("A", "A_N") for node in nodes[:2]):
-            sizes.add((checks.si(parameters["w"]), checks.si(parameters["l"])))
-    if len(sizes) != 1:
-        raise CharError(f"{path}: the lines of {TERM_CELL} are not one rppd size ({len(sizes)} sizes)")
-    return sizes.pop()
+    return checks.load_resistor(path, TERM_CELL, ("A", "A_N"))
 
 
 def summarise_term(figures, centre):
