@@ -7,8 +7,9 @@ the project took and the test or sign-off check that covers the fix. When a
 part is not built yet, the last column says so and names the row of
 ``signoff/pending`` that stays open until the part is built. Findings R1 to R11
 are those of the Design review of the first plan. Cases S1 to S4 were raised
-after it, and D1 and D2 come from the Review of the placement and bias change.
-Those two tables add a status.
+after it, D1 and D2 come from the Review of the placement and bias change, and
+T4 from the Review of the converters and the routing over the rows. Those
+tables add a status.
 
 First design review
 -------------------
@@ -181,9 +182,13 @@ Second review of the plan
        (``*@ current NET VALUE``), and the Metal1 risers, rppd heads and
        number of 0.20 um Metal2 tracks follow from it (two tracks for
        460 uA). One Via1 cut a track (0.4 mA) holds, since a riser carries
-       at most the share of its column.
+       at most the share of its column. Where two risers of a net come
+       closer than V1.b and one cut is dropped, the cut that is kept must
+       carry the current of both, or the build stops with the net's name.
      - fixed for cml_buf_1
-     - ``tests/test_layout.py``. The build stops when a path does not fit.
+     - ``tests/test_layout.py`` and ``tests/test_rows.py``, with a bridged
+       pair of risers just past 0.4 mA in both orders. The build stops
+       when a path does not fit.
    * - S3
      - The side keep-out ignored wide-metal spacing, and a row with one
        order of cells cannot show the fault.
@@ -262,6 +267,44 @@ Review of the placement and bias change
      - The Tail size table of ``study/buf_op.md`` (every size from 16 to 36
        fingers at 0.13 um and two at 0.3 um, judged at both corners) and
        ``tests/test_run_buf_op.py``. The area figure ``cml_buf_1.area_um2``
-       is 277.6 um². The layout-loss budget of the same re-placement is
-       missed and pending (``plan:cell:cml_buf_1``,
-       ``study/buf_layout.md``).
+       is 277.6 um². The layout-loss budget, which the re-placement alone
+       missed, is met since the routing over the rows (T4).
+
+
+Review of the converters and the routing over the rows
+------------------------------------------------------
+
+Findings T1 to T3 concern the converters and come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 10 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Status
+     - Covered by
+   * - T4
+     - Joining the pair's sources over the N row does not reach the
+       layout-loss budget. With the output-to-tail capacitance cut to the
+       fingers' share the extracted buffer takes 1.21 and 1.23 times its
+       schematic delay (typical and slow), and with every input-to-tail
+       capacitor removed as well 1.157 and 1.171 times, against 1.15. The
+       plan also reserved tracks over another net's Metal1.
+     - medium
+     - Tracks 3 to 9 and 17 to 23 carry a net over its own row wherever
+       no Via1 of another net lies under them, and the tail joins the
+       pair's sources on tracks 5 and 6. The pair draws its source
+       contacts in the lower half of each finger and its drain contacts in
+       the upper half, contacts each gate at the pad away from the axis,
+       and the channel takes the track beside VBN last. Y carries 1.341 fF
+       of wiring (0.117 fF to the tail), against 2.977 fF (1.785 fF) before.
+     - fixed
+     - ``make char`` on 2026-12-20 at 23:32 UTC: 90.25 % and 89.14 % of
+       the schematic toggle rate, 1.099 and 1.112 times the schematic
+       delay (``doc/datasheet.md``). The options studied, with their cost
+       in series resistance and junction capacitance, are in
+       ``study/buf_layout.md``. ``tests/test_rows.py`` holds the tail over
+       the N row and the drain and source columns apart.

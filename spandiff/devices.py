@@ -6,6 +6,9 @@ from spandiff.geometry import BuildError, Rect, box, centred, snap_up
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
+# Float noise allowed when a rating in mA is compared with a current
+CURRENT_TOLERANCE = 1e-9
+
 
 @dataclass(frozen=True)
 class Terminal:
@@ -69,6 +72,11 @@ class Kit:
     def current(self, name):
         return self.rules.current(name)
 
+    def least_length(self, width):
+        """Length that a Metal1 shape of this width needs for M1.d."""
+        area = round(self.rules["M1.d"] * 1000 * 1000)
+        return snap_up(-(-area // width), self.grid)
+
     def riser_width(self, current_ma):
         least = self("V1.a") + 2 * self("V1.c")
         needed = round(current_ma / self.current("Metal1") * 1000)
@@ -80,6 +88,33 @@ def net_current(instance, cell, pins, share=1.0):
     return share * min(declared) if declared else 0.0
 
 
+def row_of(instance):
+    return "n" if instance.device == "sg13_lv_nmos" else "p"
+
+
+def joined_in_row(cell, kit):
+    """Signal nets that join only sources and drains of MOS in one row, which the router may join
+    over that row."""
+    frame = {kit.template[f"nets.{k}"] for k in ("ground", "power", "bias")}
+    found = {}
+    for instance in cell.instances:
+        for pin, net in instance.pins.items():
+            if pin in ("b", "bn"):
+                continue
+            diffusion = instance.device in MOS and pin in ("d", "s")
+            found.setdefault(net, set()).add((row_of(instance), diffusion))
+    return {net for net, kinds in found.items() if net not in frame and kinds in ({("n", True)}, {("p", True)})}
+
+
+def split_columns(instance, cell, kit):
+    """Whether a device draws its source contacts at the far end of each finger and its drain
+    contacts at the near end, so that the two Metal1 columns do not face each other along the
+    finger: where its source is joined over its row and its drain is another signal net."""
+    frame = {kit.template[f"nets.{k}"] for k in ("ground", "power", "bias")}
+    source, drain = instance.pins["s"], instance.pins["d"]
+    return source != drain and drain not in frame and source in joined_in_row(cell, kit)
+
+
 def row_edges(kit, row):
     """Activ edge beside the gate pads, and the direction toward the channel."""
     if row == "n":
@@ -88,7 +123,7 @@ def row_edges(kit, row):
 
 
 def mos(instance, cell, kit, share=1.0):
-    row = "n" if instance.device == "sg13_lv_nmos" else "p"
+    row = row_of(instance)
     supply = kit.template["nets.ground" if row == "n" else "nets.power"]
     if instance.pins["b"] != supply:
         raise BuildError(f"{instance.name}: body is {instance.pins['b']}, the {row.upper()} row holds bodies on {supply}")
@@ -146,12 +181,24 @@ def mos(instance, cell, kit, share=1.0):
             break
         contacts.append(start + toward * len(contacts) * step)
     nets = [instance.pins["s"] if j % 2 == 0 else instance.pins["d"] for j in range(fingers + 1)]
+    parts = [contacts] * (fingers + 1)
+    if split_columns(instance, cell, kit):
+        half = len(contacts) // 2
+        if half * kit.current("Cont") >= max(column_current) - CURRENT_TOLERANCE:
+            parts = [contacts[:half] if j % 2 == 0 else contacts[len(contacts) - half:] for j in range(fingers + 1)]
     terminals = []
     for j, x in enumerate(columns):
-        for c in contacts:
+        for c in parts[j]:
             rects.append(box("Cont", x - cnt // 2, c, x + cnt // 2, c + toward * cnt))
-        m1_far = contacts[0] - toward * m1_end
-        m1_near = contacts[-1] + toward * (cnt + m1_end)
+        m1_far = parts[j][0] - toward * m1_end
+        m1_near = parts[j][-1] + toward * (cnt + m1_end)
+        # Grow a short part column away from the other part until it holds M1.d
+        short = kit.least_length(widths[j]) - toward * (m1_near - m1_far)
+        if short > 0 and parts[j] is not contacts:
+            if j % 2 == 0:
+                m1_far -= toward * short
+            else:
+                m1_near += toward * short
         m1 = box("Metal1", x - widths[j] // 2, m1_far, x + widths[j] // 2, m1_near, nets[j])
         rects.append(m1)
         terminals.append(Terminal(nets[j], m1.x0, m1.x1, m1.y0, m1.y1, row, "sd", column_current[j]))
@@ -205,11 +252,15 @@ def _rppd_across(instance, kit, width, length, count, current):
     # along the length
     head = sal_cnt + cnt + poly_cnt
     margin = max(psd_over, sal_over)
-    poly_x0 = margin
+    riser = kit.riser_width(current)
+
+    # Move the body in where a head's Metal1 is wider than the head
+    overhang = snap_up(max(0, riser // 2 - (poly_cnt + cnt // 2)), grid)
+    poly_x0 = margin + overhang
     body_x0 = poly_x0 + head
     body_x1 = body_x0 + length
     poly_x1 = body_x1 + head
-    total = snap_up(poly_x1 + margin, 2 * grid)
+    total = snap_up(poly_x1 + margin + overhang, 2 * grid)
     y0 = (kit.t("row.p.activ_y0") + kit.t("row.p.activ_y1") - width) // 2 // grid * grid
     y1 = y0 + width
 
@@ -217,7 +268,6 @@ def _rppd_across(instance, kit, width, length, count, current):
              box("SalBlock", body_x0, y0 - sal_over, body_x1, y1 + sal_over),
              box("PolyRes", body_x0, y0, body_x1, y1),
              box("EXTBlock", poly_x0 - psd_over, y0 - sal_over, poly_x1 + psd_over, y1 + sal_over)]
-    riser = kit.riser_width(current)
     terminals = []
     for pin, x in (("1", body_x0 - sal_cnt - cnt // 2), ("2", body_x1 + sal_cnt + cnt // 2)):
         net = instance.pins[pin]

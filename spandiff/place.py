@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field, replace
 
-from spandiff.devices import MOS, primitive
+from spandiff.devices import MOS, joined_in_row, primitive
 from spandiff.geometry import BuildError, snap_up
 from spandiff.route import crowded, tracks_needed
 
@@ -215,6 +215,7 @@ class Layouter:
         self.margin = margin
         self.alone = alone
         self.needs = needs or {}
+        self.paired = set()
         self.supplies = {kit.template["nets.ground"], kit.template["nets.power"]}
         self.bias = kit.template["nets.bias"]
         self.shifts = {}
@@ -331,7 +332,13 @@ class Layouter:
                 raise BuildError(f"{row.name.upper()} row is {row.width} nm wide, off the half grid of the axis")
             for instance, flip in row.items:
                 primitive = self.primitives[instance.name]
-                placed.append(primitive.placed(x, mirror=flip))
+                drawn = primitive.placed(x, mirror=flip)
+                pads = [t for t in drawn.terminals if t.kind == "gate"]
+                if instance.name in self.paired and len(pads) == 2:
+                    # Contact a pair's gate only at its pad away from the axis, which keeps the
+                    # input's riser and track off the drains at the axis
+                    drawn = drawn.without(min(pads, key=lambda t: abs(t.x0 + t.x1 - width)))
+                placed.append(drawn)
                 x += primitive.width + gap
 
         # Set the stacks beside the block
@@ -434,6 +441,7 @@ def variants(layouter, block, left, right, loose, flips, kit, signals, bias):
 
     # The same order with no device above another one that shares no net with it
     apart = Layouter(layouter.primitives, kit, layouter.gap, layouter.margin, alone=True, needs=layouter.needs)
+    apart.paired = layouter.paired
     yield lambda: settled(apart, left, right, {})
 
     # Each device turned
@@ -482,8 +490,11 @@ def placements(cell, primitives, kit):
                     primitives[half.name] = primitive(half, cell, kit, share=1 / len(found))
     block = {row: place_row(row, centre, pairs, primitives, gap, supplies, split)
              for row, (centre, pairs) in parts.items()}
-    needs = {net: tracks_needed(kit, cell.currents.get(net, 0.0)) for net in signals}
+    # nets joined over their row take no channel track
+    joined = joined_in_row(cell, kit)
+    needs = {net: 0 if net in joined else tracks_needed(kit, cell.currents.get(net, 0.0)) for net in signals}
     layouter = Layouter(primitives, kit, gap, margin, needs=needs)
+    layouter.paired = {i.name for _, pairs in parts.values() for pair in pairs for i in pair}
     loose = singles["n"] + singles["p"]
     if not loose:
         yield layouter.arrange(block, [], [], {})

@@ -20,6 +20,7 @@ class Routing:
     tracks: dict = field(default_factory=dict)
     segments: dict = field(default_factory=dict)
     placed: list = field(default_factory=list)
+    loads: dict = field(default_factory=dict)
 
 
 def via(kit, x, y, net):
@@ -72,8 +73,43 @@ def span(kit, terminals):
     return x0, x1
 
 
+def row_of(kit, track):
+    """The device row that a track crosses, or None for the channel and the bias track."""
+    template = kit.template
+    if template["tracks.lowest"] <= track < template["tracks.bias"]:
+        return "n"
+    if template["tracks.channel_highest"] < track <= template["tracks.highest"]:
+        return "p"
+    return None
+
+
+def row_tracks(kit, side):
+    template = kit.template
+    if side == "n":
+        return list(range(template["tracks.lowest"], template["tracks.bias"]))
+    return list(range(template["tracks.channel_highest"] + 1, template["tracks.highest"] + 1))
+
+
+def landing(kit, terminal, first, count):
+    """Metal1 of a terminal grown along its column to hold Via1 on row tracks first..first+count-1,
+    bottom and top, or None where it may not take them. A head takes them only inside its own Metal1."""
+    half = kit("V1.a") // 2 + kit("V1.c1")
+    low = kit.template.track_y(first) - half
+    high = kit.template.track_y(first + count - 1) + half
+    if any(row_of(kit, k) != terminal.side for k in (first, first + count - 1)):
+        return None
+    if terminal.x1 - terminal.x0 < kit("V1.a") + 2 * kit("V1.c"):
+        return None
+    if terminal.kind == "head":
+        return (terminal.y0, terminal.y1) if terminal.y0 <= low and high <= terminal.y1 else None
+    return min(terminal.y0, low), max(terminal.y1, high)
+
+
 def extent(kit, terminal, first, count):
-    """Metal1 of a terminal and its riser to tracks first..first+count-1, bottom and top."""
+    """Metal1 of a terminal and its riser to tracks first..first+count-1, bottom and top; on the
+    tracks over its own row, the terminal grown to hold its vias."""
+    if row_of(kit, first) is not None:
+        return landing(kit, terminal, first, count)
     if terminal.side == "n":
         return terminal.y0, reach(kit, terminal, first + count - 1)
     return reach(kit, terminal, first), terminal.y1
@@ -87,13 +123,20 @@ def apart(kit, t, t_extent, u, u_extent):
     return max(u_extent[0] - t_extent[1], t_extent[0] - u_extent[1]) >= space
 
 
-def clashes(kit, net, first, count, assigned, terminals, spans, obstacles=()):
-    """Whether net on tracks first..first+count-1 clashes with nets already assigned or with supply straps."""
+def clashes(kit, net, first, count, assigned, terminals, spans, obstacles=(), blocked=()):
+    """Whether net on tracks first..first+count-1 clashes with nets already assigned, with supply
+    terminals and plates, or with the wide Metal2 of a supply strap."""
     mine = set(range(first, first + count))
     m2_space = kit("M2.b")
+    half = kit.t("tracks.width") // 2
+    a0, a1 = spans[net]
+    y0, y1 = kit.template.track_y(first) - half, kit.template.track_y(first + count - 1) + half
+    wide = kit("M2.e")
+    for r in blocked:
+        if a0 < r.x1 + wide and r.x0 < a1 + wide and y0 < r.y1 + wide and r.y0 < y1 + wide:
+            return True
     for other, (o_first, o_count) in assigned.items():
         theirs = set(range(o_first, o_first + o_count))
-        a0, a1 = spans[net]
         b0, b1 = spans[other]
         if mine & theirs and a0 < b1 + m2_space and b0 < a1 + m2_space:
             return True
@@ -122,30 +165,78 @@ def crowded(kit, nets, spans, needs):
     return most
 
 
-def assign(kit, nets, terminals, spans, needs, fixed, obstacles=()):
+def starts(kit, net, terminals, count):
+    """First tracks to try for a net, best first. A net whose terminals all lie in one row may
+    take the tracks over that row, where its terminals grow least first; it takes them before the
+    channel when it joins only diffusion, and after the channel when it joins a gate. A net with
+    a P-row terminal fills the channel from the top, and the track beside the bias rail comes last,
+    since a signal there couples to VBN."""
     channel = kit.template.channel()
+    inside = list(range(channel[0], channel[-1] - count + 2))
+    sides = {t.side for t in terminals}
+    if "p" in sides:
+        inside.reverse()
 
-    # Give up at once where more nets overlap than the channel holds
-    most = crowded(kit, nets, spans, needs)
+    # Keep signals off the track beside the bias rail while another track is free
+    bias = kit.template["tracks.bias"]
+    inside.sort(key=lambda first: first - 1 == bias)
+    if len(sides) != 1:
+        return inside
+    tracks = row_tracks(kit, sides.pop())
+    over = []
+    for first in tracks[:len(tracks) - count + 1]:
+        grown = [landing(kit, t, first, count) for t in terminals]
+        if all(grown):
+            growth = sum((high - low) - (t.y1 - t.y0) for t, (low, high) in zip(terminals, grown))
+            over.append((growth, first))
+    over = [first for _, first in sorted(over)]
+    if all(t.kind == "sd" for t in terminals):
+        return over + inside
+    return inside + over
+
+
+def capacity(kit, nets, terminals, spans, needs):
+    """Stop at once where more nets overlap than the channel holds, than the channel and the tracks
+    over one row hold for the nets that may use them, or than the channel and both rows hold."""
+    channel = kit.template.channel()
+    rows = len(row_tracks(kit, "n")) + len(row_tracks(kit, "p"))
+    fixed = [n for n in nets if len({t.side for t in terminals[n]}) != 1]
+    most = crowded(kit, fixed, spans, needs)
     if most > len(channel):
-        raise ChannelError(f"the channel's {len(channel)} tracks cannot hold nets {', '.join(sorted(nets))}, "
+        raise ChannelError(f"the channel's {len(channel)} tracks cannot hold nets {', '.join(sorted(fixed))}, "
                            f"which need {most} tracks at one place")
+    for side in ("n", "p"):
+        held = fixed + [n for n in nets if {t.side for t in terminals[n]} == {side}]
+        most = crowded(kit, held, spans, needs)
+        if most > len(channel) + len(row_tracks(kit, side)):
+            raise ChannelError(f"the channel's {len(channel)} tracks and the {len(row_tracks(kit, side))} over the "
+                               f"{side.upper()} row cannot hold nets {', '.join(sorted(held))}, "
+                               f"which need {most} tracks at one place")
+    most = crowded(kit, nets, spans, needs)
+    if most > len(channel) + rows:
+        raise ChannelError(f"the channel's {len(channel)} tracks and the {rows} over the rows cannot hold nets "
+                           f"{', '.join(sorted(nets))}, which need {most} tracks at one place")
+
+
+def assign(kit, nets, terminals, spans, needs, fixed, obstacles=(), blocked=()):
+    channel = kit.template.channel()
+    capacity(kit, nets, terminals, spans, needs)
     order = sorted(nets, key=lambda n: (-needs[n], spans[n][0], n))
     tries = [0]
+    options = {net: starts(kit, net, terminals[net], needs[net]) for net in nets}
+    rows = any(row_of(kit, first) for found in options.values() for first in found)
 
     def search(index, assigned):
         if index == len(order):
             return dict(assigned)
         tries[0] += 1
         if tries[0] > SEARCH_LIMIT:
-            raise ChannelError(f"the channel search gave up after {SEARCH_LIMIT} tries on nets "
+            raise ChannelError(f"the track search gave up after {SEARCH_LIMIT} tries on nets "
                                f"{', '.join(sorted(nets))}")
         net = order[index]
         count = needs[net]
-        has_p = any(t.side == "p" for t in terminals[net])
-        starts = range(channel[0], channel[-1] - count + 2)
-        for first in (reversed(starts) if has_p else starts):
-            if clashes(kit, net, first, count, assigned, terminals, spans, obstacles):
+        for first in options[net]:
+            if clashes(kit, net, first, count, assigned, terminals, spans, obstacles, blocked):
                 continue
             assigned[net] = (first, count)
             found = search(index + 1, assigned)
@@ -156,7 +247,8 @@ def assign(kit, nets, terminals, spans, needs, fixed, obstacles=()):
 
     found = search(0, dict(fixed))
     if found is None:
-        raise ChannelError(f"the channel's {len(channel)} tracks cannot hold nets {', '.join(sorted(nets))}")
+        where = " and the tracks over the rows" if rows else ""
+        raise ChannelError(f"the channel's {len(channel)} tracks{where} cannot hold nets {', '.join(sorted(nets))}")
     return found
 
 
@@ -214,12 +306,12 @@ def strap(kit, terminals, routing):
     """Give the power heads that draw more than a feed step of the rail a Metal2 strap of their own
     over the P row, merged with the rail, on Via1 cuts above each head. The strap is part of the
     power pin, so that a feed from above lands on it; with the rail it must carry the largest head's
-    current. Returns nothing when no head needs one."""
+    current. Returns the strap, or None where no head needs one."""
     power = kit.template["nets.power"]
     feed = kit.template["rail_budget.feed_ma"]
     heavy = [t for t in terminals if t.side == "p" and t.current > feed]
     if not heavy:
-        return
+        return None
     half = kit.t("tracks.width") // 2
     y0 = kit.template.track_y(kit.template["tracks.channel_highest"]) + half + kit("M2.e")
     rail0, rail1 = kit.t("rail.VDD.y0"), kit.t("rail.VDD.y1")
@@ -239,6 +331,7 @@ def strap(kit, terminals, routing):
         routing.rects += cuts
     routing.rects.append(band)
     routing.segments[power] = [band]
+    return band
 
 
 # Gate pads
@@ -292,29 +385,66 @@ def single_pads(kit, placed, supplies, bias, least, keeps):
     return result
 
 
+def close_gaps(kit, routing):
+    """Fill the space between two Metal1 shapes of one net that face each other closer than M1.b,
+    such as the risers of one net from both rows beside each other in the channel."""
+    space = kit("M1.b")
+    drawn = [r for r in routing.rects if r.layer == "Metal1" and r.net]
+    fills = []
+    for i, a in enumerate(drawn):
+        for b in drawn[i + 1:]:
+            if a.net != b.net:
+                continue
+            x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+            y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+            dx, dy = max(0, x0 - x1), max(0, y0 - y1)
+            if (dx or dy) and math.hypot(dx, dy) < space:
+                fills.append(box("Metal1", min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), a.net))
+    routing.rects += fills
+
+
+def holder(risers, cut):
+    """The Metal1 of its own net that holds a via."""
+    for r in risers:
+        if r.net == cut.net and r.x0 <= cut.x0 and cut.x1 <= r.x1 and r.y0 <= cut.y0 and cut.y1 <= r.y1:
+            return r
+    raise BuildError(f"net {cut.net}: a Via1 at ({cut.x0 / 1000:g}, {cut.y0 / 1000:g}) um sits on no Metal1 of its net")
+
+
 def join_vias(kit, routing):
     """Bridge the risers of one net whose vias on a track come closer than V1.b, and keep only the
-    vias that V1.b allows; a riser without its own via then reaches the track through the bridge."""
+    vias that V1.b allows; a riser without its own via then reaches the track through the bridge.
+    The cuts kept in each bridged group must carry the current of every riser in it."""
     space = kit("V1.b")
+    rating = kit.current("Via1")
     risers = [r for r in routing.rects if r.layer == "Metal1" and r.net]
     rows = {}
     for r in routing.rects:
-        if r.layer == "Via1":
+        if r.layer == "Via1" and r.net:
             rows.setdefault((r.net, r.y0), []).append(r)
     dropped = set()
-    for vias in rows.values():
+    for (net, y), vias in rows.items():
         vias.sort(key=lambda r: (r.x0, r.x1))
         kept = vias[0]
+        groups = [[vias[0]]]
         for before, after in zip(vias, vias[1:]):
             if after.x0 - before.x1 < space:
-                a, b = (next(r for r in risers if r.net == v.net and r.x0 <= v.x0 and v.x1 <= r.x1
-                             and r.y0 <= v.y0 and v.y1 <= r.y1) for v in (before, after))
+                a, b = (holder(risers, v) for v in (before, after))
                 routing.rects.append(box("Metal1", min(a.x0, b.x0), max(a.y0, b.y0), max(a.x1, b.x1),
                                          min(a.y1, b.y1), after.net))
+                groups[-1].append(after)
+            else:
+                groups.append([after])
             if after.x0 - kept.x1 >= space:
                 kept = after
             else:
                 dropped.add(id(after))
+        for group in groups:
+            load = sum(routing.loads.get(id(v), 0.0) for v in group)
+            cuts = sum(id(v) not in dropped for v in group)
+            if cuts * rating < load - CURRENT_TOLERANCE:
+                raise ChannelError(f"net {net}: {len(group)} risers bridged at y {y / 1000:g} um keep "
+                                   f"{cuts} Via1 cuts, too few for their {load:.4g} mA")
     routing.rects = [r for r in routing.rects if id(r) not in dropped]
 
 
@@ -353,12 +483,14 @@ def draw(placed, cell, kit):
     # supplies and the bias rail
     signals = {}
     obstacles = []
+    blocked = []
     for net, terminals in by_net.items():
         if net in (ground, power):
             for t in terminals:
                 to_rail(kit, t, routing)
             if net == power:
-                strap(kit, terminals, routing)
+                band = strap(kit, terminals, routing)
+                blocked += [band] if band else []
             obstacles += terminals
         elif net == bias:
             # A P-row terminal reaches down across the channel to its via on the bias track
@@ -386,25 +518,39 @@ def draw(placed, cell, kit):
         if crossing:
             raise ChannelError(f"the plate of {p.net} lies under the tracks of {', '.join(crossing)}")
     obstacles += plates
-    # bias straps stand fixed on their track while the channel is searched
+    # bias straps stand fixed on their track while the tracks are searched
     fixed = {}
     if by_net.get(bias):
         fixed[bias] = (kit.template["tracks.bias"], 1)
         spans[bias] = span(kit, by_net[bias])
-    assigned = assign(kit, list(signals), {**signals, bias: by_net.get(bias, [])}, spans, needs, fixed, obstacles)
+    assigned = assign(kit, list(signals), {**signals, bias: by_net.get(bias, [])}, spans, needs, fixed,
+                      obstacles, blocked)
+    half = kit.t("tracks.width") // 2
     for net, terminals in signals.items():
         first, count = assigned[net]
         tracks = list(range(first, first + count))
         routing.tracks[net] = tracks
+        over_row = row_of(kit, first) is not None
         for t in terminals:
-            end = reach(kit, t, tracks[-1] if t.side == "n" else tracks[0])
-            routing.rects.append(riser(kit, t, end))
+            if over_row:
+                # Grow the terminal along its column to hold the vias of its own row's tracks,
+                # and away from the channel until it holds M1.d
+                low, high = landing(kit, t, first, count)
+                short = kit.least_length(t.x1 - t.x0) - (high - low)
+                if short > 0:
+                    low, high = (low - short, high) if t.side == "n" else (low, high + short)
+                routing.rects.append(box("Metal1", t.x0, low, t.x1, high, net))
+            else:
+                end = reach(kit, t, tracks[-1] if t.side == "n" else tracks[0])
+                routing.rects.append(riser(kit, t, end))
             for k in tracks:
-                routing.rects += via(kit, riser_x(t), kit.template.track_y(k), net)
+                cut = via(kit, riser_x(t), kit.template.track_y(k), net)
+                routing.loads[id(cut[0])] = t.current / count
+                routing.rects += cut
         x0, x1 = spans[net]
-        half = kit.t("tracks.width") // 2
         routing.segments[net] = [box("Metal2", x0, kit.template.track_y(k) - half,
                                      x1, kit.template.track_y(k) + half, net) for k in tracks]
         routing.rects += routing.segments[net]
+    close_gaps(kit, routing)
     join_vias(kit, routing)
     return routing

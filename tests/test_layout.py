@@ -299,7 +299,6 @@ def test_assign_stops_at_once_where_spans_need_more_tracks(rules, template):
     ("riser_too_wide.spice", "XM1: its current needs Metal1 wider"),
     ("rppd_narrow.spice", "XR1: w 0.5 carries less"),
     ("rppd_few_contacts.spice", "XR1: its heads hold 1 contacts"),
-    ("too_many_nets.spice", "cannot hold nets"),
     ("rppd_too_wide.spice", "XR1: l 2.0 with its heads is longer than the P row"),
     ("rppd_along_long.spice", "XR1: l 1.785 with its heads is longer than the P row"),
     ("rppd_along_no_vdd.spice", "XR1: an rppd 2.275 wide lies along the P row, and then one head and only one must be on VDD"),
@@ -308,7 +307,6 @@ def test_assign_stops_at_once_where_spans_need_more_tracks(rules, template):
                                   "one P-row terminal can take a plate"),
     ("nmos_on_vdd.spice", "XM1: a terminal on VDD in the N row, which reaches only the VSS rail"),
     ("pmos_on_vss.spice", "XM2: a terminal on VSS in the P row, which reaches only the VDD rail"),
-    ("single_too_many_nets.spice", "cannot hold nets A, B, C, P, Q, R, which need 10 tracks at one place in any of the"),
 ])
 def test_bad_cell_stops_the_build(case, message, rules, template):
     print("building", case)

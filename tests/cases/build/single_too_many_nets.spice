@@ -1,5 +1,5 @@
 * three single-ended NMOS in a ring of 1 mA nets, each net on three tracks, so that some device
-* has all three nets above it and needs nine of the six channel tracks in every placement
+* has all three nets above it: nine tracks at one place, which the channel and the N row hold together
 *@ current P 1m
 *@ current Q 1m
 *@ current R 1m

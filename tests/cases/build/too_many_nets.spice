@@ -1,4 +1,5 @@
-* four overlapping pairs of signal nets at 1 mA need more than the six channel tracks
+* four overlapping pairs of signal nets at 1 mA; Q and Q_N stay in the N row and may be joined over it,
+* but P reaches its track from both rows at one place, where one Via1 cut would carry 0.42 mA
 *@ current P 1m
 *@ current P_N 1m
 *@ current Q 1m

@@ -4,7 +4,7 @@ spandiff draws current-mode logic (CML) cells for the IHP SG13G2 process. You gi
 
 ![cml_buf_1](doc/img/cml_buf_1.png)
 
-The picture shows `cml_buf_1` as drawn by `make cells` and rendered by `make pictures`. The NMOS row holds the pair halves next to the axis and the tail in two 14-finger halves outside them. The two rppd loads sit in the NWell straight above the pair, and the channel between the rows carries the signal tracks on Metal2. `study/buf_layout.md` compares this layout with the first one, which put the pair halves at the sides.
+The picture shows `cml_buf_1` as drawn by `make cells` and rendered by `make pictures`. The NMOS row holds the pair halves next to the axis and the tail in two 14-finger halves outside them. The tail net runs on two Metal2 tracks over the N row, across the pair's sources and the tail halves' drains. Each pair finger has its source contacts in its lower half and its drain contacts in its upper half, so that the source and drain columns do not face each other, and each half's gate is contacted at its pad away from the axis. The two rppd loads sit in the NWell straight above the pair, and the channel between the rows carries Y, Y_N, A and A_N on Metal2. `study/buf_layout.md` compares this layout with the two before it and with the other options for the pair.
 
 ## Setting up
 
@@ -52,7 +52,9 @@ A `*@ current NET VALUE` line gives the largest DC current that a net carries. T
 
 A `*@ dead NET PORT` line names an inner net of a self-biased reference and the supply port that holds it in the reference's zero-current state. `make startup` holds those nets there and checks that the start-up circuit pulls the reference out (see Benches and characterisation).
 
-A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs about the axis, and a device that maps onto itself and shares a signal net with a pair (a tail) is split into two halves of equal fingers, one outside the pairs on each side. Where its fingers do not split evenly (one finger, or an odd number), it is centred between the pairs instead. Every other device is placed by its nets: each PMOS goes above the NMOS it shares most nets with, preferring a shared gate, and these stacks are ordered to keep the nets short. In a cell that mixes pairs with such devices, they are placed on both sides of the pairs. An order that would need more tracks at one place than the channel has is ranked below every order that does not, and the router gives up on such a placement at once. When a placement does not route, up to 40 others are tried (flips, then neighbour swaps) before the build stops. A gate is contacted at one pad only where the other pad's riser would clash with another net.
+A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs about the axis, and a device that maps onto itself and shares a signal net with a pair (a tail) is split into two halves of equal fingers, one outside the pairs on each side. Where its fingers do not split evenly (one finger, or an odd number), it is centred between the pairs instead. Every other device is placed by its nets: each PMOS goes above the NMOS it shares most nets with, preferring a shared gate, and these stacks are ordered to keep the nets short. In a cell that mixes pairs with such devices, they are placed on both sides of the pairs. An order that would need more tracks at one place than the channel has is ranked below every order that does not. When a placement does not route, up to 40 others are tried (flips, then neighbour swaps) before the build stops. The gate of a mirror pair is contacted at its pad away from the axis. Any other gate is contacted at one pad only where the other pad's riser would clash with another net.
+
+The router joins each signal net on Metal2 tracks. A net whose terminals all lie in one row may run on the tracks over that row (3 to 9 over the N row, 17 to 23 over the P row) wherever no Via1 of another net lies under them, crossing other nets' Metal1 columns. A net that joins only sources and drains takes its row's tracks before the channel, and a gate net takes them only when the channel is full. Its columns grow along their own x to reach the vias. A device whose source is joined over its row and whose drain is another signal net draws its source contacts in the half of each finger away from the channel and its drain contacts in the half next to it, when half the contacts carry the column's current. The other nets rise into the channel on Metal1 risers, and the track beside the bias rail is taken last. Where two risers of a net come closer than V1.b, one via is dropped and the kept one must carry the current of both. When the nets need more tracks at one place than the channel holds, or than the channel and the tracks over the rows hold, the build stops with one message that names the nets.
 
 A netlist that the template cannot hold stops the build with one message that names the file, the line and the instance, and nothing is written. Examples are in `tests/cases/netlist` and `tests/cases/build`.
 
@@ -64,12 +66,14 @@ A netlist that the template cannot hold stops the build with one message that na
 |---|---|
 | VSS rail, Metal1 and Metal2, with the substrate tie under it | 0.00 to 0.96 |
 | N device row (Activ) | 1.18 to 3.90 |
+| Metal2 tracks 3 to 9 over the N row | 1.37 to 4.09 |
 | N gate pads | 3.97 to 4.27 |
 | Bias rail VBN, Metal2 track 10 | 4.31 to 4.51 |
 | Channel, Metal2 tracks 11 to 16 | 4.73 to 7.03 |
 | NWell | 7.14 to 11.34 |
 | P gate pads | 7.14 to 7.44 |
 | P device row (Activ) | 7.51 to 10.18 |
+| Metal2 tracks 17 to 23 over the P row | 7.25 to 9.97 |
 | VDD rail, Metal1 and Metal2, with the well tie under it | 10.38 to 11.34 |
 
 The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is a whole number of 0.48 um sites, at most 125 sites (60.00 um, `frame.max_sites`) for one cell. Metal keeps half its wide-metal space from a side of the cell (0.11 um for Metal1, 0.12 um for Metal2). A placed block keeps two sites (0.96 um) between itself and any kit cell.
@@ -78,7 +82,7 @@ The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is
 
 | Cell | Ports | Size (um) | Status |
 |---|---|---|---|
-| cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 24.48 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass; the layout-loss budget is missed (`study/buf_layout.md`) |
+| cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 24.48 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass; the layout-loss and area budgets are met (`study/buf_layout.md`) |
 | cml_bias_1 | VBN VDD VSS | 54.72 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass |
 | cml_term_50 | A A_N VBN VDD VSS | 20.64 x 11.34 | drawn; drc, lvs, pex, lef, original and the term rows of the specification pass |
 
