@@ -93,7 +93,7 @@ First design review
        ``spandiff/route.py`` stop the build when the rppd, a head, a plate,
        its Via1 cuts or the strap is rated below the declared current.
      - Spec rows term_ohm and term_match at both corners (``benches/term.sp``),
-       the hand calculation of the line resistance in ``doc/datasheet.md``,
+       the calculation of the line resistance from the model values in ``doc/datasheet.md``,
        ``tests/test_layout.py`` for the heads, plates and strap, and the
        fault term_line_narrow.
    * - R7

@@ -200,13 +200,13 @@ def capacity(kit, nets, terminals, spans, needs):
     over one row hold for the nets that may use them, or than the channel and both rows hold."""
     channel = kit.template.channel()
     rows = len(row_tracks(kit, "n")) + len(row_tracks(kit, "p"))
-    fixed = [n for n in nets if len({t.side for t in terminals[n]}) != 1]
-    most = crowded(kit, fixed, spans, needs)
+    across = [n for n in nets if len({t.side for t in terminals[n]}) != 1]
+    most = crowded(kit, across, spans, needs)
     if most > len(channel):
-        raise ChannelError(f"the channel's {len(channel)} tracks cannot hold nets {', '.join(sorted(fixed))}, "
+        raise ChannelError(f"the channel's {len(channel)} tracks cannot hold nets {', '.join(sorted(across))}, "
                            f"which need {most} tracks at one place")
     for side in ("n", "p"):
-        held = fixed + [n for n in nets if {t.side for t in terminals[n]} == {side}]
+        held = across + [n for n in nets if {t.side for t in terminals[n]} == {side}]
         most = crowded(kit, held, spans, needs)
         if most > len(channel) + len(row_tracks(kit, side)):
             raise ChannelError(f"the channel's {len(channel)} tracks and the {len(row_tracks(kit, side))} over the "
@@ -398,8 +398,13 @@ def close_gaps(kit, routing):
             x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
             y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
             dx, dy = max(0, x0 - x1), max(0, y0 - y1)
-            if (dx or dy) and math.hypot(dx, dy) < space:
-                fills.append(box("Metal1", min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1), a.net))
+            if not (dx or dy) or math.hypot(dx, dy) >= space:
+                continue
+            # Give a fill between shapes that only meet at a corner's edge the width of a line
+            grow = kit("M1.a") // 2
+            left, right = (x1 - grow, x1 + grow) if x0 == x1 else (min(x0, x1), max(x0, x1))
+            bottom, top = (y1 - grow, y1 + grow) if y0 == y1 else (min(y0, y1), max(y0, y1))
+            fills.append(box("Metal1", left, bottom, right, top, a.net))
     routing.rects += fills
 
 

@@ -221,6 +221,18 @@ def test_close_gaps_fills_only_a_same_net_space_below_m1_b(gap, filled, rules, t
             assert (fills[0].x0, fills[0].x1, fills[0].y0, fills[0].y1) == (nm(0.3), nm(0.3) + across, nm(1.0), nm(2.0))
 
 
+def test_close_gaps_gives_a_corner_fill_the_width_of_a_line(rules, template):
+    kit = Kit(rules, template)
+    across = kit("M1.b") - kit.grid
+    routing = Routing(rects=[box("Metal1", 0, 0, nm(0.3), nm(1.0), "Y"),
+                             box("Metal1", nm(0.3) + across, nm(1.0), nm(0.6) + across, nm(2.0), "Y")])
+    close_gaps(kit, routing)
+    fill = routing.rects[2]
+    print("corner fill", fill)
+    assert (fill.x0, fill.x1) == (nm(0.3), nm(0.3) + across)
+    assert (fill.y0, fill.y1) == (nm(1.0) - kit("M1.a") // 2, nm(1.0) + kit("M1.a") // 2)
+
+
 def bridged(kit, loads, gap):
     """Two risers of Y with their vias gap apart on one track, loaded in order."""
     size = kit("V1.a")

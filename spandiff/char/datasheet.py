@@ -246,7 +246,7 @@ def render(corners, specs, results, run, layout, image=None):
     lines += [
         "## Second methods",
         "",
-        "Each kind of figure is compared with a hand calculation or with a second measurement of the "
+        "Each kind of figure is compared with a calculation from the model values or with a second measurement of the "
         "extracted cells. The same comparisons, except that of the wiring capacitance, run on the schematics "
         "and are not listed here. The characterisation fails when one of them fails.",
         "",

@@ -149,7 +149,7 @@ The toggle search keeps a bracket of one frequency at which both outputs reach 8
 | toggle rate | transients at the found rate and at 1.2 times it, measured from the written waveform: the output's frequency within 1 % of the input's, at least 79.8 % of the DC swing at the found rate and less than 80 % above it |
 | wiring capacitance of Y and Y_N | an ngspice AC run of the extracted capacitors alone, with 1 V on the net and every other net at ground (within 1 %, extracted netlist only) |
 | start-up time | each buffer's start-up measured again from the written waveform, from t = 0 to the first rising crossing of 90 % of its settled tail (within 0.5 ns or 0.5 %, whichever is larger) |
-| line resistance of cml_term_50 | a hand calculation from the kit's rppd model: the sheet resistance of the corner (260 Ohm/sq typical, 286 at wcs) over a width widened by 0.006 um twice (once in the subcircuit, once in the model card), plus 35e-6 Ohm m over the width at each head, each with its temperature coefficient from 27 C (within 0.5 %) |
+| line resistance of cml_term_50 | a calculation from the kit's rppd model: the sheet resistance of the corner (260 Ohm/sq typical, 286 at wcs) over a width widened by 0.006 um twice (once in the subcircuit, once in the model card), plus 35e-6 Ohm m over the width at each head, each with its temperature coefficient from 27 C (within 0.5 %) |
 | tail current in cml_row | in the schematic, which has no rail resistance, the near and the far buffer's tail taken as swing over load against the lone buffer's ground current (within 0.5 %) |
 
 The datasheet's Layout section gives the area of cml_buf_1 from its LEF, the wiring capacitance of Y and Y_N with its largest parts, and the extracted toggle rate and delay over the schematic ones at each corner, each against the plan's budget (area at most 300 um², at least 85 % of the toggle rate and at most 1.15 times the delay). A missed budget does not fail the characterisation; the run prints a `char: MISS` line for it at the end, and the budget stays on `signoff/pending`.

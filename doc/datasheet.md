@@ -87,7 +87,7 @@ The layout loss compares the extracted toggle rate and delay with the schematic 
 
 ## Second methods
 
-Each kind of figure is compared with a hand calculation or with a second measurement of the extracted cells. The same comparisons, except that of the wiring capacitance, run on the schematics and are not listed here. The characterisation fails when one of them fails.
+Each kind of figure is compared with a calculation from the model values or with a second measurement of the extracted cells. The same comparisons, except that of the wiring capacitance, run on the schematics and are not listed here. The characterisation fails when one of them fails.
 
 The wiring capacitance of a net is compared with an ngspice AC run of the extracted capacitors alone at 1 MHz, with 1 V on the net and every other net grounded. The capacitance is the imaginary part of the current over 2 pi f.
 

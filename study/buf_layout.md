@@ -72,7 +72,7 @@ With the tail in the channel, A took track 13, two tracks above VBN. With the ta
 
 ### What each option costs
 
-Neither the extraction nor the device model gives a resistance for the contacts or the silicided diffusion (the model card sets rsh to 0, and the extraction is of capacitance only), so the cost in series resistance was worked by hand and then simulated. A column's resistance is that of its contacts, 17 Ohm each (typical, SG13G2 Process Specification, 2.14, RCM1NSD), in parallel, plus the silicided stripe between two gates (0.38 um wide) that carries the current of the uncontacted length to the contacts. The Process Specification gives no sheet resistance for silicided Activ, so the stand-in is that of silicided GatPoly, 7.0 Ohm/sq (section 2.7, Rsil). A current injected evenly along a length L of a finger of length F, flowing along the stripe, adds (L/F)² x Rsh x L / (3 x 0.38 um). In a half of four fingers, the three source columns carry a quarter, a half and a quarter of the current, so the source sees 3/8 of a column's resistance, and the two drain columns 1/2 of it.
+Neither the extraction nor the device model gives a resistance for the contacts or the silicided diffusion (the model card sets rsh to 0, and the extraction is of capacitance only), so the cost in series resistance was computed from the figures below and then simulated. A column's resistance is that of its contacts, 17 Ohm each (typical, SG13G2 Process Specification, 2.14, RCM1NSD), in parallel, plus the silicided stripe between two gates (0.38 um wide) that carries the current of the uncontacted length to the contacts. The Process Specification gives no sheet resistance for silicided Activ, so the stand-in is that of silicided GatPoly, 7.0 Ohm/sq (section 2.7, Rsil). A current injected evenly along a length L of a finger of length F, flowing along the stripe, adds (L/F)² x Rsh x L / (3 x 0.38 um). In a half of four fingers, the three source columns carry a quarter, a half and a quarter of the current, so the source sees 3/8 of a column's resistance, and the two drain columns 1/2 of it.
 
 | Columns | Contacts a column | Uncontacted length (um) | Column (Ohm) | Source of a half (Ohm) | Drain of a half (Ohm) | Delay typ / slow with it (ps) | Toggle rate typ / slow with it (GHz) | Swing typ / slow with it (V) |
 |---|---|---|---|---|---|---|---|---|
