@@ -4,9 +4,10 @@ PYTHON := .venv/bin/python
 ENVIRONMENT := .venv/ready
 SIGNOFF ?= signoff
 CONFIG := signoff/spandiff.toml
-CELLS := cml_buf_1 cml_bias_1 cml_term_50
-ARRAYS := cml_buf_1_x2 cml_buf_1_x2m cml_bias_1_x2 cml_bias_1_x2m cml_term_50_x2 cml_term_50_x2m cml_row
+CELLS := cml_buf_1 cml_bias_1 cml_term_50 cml_to_cmos_1
+ARRAYS := cml_buf_1_x2 cml_buf_1_x2m cml_to_cmos_1_x2 cml_to_cmos_1_x2m cml_bias_1_x2 cml_bias_1_x2m cml_term_50_x2 cml_term_50_x2m cml_row
 NETLISTS := $(CELLS:%=cells/%.spice) $(ARRAYS:%=cells/%.spice)
+KIT_CELLS := sg13g2_buf_1
 JOBS ?= $(shell nproc)
 
 .PHONY: all cells views pictures check-rules unit extract char startup signoff test clean
@@ -44,10 +45,12 @@ check-rules: $(ENVIRONMENT)
 unit: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q tests
 
+# the library's cells, and the kit cells that the converter benches drive and load
 extract: cells
 	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
-# measure cml_buf_1, cml_bias_1, cml_term_50 and cml_row at both corners, schematic and extracted, into doc/datasheet.md
+# measure every bench of the characteriser's table at both corners, schematic and extracted, into doc/datasheet.md
 char: extract $(ENVIRONMENT)
 	$(PYTHON) -m spandiff.char --jobs $(JOBS)
 
@@ -63,6 +66,7 @@ test: $(ENVIRONMENT)
 	@status=0; \
 	$(MAKE) --no-print-directory cells || status=1; \
 	[ $$status -ne 0 ] || $(SIGNOFF) extract $(CONFIG) || status=1; \
+	[ $$status -ne 0 ] || $(SIGNOFF) extract $(CONFIG) $(KIT_CELLS) || status=1; \
 	[ $$status -ne 0 ] || $(PYTHON) -m spandiff.char --jobs $(JOBS) || status=1; \
 	$(MAKE) --no-print-directory startup || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \

@@ -22,6 +22,13 @@ XPM vbpm vdd vss cml_bias_1_x2m
 VTPM tpm 0 0
 XQPM a a_n qpm qpm_n vbpm vdd tpm cml_buf_1
 
+* The converter arrays, each slice in the other logic state from its neighbour
+VCTL ctl 0 dc 1
+BP p 0 v = v(vdd) - 0.19 + 0.19 * v(ctl)
+BPN p_n 0 v = v(vdd) - 0.19 - 0.19 * v(ctl)
+XC p p_n c1 p_n p c2 vbn vdd vss cml_to_cmos_1_x2
+XCM p p_n c3 p_n p c4 vbn vdd vss cml_to_cmos_1_x2m
+
 * Each line of the termination arrays at its rated 8 mA
 XT l1 l1_n l2 l2_n vbn vdd vss cml_term_50_x2
 XTM l3 l3_n l4 l4_n vbn vdd vss cml_term_50_x2m
@@ -67,5 +74,25 @@ echo line_ohm = $&o3
 echo line_ohm = $&o3n
 echo line_ohm = $&o4
 echo line_ohm = $&o4n
+
+* Each converter output's distance from the rail of its state, at both input states
+* (point 0: P low, so C1 and C3 low; point 1: P high)
+dc vctl -1 1 2
+let low = 100 * v(c1)[0] / v(vdd)[0]
+let high = 100 * (v(vdd)[1] - v(c1)[1]) / v(vdd)[1]
+echo rail_gap_pct = $&low
+echo rail_gap_pct = $&high
+let low = 100 * v(c2)[1] / v(vdd)[1]
+let high = 100 * (v(vdd)[0] - v(c2)[0]) / v(vdd)[0]
+echo rail_gap_pct = $&low
+echo rail_gap_pct = $&high
+let low = 100 * v(c3)[0] / v(vdd)[0]
+let high = 100 * (v(vdd)[1] - v(c3)[1]) / v(vdd)[1]
+echo rail_gap_pct = $&low
+echo rail_gap_pct = $&high
+let low = 100 * v(c4)[1] / v(vdd)[1]
+let high = 100 * (v(vdd)[0] - v(c4)[0]) / v(vdd)[0]
+echo rail_gap_pct = $&low
+echo rail_gap_pct = $&high
 .endc
 .end

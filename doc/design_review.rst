@@ -8,7 +8,7 @@ part is not built yet, the last column says so and names the row of
 ``signoff/pending`` that stays open until the part is built. Findings R1 to R11
 are those of the Design review of the first plan. Cases S1 to S4 were raised
 after it, D1 and D2 come from the Review of the placement and bias change, and
-T4 from the Review of the converters and the routing over the rows. Those
+T1 and T4 from the Review of the converters and the routing over the rows. Those
 tables add a status.
 
 First design review
@@ -115,9 +115,14 @@ First design review
        input at 1 GHz, a 46.0 % duty cycle against a 45 % floor before
        parasitics.
      - low, likely medium after extraction
-     - The edges are to be balanced in the schematic to a duty cycle of 48
-       to 52 % at both corners before layout.
-     - Spec row to_cmos_duty. Not built yet (``plan:cell:cml_to_cmos_1``).
+     - The edges were balanced in the schematic before layout. With the
+       output inverter's PMOS at 5.61 um (inv_4's is 4.48 um) and inv_2's
+       NMOS of 1.48 um, the duty cycle is 48.60 % typical and 50.88 % slow
+       (``study/to_cmos_op.md``, which gives the other sizings tried).
+     - Spec row to_cmos_duty, met after extraction at 48.19 % typical and
+       50.83 % slow (``make char`` on 2026-12-21, ``doc/datasheet.md``).
+       Fault to_cmos_duty_like_edges takes the duty cycle between like
+       edges, and the row must fail.
    * - R9
      - cml_buf_1 with 13 tail fingers and 3 for each pair half needs 28 sites
        (13.44 um) in one row, not 12 um.
@@ -200,19 +205,23 @@ Second review of the plan
      - ``tests/test_template.py`` for the keep-out. drc and lvs in
        ``signoff run`` on cml_buf_1, cml_bias_1 and cml_term_50 each beside
        itself and beside its mirror image, and on cml_row, with spec rows
-       array_tail and array_line on each slice. The converters are not
-       drawn yet (``plan:array:cml_row``).
+       array_tail and array_line on each slice. cml_to_cmos_1 is drawn
+       beside itself and beside its mirror image, with spec row
+       array_rail. It is not in cml_row yet, and cmos_to_cml_1 is not
+       drawn (``plan:array:cml_row``).
    * - S4
      - The CML benches defined the load of a cell but not its driver.
      - medium
      - Each CML input is to be driven through two extracted cml_buf_1
        stages, each loaded with the next stage plus 5 fF, and measured at
        the pins of the cell under test.
-     - fixed for cml_buf_1
+     - fixed for cml_buf_1 and cml_to_cmos_1
      - ``benches/buf.sp`` and ``benches/buf_toggle.sp`` drive the cell
        under test through two cml_buf_1 stages and load it with a third,
-       each output with 5 fF more. The converters' benches are not built
-       yet (``plan:cell:cml_to_cmos_1``, ``plan:cell:cmos_to_cml_1``).
+       each output with 5 fF more. ``benches/to_cmos.sp`` and
+       ``benches/to_cmos_toggle.sp`` drive cml_to_cmos_1 through two
+       cml_buf_1 stages in the same way. The bench of cmos_to_cml_1 is
+       not built yet (``plan:cell:cmos_to_cml_1``).
 
 Review of the placement and bias change
 ---------------------------------------
@@ -274,7 +283,7 @@ Review of the placement and bias change
 Review of the converters and the routing over the rows
 ------------------------------------------------------
 
-Findings T1 to T3 concern the converters and come with them.
+Findings T2 and T3 concern cmos_to_cml_1 and come with it.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +295,25 @@ Findings T1 to T3 concern the converters and come with them.
      - Fix or reason for none
      - Status
      - Covered by
+   * - T1
+     - cml_to_cmos_1 with inv_2 as its output inverter drives four
+       sg13g2_buf_1 inputs plus 5 fF with a rising edge of 139 ps against
+       buf_1's 123 ps at the typical corner, a slew ratio of 1.14 against
+       at most 1.0, before extraction. The mirror's output falls only to
+       the tail node, so the inverter's PMOS never gets full drive.
+     - high
+     - The inverter has a PMOS of 5.61 um in three fingers and inv_2's
+       NMOS of 1.48 um, wider than the plan's inv_4 PMOS so that the duty
+       cycle stays inside 48 to 52 % (R8). O falls to 0.227 V typical and
+       0.125 V slow. The tail carries 146.7 and 187.5 uA in the two output
+       states at the typical corner and 126.2 and 172.5 uA at the slow
+       one, in triode with A high at the slow corner (Vds 0.103 V against
+       a Vdsat of 0.167 V).
+     - fixed
+     - Spec row to_cmos_drive: 0.945 typical and 0.759 slow after
+       extraction, both at the falling edge (``make char`` on 2026-12-21,
+       ``doc/datasheet.md``). The study ``study/to_cmos_op.md`` gives the
+       tail current in each state and the sizings tried.
    * - T4
      - Joining the pair's sources over the N row does not reach the
        layout-loss budget. With the output-to-tail capacitance cut to the

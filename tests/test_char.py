@@ -262,13 +262,13 @@ def test_command_fails_on_a_bad_environment(tmp_path, capsys, change, message):
             del environment[key]
         else:
             environment[key] = value
-    assert toggle.main(environment) == 1
+    assert toggle.main(["buf_toggle"], environment) == 1
     assert message in capsys.readouterr().err
 
 
 def test_command_fails_without_the_header(tmp_path, capsys):
     (tmp_path / "cells.spice").write_text("* cells\n")
-    assert toggle.main(signoff_environment(tmp_path)) == 1
+    assert toggle.main(["buf_toggle"], signoff_environment(tmp_path)) == 1
     assert "no such file" in capsys.readouterr().err
 
 
@@ -289,7 +289,7 @@ def signoff_run(tmp_path, monkeypatch, cells):
         return dict(figures, amp_y=[share * 0.4], amp_y_n=[share * 0.4], dc_swing_y=[0.4], dc_swing_y_n=[0.4])
 
     monkeypatch.setattr(toggle, "run_deck", run)
-    return toggle.main(environment)
+    return toggle.main(["buf_toggle"], environment)
 
 
 def test_command_runs_on_both_cells_in_one_netlist(tmp_path, monkeypatch, capsys):
@@ -670,7 +670,12 @@ def fake_results():
     term = {"line_ohm": [47.962, 47.962], "worse_ohm": 47.962, "mismatch_pct": 0.0}
     row = {"load_ohm": 897.7, "lone_tail_ua": 397.5, "near_tail_ua": 390.2, "far_tail_ua": 384.1,
            "tail_drop_pct": 1.56, "far_tail_at_limit_ua": 452.2, "tail_drop_at_limit_pct": 1.70}
+    converter = {"delay_ps": 129.34, "delay_edge": "rise", "kit_delay_ps": 69.51, "duty_pct": 48.19,
+                 "supply_ua": 191.55, "kit_supply_ua": 18.97, "slew_ratio": 0.945, "slew_ratio_edge": "fall",
+                 "slew_ps": 93.4, "ref_slew_ps": 119.8, "toggle_ghz": 3.61, "probes": 7,
+                 "static_ua": [187.48, 146.74], "cin_ff": 13.49, "kit_cin_ff": 2.64}
     result = {"buf": summary(), "toggle_ghz": 5.4, "probes": 6, "bias": bias, "term": term, "row": row,
+              "to_cmos": converter,
               "checks": checks.supply_check(summary()) + checks.startup_check(bias, [136.2, 136.2, 140.3, 136.2]),
               "seconds": 1.0}
     return {kind: {"typ": result, "slow": result} for kind in ("schematic", "extracted")}
@@ -685,7 +690,8 @@ def fake_layout(shorted=()):
     empty = {net: {"net": net, "total_ff": 0.0, "split_ff": {}, "shorted": []} for net in char.OUTPUTS}
     return {"lef": "lef/cml_buf_1.lef", "area_um2": 468.1152, "width_um": 41.28, "height_um": 11.34,
             "wiring": {"schematic": empty, "extracted": wiring},
-            "budgets": checks.layout_budgets(468.1152, results, ["typ", "slow"])}
+            "budgets": checks.layout_budgets(468.1152, results, ["typ", "slow"]),
+            "kit": {"cml_to_cmos_1": 195.9552, "sg13g2_buf_1": 14.5152}}
 
 
 def render(built=None, layout=None):
@@ -696,7 +702,7 @@ def render(built=None, layout=None):
 
 def test_datasheet_lists_every_figure_and_the_run():
     text = render()
-    assert text.startswith("# cml_buf_1, cml_bias_1 and cml_term_50 datasheet\n")
+    assert text.startswith("# cml_buf_1, cml_to_cmos_1, cml_bias_1 and cml_term_50 datasheet\n")
     assert "made on D from the extracted netlists that `signoff extract` wrote on B," in text
     for label in ("Single-ended swing", "Tail current", "Delay, slower edge", "Toggle rate", "Supply current"):
         assert f"| {label} |" in text
@@ -720,26 +726,93 @@ def test_datasheet_gives_both_extraction_dates_when_they_differ():
     assert "wrote on A (cml_buf_1) and B (cml_bias_1)," in text
 
 
+def netlist_folders(tmp_path, extracted=None):
+    """Return a schematic and an extracted folder, each with a netlist named for every cell of the benches."""
+    folders = {}
+    for kind in ("schematic", "extracted"):
+        folder = tmp_path / kind
+        folder.mkdir(exist_ok=True)
+        for bench in char.BENCHES:
+            for cell in bench.cells:
+                source = extracted if kind == "extracted" and extracted and cell == "cml_buf_1" else None
+                (folder / f"{cell}.spice").write_text(Path(source).read_text() if source
+                                                      else (ROOT / "cells" / f"{cell}.spice").read_text()
+                                                      if (ROOT / "cells" / f"{cell}.spice").is_file() else "* cells\n")
+        folders[kind] = folder
+    return folders
+
+
+def lef_folder(tmp_path, buf_lef=None):
+    folder = tmp_path / "lef"
+    folder.mkdir(exist_ok=True)
+    for cell in ("cml_buf_1", "cml_to_cmos_1"):
+        source = buf_lef if cell == "cml_buf_1" and buf_lef else ROOT / "lef" / f"{cell}.lef"
+        (folder / f"{cell}.lef").write_text(Path(source).read_text())
+    return folder
+
+
 @pytest.mark.parametrize("arguments, message", [
-    (["--schematic", "absent.spice"], "absent.spice: no such file"),
-    (["--bias-schematic", "absent_bias.spice"], "absent_bias.spice: no such file"),
-    (["--bias-extracted", "absent_bias.spice"], "absent_bias.spice: no such file"),
+    (["--schematics", "absent"], "absent/cml_buf_1.spice: no such file"),
+    (["--extracted", "absent"], "absent/cml_buf_1.spice: no such file"),
     (["--jobs", "0"], "not a count of runs"),
     (["--limits", str(LIMITS_CASES / "no_corner.toml")], "no [[corner]]"),
-    (["--lef", "absent.lef"], "absent.lef: no such file"),
-    (["--lef", str(CASES / "no_size.lef")], "macro cml_buf_1 has no SIZE line"),
-    (["--lef", str(CASES / "size_300.lef")], "no subcircuit cml_buf_1"),
+    (["--lefs", "absent"], "absent/cml_buf_1.lef: no such file"),
 ])
 def test_command_line_fails_and_writes_nothing(tmp_path, capsys, monkeypatch, arguments, message):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    (tmp_path / "extracted.spice").write_text("* cells\n")
+    folders = netlist_folders(tmp_path)
     out = tmp_path / "datasheet.md"
-    status = char.main(["--extracted", str(tmp_path / "extracted.spice"),
-                        "--bias-extracted", str(tmp_path / "extracted.spice"), "--out", str(out),
+    status = char.main(["--schematics", str(folders["schematic"]), "--extracted", str(folders["extracted"]),
+                        "--lefs", str(lef_folder(tmp_path)), "--out", str(out),
                         "--runs", str(tmp_path / "runs"), *arguments])
     assert status == 1
     assert message in capsys.readouterr().out
     assert not out.exists() and not (tmp_path / "runs" / "results.json").exists()
+
+
+def kit_lef(pdk):
+    """Give a stand-in kit root the LEF macro of sg13g2_buf_1, with its size only."""
+    path = pdk.joinpath(*char.KIT_LEF)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("MACRO sg13g2_buf_1\n  SIZE 1.92 BY 3.78 ;\nEND sg13g2_buf_1\n")
+    return path
+
+
+def test_command_line_needs_the_kit_lef(tmp_path, pdk, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    folders = netlist_folders(tmp_path, extracted=CASES / "extracted_style.spice")
+    status = char.main(["--schematics", str(folders["schematic"]), "--extracted", str(folders["extracted"]),
+                        "--lefs", str(lef_folder(tmp_path)), "--out", str(tmp_path / "datasheet.md"),
+                        "--runs", str(tmp_path / "runs"), "--ngspice", str(FAKE)])
+    assert status == 1
+    assert "sg13g2_stdcell.lef: no such file" in capsys.readouterr().out
+
+
+def test_command_line_names_a_missing_kit_cell(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    folders = netlist_folders(tmp_path)
+    (folders["extracted"] / "sg13g2_buf_1.spice").unlink()
+    status = char.main(["--schematics", str(folders["schematic"]), "--extracted", str(folders["extracted"]),
+                        "--out", str(tmp_path / "datasheet.md"), "--runs", str(tmp_path / "runs")])
+    assert status == 1
+    assert f"{folders['extracted']}/sg13g2_buf_1.spice: no such file" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("lef, message", [
+    ("no_size.lef", "macro cml_buf_1 has no SIZE line"),
+    ("size_300.lef", "no subcircuit cml_buf_1"),
+])
+def test_command_line_fails_on_a_bad_lef(tmp_path, capsys, monkeypatch, lef, message):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "empty.spice").write_text("* cells\n")
+    folders = netlist_folders(tmp_path, extracted=tmp_path / "empty.spice")
+    out = tmp_path / "datasheet.md"
+    status = char.main(["--schematics", str(folders["schematic"]), "--extracted", str(folders["extracted"]),
+                        "--lefs", str(lef_folder(tmp_path, CASES / lef)), "--out", str(out),
+                        "--runs", str(tmp_path / "runs")])
+    assert status == 1
+    assert message in capsys.readouterr().out
+    assert not out.exists()
 
 
 def test_command_line_needs_the_kit(tmp_path, capsys, monkeypatch):
@@ -912,7 +985,18 @@ def compared_results(**change):
     buf.update(change.get("buf", {}))
     bias = bias_summary(tails=change.get("bias_tails", (411.95, 411.96, 411.95, 411.94)),
                         startups=change.get("startups", (136.224, 136.3, 136.224, 136.1)))
-    return {"extracted": {"typ": {"buf": buf, "toggle_ghz": change.get("toggle", 5.4194), "bias": bias}}}
+    converter = {"delay_rise_ps": 129.34, "delay_fall_ps": 110.03, "duty_pct": 48.191, "supply_ua": 191.55,
+                 "slew_ratio_rise": 0.73749, "slew_ratio_fall": 0.94479, "toggle_ghz": 3.6123}
+    converter.update(change.get("to_cmos", {}))
+    return {"extracted": {"typ": {"buf": buf, "toggle_ghz": change.get("toggle", 5.4194), "bias": bias,
+                                  "to_cmos": converter}}}
+
+
+@pytest.mark.parametrize("rise, fall", [(0.74749, 0.94479), (0.73749, 0.95479)])
+def test_converter_slew_ratio_disagreeing_at_either_edge(rise, fall):
+    results = compared_results(to_cmos={"slew_ratio_rise": rise, "slew_ratio_fall": fall})
+    misses = compare.compare(results, compare.read_values(CASES / "values_good.csv"))
+    assert len(misses) == 1 and misses[0].startswith("to_cmos_drive at typ: the ")
 
 
 def test_equal_runs_agree():
@@ -985,7 +1069,7 @@ def test_compare_command_passes_equal_runs(tmp_path, capsys):
     (tmp_path / "results.json").write_text(json.dumps({"results": compared_results()}))
     assert compare.main(["--results", str(tmp_path / "results.json"),
                          "--values", str(CASES / "values_good.csv")]) == 0
-    assert "PASS, 6 of 6 row and corner pairs agree" in capsys.readouterr().out
+    assert "PASS, 11 of 11 row and corner pairs agree" in capsys.readouterr().out
 
 
 def test_failed_run_removes_the_old_results(tmp_path, pdk, capsys, monkeypatch):
@@ -996,8 +1080,11 @@ def test_failed_run_removes_the_old_results(tmp_path, pdk, capsys, monkeypatch):
     runs.mkdir()
     (runs / "results.json").write_text("{}")
     out = tmp_path / "datasheet.md"
-    status = char.main(["--extracted", str(CASES / "extracted_style.spice"), "--bias-extracted", str(BIAS),
-                        "--out", str(out), "--runs", str(runs), "--ngspice", str(FAKE), "--jobs", "2"])
+    kit_lef(pdk)
+    folders = netlist_folders(tmp_path, extracted=CASES / "extracted_style.spice")
+    status = char.main(["--schematics", str(folders["schematic"]), "--extracted", str(folders["extracted"]),
+                        "--lefs", str(lef_folder(tmp_path)), "--out", str(out), "--runs", str(runs),
+                        "--ngspice", str(FAKE), "--jobs", "2"])
     assert status == 1
     assert "exited with 1" in capsys.readouterr().out
     assert not (runs / "results.json").exists() and not out.exists()

@@ -9,9 +9,10 @@ import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-from spandiff.char import checks, datasheet, measure, netcap, picture, term, toggle
+from spandiff.char import checks, datasheet, measure, netcap, picture, term, to_cmos, toggle
 from spandiff.char.spice import CharError, load_corners, ngspice_version, require, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,7 +23,9 @@ AC_DECK = Path(__file__).resolve().parent / "decks" / "buf_ac.sp"
 CELL = "cml_buf_1"
 BIAS_CELL = "cml_bias_1"
 OUTPUTS = ("Y", "Y_N")
-FIGURES = ("swing_v", "tail_ua", "supply_ua", "delay_ps", "toggle_ghz", "startup_ns", "wiring_ff", "line_ohm")
+FIGURES = ("swing_v", "tail_ua", "supply_ua", "delay_ps", "duty_pct", "slew_ratio", "toggle_ghz", "cin_ff",
+           "startup_ns", "wiring_ff", "line_ohm")
+KIT_LEF = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
 
 _print_lock = threading.Lock()
 
@@ -46,7 +49,7 @@ def load_specs(*paths):
 
 # One pair of netlists at one corner
 
-def characterise(kind, netlists, corner, base, pdk_root, ngspice):
+def characterise(kind, netlists, corner, base, pdk_root, ngspice, context=None):
     """Run the buf bench, the toggle search and their second methods; return the figures.
 
     netlists holds the cml_buf_1 netlist and the cml_bias_1 netlist, in that order.
@@ -112,7 +115,7 @@ def wiring_checks(where, netlist, corner, base, pdk_root, ngspice):
     return rows
 
 
-def characterise_bias(kind, netlists, corner, base, pdk_root, ngspice):
+def characterise_bias(kind, netlists, corner, base, pdk_root, ngspice, context=None):
     """Run the bias bench and measure each start-up time again from its waveform; return the figures."""
     start = time.monotonic()
     where = f"{kind} {corner['name']}"
@@ -126,20 +129,60 @@ def characterise_bias(kind, netlists, corner, base, pdk_root, ngspice):
     return {"bias": bias, "checks": checks.startup_check(bias, remeasured), "seconds": time.monotonic() - start}
 
 
-def merge(where, result, bias, termination, row):
-    """Add the bias, termination and row figures to a buf result and check the buffer's tail against
-    the bias bench's."""
-    rows = (result["checks"] + checks.bias_tail_check(result["buf"], bias["bias"]) + bias["checks"]
-            + termination["checks"] + row["checks"])
+# Benches, each with the cells whose netlists it includes, cell under test first. Where the
+# extracted netlist of the first cell holds some of the others flat, extracted names the rest.
+
+@dataclass(frozen=True)
+class Bench:
+    name: str
+    work: object
+    cells: tuple
+    extracted: tuple = None
+
+    def netlists(self, kind, folders):
+        """Return the netlist of each cell for one kind; kit cells are always their extracted layout."""
+        cells = self.extracted if kind == "extracted" and self.extracted else self.cells
+        return tuple(Path(folders["extracted" if cell in KIT_CELLS else kind]) / f"{cell}.spice" for cell in cells)
+
+
+KIT_CELLS = (to_cmos.KIT_CELL,)
+BENCHES = (
+    Bench("buf", characterise, (CELL, BIAS_CELL)),
+    Bench("bias", characterise_bias, (CELL, BIAS_CELL)),
+    Bench("term", term.characterise_term, (term.TERM_CELL,)),
+    Bench("row", term.characterise_row, (term.ROW_CELL, BIAS_CELL, CELL, term.TERM_CELL), (term.ROW_CELL, CELL)),
+    Bench("to_cmos", to_cmos.characterise, (to_cmos.CELL, CELL, BIAS_CELL, to_cmos.KIT_CELL)),
+)
+
+# Checks that read the figures of two benches
+CROSS_CHECKS = (
+    (("buf", "bias"), lambda result: checks.bias_tail_check(result["buf"], result["bias"])),
+)
+
+
+def merge(where, outputs, benches=BENCHES):
+    """Join the outputs of every bench at one corner into one result, with the checks that span two."""
+    result, rows, seconds = {}, [], {}
+    for bench in benches:
+        output = dict(outputs[bench.name])
+        rows += output.pop("checks")
+        seconds[bench.name] = output.pop("seconds")
+        for key, value in output.items():
+            if key in result:
+                raise CharError(f"{where}: bench {bench.name} gives {key} again")
+            result[key] = value
+    names = {bench.name for bench in benches}
+    for needed, check in CROSS_CHECKS:
+        if set(needed) <= names:
+            rows += check(result)
     rows.sort(key=lambda row: FIGURES.index(row["figure"]))
     failed = [row for row in rows if not row["passed"]]
     for row in failed:
         say(f"{where}: second method FAILED for {row['figure']}: {row['method']}, expected "
             f"{row['expected']:.4g}, measured {row['measured']:.4g}, {row['rule']}")
     say(f"{where}: {len(rows) - len(failed)} of {len(rows)} second methods passed, after "
-        f"{result['seconds']:.0f} s of buf runs and {bias['seconds']:.0f} s of bias runs")
-    return dict(result, bias=bias["bias"], term=termination["term"], row=row["row"], checks=rows,
-                bias_seconds=bias["seconds"])
+        + ", ".join(f"{value:.0f} s of {name} runs" for name, value in seconds.items()))
+    return dict(result, checks=rows, seconds=seconds)
 
 
 def layout_figures(lef, netlists):
@@ -147,6 +190,12 @@ def layout_figures(lef, netlists):
     area_um2, width, height = checks.lef_area(lef, CELL)
     wiring = {kind: {net: netcap.wiring(pair[0], CELL, net) for net in OUTPUTS} for kind, pair in netlists.items()}
     return {"lef": str(lef), "area_um2": area_um2, "width_um": width, "height_um": height, "wiring": wiring}
+
+
+def kit_areas(lef, kit_lef):
+    """Return the areas of cml_to_cmos_1 and of the kit's buf_1 from their LEF abstracts, in um2."""
+    return {to_cmos.CELL: checks.lef_area(lef, to_cmos.CELL)[0],
+            to_cmos.KIT_CELL: checks.lef_area(kit_lef, to_cmos.KIT_CELL)[0]}
 
 
 def report_budgets(budgets):
@@ -177,20 +226,14 @@ def toggle_picture(result, corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spandiff.char",
-                                     description=f"Characterise {CELL} fed by {BIAS_CELL}, {BIAS_CELL}, "
-                                                 f"{term.TERM_CELL} and {term.ROW_CELL} at every corner of the "
-                                                 f"limits file.")
+                                     description="Characterise every bench of the table at every corner of the "
+                                                 "limits file: " + ", ".join(bench.name for bench in BENCHES) + ".")
     parser.add_argument("--limits", default="signoff/spandiff.limits.toml")
     parser.add_argument("--config", default="signoff/spandiff.toml", help="for the project's own spec rows")
-    parser.add_argument("--schematic", default=f"cells/{CELL}.spice")
-    parser.add_argument("--extracted", default=f"build/extracted/{CELL}.spice")
-    parser.add_argument("--bias-schematic", default=f"cells/{BIAS_CELL}.spice")
-    parser.add_argument("--bias-extracted", default=f"build/extracted/{BIAS_CELL}.spice")
-    parser.add_argument("--term-schematic", default=f"cells/{term.TERM_CELL}.spice")
-    parser.add_argument("--term-extracted", default=f"build/extracted/{term.TERM_CELL}.spice")
-    parser.add_argument("--row-schematic", default=f"cells/{term.ROW_CELL}.spice")
-    parser.add_argument("--row-extracted", default=f"build/extracted/{term.ROW_CELL}.spice")
-    parser.add_argument("--lef", default=f"lef/{CELL}.lef", help=f"the committed LEF of {CELL}, for its area")
+    parser.add_argument("--schematics", default="cells", help="folder of the schematics, CELL.spice")
+    parser.add_argument("--extracted", default="build/extracted",
+                        help="folder of the netlists that signoff extract writes, kit cells too")
+    parser.add_argument("--lefs", default="lef", help="folder of the committed LEF, for the cell areas")
     parser.add_argument("--runs", default="build/char", help="folder for the run folders and results.json")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
@@ -204,71 +247,63 @@ def main(argv=None):
             raise CharError("PDK_ROOT is not set")
         if options.jobs < 1:
             raise CharError(f"--jobs {options.jobs} is not a count of runs")
-        netlists = {"schematic": (Path(options.schematic), Path(options.bias_schematic)),
-                    "extracted": (Path(options.extracted), Path(options.bias_extracted))}
-        terms = {"schematic": (Path(options.term_schematic),), "extracted": (Path(options.term_extracted),)}
-        rows = {"schematic": (Path(options.row_schematic), Path(options.bias_schematic), Path(options.schematic),
-                              Path(options.term_schematic)),
-                "extracted": (Path(options.row_extracted), Path(options.extracted))}
-        for group in (netlists, terms, rows):
-            for pair in group.values():
-                for path in pair:
+        folders = {"schematic": options.schematics, "extracted": options.extracted}
+        inputs = {bench.name: {kind: bench.netlists(kind, folders) for kind in folders} for bench in BENCHES}
+        for bench in inputs.values():
+            for paths in bench.values():
+                for path in paths:
                     if not path.is_file():
                         raise CharError(f"{path}: no such file")
         corners = load_corners(options.limits)
         specs = load_specs(options.limits, options.config)
         if "term_ohm" not in specs or not {"min", "max"} <= set(specs["term_ohm"]):
             raise CharError(f"{options.limits}: no term_ohm row with a min and a max")
-        centre = (specs["term_ohm"]["min"] + specs["term_ohm"]["max"]) / 2
+        context = {"say": say, "centre": (specs["term_ohm"]["min"] + specs["term_ohm"]["max"]) / 2}
         version = ngspice_version(options.ngspice)
         runs = Path(options.runs)
         (runs / "results.json").unlink(missing_ok=True)
         say(f"{version}, {len(corners)} corners, {options.jobs} runs at a time, run folders in {runs}")
-        layout = layout_figures(options.lef, netlists)
+        layout = layout_figures(Path(options.lefs) / f"{CELL}.lef", inputs["buf"])
         say(f"{CELL} area {layout['area_um2']:.2f} um2; wiring " + ", ".join(
             f"{net} {layout['wiring']['extracted'][net]['total_ff']:.3f} fF" for net in OUTPUTS) + " extracted")
+        kit = kit_areas(Path(options.lefs) / f"{to_cmos.CELL}.lef", Path(pdk_root).joinpath(*KIT_LEF))
 
-        # Buf runs first, extracted before schematic: those take longest
+        # Extracted before schematic: those take longest
         pairs = [(kind, corner) for kind in ("extracted", "schematic") for corner in corners]
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             futures = {}
-            for task, work, inputs in (("buf", characterise, netlists), ("bias", characterise_bias, netlists),
-                                       ("row", term.characterise_row, rows)):
+            for bench in BENCHES:
                 for kind, corner in pairs:
-                    futures[task, kind, corner["name"]] = pool.submit(
-                        work, kind, inputs[kind], corner, runs / kind / corner["name"], pdk_root,
-                        options.ngspice)
-            for kind, corner in pairs:
-                futures["term", kind, corner["name"]] = pool.submit(
-                    term.characterise_term, kind, terms[kind], corner, runs / kind / corner["name"], pdk_root,
-                    options.ngspice, centre)
+                    futures[bench.name, kind, corner["name"]] = pool.submit(
+                        bench.work, kind, inputs[bench.name][kind], corner, runs / kind / corner["name"],
+                        pdk_root, options.ngspice, context)
             finished, errors = {}, []
-            for (task, kind, name), future in futures.items():
+            for (name, kind, corner), future in futures.items():
                 try:
-                    finished[task, kind, name] = future.result()
+                    finished[name, kind, corner] = future.result()
                 except CharError as error:
-                    errors.append(f"{kind} {name}, {task} bench: {error}")
+                    errors.append(f"{kind} {corner}, {name} bench: {error}")
         if errors:
             raise CharError("; ".join(errors))
         results = {"schematic": {}, "extracted": {}}
         for kind, corner in pairs:
             name = corner["name"]
-            results[kind][name] = merge(f"{kind} {name}", finished["buf", kind, name],
-                                        finished["bias", kind, name], finished["term", kind, name],
-                                        finished["row", kind, name])
+            results[kind][name] = merge(f"{kind} {name}",
+                                        {bench.name: finished[bench.name, kind, name] for bench in BENCHES})
         layout["budgets"] = checks.layout_budgets(layout["area_um2"], results,
                                                   [corner["name"] for corner in corners])
+        layout["kit"] = kit
     except CharError as error:
         say(f"FAIL {error}")
         return 1
 
     seconds = time.monotonic() - start
+    built = {}
+    for bench in BENCHES:
+        for cell, path in zip(bench.extracted or bench.cells, inputs[bench.name]["extracted"]):
+            built.setdefault(cell, datasheet.stamp(path))
     run = {"command": "python -m spandiff.char" + "".join(" " + shlex.quote(a) for a in (argv or sys.argv[1:])),
-           "date": datasheet.now(),
-           "built": {cell: datasheet.stamp(path) for cell, path in
-                     zip((CELL, BIAS_CELL, term.TERM_CELL, term.ROW_CELL),
-                         netlists["extracted"] + terms["extracted"] + rows["extracted"][:1])},
-           "ngspice": version, "seconds": seconds, "jobs": options.jobs}
+           "date": datasheet.now(), "built": built, "ngspice": version, "seconds": seconds, "jobs": options.jobs}
     runs.mkdir(parents=True, exist_ok=True)
     (runs / "results.json").write_text(json.dumps({"run": run, "results": results, "layout": layout},
                                                   indent=1) + "\n")

@@ -15,6 +15,11 @@ ROWS = {
     "buf_tail": ("buf", "tail_low_ua", "tail_high_ua"),
     "buf_delay": ("buf", "delay_fall_ps", "delay_rise_ps"),
     "buf_toggle": (None, "toggle_ghz"),
+    "to_cmos_delay": ("to_cmos", "delay_rise_ps", "delay_fall_ps"),
+    "to_cmos_duty": ("to_cmos", "duty_pct"),
+    "to_cmos_supply": ("to_cmos", "supply_ua"),
+    "to_cmos_drive": ("to_cmos", "slew_ratio_rise", "slew_ratio_fall"),
+    "to_cmos_toggle": ("to_cmos", "toggle_ghz"),
     "bias_tail": ("bias", "tails_ua"),
     "bias_startup": ("bias", "startups_ns"),
 }

@@ -63,10 +63,11 @@ def term_check(term, width_m, length_m, corner):
             for line, measured in zip(("A", "A_N"), term["line_ohm"])]
 
 
-def characterise_term(kind, netlists, corner, base, pdk_root, ngspice, centre):
+def characterise_term(kind, netlists, corner, base, pdk_root, ngspice, context):
+    """context["centre"] is the middle of the term_ohm window, which picks the worse line."""
     start = time.monotonic()
     figures = run_deck(base / "term", TERM_DECK, corner, netlists, pdk_root, ngspice=ngspice)
-    term = summarise_term(figures, centre)
+    term = summarise_term(figures, context["centre"])
     width, length = line_resistors(netlists[0])
     return {"term": term, "checks": term_check(term, width, length, corner), "seconds": time.monotonic() - start}
 
@@ -81,7 +82,7 @@ def row_check(kind, row):
             for name in ("near", "far")]
 
 
-def characterise_row(kind, netlists, corner, base, pdk_root, ngspice):
+def characterise_row(kind, netlists, corner, base, pdk_root, ngspice, context=None):
     start = time.monotonic()
     figures = run_deck(base / "row", ROW_DECK, corner, netlists, pdk_root, ngspice=ngspice)
     require(figures, ROW_FIGURES, "row run")

@@ -15,7 +15,7 @@ Two commands cover normal work:
 | Command | What it does |
 |---|---|
 | `make cells` | draws every cell from `cells/NAME.spice` into `build/gds`, `build/lef` and `build/cdl` |
-| `make test` | builds every cell, runs `signoff extract`, characterises cml_buf_1 and cml_bias_1, checks the start-up of cml_bias_1, runs the unit tests and `signoff run signoff/spandiff.toml`, compares the characterisation with the values of that run, prints `signoff/pending`, and fails when sign-off or the comparison fails |
+| `make test` | builds every cell, runs `signoff extract`, characterises every cell with a bench, checks the start-up of cml_bias_1, runs the unit tests and `signoff run signoff/spandiff.toml`, compares the characterisation with the values of that run, prints `signoff/pending`, and fails when sign-off or the comparison fails |
 
 The Python side runs in the virtual environment `.venv`, with gdstk, numpy and pytest. The first run of `make cells`, `make test` or any other target that needs Python creates it with `python3 -m venv` and pip, and later runs use it as it is. When the install fails, `.venv` is removed. To rebuild the environment, delete `.venv`.
 
@@ -28,7 +28,7 @@ Other targets:
 | `make views` | copies the built LEF and CDL over the committed ones in `lef/` and `cdl/` |
 | `make pictures` | renders each built cell into `doc/img/NAME.png` with KLayout |
 | `make check-rules` | compares every entry of the rule table with the value that the kit's deck enforces |
-| `make char` | characterises cml_buf_1 and cml_bias_1 at both corners, schematic and extracted, into `doc/datasheet.md` |
+| `make char` | characterises cml_buf_1, cml_to_cmos_1, cml_bias_1, cml_term_50 and cml_row at both corners, schematic and extracted, into `doc/datasheet.md` |
 | `make startup` | checks that the start-up circuit of cml_bias_1 pulls the reference out of its zero-current state |
 | `make unit` | runs the unit tests alone |
 | `make signoff` | runs `signoff run` alone |
@@ -85,6 +85,7 @@ The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is
 | cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 24.48 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass; the layout-loss and area budgets are met (`study/buf_layout.md`) |
 | cml_bias_1 | VBN VDD VSS | 54.72 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass |
 | cml_term_50 | A A_N VBN VDD VSS | 20.64 x 11.34 | drawn; drc, lvs, pex, lef, original and the term rows of the specification pass |
+| cml_to_cmos_1 | A A_N Y VBN VDD VSS | 17.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic and the to_cmos rows of the specification pass; the stretch rows of 120 ps and 3.5 GHz are missed at the slow corner |
 
 The tail of `cml_buf_1` is 76.16/0.13 um in 28 fingers, the smallest size in steps of four fingers that keeps the tail current, the swing and a Vdsat of at most 0.17 V at both corners with 3 mV to spare (the Tail size table of `study/buf_op.md`). The areas, 277.60 um² and 620.52 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported in its run started on 2026-12-20 at 21:13 UTC, which also gave the check results in the table.
 
@@ -102,7 +103,13 @@ The picture shows `cml_term_50` as drawn by `make cells` and rendered by `make p
 
 A net whose declared current needs more Metal2 tracks than the channel holds gets such a plate when it has one terminal in the P row, and the build stops otherwise. A VDD head that draws more than the template's feed step (`rail_budget.feed_ma`) gets the strap. The build stops where the rppd, its heads, a plate, its Via1 cuts or the strap do not carry the declared current, with a message that names the instance or net.
 
-The other cells of the first release, their benches and Liberty are listed on `signoff/pending`.
+`cml_to_cmos_1` turns CML levels on A and A_N into a full-swing CMOS output Y that drives the kit's cells. An NMOS pair of 4/0.13 um works into a PMOS current mirror of 6/0.13 um, whose output O falls only to the tail node, and its tail is 14 of the buffer's 2.72/0.13 um fingers on VBN. An inverter with a PMOS of 5.61/0.13 um and an NMOS of 1.48/0.13 um (inv_2's) turns O into Y. The PMOS is a little wider than inv_4's 4.48 um, which balances the edges to a duty cycle of 48.6 % typical and 50.9 % slow in the schematic. The tail carries 146.7 and 187.5 uA in the two output states at the typical corner and 126.2 and 172.5 uA at the slow one, where it works in triode with A high. `study/to_cmos_op.md` gives the operating point and the sizing of the inverter at both corners.
+
+![cml_to_cmos_1](doc/img/cml_to_cmos_1.png)
+
+The picture shows `cml_to_cmos_1` as drawn by `make cells` and rendered by `make pictures`. No device has a mirror partner, since the mirror load is not symmetric, so the devices are placed by their nets: the inverter at the left, the mirror in the P row above the pair, and the 14-finger tail at the right of the N row. The tail joins the pair's sources over the N row.
+
+The last cell of the first release, cmos_to_cml_1, and the Liberty views are listed on `signoff/pending`.
 
 ## Arrays
 
@@ -111,34 +118,37 @@ An array shows that cells abut. It is a schematic in `cells/` whose X instances 
 | Array | Slices | Size (um) |
 |---|---|---|
 | cml_buf_1_x2, cml_buf_1_x2m | cml_buf_1 beside itself, and beside its mirror image | 48.96 x 11.34 |
+| cml_to_cmos_1_x2, cml_to_cmos_1_x2m | cml_to_cmos_1 beside itself, and beside its mirror image | 34.56 x 11.34 |
 | cml_bias_1_x2, cml_bias_1_x2m | cml_bias_1 beside itself, and beside its mirror image | 109.44 x 11.34 |
 | cml_term_50_x2, cml_term_50_x2m | cml_term_50 beside itself, and beside its mirror image | 41.28 x 11.34 |
 | cml_row | cml_bias_1, three cml_buf_1 and cml_term_50, fed from the bias end | 148.80 x 11.34 |
 
 ![cml_row](doc/img/cml_row.png)
 
-cml_row follows the template's feed budget: a row is fed at least every 1.6 mA of cells, with each buffer counted at the 460 uA limit of its tail, so one feed holds the bias cell and three buffers. The termination takes its line current from its own strap and draws none from the row. The row is extracted with wire resistance (`parasitics = "rc"`), and because its supplies are labelled on the bias cell only, the bench feeds it from that end.
+cml_row follows the template's feed budget: a row is fed at least every 1.6 mA of cells, with each buffer counted at the 460 uA limit of its tail, so one feed holds the bias cell and three buffers. The termination takes its line current from its own strap and draws none from the row. The row is extracted with wire resistance (`parasitics = "rc"`), and because its supplies are labelled on the bias cell only, the bench feeds it from that end. cml_to_cmos_1 is not in the row yet: the row's one feed already holds the bias cell and three buffers, and a second feed would need VDD labelled on two slices, which the extraction joins to the port at one label only.
 
 ## Benches and characterisation
 
-The specification's buffer, bias and termination rows are measured by four benches, which `signoff run` simulates on the netlists that `signoff extract` writes. In each, one cml_bias_1 feeds the VBN rail of every buffer. The buffer benches drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output.
+The specification's rows are measured by the benches below, which `signoff run` simulates on the netlists that `signoff extract` writes. In each, one cml_bias_1 feeds the VBN rail of every CML cell. The buffer benches drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output. The converter benches drive cml_to_cmos_1 in the same way and load it with inputs of the kit's sg13g2_buf_1 plus 5 fF. There every sg13g2_buf_1 is the netlist that `signoff extract signoff/spandiff.toml sg13g2_buf_1` writes from the kit's layout, so the kit cell carries its parasitics too.
 
 | Bench | Prints | Rows |
 |---|---|---|
 | `benches/buf.sp` | `swing_v` for Y and Y_N, `tail_ua` and `supply_ua` at both input states, `delay_ps` for the rising and the falling edge | buf_swing, buf_tail, buf_delay |
-| `buf_toggle` (`python3 -m spandiff.char.toggle`) | `toggle_ghz`, found by running `benches/buf_toggle.sp` once for each frequency it tries | buf_toggle, buf_toggle_typ |
+| `buf_toggle` (`python3 -m spandiff.char.toggle buf_toggle`) | `toggle_ghz`, found by running `benches/buf_toggle.sp` once for each frequency it tries | buf_toggle, buf_toggle_typ |
+| `benches/to_cmos.sp` | at 1 GHz, `delay_ps` for each edge and `duty_pct` of cml_to_cmos_1 into one sg13g2_buf_1 input plus 5 fF, its `supply_ua`, and `slew_ratio` for each edge, the 10-90 % slew of a second copy into four sg13g2_buf_1 inputs plus 5 fF over that of sg13g2_buf_1 driving the same load | to_cmos_delay, to_cmos_duty, to_cmos_supply, to_cmos_drive |
+| `to_cmos_toggle` (`python3 -m spandiff.char.toggle to_cmos_toggle`) | `toggle_ghz`, the highest frequency at which Y still crosses 10 % and 90 % of VDD, found by running `benches/to_cmos_toggle.sp` once for each frequency it tries | to_cmos_toggle, to_cmos_toggle_typ |
 | `benches/bias.sp` | `tail_ua` of each of four cml_buf_1 on one cml_bias_1, and `startup_ns`, the time from the start of a 100 ns VDD ramp to 90 % of each settled tail current | bias_tail, bias_startup |
 | `benches/term.sp` | `line_ohm` of each line of cml_term_50 at its rated 8 mA, and `mismatch_pct`, their difference over their mean | term_ohm, term_match |
-| `benches/arrays.sp` | `tail_ua` of each buffer in the buffer arrays and of a buffer fed by each bias array, and `line_ohm` of each line of the termination arrays | array_tail, array_line |
+| `benches/arrays.sp` | `tail_ua` of each buffer in the buffer arrays and of a buffer fed by each bias array, `rail_gap_pct` of each converter output in the converter arrays, its distance from the rail of its state in percent of VDD with its neighbour in the other state, and `line_ohm` of each line of the termination arrays | array_tail, array_rail, array_line |
 | `benches/row.sp` | `far_tail_ua`, the tail current of the buffer at the far end of cml_row, with the figures around it | row_far_tail |
 
-The rows array_tail, array_line and row_far_tail are the project's own, in `signoff/spandiff.toml`, with the windows of buf_tail and term_ohm. In the array and row benches a buffer's tail current is its static swing over the load resistance, which a lone buffer on a ground of its own and on the same VBN gives as its swing over its tail current.
+The rows array_tail, array_rail, array_line and row_far_tail are the project's own, in `signoff/spandiff.toml`, with the windows of buf_tail and term_ohm. In the array and row benches a buffer's tail current is its static swing over the load resistance, which a lone buffer on a ground of its own and on the same VBN gives as its swing over its tail current.
 
-The logic check of cml_buf_1 feeds VBN from cml_bias_1 too (the `fixture` of its entry in `signoff/spandiff.toml`).
+The logic checks of cml_buf_1 and cml_to_cmos_1 feed VBN from cml_bias_1 too (the `fixture` of its entry in `signoff/spandiff.toml`).
 
-The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. Each run toggles the input for 10 ns before it measures the last two periods. When the four tails start switching, VBN falls by 2.2 to 3.4 mV and recovers with a time constant of 23 to 29 ns (runs of 60 periods at 5 GHz, on the schematic at both corners and on the extracted chain at the typical corner, made while this bench was changed). The rate is therefore measured before VBN has fully recovered, which gives a rate a little below the settled one.
+The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. The converter's search works the same way with its own deck, bracket and aim (Y crossing 10 % and 90 % of VDD). Each search is an entry of the table in `spandiff/char/toggle.py`. Each run toggles the input for 10 ns before it measures the last two periods. When the four tails start switching, VBN falls by 2.2 to 3.4 mV and recovers with a time constant of 23 to 29 ns (runs of 60 periods at 5 GHz, on the schematic at both corners and on the extracted chain at the typical corner, made while this bench was changed). The rate is therefore measured before VBN has fully recovered, which gives a rate a little below the settled one.
 
-`make char` runs the buffer, bias, termination and row benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. Every buffer figure is taken with cml_bias_1 feeding VBN, schematic with schematic and extracted with extracted. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
+`make char` runs the buffer, bias, termination, row and converter benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. Every buffer figure is taken with cml_bias_1 feeding VBN, schematic with schematic and extracted with extracted. The characteriser takes each bench from one table in `spandiff/char/__main__.py`, which names the cells whose netlists the bench includes, so a new cell adds an entry. The converter's datasheet section sets it beside sg13g2_buf_1 at both corners, from the same runs: area, delay into one sg13g2_buf_1 input plus 5 fF, slew into four, supply current at 1 GHz and input capacitance. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
 
 | Figure | Second method |
 |---|---|
@@ -150,13 +160,17 @@ The toggle search keeps a bracket of one frequency at which both outputs reach 8
 | wiring capacitance of Y and Y_N | an ngspice AC run of the extracted capacitors alone, with 1 V on the net and every other net at ground (within 1 %, extracted netlist only) |
 | start-up time | each buffer's start-up measured again from the written waveform, from t = 0 to the first rising crossing of 90 % of its settled tail (within 0.5 ns or 0.5 %, whichever is larger) |
 | line resistance of cml_term_50 | a calculation from the kit's rppd model: the sheet resistance of the corner (260 Ohm/sq typical, 286 at wcs) over a width widened by 0.006 um twice (once in the subcircuit, once in the model card), plus 35e-6 Ohm m over the width at each head, each with its temperature coefficient from 27 C (within 0.5 %) |
+| delay, duty cycle and slew ratio of cml_to_cmos_1, and the delay of sg13g2_buf_1 beside it | each edge measured again from the written waveform (delays within 0.2 ps, the duty cycle within 0.05 points, each slew ratio within 1 %) |
+| supply current of cml_to_cmos_1 | the mean of the DC supply current in the two output states plus C V f of the capacitance on Y, from an AC run with Y held at the level of each state (within 10 %) |
+| input capacitance of cml_to_cmos_1 and sg13g2_buf_1 | the charge drawn along a 2 ns ramp over the swing against the mean of AC runs at 21 evenly spaced points of the swing (within 5 %) |
+| toggle rate of cml_to_cmos_1 | transients at the found rate and at 1.2 times it, measured from the written waveform: Y at least 89.8 % of the way to each rail at the found rate, and less than 90 % above it |
 | tail current in cml_row | in the schematic, which has no rail resistance, the near and the far buffer's tail taken as swing over load against the lone buffer's ground current (within 0.5 %) |
 
 The datasheet's Layout section gives the area of cml_buf_1 from its LEF, the wiring capacitance of Y and Y_N with its largest parts, and the extracted toggle rate and delay over the schematic ones at each corner, each against the plan's budget (area at most 300 um², at least 85 % of the toggle rate and at most 1.15 times the delay). A missed budget does not fail the characterisation; the run prints a `char: MISS` line for it at the end, and the budget stays on `signoff/pending`.
 
 The simulator starts cml_bias_1 without its start-up circuit as well: from the zero-current state, the reference's own off-state current starts it within 35 to 68 ns at both corners and at -40 C. `make startup` (`python -m spandiff.char.startup`) therefore judges the start-up where the dead state shows. At each corner it holds the nets that the cell's `*@ dead` lines name (nb at VSS and pg at VDD) with ideal sources and takes the current that those sources deliver. That current must be at least 1 % of the cell's supply current at its operating point, and that operating point must hold each dead net at least 10 % of VDD away from its dead level, so that the kick is compared with the working state. With the start-up circuit it is 62 % at the typical corner and 30 % at the slow one. Without it, only off-state current flows, and the check fails with "no start-up".
 
-After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay, toggle rate, bias tail current and start-up time at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed (`build/signoff/spandiff/spec/values.csv`).
+After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay, toggle rate, bias tail current and start-up time, and the converter's delay, duty cycle, supply current, slew ratio and toggle rate, at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed (`build/signoff/spandiff/spec/values.csv`).
 
 ## Views
 
@@ -183,6 +197,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | a bias strap moved onto the VSS rail | lvs |
 | the substrate tie left out of the frame | drc (LU.b) |
 | the buf bench's rising delay ending at the output's falling crossing | spec row buf_delay |
+| the to_cmos bench's duty cycle taken between like edges, from a rising half-supply crossing to the next rising one | spec row to_cmos_duty |
 | the characteriser reporting the faster edge as the slower one | `make unit` naming test_slower_edge_is_reported |
 | the start-up circuit removed from cml_bias_1 | `make startup`, which says "no start-up" |
 | the line on A of cml_term_50 drawn 6 um wide (7.2 mA in rppd) for its declared 8 mA | `make cells`, which stops at "XR1: w 6.0 carries less than its 8.0 mA" |
