@@ -778,6 +778,19 @@ def kit_lef(pdk):
     return path
 
 
+def test_command_line_needs_the_lef_of_a_cell_beside_the_kit(tmp_path, pdk, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    kit_lef(pdk)
+    folders = netlist_folders(tmp_path, extracted=CASES / "extracted_style.spice")
+    lefs = lef_folder(tmp_path)
+    (lefs / "cml_to_cmos_1.lef").unlink()
+    status = char.main(["--schematics", str(folders["schematic"]), "--extracted", str(folders["extracted"]),
+                        "--lefs", str(lefs), "--out", str(tmp_path / "datasheet.md"),
+                        "--runs", str(tmp_path / "runs"), "--ngspice", str(FAKE)])
+    assert status == 1
+    assert "cml_to_cmos_1.lef: no such file" in capsys.readouterr().out
+
+
 def test_command_line_needs_the_kit_lef(tmp_path, pdk, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(pdk))
     folders = netlist_folders(tmp_path, extracted=CASES / "extracted_style.spice")

@@ -146,6 +146,9 @@ class Bench:
 
 
 KIT_CELLS = (to_cmos.KIT_CELL,)
+
+# Cells that the datasheet sets beside a kit cell, with that cell: the areas of both come from their LEF
+BESIDE_KIT = {to_cmos.CELL: to_cmos.KIT_CELL}
 BENCHES = (
     Bench("buf", characterise, (CELL, BIAS_CELL)),
     Bench("bias", characterise_bias, (CELL, BIAS_CELL)),
@@ -192,10 +195,14 @@ def layout_figures(lef, netlists):
     return {"lef": str(lef), "area_um2": area_um2, "width_um": width, "height_um": height, "wiring": wiring}
 
 
-def kit_areas(lef, kit_lef):
-    """Return the areas of cml_to_cmos_1 and of the kit's buf_1 from their LEF abstracts, in um2."""
-    return {to_cmos.CELL: checks.lef_area(lef, to_cmos.CELL)[0],
-            to_cmos.KIT_CELL: checks.lef_area(kit_lef, to_cmos.KIT_CELL)[0]}
+def kit_areas(lefs, kit_lef):
+    """Return the area in um2 of each cell set beside a kit cell, from the LEF folder, and of that kit
+    cell, from the kit's LEF."""
+    areas = {}
+    for cell, kit in BESIDE_KIT.items():
+        areas[cell] = checks.lef_area(Path(lefs) / f"{cell}.lef", cell)[0]
+        areas[kit] = checks.lef_area(kit_lef, kit)[0]
+    return areas
 
 
 def report_budgets(budgets):
@@ -266,7 +273,7 @@ def main(argv=None):
         layout = layout_figures(Path(options.lefs) / f"{CELL}.lef", inputs["buf"])
         say(f"{CELL} area {layout['area_um2']:.2f} um2; wiring " + ", ".join(
             f"{net} {layout['wiring']['extracted'][net]['total_ff']:.3f} fF" for net in OUTPUTS) + " extracted")
-        kit = kit_areas(Path(options.lefs) / f"{to_cmos.CELL}.lef", Path(pdk_root).joinpath(*KIT_LEF))
+        kit = kit_areas(options.lefs, Path(pdk_root).joinpath(*KIT_LEF))
 
         # Extracted before schematic: those take longest
         pairs = [(kind, corner) for kind in ("extracted", "schematic") for corner in corners]

@@ -140,19 +140,21 @@ BUDGETS = {
 LARGEST = 3
 
 
-def kit_lines(corners, results, layout):
-    """Return the table that sets cml_to_cmos_1 beside sg13g2_buf_1, extracted, from the same runs."""
-    cell, kit = "cml_to_cmos_1", "sg13g2_buf_1"
+def kit_lines(corners, results, layout, cell, kit, section, rows):
+    """Return the table that sets a cell beside a kit cell, extracted, from the same runs.
+
+    Each row names the figure of the cell and that of the kit cell in one section of the results.
+    """
     header = ["Figure", "Unit"]
     for corner in corners:
         header += [f"{cell} {corner}", f"{kit} {corner}"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     area = layout["kit"]
     lines.append("| Area | um² | " + " | ".join(f"{area[cell]:.2f} | {area[kit]:.2f}" for _ in corners) + " |")
-    for label, unit, ours, theirs, digits in KIT_ROWS:
+    for label, unit, ours, theirs, digits in rows:
         cells = [label, unit]
         for corner in corners:
-            figures = results["extracted"][corner]["to_cmos"]
+            figures = results["extracted"][corner][section]
             cells += [f"{figures[ours]:.{digits}f}", f"{figures[theirs]:.{digits}f}"]
         lines.append("| " + " | ".join(cells) + " |")
     return lines
@@ -295,7 +297,7 @@ def render(corners, specs, results, run, layout, image=None):
         "come from the SIZE lines of the project's LEF and of the kit's.",
         "",
     ]
-    lines += kit_lines(corners, results, layout)
+    lines += kit_lines(corners, results, layout, "cml_to_cmos_1", "sg13g2_buf_1", "to_cmos", KIT_ROWS)
     lines += ["", "### cml_bias_1", ""]
     lines += table(corners, specs, results, BIAS_ROWS, bias_value)
     lines += [
