@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from spandiff.char.spice import CharError, figure_value, load_corners
-from spandiff.netlist import NetlistError, read_netlist
+from spandiff.netlist import MOS, NetlistError, parse_netlist, read_netlist
 
 KIT = "ihp-sg13g2"
 
@@ -57,6 +57,67 @@ def corner_include(corner):
 
 
 # Sense copy of a cell
+
+def instance(path, name):
+    """Return one instance of the cell in a netlist, by name."""
+    try:
+        cell = read_netlist(path)
+    except NetlistError as error:
+        raise StudyError(str(error))
+    found = next((item for item in cell.instances if item.name == name), None)
+    if found is None:
+        raise StudyError(f"{path}: {cell.name} has no instance {name}")
+    return found
+
+
+def microns(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
+
+
+def resize(text, path, name, w, l, ng):
+    """Return a copy of a cell's text in which the MOS instance name has the given w, l (um) and ng."""
+    try:
+        cell = parse_netlist(text, str(path))
+    except NetlistError as error:
+        raise StudyError(str(error))
+    instance = next((item for item in cell.instances if item.name == name), None)
+    if instance is None:
+        raise StudyError(f"{path}: {cell.name} has no instance {name}")
+    if instance.device not in MOS:
+        raise StudyError(f"{path}:{instance.line}: {name} is not a MOS device")
+
+    # Replace the sizes on the instance line
+    lines = text.splitlines()
+    tokens = lines[instance.line - 1].split()
+    values = {"w": f"{microns(w)}u", "l": f"{microns(l)}u", "ng": str(ng)}
+    for key, value in values.items():
+        places = [i for i, token in enumerate(tokens) if token.lower().startswith(key + "=")]
+        if len(places) != 1:
+            raise StudyError(f"{path}:{instance.line}: {name} does not give {key} on its first line")
+        tokens[places[0]] = f"{key}={value}"
+    lines[instance.line - 1] = " ".join(tokens)
+    copy = "\n".join(lines) + "\n"
+
+    # Read the copy back
+    try:
+        changed = next(item for item in parse_netlist(copy, str(path)).instances if item.name == name)
+    except NetlistError as error:
+        raise StudyError(f"{name} at w={microns(w)} l={microns(l)} ng={ng}: {error}")
+    if (changed.w, changed.l, changed.ng) != (round(w, 6), round(l, 6), ng):
+        raise StudyError(f"{path}: {name} reads back as w={changed.w:g} l={changed.l:g} ng={changed.ng}")
+    return copy
+
+
+def size_rows(cell):
+    """Return the rows of a sizes table: name, device, nets, w, l, ng and finger width of each instance."""
+    rows = []
+    for instance in cell.instances:
+        nets = " ".join(instance.pins.values())
+        mos = instance.device != "rppd"
+        rows.append([instance.name, instance.device, nets, f"{instance.w:g}", f"{instance.l:g}",
+                     str(instance.ng) if mos else "", f"{instance.finger_w:g}" if mos else ""])
+    return rows
+
 
 def sense_copy(path, instances):
     """Return a copy of a cell in which each named MOS instance has its source on a port of its own.

@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from spandiff.char.spice import ngspice_version  # noqa: E402
-from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
 from study.opstudy import StudyError, number  # noqa: E402
 
@@ -145,17 +144,6 @@ When T equals TR, XMNP and XMNQ see the same gate, drain and source voltages, an
 of XMNQ, which is that of XMNS, in the ratio of their widths. XMNT carries the current of XMNP, and the tail \
 of the buffer, four times as wide with the same finger width and length, carries four times as much."""
 
-def instance(path, name):
-    try:
-        cell = read_netlist(path)
-    except NetlistError as error:
-        raise StudyError(str(error))
-    found = next((item for item in cell.instances if item.name == name), None)
-    if found is None:
-        raise StudyError(f"{path}: {cell.name} has no instance {name}")
-    return found
-
-
 COPY_STEPS = (
     ("XMNS against XMN1 (mirror of nb)", "mirror_ua", "ref_ua"),
     ("XMNT against XMNS (XMNP against XMNQ)", "replica_ua", "mirror_ua"),
@@ -230,7 +218,7 @@ def write_report(path, corners, results, pair, windows, startup_max, misses, ver
     typical, slow = results[pair[0]], results[pair[1]]
     ratio = tail_ratio(typical, slow)
     temperatures = [next(c["temp"] for c in corners if c["name"] == name) for name in pair]
-    tail, replica = instance(BUFFER, "XM3"), instance(BIAS, "XMNT")
+    tail, replica = opstudy.instance(BUFFER, "XM3"), opstudy.instance(BIAS, "XMNT")
     design = DESIGN.format(replica=replica.ng, tail=tail.ng)
     lines = ["# cml_bias_1 operating-point study", "", design, "", replica_paragraph(typical, tail.l), "",
              ratio_paragraph(typical, slow, temperatures), ""]

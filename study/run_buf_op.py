@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from spandiff.char.spice import ngspice_version  # noqa: E402
-from spandiff.netlist import MOS, NetlistError, parse_netlist, read_netlist  # noqa: E402
+from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
-from study.opstudy import StudyError, corner_include  # noqa: E402, F401
+from study.opstudy import StudyError, corner_include, microns, resize, size_rows  # noqa: E402, F401
 
 DECK = ROOT / "study" / "buf_op.sp"
 CELL = ROOT / "cells" / "cml_buf_1.spice"
@@ -108,46 +108,9 @@ def gate_area(size):
     return tail_width(size) * size[0]
 
 
-def microns(value):
-    return f"{value:.6f}".rstrip("0").rstrip(".")
-
-
 def size_name(size):
     return f"{microns(tail_width(size))}/{microns(size[0])} in {size[1]} fingers"
 
-
-def resize(text, path, name, w, l, ng):
-    """Return a copy of a cell's text in which the MOS instance name has the given w, l (um) and ng."""
-    try:
-        cell = parse_netlist(text, str(path))
-    except NetlistError as error:
-        raise StudyError(str(error))
-    instance = next((item for item in cell.instances if item.name == name), None)
-    if instance is None:
-        raise StudyError(f"{path}: {cell.name} has no instance {name}")
-    if instance.device not in MOS:
-        raise StudyError(f"{path}:{instance.line}: {name} is not a MOS device")
-
-    # Replace the sizes on the instance line
-    lines = text.splitlines()
-    tokens = lines[instance.line - 1].split()
-    values = {"w": f"{microns(w)}u", "l": f"{microns(l)}u", "ng": str(ng)}
-    for key, value in values.items():
-        places = [i for i, token in enumerate(tokens) if token.lower().startswith(key + "=")]
-        if len(places) != 1:
-            raise StudyError(f"{path}:{instance.line}: {name} does not give {key} on its first line")
-        tokens[places[0]] = f"{key}={value}"
-    lines[instance.line - 1] = " ".join(tokens)
-    copy = "\n".join(lines) + "\n"
-
-    # Read the copy back
-    try:
-        changed = next(item for item in parse_netlist(copy, str(path)).instances if item.name == name)
-    except NetlistError as error:
-        raise StudyError(f"{name} at w={microns(w)} l={microns(l)} ng={ng}: {error}")
-    if (changed.w, changed.l, changed.ng) != (round(w, 6), round(l, 6), ng):
-        raise StudyError(f"{path}: {name} reads back as w={changed.w:g} l={changed.l:g} ng={changed.ng}")
-    return copy
 
 
 def size_copies(size, cell=CELL, bias=BIAS):
@@ -311,16 +274,6 @@ deck. The buffer is a copy with XM3 at that size, and the bias cell is the sense
 of the tail fingers, of the same finger width and length. Both copies are written into the run folder. The \
 table gives the figures of XDUT, and its last column names the rule targets that a size misses at each \
 corner, in XDUT or XCROSS. The greatest tail Vdsat of a size is taken over both corners and both copies."""
-
-
-def size_rows(cell):
-    rows = []
-    for instance in cell.instances:
-        nets = " ".join(instance.pins.values())
-        mos = instance.device != "rppd"
-        rows.append([instance.name, instance.device, nets, f"{instance.w:g}", f"{instance.l:g}",
-                     str(instance.ng) if mos else "", f"{instance.finger_w:g}" if mos else ""])
-    return rows
 
 
 def drawn_tail():

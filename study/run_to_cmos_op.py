@@ -22,7 +22,7 @@ from spandiff.char.spice import FIGURE, load_corners, ngspice_version, parse_fig
 from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
 from study.opstudy import StudyError  # noqa: E402
-from study.run_buf_op import microns, resize, size_rows  # noqa: E402
+from study.opstudy import microns, resize, size_rows  # noqa: E402
 
 DECK = ROOT / "study" / "to_cmos_op.sp"
 BENCH = ROOT / "benches" / "to_cmos.sp"
@@ -109,20 +109,9 @@ def load_limits(path=None):
     return corners, rows
 
 
-def instance(path, name):
-    try:
-        cell = read_netlist(path)
-    except NetlistError as error:
-        raise StudyError(str(error))
-    found = next((item for item in cell.instances if item.name == name), None)
-    if found is None:
-        raise StudyError(f"{path}: {cell.name} has no instance {name}")
-    return found
-
-
 def tail_fingers():
     """Return the tail fingers of the converter and of the buffer, which must share finger width and length."""
-    converter, buffer = instance(CELL, "XM3"), instance(BUFFER, "XM3")
+    converter, buffer = opstudy.instance(CELL, "XM3"), opstudy.instance(BUFFER, "XM3")
     if (converter.finger_w, converter.l) != (buffer.finger_w, buffer.l):
         raise StudyError(f"the tail fingers of {CELL.name} ({converter.finger_w:g}/{converter.l:g}) and "
                          f"{BUFFER.name} ({buffer.finger_w:g}/{buffer.l:g}) differ, so fingers do not scale")
@@ -132,7 +121,7 @@ def tail_fingers():
 # Output inverter copies
 
 def drawn_inverter():
-    pmos, nmos = instance(CELL, "XM6"), instance(CELL, "XM7")
+    pmos, nmos = opstudy.instance(CELL, "XM6"), opstudy.instance(CELL, "XM7")
     return (pmos.w, pmos.ng, nmos.w)
 
 
@@ -146,7 +135,7 @@ def inverter_folder(inverter):
 
 def inverter_copy(inverter):
     """Return the text of the converter with XM6 and XM7 at the given sizes, at their drawn lengths."""
-    pmos, nmos = instance(CELL, "XM6"), instance(CELL, "XM7")
+    pmos, nmos = opstudy.instance(CELL, "XM6"), opstudy.instance(CELL, "XM7")
     text = resize(CELL.read_text(), CELL, "XM6", inverter[0], pmos.l, inverter[1])
     return resize(text, CELL, "XM7", inverter[2], nmos.l, nmos.ng)
 
@@ -636,7 +625,7 @@ def sizing_section(sizing, names, drawn):
     else:
         verdict = f"No row keeps the duty cycle within {window} at every corner."
 
-    fingers = instance(CELL, "XM7").ng
+    fingers = opstudy.instance(CELL, "XM7").ng
     lines = ["## Output inverter sizing", "",
              f"The edges of the converter are to be balanced to a duty cycle of {window} at both corners before "
              "layout (Design review findings, First design review, R8, and Review of the converters and the "
