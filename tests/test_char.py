@@ -245,6 +245,17 @@ def signoff_environment(tmp_path):
             "SIGNOFF_DIR": str(tmp_path), "PDK_ROOT": str(tmp_path / "pdk")}
 
 
+def signoff_files(tmp_path, cells):
+    """Write the kit's .spiceinit, the header and the netlist of the cells where signoff_environment
+    points, and return that environment."""
+    spiceinit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit.parent.mkdir(parents=True)
+    spiceinit.write_text("* empty\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("".join(cell.read_text() for cell in cells))
+    return signoff_environment(tmp_path)
+
+
 def test_corner_from_signoff(tmp_path):
     corner = toggle.corner_from_environment(signoff_environment(tmp_path))
     assert corner["process"] == "tt" and corner["vdd"] == 1.2 and corner["header"].endswith("header.spice")
@@ -274,12 +285,7 @@ def test_command_fails_without_the_header(tmp_path, capsys):
 
 def signoff_run(tmp_path, monkeypatch, cells):
     """Run the command on fake ngspice runs whose amplitude falls with frequency past 5.4 GHz."""
-    environment = signoff_environment(tmp_path)
-    spiceinit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("* empty\n")
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("".join(cell.read_text() for cell in cells))
+    environment = signoff_files(tmp_path, cells)
     monkeypatch.setenv("FAKE_OUTPUT", str(CASES / "toggle_y_worse.out"))
     monkeypatch.setenv("FAKE_STATUS", "0")
 

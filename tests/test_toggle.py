@@ -9,6 +9,8 @@ import pytest
 from spandiff.char import spice, toggle
 from spandiff.char.spice import CharError, parse_figures, run_deck
 
+from tests.test_char import signoff_environment, signoff_files
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "toggle"
 FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
@@ -230,13 +232,6 @@ def test_waveform_needs_a_positive_supply(tmp_path):
 
 # Command for signoff
 
-def signoff_environment(tmp_path):
-    return {"SIGNOFF_CORNER": "typ", "SIGNOFF_PROCESS": "tt", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ",
-            "SIGNOFF_HBT": "typ", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
-            "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-            "SIGNOFF_DIR": str(tmp_path), "PDK_ROOT": str(tmp_path / "pdk")}
-
-
 @pytest.mark.parametrize("argv, said", [
     (["nokit_toggle"], "bench 'nokit_toggle' is unknown"),
     ([], "name one bench"),
@@ -257,12 +252,7 @@ def test_command_names_its_bench_in_a_failure(tmp_path, capsys):
 
 def signoff_run(tmp_path, monkeypatch, name, cells, root):
     """Run the command on fake ngspice runs whose share falls through the bench's threshold at root."""
-    environment = signoff_environment(tmp_path)
-    spiceinit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    spiceinit.parent.mkdir(parents=True)
-    spiceinit.write_text("* empty\n")
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("".join(cell.read_text() for cell in cells))
+    environment = signoff_files(tmp_path, cells)
     monkeypatch.setenv("FAKE_OUTPUT", str(CASES / "rails_low_worse.out"))
     monkeypatch.setenv("FAKE_STATUS", "0")
 
