@@ -4,8 +4,8 @@ PYTHON := .venv/bin/python
 ENVIRONMENT := .venv/ready
 SIGNOFF ?= signoff
 CONFIG := signoff/spandiff.toml
-CELLS := cml_buf_1 cml_bias_1 cml_term_50 cml_to_cmos_1
-ARRAYS := cml_buf_1_x2 cml_buf_1_x2m cml_to_cmos_1_x2 cml_to_cmos_1_x2m cml_bias_1_x2 cml_bias_1_x2m cml_term_50_x2 cml_term_50_x2m cml_row
+CELLS := cml_buf_1 cml_bias_1 cml_term_50 cml_to_cmos_1 cmos_to_cml_1
+ARRAYS := cml_buf_1_x2 cml_buf_1_x2m cml_to_cmos_1_x2 cml_to_cmos_1_x2m cmos_to_cml_1_x2 cmos_to_cml_1_x2m cml_bias_1_x2 cml_bias_1_x2m cml_term_50_x2 cml_term_50_x2m cml_row cml_converter_row
 NETLISTS := $(CELLS:%=cells/%.spice) $(ARRAYS:%=cells/%.spice)
 KIT_CELLS := sg13g2_buf_1
 JOBS ?= $(shell nproc)
@@ -34,7 +34,7 @@ views: cells
 # pictures of the drawn cells for the documents
 pictures: cells
 	mkdir -p doc/img
-	for cell in $(CELLS) cml_row; do \
+	for cell in $(CELLS) cml_row cml_converter_row; do \
 	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png -r scripts/picture.py || exit 1; \
 	done
 

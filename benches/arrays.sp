@@ -29,6 +29,12 @@ BPN p_n 0 v = v(vdd) - 0.19 - 0.19 * v(ctl)
 XC p p_n c1 p_n p c2 vbn vdd vss cml_to_cmos_1_x2
 XCM p p_n c3 p_n p c4 vbn vdd vss cml_to_cmos_1_x2m
 
+* The CMOS-to-CML arrays, each slice in the other logic state from its neighbour
+BD d 0 v = v(vdd) * (1 + v(ctl)) / 2
+BDN d_n 0 v = v(vdd) * (1 - v(ctl)) / 2
+XK d k1 k1_n d_n k2 k2_n vbn vdd vss cmos_to_cml_1_x2
+XKM d k3 k3_n d_n k4 k4_n vbn vdd vss cmos_to_cml_1_x2m
+
 * Each line of the termination arrays at its rated 8 mA
 XT l1 l1_n l2 l2_n vbn vdd vss cml_term_50_x2
 XTM l3 l3_n l4 l4_n vbn vdd vss cml_term_50_x2m
@@ -94,5 +100,23 @@ let low = 100 * v(c4)[1] / v(vdd)[1]
 let high = 100 * (v(vdd)[0] - v(c4)[0]) / v(vdd)[0]
 echo rail_gap_pct = $&low
 echo rail_gap_pct = $&high
+
+* Each output's swing in the CMOS-to-CML arrays, from its levels at both input states
+let sw = abs(v(k1)[1] - v(k1)[0])
+echo to_cml_swing_v = $&sw
+let sw = abs(v(k1_n)[1] - v(k1_n)[0])
+echo to_cml_swing_v = $&sw
+let sw = abs(v(k2)[1] - v(k2)[0])
+echo to_cml_swing_v = $&sw
+let sw = abs(v(k2_n)[1] - v(k2_n)[0])
+echo to_cml_swing_v = $&sw
+let sw = abs(v(k3)[1] - v(k3)[0])
+echo to_cml_swing_v = $&sw
+let sw = abs(v(k3_n)[1] - v(k3_n)[0])
+echo to_cml_swing_v = $&sw
+let sw = abs(v(k4)[1] - v(k4)[0])
+echo to_cml_swing_v = $&sw
+let sw = abs(v(k4_n)[1] - v(k4_n)[0])
+echo to_cml_swing_v = $&sw
 .endc
 .end

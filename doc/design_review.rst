@@ -8,8 +8,8 @@ part is not built yet, the last column says so and names the row of
 ``signoff/pending`` that stays open until the part is built. Findings R1 to R11
 are those of the Design review of the first plan. Cases S1 to S4 were raised
 after it, D1 and D2 come from the Review of the placement and bias change, and
-T1 and T4 from the Review of the converters and the routing over the rows. Those
-tables add a status.
+T1 to T4 from the Review of the converters and the routing over the rows.
+Those tables add a status.
 
 First design review
 -------------------
@@ -34,8 +34,8 @@ First design review
        the slow corner, and the swing is 0.359 V typical and 0.369 V slow.
      - Spec rows buf_swing and bias_tail, met at both corners with
        cml_bias_1 feeding the extracted buffer (swing 0.355 V typical and
-       0.364 V slow, ``doc/datasheet.md``). to_cml_swing is pending
-       (``plan:cell:cmos_to_cml_1``).
+       0.364 V slow, ``doc/datasheet.md``). to_cml_swing is met by the
+       extracted cmos_to_cml_1 at both corners (``doc/datasheet.md``).
    * - R2
      - With body effect the pair leaves the 40/0.3 tail at its knee at the
        slow corner, and the mirror loses 14 % (344 to 365 uA against a
@@ -55,11 +55,15 @@ First design review
        tail current falls to 138 uA and the output common mode jumps about
        150 mV at each edge.
      - medium
-     - The pair inputs are to be level-shifted to cross above 0.85 V at the
-       slow corner, and a spec row bounds the least tail current during an
-       edge.
-     - Spec row to_cml_tail_dip. Not built yet
-       (``plan:cell:cmos_to_cml_1``).
+     - The pre-stage of cmos_to_cml_1 is the level shift (T3). Its outputs
+       P and P_N drive the output stage and cross at 1.042 and 1.087 V
+       typical and 0.919 and 0.972 V slow, and the output stage's tail
+       keeps at least 0.923 of its settled current during an edge in the
+       schematic (``study/to_cml_op.md``).
+     - Spec row to_cml_tail_dip, met at both corners after extraction
+       (``doc/datasheet.md``), and the crossing target of
+       ``study/run_to_cml_op.py``, which fails below 0.85 V at the slow
+       corner.
    * - R4
      - Lowering M2.b moved no shape, and a lookup of M2_b missed the deck key
        Mn_b. Contacts spread evenly in a column stayed 0.18 um apart with
@@ -138,9 +142,12 @@ First design review
        at the slow corner against a 130 ps limit.
      - medium
      - The row to_cml_delay is at most 250 ps at both corners and 170 ps at the
-       typical corner. 130 ps remains as a stretch row.
-     - Spec rows to_cml_delay and to_cml_delay_typ. Not built yet
-       (``plan:cell:cmos_to_cml_1``).
+       typical corner. 130 ps remains as a stretch row. The drawn
+       cmos_to_cml_1 takes A straight into its pre-stage (T3) and has no
+       inverter in its path.
+     - Spec rows to_cml_delay and to_cml_delay_typ, met at both corners
+       after extraction, and the 130 ps stretch row with them
+       (``doc/datasheet.md``).
    * - R11
      - cml_term_50 carried the VBN rail without a VBN port, and its LEF,
        schematic and Verilog could not agree.
@@ -205,23 +212,27 @@ Second review of the plan
      - ``tests/test_template.py`` for the keep-out. drc and lvs in
        ``signoff run`` on cml_buf_1, cml_bias_1 and cml_term_50 each beside
        itself and beside its mirror image, and on cml_row, with spec rows
-       array_tail and array_line on each slice. cml_to_cmos_1 is drawn
-       beside itself and beside its mirror image, with spec row
-       array_rail. It is not in cml_row yet, and cmos_to_cml_1 is not
-       drawn (``plan:array:cml_row``).
+       array_tail and array_line on each slice. cml_to_cmos_1 and
+       cmos_to_cml_1 are drawn beside themselves and beside their mirror
+       images, with spec rows array_rail and array_to_cml_swing, and
+       cml_converter_row holds both converters with the bias cell and a
+       buffer. No one row holds every cell, since together they draw more
+       than one feed step (``plan:array:cml_row``).
    * - S4
      - The CML benches defined the load of a cell but not its driver.
      - medium
      - Each CML input is to be driven through two extracted cml_buf_1
        stages, each loaded with the next stage plus 5 fF, and measured at
        the pins of the cell under test.
-     - fixed for cml_buf_1 and cml_to_cmos_1
+     - fixed
      - ``benches/buf.sp`` and ``benches/buf_toggle.sp`` drive the cell
        under test through two cml_buf_1 stages and load it with a third,
        each output with 5 fF more. ``benches/to_cmos.sp`` and
        ``benches/to_cmos_toggle.sp`` drive cml_to_cmos_1 through two
-       cml_buf_1 stages in the same way. The bench of cmos_to_cml_1 is
-       not built yet (``plan:cell:cmos_to_cml_1``).
+       cml_buf_1 stages in the same way. cmos_to_cml_1 takes a CMOS input,
+       so ``benches/to_cml.sp`` and ``benches/to_cml_toggle.sp`` drive it
+       through two sg13g2_buf_1 extracted from the kit's layout, and load
+       it with one cml_buf_1 plus 5 fF on each output.
 
 Review of the placement and bias change
 ---------------------------------------
@@ -283,8 +294,6 @@ Review of the placement and bias change
 Review of the converters and the routing over the rows
 ------------------------------------------------------
 
-Findings T2 and T3 concern cmos_to_cml_1 and come with it.
-
 .. list-table::
    :header-rows: 1
    :widths: 6 24 8 28 10 24
@@ -314,6 +323,46 @@ Findings T2 and T3 concern cmos_to_cml_1 and come with it.
        extraction, both at the falling edge (``make char`` on 2026-12-21,
        ``doc/datasheet.md``). The study ``study/to_cmos_op.md`` gives the
        tail current in each state and the sizings tried.
+   * - T2
+     - The cmos_to_cml_1 budget of 350 um² cannot hold a full cml_buf_1
+       stage (277.6 um², its N row full) and four input NMOS of at least
+       1.59 um each. By hand that needs at least 370 um², and the placer
+       drew such a netlist 41.76 um wide (473.6 um²) before any level
+       shift.
+     - high
+     - The output stage drives one cml_buf_1 only. It runs on 16 of the
+       buffer's 28 tail fingers with rppd loads of 3.6 um, which keeps
+       the swing near 0.39 V, and the budget is 460 um². The cell is
+       39.84 x 11.34 um (451.8 um²).
+     - fixed
+     - The goal on ``cmos_to_cml_1.area_um2`` (at most 460 um²) in
+       ``signoff run``, and spec row to_cml_swing at both corners after
+       extraction.
+   * - T3
+     - The plan named no level shift for cmos_to_cml_1. Drivers pulled
+       down to a raised rail took 561 to 642 ps at the slow corner, and a
+       PMOS clamp left one edge crossing at 0.61 V. A CML pre-stage met
+       the rows in the schematic (234 ps slow, 161 ps typical, skew at
+       most 18 ps, output-stage tail dip 0.92), with 9 to 16 ps left for
+       the layout.
+     - medium
+     - The plan's form, an input inverter and a driver switching the
+       pre-stage rail to rail, was drawn first. It met every row in the
+       schematic but took 203 ps typical and 283 ps slow after
+       extraction and loaded A 2.27 times as much as sg13g2_buf_1, since
+       its CMOS gates cross the channel on Metal1 risers beside their
+       outputs, and no layout of it that was tried met the load row
+       (``study/to_cml_layout.md``). The drawn pre-stage takes A against
+       a reference 0.3 V below VDD, so that A sees one NMOS gate. Its own
+       tail dips only at the falling edge, to 0.75 typical and 0.69 slow
+       of its settled current, and it leaves saturation with A low at the
+       slow corner.
+     - fixed by another form
+     - Spec rows to_cml_delay, to_cml_delay_typ, to_cml_tail_dip and
+       to_cml_load at both corners after extraction
+       (``doc/datasheet.md``). ``study/to_cml_op.md`` sets both forms
+       side by side in the schematic and gives the pre-stage's dip and
+       the output common mode during an edge.
    * - T4
      - Joining the pair's sources over the N row does not reach the
        layout-loss budget. With the output-to-tail capacitance cut to the

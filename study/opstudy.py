@@ -1,14 +1,18 @@
 # Operating-point study runs
 
+import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import tempfile
+import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from spandiff.char.spice import CharError, figure_value, load_corners
+from spandiff.char.spice import FIGURE, CharError, figure_value, load_corners, parse_figures, run_deck
 from spandiff.netlist import MOS, NetlistError, parse_netlist, read_netlist
 
 KIT = "ihp-sg13g2"
@@ -232,3 +236,158 @@ def table(head, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return lines
+
+
+def listing(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+# Spec rows of a bench
+
+def bench_rows(path, rows, bench, figures):
+    """Return the corners of a limits file and its spec rows on one bench, the rows named in rows first.
+
+    rows maps each row that must be there to the limits that it must give. figures holds the names
+    of the figures that the bench prints.
+    """
+    corners = load_corners(path)
+    _, found = load_limits(path, rows)
+    data = tomllib.loads(Path(path).read_text())
+    chosen = [found[name] for name in rows]
+    chosen += [spec for spec in data.get("spec", [])
+               if str(spec.get("figure", "")).startswith(f"{bench}.") and spec.get("name") not in rows]
+
+    names = [corner["name"] for corner in corners]
+    for row in chosen:
+        where = f"{path}: spec row {row.get('name')}"
+        figure = str(row.get("figure", "")).split(".", 1)[-1]
+        if figure not in figures:
+            raise StudyError(f"{where} judges {row.get('figure')!r}, which the {bench} bench does not print")
+        for key in rows.get(row.get("name"), ()):
+            number(row, key, where)
+        limits = {key: number(row, key, where) for key in ("min", "max") if key in row}
+        if not limits:
+            raise StudyError(f"{where} has neither min nor max")
+        row.update(limits)
+        unknown = [name for name in row.get("corners", []) if name not in names]
+        if unknown:
+            raise StudyError(f"{where} names corners that the file does not define: {', '.join(unknown)}")
+    return corners, chosen
+
+
+def margin(row, value):
+    """Return the distance of a value inside the limits of a row, negative outside."""
+    low = value - row["min"] if "min" in row else math.inf
+    high = row["max"] - value if "max" in row else math.inf
+    return min(low, high)
+
+
+def row_values(row, figures):
+    value = figures[row["figure"].split(".", 1)[1]]
+    return value if isinstance(value, tuple) else (value,)
+
+
+def worst_value(row, figures):
+    """Return the value of a figure, of those it is printed with, with the least margin to the limits of a row."""
+    return min(row_values(row, figures), key=lambda value: margin(row, value))
+
+
+def worst_corner(row, bench):
+    """Return the worst value of a row over the corners it applies to, and its corner."""
+    names = row.get("corners") or list(bench)
+    candidates = [(worst_value(row, bench[name]), name) for name in names]
+    return min(candidates, key=lambda item: margin(row, item[0]))
+
+
+def row_limit(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "max" in row:
+        return f"at most {row['max']:g}{unit}"
+    return f"at least {row['min']:g}{unit}"
+
+
+def row_misses(rows, bench):
+    """Return one message for each binding row that a corner misses."""
+    misses = []
+    for row in rows:
+        if row.get("stretch"):
+            continue
+        for name in row.get("corners") or list(bench):
+            value = worst_value(row, bench[name])
+            if margin(row, value) < 0:
+                misses.append(f"{name}: {row['name']} {row['figure']} {value:g} is not {row_limit(row)}")
+    return misses
+
+
+def region(vds, vdsat):
+    return "triode" if vds < vdsat else "saturation"
+
+
+# Bench runs in folders of their own
+
+def parse_log(text, counts):
+    """Return the figures of an ngspice log, each a number or, when printed more than once, a tuple.
+
+    counts gives the number of values of each figure. Any error line, a line that starts with a
+    figure's name and does not parse, a missing figure or a wrong count fails.
+    """
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_][A-Za-z0-9_]*)", line)
+        if match and match.group(1) in counts and not FIGURE.match(line):
+            raise StudyError(f"line does not parse: {line.strip()!r}")
+    figures = parse_figures(text)
+
+    missing = [name for name in counts if name not in figures]
+    if missing:
+        raise StudyError("figures missing from the ngspice output: " + ", ".join(missing))
+    for name, count in counts.items():
+        if len(figures[name]) != count:
+            raise StudyError(f"figure {name} is printed {len(figures[name])} times, not {count}")
+    return {name: figures[name][0] if count == 1 else tuple(figures[name]) for name, count in counts.items()}
+
+
+def run_in_folder(folder, deck, corner, netlists, pdk_root, ngspice, parse):
+    """Run a deck at one corner in folder and return parse of its log."""
+    where = f"{Path(deck).stem} at {corner['name']}"
+    try:
+        run_deck(folder, deck, corner, netlists, pdk_root, ngspice=ngspice)
+        return parse((Path(folder) / "run.log").read_text())
+    except StudyError as error:
+        if "run folder" not in str(error):
+            error = f"{error} (run folder {folder})"
+        raise StudyError(f"{where}: {error}")
+
+
+def timed(call):
+    start = time.monotonic()
+    return call(), time.monotonic() - start
+
+
+def execute(runs, jobs, label, say):
+    """Run each (key, call) of runs on up to jobs threads and return the results by key.
+
+    say receives a line for each finished run, named by label(key). The first failure stops the rest.
+    """
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(timed, call): key for key, call in runs}
+        try:
+            for future in as_completed(futures):
+                key = futures[future]
+                results[key], seconds = future.result()
+                say(f"{label(key)} finished in {seconds:.1f} s ({len(results)} of {len(runs)})")
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return results
+
+
+def jobs_count(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value

@@ -14,6 +14,7 @@ from spandiff.char.spice import CharError, deck_body, header, load_corners, pars
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 NETCAP_CASES = ROOT / "tests" / "cases" / "netcap"
+TO_CML_CASES = ROOT / "tests" / "cases" / "to_cml"
 LIMITS_CASES = ROOT / "tests" / "cases" / "buf_op"
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
@@ -680,8 +681,12 @@ def fake_results():
                  "supply_ua": 191.55, "kit_supply_ua": 18.97, "slew_ratio": 0.945, "slew_ratio_edge": "fall",
                  "slew_ps": 93.4, "ref_slew_ps": 119.8, "toggle_ghz": 3.61, "probes": 7,
                  "static_ua": [187.48, 146.74], "cin_ff": 13.49, "kit_cin_ff": 2.64}
+    to_cml = {"delay_ps": 202.82, "delay_edge": "fall", "kit_delay_ps": 69.05, "skew_ps": 12.82, "skew_edge": "rise",
+              "swing_low_v": 0.3821, "swing_high_v": 0.3834, "tail_dip": 0.941, "tail_dip_edge": "fall",
+              "cin_ratio": 2.235, "toggle_ghz": 2.31, "probes": 6, "tail_low_ua": 200.6, "tail_high_ua": 200.6,
+              "supply_ua": 326.49, "kit_supply_ua": 19.02, "cin_ff": 5.90, "kit_cin_ff": 2.64}
     result = {"buf": summary(), "toggle_ghz": 5.4, "probes": 6, "bias": bias, "term": term, "row": row,
-              "to_cmos": converter,
+              "to_cmos": converter, "to_cml": to_cml,
               "checks": checks.supply_check(summary()) + checks.startup_check(bias, [136.2, 136.2, 140.3, 136.2]),
               "seconds": 1.0}
     return {kind: {"typ": result, "slow": result} for kind in ("schematic", "extracted")}
@@ -697,7 +702,7 @@ def fake_layout(shorted=()):
     return {"lef": "lef/cml_buf_1.lef", "area_um2": 468.1152, "width_um": 41.28, "height_um": 11.34,
             "wiring": {"schematic": empty, "extracted": wiring},
             "budgets": checks.layout_budgets(468.1152, results, ["typ", "slow"]),
-            "kit": {"cml_to_cmos_1": 195.9552, "sg13g2_buf_1": 14.5152}}
+            "kit": {"cml_to_cmos_1": 195.9552, "sg13g2_buf_1": 14.5152, "cmos_to_cml_1": 348.3648}}
 
 
 def render(built=None, layout=None):
@@ -708,7 +713,7 @@ def render(built=None, layout=None):
 
 def test_datasheet_lists_every_figure_and_the_run():
     text = render()
-    assert text.startswith("# cml_buf_1, cml_to_cmos_1, cml_bias_1 and cml_term_50 datasheet\n")
+    assert text.startswith("# cml_buf_1, cml_to_cmos_1, cmos_to_cml_1, cml_bias_1 and cml_term_50 datasheet\n")
     assert "made on D from the extracted netlists that `signoff extract` wrote on B," in text
     for label in ("Single-ended swing", "Tail current", "Delay, slower edge", "Toggle rate", "Supply current"):
         assert f"| {label} |" in text
@@ -754,6 +759,7 @@ def lef_folder(tmp_path, buf_lef=None):
     for cell in ("cml_buf_1", "cml_to_cmos_1"):
         source = buf_lef if cell == "cml_buf_1" and buf_lef else ROOT / "lef" / f"{cell}.lef"
         (folder / f"{cell}.lef").write_text(Path(source).read_text())
+    (folder / "cmos_to_cml_1.lef").write_text((TO_CML_CASES / "cmos_to_cml_1.lef").read_text())
     return folder
 
 
@@ -1007,8 +1013,12 @@ def compared_results(**change):
     converter = {"delay_rise_ps": 129.34, "delay_fall_ps": 110.03, "duty_pct": 48.191, "supply_ua": 191.55,
                  "slew_ratio_rise": 0.73749, "slew_ratio_fall": 0.94479, "toggle_ghz": 3.6123}
     converter.update(change.get("to_cmos", {}))
+    to_cml = {"delay_rise_ps": 186.615, "delay_fall_ps": 202.822, "skew_rise_ps": 12.815, "skew_fall_ps": 7.818,
+              "swings_v": [0.382109, 0.382109], "tail_dip_rise": 0.966945, "tail_dip_fall": 0.941003,
+              "cin_ratio": 2.23545, "toggle_ghz": 2.3143}
+    to_cml.update(change.get("to_cml", {}))
     return {"extracted": {"typ": {"buf": buf, "toggle_ghz": change.get("toggle", 5.4194), "bias": bias,
-                                  "to_cmos": converter}}}
+                                  "to_cmos": converter, "to_cml": to_cml}}}
 
 
 @pytest.mark.parametrize("rise, fall", [(0.74749, 0.94479), (0.73749, 0.95479)])
@@ -1016,6 +1026,43 @@ def test_converter_slew_ratio_disagreeing_at_either_edge(rise, fall):
     results = compared_results(to_cmos={"slew_ratio_rise": rise, "slew_ratio_fall": fall})
     misses = compare.compare(results, compare.read_values(CASES / "values_good.csv"))
     assert len(misses) == 1 and misses[0].startswith("to_cmos_drive at typ: the ")
+
+
+@pytest.mark.parametrize("change, row", [
+    ({"delay_rise_ps": 186.615 * 1.0011}, "to_cml_delay"), ({"delay_fall_ps": 202.822 * 0.9989}, "to_cml_delay"),
+    ({"skew_rise_ps": 12.815 * 1.0011}, "to_cml_skew"), ({"skew_fall_ps": 7.818 * 0.9989}, "to_cml_skew"),
+    ({"swings_v": [0.382109 * 1.0011, 0.382109]}, "to_cml_swing"),
+    ({"swings_v": [0.382109, 0.382109 * 0.9989]}, "to_cml_swing"),
+    ({"tail_dip_rise": 0.966945 * 1.0011}, "to_cml_tail_dip"),
+    ({"tail_dip_fall": 0.941003 * 0.9989}, "to_cml_tail_dip"),
+    ({"cin_ratio": 2.23545 * 1.0011}, "to_cml_load"), ({"toggle_ghz": 2.3143 * 0.9989}, "to_cml_toggle"),
+])
+def test_converter_to_cml_rows_just_past_the_tolerance(change, row):
+    misses = compare.compare(compared_results(to_cml=change), compare.read_values(CASES / "values_good.csv"))
+    assert misses and all(miss.startswith(f"{row} at typ: the ") for miss in misses)
+
+
+@pytest.mark.parametrize("change", [
+    {"delay_rise_ps": 186.615 * 1.0009}, {"skew_fall_ps": 7.818 * 0.9991}, {"swings_v": [0.382109 * 1.0009] * 2},
+    {"tail_dip_fall": 0.941003 * 0.9991}, {"cin_ratio": 2.23545 * 1.0009}, {"toggle_ghz": 2.3143 * 1.0009},
+])
+def test_converter_to_cml_rows_just_inside_the_tolerance(change):
+    assert compare.compare(compared_results(to_cml=change), compare.read_values(CASES / "values_good.csv")) == []
+
+
+@pytest.mark.parametrize("rise, fall, label", [(186.615, 203.1, "greatest"), (203.1, 186.615, "greatest"),
+                                               (186.3, 202.822, "least"), (202.822, 186.3, "least")])
+def test_converter_to_cml_delays_in_either_order(rise, fall, label):
+    misses = compare.compare(compared_results(to_cml={"delay_rise_ps": rise, "delay_fall_ps": fall}),
+                             compare.read_values(CASES / "values_good.csv"))
+    assert len(misses) == 1 and misses[0].startswith(f"to_cml_delay at typ: the {label} value")
+
+
+def test_results_without_converter_to_cml_figures_fail():
+    results = compared_results()
+    del results["extracted"]["typ"]["to_cml"]
+    with pytest.raises(CharError, match="no to_cml figures for to_cml_delay"):
+        compare.compare(results, compare.read_values(CASES / "values_good.csv"))
 
 
 def test_equal_runs_agree():
@@ -1088,7 +1135,7 @@ def test_compare_command_passes_equal_runs(tmp_path, capsys):
     (tmp_path / "results.json").write_text(json.dumps({"results": compared_results()}))
     assert compare.main(["--results", str(tmp_path / "results.json"),
                          "--values", str(CASES / "values_good.csv")]) == 0
-    assert "PASS, 11 of 11 row and corner pairs agree" in capsys.readouterr().out
+    assert "PASS, 17 of 17 row and corner pairs agree" in capsys.readouterr().out
 
 
 def test_failed_run_removes_the_old_results(tmp_path, pdk, capsys, monkeypatch):

@@ -17,6 +17,8 @@ FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
 CELLS = [ROOT / "cells" / f"{name}.spice" for name in ("cml_to_cmos_1", "cml_buf_1", "cml_bias_1")]
 KIT_BUF = CASES / "sg13g2_buf_1.spice"
 TO_CMOS = toggle.BENCHES["to_cmos_toggle"]
+TO_CML = toggle.BENCHES["to_cml_toggle"]
+TO_CML_CELLS = [ROOT / "cells" / f"{name}.spice" for name in ("cmos_to_cml_1", "cml_buf_1", "cml_bias_1")]
 BUF = toggle.BENCHES["buf_toggle"]
 TYPICAL = {"name": "typ", "process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "vdd": 1.2, "temp": 25.0}
 
@@ -53,6 +55,21 @@ def test_to_cmos_deck_instantiates_its_cells():
 
 def test_to_cmos_bracket_holds_the_extracted_rates():
     assert TO_CMOS.low_ghz < 3.1 and 4.5 < TO_CMOS.high_ghz
+
+
+def test_to_cml_deck_instantiates_its_cells():
+    assert spice.instantiated_subcircuits(TO_CML.deck.read_text()) == {
+        "cmos_to_cml_1", "cml_buf_1", "cml_bias_1", "sg13g2_buf_1"}
+
+
+def test_to_cml_bracket_holds_the_rates_and_the_limit():
+    # the limit of to_cml_toggle, and the schematic rate at the typical corner
+    assert TO_CML.low_ghz <= 1.5 and 3.8 < TO_CML.high_ghz
+
+
+def test_to_cml_keeps_the_share_of_the_swing():
+    assert TO_CML.names == toggle.NAMES and TO_CML.share is toggle.share_of_swing and TO_CML.threshold == toggle.SHARE
+    assert TO_CML.words(TO_CML.goal) == "reach 80 % of its DC swing"
 
 
 def test_goal_words_follow_the_threshold():
@@ -126,6 +143,26 @@ def test_buf_search_on_a_smooth_share(root):
     probe = lambda freq: 0.8 * math.exp(-(freq - root) / 3)
     found = toggle.search(probe, bench=BUF)
     assert root - toggle.RESOLUTION_GHZ < found <= root
+
+
+@pytest.mark.parametrize("root", [1.2, 1.66, 2.31, 3.75, 6.0])
+def test_to_cml_search_on_a_smooth_share(root):
+    probe = lambda freq: 0.8 * math.exp(-(freq - root) / 2)
+    found = toggle.search(probe, bench=TO_CML)
+    assert root - toggle.RESOLUTION_GHZ < found <= root
+
+
+@pytest.mark.parametrize("edge", [1.66, 3.75])
+def test_to_cml_search_starts_at_its_bracket(edge):
+    probe = edge_probe(edge, 0.81, 0.79)
+    found = toggle.search(probe, bench=TO_CML)
+    assert edge - toggle.RESOLUTION_GHZ < found <= edge
+    assert probe.calls[:2] == [TO_CML.low_ghz, TO_CML.high_ghz]
+
+
+def test_to_cml_search_fails_when_nothing_passes():
+    with pytest.raises(CharError, match="does not reach 80 % of its DC swing at 0.444444 GHz"):
+        toggle.search(lambda freq: 0.79, bench=TO_CML)
 
 
 @pytest.mark.parametrize("edge", [3.18, 4.48])
@@ -240,7 +277,7 @@ def test_waveform_needs_a_positive_supply(tmp_path):
 def test_command_needs_one_known_bench(tmp_path, capsys, argv, said):
     assert toggle.main(argv, signoff_environment(tmp_path)) == 1
     error = capsys.readouterr().err
-    assert said in error and "(the benches are buf_toggle, to_cmos_toggle)" in error
+    assert said in error and "(the benches are buf_toggle, to_cmos_toggle, to_cml_toggle)" in error
 
 
 def test_command_names_its_bench_in_a_failure(tmp_path, capsys):
@@ -289,4 +326,17 @@ def test_command_runs_the_buffer_bench(tmp_path, monkeypatch, capsys):
 
 def test_command_fails_without_the_kit_buffer(tmp_path, monkeypatch, capsys):
     assert signoff_run(tmp_path, monkeypatch, "to_cmos_toggle", CELLS, 3.9) == 1
+    assert "instantiates sg13g2_buf_1, which no netlist defines" in capsys.readouterr().err
+
+
+def test_command_runs_the_cmos_to_cml_bench(tmp_path, monkeypatch, capsys):
+    assert signoff_run(tmp_path, monkeypatch, "to_cml_toggle", [*TO_CML_CELLS, KIT_BUF], 2.3) == 0
+    out = capsys.readouterr().out
+    assert 2.3 - toggle.RESOLUTION_GHZ < found_rate(out) <= 2.3
+    assert "to_cml_toggle: probe 1 at 1.5000 GHz reaches" in out
+    assert (tmp_path / "probe_01" / "run.sp").read_text().startswith("* to_cml_toggle at typ\n")
+
+
+def test_cmos_to_cml_command_fails_without_the_kit_buffer(tmp_path, monkeypatch, capsys):
+    assert signoff_run(tmp_path, monkeypatch, "to_cml_toggle", TO_CML_CELLS, 2.3) == 1
     assert "instantiates sg13g2_buf_1, which no netlist defines" in capsys.readouterr().err

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from spandiff.char import checks, datasheet, measure, netcap, picture, term, to_cmos, toggle
+from spandiff.char import checks, datasheet, measure, netcap, picture, term, to_cml, to_cmos, toggle
 from spandiff.char.spice import CharError, load_corners, ngspice_version, require, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -23,8 +23,8 @@ AC_DECK = Path(__file__).resolve().parent / "decks" / "buf_ac.sp"
 CELL = "cml_buf_1"
 BIAS_CELL = "cml_bias_1"
 OUTPUTS = ("Y", "Y_N")
-FIGURES = ("swing_v", "tail_ua", "supply_ua", "delay_ps", "duty_pct", "slew_ratio", "toggle_ghz", "cin_ff",
-           "startup_ns", "wiring_ff", "line_ohm")
+FIGURES = ("swing_v", "tail_ua", "supply_ua", "delay_ps", "skew_ps", "duty_pct", "slew_ratio", "tail_dip", "toggle_ghz",
+           "cin_ff", "cin_ratio", "startup_ns", "wiring_ff", "line_ohm")
 KIT_LEF = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
 
 _print_lock = threading.Lock()
@@ -148,13 +148,14 @@ class Bench:
 KIT_CELLS = (to_cmos.KIT_CELL,)
 
 # Cells that the datasheet sets beside a kit cell, with that cell: the areas of both come from their LEF
-BESIDE_KIT = {to_cmos.CELL: to_cmos.KIT_CELL}
+BESIDE_KIT = {to_cmos.CELL: to_cmos.KIT_CELL, to_cml.CELL: to_cml.KIT_CELL}
 BENCHES = (
     Bench("buf", characterise, (CELL, BIAS_CELL)),
     Bench("bias", characterise_bias, (CELL, BIAS_CELL)),
     Bench("term", term.characterise_term, (term.TERM_CELL,)),
     Bench("row", term.characterise_row, (term.ROW_CELL, BIAS_CELL, CELL, term.TERM_CELL), (term.ROW_CELL, CELL)),
     Bench("to_cmos", to_cmos.characterise, (to_cmos.CELL, CELL, BIAS_CELL, to_cmos.KIT_CELL)),
+    Bench("to_cml", to_cml.characterise, (to_cml.CELL, CELL, BIAS_CELL, to_cml.KIT_CELL)),
 )
 
 # Checks that read the figures of two benches

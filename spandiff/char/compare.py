@@ -20,6 +20,12 @@ ROWS = {
     "to_cmos_supply": ("to_cmos", "supply_ua"),
     "to_cmos_drive": ("to_cmos", "slew_ratio_rise", "slew_ratio_fall"),
     "to_cmos_toggle": ("to_cmos", "toggle_ghz"),
+    "to_cml_delay": ("to_cml", "delay_rise_ps", "delay_fall_ps"),
+    "to_cml_skew": ("to_cml", "skew_rise_ps", "skew_fall_ps"),
+    "to_cml_swing": ("to_cml", "swings_v"),
+    "to_cml_tail_dip": ("to_cml", "tail_dip_rise", "tail_dip_fall"),
+    "to_cml_load": ("to_cml", "cin_ratio"),
+    "to_cml_toggle": ("to_cml", "toggle_ghz"),
     "bias_tail": ("bias", "tails_ua"),
     "bias_startup": ("bias", "startups_ns"),
 }

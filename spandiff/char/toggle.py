@@ -83,6 +83,10 @@ BENCHES = {
         name="to_cmos_toggle", deck=ROOT / "benches" / "to_cmos_toggle.sp", names=RAIL_NAMES,
         share=share_of_rails, threshold=0.9, low_ghz=2.5, high_ghz=6.0, measured="of the way to each rail",
         goal="cross {low} % and {high} % of VDD", goal_met="crosses {low} % and {high} % of VDD"),
+    "to_cml_toggle": ToggleBench(
+        name="to_cml_toggle", deck=ROOT / "benches" / "to_cml_toggle.sp", names=NAMES, share=share_of_swing,
+        threshold=SHARE, low_ghz=1.5, high_ghz=5.0, measured="of the DC swing",
+        goal="reach {high} % of its DC swing", goal_met="reaches {high} % of its DC swing"),
 }
 BUF_TOGGLE = BENCHES["buf_toggle"]
 

@@ -1,0 +1,9 @@
+* cmos_to_cml_1, schematic style, with the pre-stage tail on VBN beside the output-stage tail
+.subckt cmos_to_cml_1 A Y Y_N VBN VDD VSS
+XM7 ptail VBN VSS VSS sg13_lv_nmos w=21.76u l=0.13u ng=8 m=1
+XM8 Y_N P tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XM9 Y P_N tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XM10 tail VBN VSS VSS sg13_lv_nmos w=38.08u l=0.13u ng=14 m=1
+XR3 VDD Y_N VDD rppd w=0.5u l=4u m=1 b=0
+XR4 VDD Y VDD rppd w=0.5u l=4u m=1 b=0
+.ends cmos_to_cml_1

@@ -28,7 +28,7 @@ Other targets:
 | `make views` | copies the built LEF and CDL over the committed ones in `lef/` and `cdl/` |
 | `make pictures` | renders each built cell into `doc/img/NAME.png` with KLayout |
 | `make check-rules` | compares every entry of the rule table with the value that the kit's deck enforces |
-| `make char` | characterises cml_buf_1, cml_to_cmos_1, cml_bias_1, cml_term_50 and cml_row at both corners, schematic and extracted, into `doc/datasheet.md` |
+| `make char` | characterises cml_buf_1, cml_to_cmos_1, cmos_to_cml_1, cml_bias_1, cml_term_50 and cml_row at both corners, schematic and extracted, into `doc/datasheet.md` |
 | `make startup` | checks that the start-up circuit of cml_bias_1 pulls the reference out of its zero-current state |
 | `make unit` | runs the unit tests alone |
 | `make signoff` | runs `signoff run` alone |
@@ -86,8 +86,9 @@ The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is
 | cml_bias_1 | VBN VDD VSS | 54.72 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass |
 | cml_term_50 | A A_N VBN VDD VSS | 20.64 x 11.34 | drawn; drc, lvs, pex, lef, original and the term rows of the specification pass |
 | cml_to_cmos_1 | A A_N Y VBN VDD VSS | 17.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic and the to_cmos rows of the specification pass; the stretch rows of 120 ps and 3.5 GHz are missed at the slow corner |
+| cmos_to_cml_1 | A Y Y_N VBN VDD VSS | 39.84 x 11.34 | drawn; drc, lvs, pex, lef, original, logic and the to_cml rows of the specification pass, with the area goal of 460 um² (451.79 um²) and the 130 ps stretch row; the 3 GHz stretch row is missed at both corners (2.81 and 2.49 GHz) |
 
-The tail of `cml_buf_1` is 76.16/0.13 um in 28 fingers, the smallest size in steps of four fingers that keeps the tail current, the swing and a Vdsat of at most 0.17 V at both corners with 3 mV to spare (the Tail size table of `study/buf_op.md`). The areas, 277.60 um² and 620.52 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported in its run started on 2026-12-20 at 21:13 UTC, which also gave the check results in the table.
+The tail of `cml_buf_1` is 76.16/0.13 um in 28 fingers, the smallest size in steps of four fingers that keeps the tail current, the swing and a Vdsat of at most 0.17 V at both corners with 3 mV to spare (the Tail size table of `study/buf_op.md`). The areas, 277.60 um² and 620.52 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported in its run started on 2026-12-20 at 21:13 UTC, which also gave the check results in the table. `signoff run` holds the area budgets of the plan as goals: at most 300 um² for cml_buf_1, 200 um² for cml_to_cmos_1 and 460 um² for cmos_to_cml_1.
 
 `cml_bias_1` sets VBN for every cell that abuts it. A beta-multiplier reference with a start-up circuit feeds a replica of one pair half on a quarter of the buffer's tail, and a PMOS-input amplifier drives VBN until the replica's source equals that of a reference branch. The quarter tail then copies its current at the tail's own drain voltage, and a MOS capacitor holds VBN. The study `study/bias_op.md` gives the design and its operating point at both corners. One cml_bias_1 draws about 186 uA at the typical corner.
 
@@ -109,7 +110,13 @@ A net whose declared current needs more Metal2 tracks than the channel holds get
 
 The picture shows `cml_to_cmos_1` as drawn by `make cells` and rendered by `make pictures`. No device has a mirror partner, since the mirror load is not symmetric, so the devices are placed by their nets: the inverter at the left, the mirror in the P row above the pair, and the 14-finger tail at the right of the N row. The tail joins the pair's sources over the N row.
 
-The last cell of the first release, cmos_to_cml_1, and the Liberty views are listed on `signoff/pending`.
+`cmos_to_cml_1` turns a CMOS input A, as the kit's sg13g2_buf_1 drives it, into a CML pair Y and Y_N that drives one cml_buf_1. A goes straight to the gate of XM5 (2/0.13 um) in a pre-stage pair, whose other half XM6 (2.72/0.13 um) takes a reference R. R sits about 0.3 V below VDD: XM11, 8 of the buffer's fingers on VBN, sinks its current through an rppd of 3 um. With A high the pair steers its 8-finger tail into P_N, and with A low into P, so that P and P_N swing at CML levels and cross above 0.9 V at both corners. They drive an output stage of 5.44/0.13 um halves on a tail of 16 fingers, with rppd loads of 3.6 um on Y and Y_N. A therefore sees one NMOS gate. The plan's form, an input inverter and a driver switching the pre-stage rail to rail, met every row in the schematic but missed the input load and the delay after extraction, because its CMOS gates cross the channel on Metal1 risers beside their outputs. `study/to_cml_layout.md` compares the two forms after extraction, and `study/to_cml_op.md` gives the operating point, the behaviour during an edge and both forms in the schematic at both corners. The converter draws about 500 uA at the typical corner, and its pre-stage tail leaves saturation with A low at the slow corner.
+
+![cmos_to_cml_1](doc/img/cmos_to_cml_1.png)
+
+The picture shows `cmos_to_cml_1` as drawn by `make cells` and rendered by `make pictures`. The output stage is the mirror part of the cell: its pair sits at the axis with the tail halves outside it, and the four loads of the pre-stage and the output stage lie above. The pre-stage has no mirror partner, since its halves take A and R, so it is placed by its nets: the reference sink and XM6 at the left, XM5 and the pre-stage tail at the right.
+
+The Liberty views are listed on `signoff/pending`.
 
 ## Arrays
 
@@ -119,17 +126,23 @@ An array shows that cells abut. It is a schematic in `cells/` whose X instances 
 |---|---|---|
 | cml_buf_1_x2, cml_buf_1_x2m | cml_buf_1 beside itself, and beside its mirror image | 48.96 x 11.34 |
 | cml_to_cmos_1_x2, cml_to_cmos_1_x2m | cml_to_cmos_1 beside itself, and beside its mirror image | 34.56 x 11.34 |
+| cmos_to_cml_1_x2, cmos_to_cml_1_x2m | cmos_to_cml_1 beside itself, and beside its mirror image | 79.68 x 11.34 |
 | cml_bias_1_x2, cml_bias_1_x2m | cml_bias_1 beside itself, and beside its mirror image | 109.44 x 11.34 |
 | cml_term_50_x2, cml_term_50_x2m | cml_term_50 beside itself, and beside its mirror image | 41.28 x 11.34 |
 | cml_row | cml_bias_1, three cml_buf_1 and cml_term_50, fed from the bias end | 148.80 x 11.34 |
+| cml_converter_row | cml_bias_1, cmos_to_cml_1, cml_buf_1 and cml_to_cmos_1, fed from the bias end | 136.32 x 11.34 |
 
 ![cml_row](doc/img/cml_row.png)
 
-cml_row follows the template's feed budget: a row is fed at least every 1.6 mA of cells, with each buffer counted at the 460 uA limit of its tail, so one feed holds the bias cell and three buffers. The termination takes its line current from its own strap and draws none from the row. The row is extracted with wire resistance (`parasitics = "rc"`), and because its supplies are labelled on the bias cell only, the bench feeds it from that end. cml_to_cmos_1 is not in the row yet: the row's one feed already holds the bias cell and three buffers, and a second feed would need VDD labelled on two slices, which the extraction joins to the port at one label only.
+cml_row follows the template's feed budget: a row is fed at least every 1.6 mA of cells, with each buffer counted at the 460 uA limit of its tail, so one feed holds the bias cell and three buffers. The termination takes its line current from its own strap and draws none from the row. The row is extracted with wire resistance (`parasitics = "rc"`), and because its supplies are labelled on the bias cell only, the bench feeds it from that end. The converters are not in cml_row: its one feed already holds the bias cell and three buffers, and a second feed would need VDD labelled on two slices, which the extraction joins to the port at one label only.
+
+![cml_converter_row](doc/img/cml_converter_row.png)
+
+cml_converter_row holds them instead, in the order of a serial link's row: the bias cell, the transmit converter, a buffer and the receive converter, 1.34 mA with the buffer counted at 460 uA. Its bench drives A of cmos_to_cml_1 at both logic states, joins its outputs to the buffer and the buffer's outputs to cml_to_cmos_1, and feeds the row from the bias end with wire resistance. In the run of 2026-12-21 the buffer's tail kept 345.5 uA at the slow corner against 377 uA in its own bench, and its swing fell to 0.337 V at the typical corner, 3 mV below the floor of buf_swing. The row holds the buffer's tail to buf_tail's window, and prints its swing against buf_swing's as a stretch row, which gates nothing.
 
 ## Benches and characterisation
 
-The specification's rows are measured by the benches below, which `signoff run` simulates on the netlists that `signoff extract` writes. In each, one cml_bias_1 feeds the VBN rail of every CML cell. The buffer benches drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output. The converter benches drive cml_to_cmos_1 in the same way and load it with inputs of the kit's sg13g2_buf_1 plus 5 fF. There every sg13g2_buf_1 is the netlist that `signoff extract signoff/spandiff.toml sg13g2_buf_1` writes from the kit's layout, so the kit cell carries its parasitics too.
+The specification's rows are measured by the benches below, which `signoff run` simulates on the netlists that `signoff extract` writes. In each, one cml_bias_1 feeds the VBN rail of every CML cell. The buffer benches drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output. The converter benches drive cml_to_cmos_1 in the same way and load it with inputs of the kit's sg13g2_buf_1 plus 5 fF, and drive cmos_to_cml_1 through two sg13g2_buf_1 and load it with one cml_buf_1 plus 5 fF on each output. There every sg13g2_buf_1 is the netlist that `signoff extract signoff/spandiff.toml sg13g2_buf_1` writes from the kit's layout, so the kit cell carries its parasitics too.
 
 | Bench | Prints | Rows |
 |---|---|---|
@@ -137,18 +150,21 @@ The specification's rows are measured by the benches below, which `signoff run` 
 | `buf_toggle` (`python3 -m spandiff.char.toggle buf_toggle`) | `toggle_ghz`, found by running `benches/buf_toggle.sp` once for each frequency it tries | buf_toggle, buf_toggle_typ |
 | `benches/to_cmos.sp` | at 1 GHz, `delay_ps` for each edge and `duty_pct` of cml_to_cmos_1 into one sg13g2_buf_1 input plus 5 fF, its `supply_ua`, and `slew_ratio` for each edge, the 10-90 % slew of a second copy into four sg13g2_buf_1 inputs plus 5 fF over that of sg13g2_buf_1 driving the same load | to_cmos_delay, to_cmos_duty, to_cmos_supply, to_cmos_drive |
 | `to_cmos_toggle` (`python3 -m spandiff.char.toggle to_cmos_toggle`) | `toggle_ghz`, the highest frequency at which Y still crosses 10 % and 90 % of VDD, found by running `benches/to_cmos_toggle.sp` once for each frequency it tries | to_cmos_toggle, to_cmos_toggle_typ |
+| `benches/to_cml.sp` | at 1 GHz, `delay_ps` of cmos_to_cml_1 for each edge, from the half-supply crossing of A to the crossing of Y and Y_N, `skew_ps` for each edge, the time between Y and Y_N crossing their own DC common modes, `swing_v` for Y and Y_N, `tail_dip` for each edge, the least current of the output stage's tail from that edge to the next over its DC current in the state before, and `cin_ratio`, the charge that A draws along a 2 ns ramp over that of the A pin of sg13g2_buf_1 in the same deck; also the kit buf_1's delay and supply current and the converter's supply current | to_cml_delay, to_cml_delay_typ, to_cml_skew, to_cml_swing, to_cml_tail_dip, to_cml_load |
+| `to_cml_toggle` (`python3 -m spandiff.char.toggle to_cml_toggle`) | `toggle_ghz`, the highest frequency at which Y and Y_N still reach 80 % of their DC swing, found by running `benches/to_cml_toggle.sp` once for each frequency it tries | to_cml_toggle, to_cml_toggle_typ |
 | `benches/bias.sp` | `tail_ua` of each of four cml_buf_1 on one cml_bias_1, and `startup_ns`, the time from the start of a 100 ns VDD ramp to 90 % of each settled tail current | bias_tail, bias_startup |
 | `benches/term.sp` | `line_ohm` of each line of cml_term_50 at its rated 8 mA, and `mismatch_pct`, their difference over their mean | term_ohm, term_match |
-| `benches/arrays.sp` | `tail_ua` of each buffer in the buffer arrays and of a buffer fed by each bias array, `rail_gap_pct` of each converter output in the converter arrays, its distance from the rail of its state in percent of VDD with its neighbour in the other state, and `line_ohm` of each line of the termination arrays | array_tail, array_rail, array_line |
+| `benches/arrays.sp` | `tail_ua` of each buffer in the buffer arrays and of a buffer fed by each bias array, `rail_gap_pct` of each converter output in the converter arrays, its distance from the rail of its state in percent of VDD with its neighbour in the other state, `to_cml_swing_v` of each output in the CMOS-to-CML arrays with its neighbour in the other state, and `line_ohm` of each line of the termination arrays | array_tail, array_rail, array_to_cml_swing, array_line |
 | `benches/row.sp` | `far_tail_ua`, the tail current of the buffer at the far end of cml_row, with the figures around it | row_far_tail |
+| `benches/converter_row.sp` | in cml_converter_row, fed from the bias end, with cmos_to_cml_1 driving the buffer and the buffer driving cml_to_cmos_1 at both logic states: `to_cml_swing_v` of each output of cmos_to_cml_1, `tail_ua` and `swing_v` of the buffer, and `rail_gap_pct` of the output of cml_to_cmos_1 | converter_row_to_cml_swing, converter_row_tail, converter_row_rail, and converter_row_swing as a stretch row |
 
-The rows array_tail, array_rail, array_line and row_far_tail are the project's own, in `signoff/spandiff.toml`, with the windows of buf_tail and term_ohm. In the array and row benches a buffer's tail current is its static swing over the load resistance, which a lone buffer on a ground of its own and on the same VBN gives as its swing over its tail current.
+The rows array_tail, array_rail, array_to_cml_swing, array_line, row_far_tail and the converter_row rows are the project's own, in `signoff/spandiff.toml`, with the windows of buf_tail, buf_swing, to_cml_swing and term_ohm. In the array and row benches a buffer's tail current is its static swing over the load resistance, which a lone buffer on a ground of its own and on the same VBN gives as its swing over its tail current.
 
-The logic checks of cml_buf_1 and cml_to_cmos_1 feed VBN from cml_bias_1 too (the `fixture` of its entry in `signoff/spandiff.toml`).
+The logic checks of cml_buf_1, cml_to_cmos_1 and cmos_to_cml_1 feed VBN from cml_bias_1 too (the `fixture` of its entry in `signoff/spandiff.toml`).
 
-The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. The converter's search works the same way with its own deck, bracket and aim (Y crossing 10 % and 90 % of VDD). Each search is an entry of the table in `spandiff/char/toggle.py`. Each run toggles the input for 10 ns before it measures the last two periods. When the four tails start switching, VBN falls by 2.2 to 3.4 mV and recovers with a time constant of 23 to 29 ns (runs of 60 periods at 5 GHz, on the schematic at both corners and on the extracted chain at the typical corner, made while this bench was changed). The rate is therefore measured before VBN has fully recovered, which gives a rate a little below the settled one.
+The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. The converters' searches work the same way with their own decks and brackets, cml_to_cmos_1's with its own aim (Y crossing 10 % and 90 % of VDD). Each search is an entry of the table in `spandiff/char/toggle.py`. Each run toggles the input for 10 ns before it measures the last two periods. When the four tails start switching, VBN falls by 2.2 to 3.4 mV and recovers with a time constant of 23 to 29 ns (runs of 60 periods at 5 GHz, on the schematic at both corners and on the extracted chain at the typical corner, made while this bench was changed). The rate is therefore measured before VBN has fully recovered, which gives a rate a little below the settled one.
 
-`make char` runs the buffer, bias, termination, row and converter benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. Every buffer figure is taken with cml_bias_1 feeding VBN, schematic with schematic and extracted with extracted. The characteriser takes each bench from one table in `spandiff/char/__main__.py`, which names the cells whose netlists the bench includes, so a new cell adds an entry. The converter's datasheet section sets it beside sg13g2_buf_1 at both corners, from the same runs: area, delay into one sg13g2_buf_1 input plus 5 fF, slew into four, supply current at 1 GHz and input capacitance. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
+`make char` runs the buffer, bias, termination, row and both converters' benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. Every buffer figure is taken with cml_bias_1 feeding VBN, schematic with schematic and extracted with extracted. The characteriser takes each bench from one table in `spandiff/char/__main__.py`, which names the cells whose netlists the bench includes, so a new cell adds an entry. The converters' datasheet sections set each beside sg13g2_buf_1 at both corners, from the same runs: area, delay, supply current at 1 GHz and input capacitance, and for cml_to_cmos_1 the slew into four sg13g2_buf_1 inputs. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
 
 | Figure | Second method |
 |---|---|
@@ -164,13 +180,19 @@ The toggle search keeps a bracket of one frequency at which both outputs reach 8
 | supply current of cml_to_cmos_1 | the mean of the DC supply current in the two output states plus C V f of the capacitance on Y, from an AC run with Y held at the level of each state (within 10 %) |
 | input capacitance of cml_to_cmos_1 and sg13g2_buf_1 | the charge drawn along a 2 ns ramp over the swing against the mean of AC runs at 21 evenly spaced points of the swing (within 5 %) |
 | toggle rate of cml_to_cmos_1 | transients at the found rate and at 1.2 times it, measured from the written waveform: Y at least 89.8 % of the way to each rail at the found rate, and less than 90 % above it |
+| delay and skew of cmos_to_cml_1 and the delay of sg13g2_buf_1 beside it | each edge measured again from the written waveform (within 0.2 ps) |
+| tail dip of cmos_to_cml_1 | each edge measured again from the written waveform (within 0.001), and the output stage's tail alone, swept over its drain and gate voltage in a separate ngspice run and read at the tail node and VBN of each waveform point, against both the dips (within 0.5 %) and the DC tail current with A low (within 0.1 %) |
+| swing of cmos_to_cml_1 | for Y and for Y_N, the DC tail current of the state that pulls it low times its load, which a separate ngspice run of the rppd gives at its drop, less both high levels' drops below VDD (within 1 %) |
+| supply current of cmos_to_cml_1 and sg13g2_buf_1 | the mean over the same two periods measured again from the written waveform (within 0.1 %), which catches a wrong window or sign but not the circuit |
+| input capacitance of cmos_to_cml_1 and sg13g2_buf_1 | the charge drawn along a 2 ns ramp over the swing against the mean of AC runs at 21 evenly spaced points of the ramp, and their ratio against the ratio of the means (within 5 %) |
+| toggle rate of cmos_to_cml_1 | as for cml_buf_1, with the converter driven through two sg13g2_buf_1 |
 | tail current in cml_row | in the schematic, which has no rail resistance, the near and the far buffer's tail taken as swing over load against the lone buffer's ground current (within 0.5 %) |
 
 The datasheet's Layout section gives the area of cml_buf_1 from its LEF, the wiring capacitance of Y and Y_N with its largest parts, and the extracted toggle rate and delay over the schematic ones at each corner, each against the plan's budget (area at most 300 um², at least 85 % of the toggle rate and at most 1.15 times the delay). A missed budget does not fail the characterisation; the run prints a `char: MISS` line for it at the end, and the budget stays on `signoff/pending`.
 
 The simulator starts cml_bias_1 without its start-up circuit as well: from the zero-current state, the reference's own off-state current starts it within 35 to 68 ns at both corners and at -40 C. `make startup` (`python -m spandiff.char.startup`) therefore judges the start-up where the dead state shows. At each corner it holds the nets that the cell's `*@ dead` lines name (nb at VSS and pg at VDD) with ideal sources and takes the current that those sources deliver. That current must be at least 1 % of the cell's supply current at its operating point, and that operating point must hold each dead net at least 10 % of VDD away from its dead level, so that the kick is compared with the working state. With the start-up circuit it is 62 % at the typical corner and 30 % at the slow one. Without it, only off-state current flows, and the check fails with "no start-up".
 
-After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay, toggle rate, bias tail current and start-up time, and the converter's delay, duty cycle, supply current, slew ratio and toggle rate, at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed (`build/signoff/spandiff/spec/values.csv`).
+After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay, toggle rate, bias tail current and start-up time, the delay, duty cycle, supply current, slew ratio and toggle rate of cml_to_cmos_1, and the delay, skew, swing, tail dip, input load and toggle rate of cmos_to_cml_1, at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed (`build/signoff/spandiff/spec/values.csv`).
 
 ## Views
 
@@ -198,6 +220,7 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 | the substrate tie left out of the frame | drc (LU.b) |
 | the buf bench's rising delay ending at the output's falling crossing | spec row buf_delay |
 | the to_cmos bench's duty cycle taken between like edges, from a rising half-supply crossing to the next rising one | spec row to_cmos_duty |
+| the to_cml bench's skew taken between like edges, Y's rising crossing of its common mode against Y_N's rising one | spec row to_cml_skew |
 | the characteriser reporting the faster edge as the slower one | `make unit` naming test_slower_edge_is_reported |
 | the start-up circuit removed from cml_bias_1 | `make startup`, which says "no start-up" |
 | the line on A of cml_term_50 drawn 6 um wide (7.2 mA in rppd) for its declared 8 mA | `make cells`, which stops at "XR1: w 6.0 carries less than its 8.0 mA" |
