@@ -10,7 +10,7 @@ The template keeps the N and P rows 3 um apart, with the channel between them. A
 
 ## Extracted figures
 
-Each row is a `signoff sim signoff/spandiff.toml to_cml` run on the extracted netlists, made on 2026-12-21 between 03:00 and 04:15 UTC on scratch copies of the work tree, with cml_bias_1, cml_buf_1 and sg13g2_buf_1 extracted as in the library's run. The first row is the first form as kept in `study/cmos_to_cml_inverter_form.spice`, drawn by the placer as it is. The next rows change one thing each.
+Each row is a `signoff sim signoff/spandiff.toml to_cml` run on the extracted netlists, made on 2026-12-21 between 03:00 and 04:15 UTC on the work tree and on scratch copies of it, with cml_bias_1, cml_buf_1 and sg13g2_buf_1 extracted as in the library's run. The first row is the first form as kept in `study/cmos_to_cml_inverter_form.spice`, drawn by the placer as it is. The next rows change one thing each.
 
 | Layout of the first form | Size (um) | Delay, typical (ps) | Delay, slow (ps) | Input load ratio | Skew, worst (ps) |
 |---|---|---|---|---|---|
@@ -20,7 +20,11 @@ Each row is a `signoff sim signoff/spandiff.toml to_cml` run on the extracted ne
 | Input inverter 0.42/0.64 um and driver 0.74/1.12 um | 30.72 x 11.34 | 237.0 | 332.0 | 1.95 | 15.1 |
 | A third inverter, so that a small input inverter drives only a local net | 40.80 x 11.34 | 197.5 | 282.2 | 2.31 | 3.9 |
 
-The limits are 170 ps at the typical corner, 250 ps at the slow one and an input load ratio of 1.5. No layout of the first form met the load row, and none met the typical delay.
+The limits are 170 ps at the typical corner, 250 ps at the slow one and an input load ratio of 1.5. No layout of the first form met the load row, and none met the typical delay. The drawn form, from `make char` on 2026-12-21 at 03:58 UTC (`doc/datasheet.md`), for comparison:
+
+| Layout | Size (um) | Delay, typical (ps) | Delay, slow (ps) | Input load ratio | Skew, worst (ps) |
+|---|---|---|---|---|---|
+| Drawn form | 39.84 x 11.34 | 96.4 | 102.1 | 1.33 | 21.6 |
 
 ## The drawn form
 
