@@ -1,9 +1,11 @@
 # Operating-point study runs
 
 import argparse
+import datetime
 import math
 import os
 import re
+import shlex
 import shutil
 import subprocess
 import tempfile
@@ -15,7 +17,14 @@ from pathlib import Path
 from spandiff.char.spice import FIGURE, CharError, figure_value, load_corners, parse_figures, run_deck
 from spandiff.netlist import MOS, NetlistError, parse_netlist, read_netlist
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
+
+BUFFER = ROOT / "cells" / "cml_buf_1.spice"
+BIAS = ROOT / "cells" / "cml_bias_1.spice"
+REFERENCE = ROOT / "build" / "extracted" / "sg13g2_buf_1.spice"
+EXTRACT = "signoff extract signoff/spandiff.toml sg13g2_buf_1"
+LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 
 StudyError = CharError
 
@@ -47,6 +56,12 @@ def load_limits(path, rows):
 def window(specs, row, path):
     where = f"{path}: spec row {row}"
     return number(specs[row], "min", where), number(specs[row], "max", where)
+
+
+def corner_rows(corners):
+    """Return the rows of a corners table for corners read by load_corners."""
+    return [[c["name"], f"mos_{c['process']}", f"res_{c['res']}", f"{c['vdd']:.2f}", f"{c['temp']:g}"]
+            for c in corners]
 
 
 def corner_include(corner):
@@ -238,6 +253,16 @@ def table(head, rows):
     return lines
 
 
+def setup_sections(cell, corners, testbench, running, definitions):
+    """Return the lines of a report from the sizes table of a cell to the head of its results."""
+    lines = table(["Instance", "Device", "Nets", "w (um)", "l (um)", "ng", "Finger (um)"], size_rows(cell))
+    lines += ["", "## Testbench", "", testbench, ""]
+    lines += table(["Corner", "MOS section", "Resistor section", "VDD (V)", "Temperature (C)"], corner_rows(corners))
+    lines += ["", "## Running the study", "", running, ""]
+    lines += ["## Figures", ""] + table(["Figure", "Definition"], definitions)
+    return lines + ["", "## Results", ""]
+
+
 def listing(items):
     items = list(items)
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
@@ -326,6 +351,35 @@ def region(vds, vdsat):
     return "triode" if vds < vdsat else "saturation"
 
 
+def row_value(row, value, formats):
+    """Return a value of a row as text, in the format that formats gives its figure."""
+    figure = row["figure"].split(".", 1)[1]
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    return f"{value:{formats[figure]}}{unit}"
+
+
+def row_results(rows, bench, names, formats):
+    """Return a line of the targets table for each spec row, with its worst value at each corner it applies to."""
+    results = []
+    for row in rows:
+        applies = row.get("corners") or names
+        cells = [row_value(row, worst_value(row, bench[name]), formats) if name in applies else "" for name in names]
+        met = all(margin(row, worst_value(row, bench[name])) >= 0 for name in applies)
+        result = ("met" if met else "missed") + (" (stretch row, gates nothing)" if row.get("stretch") else "")
+        results.append([f"{row['name']} ({row['figure']})", row_limit(row)] + cells + [result])
+    return results
+
+
+def worst_corners(rows, bench, formats):
+    """Return the sentence that names the worst corner of each binding row."""
+    worst = []
+    for row in rows:
+        if not row.get("stretch"):
+            value, name = worst_corner(row, bench)
+            worst.append(f"{row['name']} at {name} ({row_value(row, value, formats)})")
+    return f"The worst corners of the binding rows are {listing(worst)}."
+
+
 # Bench runs in folders of their own
 
 def parse_log(text, counts):
@@ -391,3 +445,66 @@ def jobs_count(text):
     if value < 1:
         raise argparse.ArgumentTypeError(f"{text} is not a positive count")
     return value
+
+
+# Drivers
+
+def study_options(arguments, description, limits, report, scratch):
+    """Return the options that every bench study takes, read from arguments."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: ngspice)")
+    parser.add_argument("--limits", default=str(limits), help="limits file with the corners and spec rows")
+    parser.add_argument("--report", default=str(report),
+                        help=f"Markdown report (default: {Path(report).relative_to(ROOT)})")
+    parser.add_argument("--scratch", default=str(scratch),
+                        help=f"folder for the runs (default: {Path(scratch).relative_to(ROOT)})")
+    parser.add_argument("--jobs", type=jobs_count, default=1, help="ngspice runs at a time (default: 1)")
+    return parser.parse_args(arguments)
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise StudyError("PDK_ROOT is not set")
+    return pdk_root
+
+
+def check_files(reference, extract, paths):
+    """Fail unless the reference netlist and every other file that the runs include is there."""
+    if not Path(reference).is_file():
+        raise StudyError(f"{reference}: no such file (run `{extract}` to write it)")
+    for path in paths:
+        if not Path(path).is_file():
+            raise StudyError(f"{path}: no such file")
+
+
+def run_facts(script, arguments, version, runs, jobs, start):
+    """Return the command, date, simulator, run count, jobs and length of one study run."""
+    now = datetime.datetime.now(datetime.timezone.utc)
+    return {"script": script, "command": shlex.join([script, *arguments]),
+            "date": now.strftime("%Y-%m-%d at %H:%M UTC"), "version": version, "runs": runs, "jobs": jobs,
+            "seconds": time.monotonic() - start}
+
+
+def run_sentence(run):
+    return (f"`{run['script']}` writes this file. This run is `{run['command']}` on {run['date']} "
+            f"with {run['version']} and the PSP 103.6 models of the kit, {run['runs']} ngspice runs on "
+            f"{run['jobs']} jobs in {run['seconds']:.0f} s.")
+
+
+def write_through(path, lines):
+    """Write the lines of a report through a .part file, so that a failed run leaves no half report."""
+    part = Path(f"{path}.part")
+    part.write_text("\n".join(lines) + "\n")
+    os.replace(part, path)
+
+
+def verdict(flags, misses, sinks, start, say):
+    """Say each triode flag, each miss and the result, and return the exit status."""
+    for flag in flags:
+        say(f"TRIODE {flag}")
+    for miss in misses:
+        say(f"MISS {miss}")
+    say(f"{'FAIL' if misses else 'PASS'}, {len(misses)} targets missed, {len(flags)} {sinks} in triode, "
+        f"{time.monotonic() - start:.0f} s")
+    return 1 if misses else 0

@@ -3,7 +3,6 @@
 
 import argparse
 import datetime
-import os
 import sys
 from pathlib import Path
 
@@ -12,12 +11,9 @@ sys.path.insert(0, str(ROOT))
 
 from spandiff.char.spice import ngspice_version  # noqa: E402
 from study import opstudy  # noqa: E402
-from study.opstudy import StudyError, number  # noqa: E402
+from study.opstudy import BIAS, BUFFER, LIMITS, StudyError, number  # noqa: E402
 
 DECK = ROOT / "study" / "bias_op.sp"
-BUFFER = ROOT / "cells" / "cml_buf_1.spice"
-BIAS = ROOT / "cells" / "cml_bias_1.spice"
-LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 REPORT = ROOT / "study" / "bias_op.md"
 SENSE = ("XMN1", "XMNS", "XMNT")
 
@@ -291,9 +287,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise StudyError("PDK_ROOT is not set")
+        pdk_root = opstudy.kit_root()
         corners, windows, startup_max = load_limits(options.limits)
         pair = corner_pair(corners)
         version = ngspice_version(options.ngspice)

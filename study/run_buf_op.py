@@ -3,7 +3,6 @@
 
 import argparse
 import datetime
-import os
 import sys
 from pathlib import Path
 
@@ -13,12 +12,10 @@ sys.path.insert(0, str(ROOT))
 from spandiff.char.spice import ngspice_version  # noqa: E402
 from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
-from study.opstudy import StudyError, corner_include, microns, resize, size_rows  # noqa: E402, F401
+from study.opstudy import BIAS, LIMITS, StudyError, corner_include, microns, resize, size_rows  # noqa: E402, F401
 
 DECK = ROOT / "study" / "buf_op.sp"
 CELL = ROOT / "cells" / "cml_buf_1.spice"
-BIAS = ROOT / "cells" / "cml_bias_1.spice"
-LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 REPORT = ROOT / "study" / "buf_op.md"
 SENSE = ("XMNT",)
 
@@ -431,9 +428,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise StudyError("PDK_ROOT is not set")
+        pdk_root = opstudy.kit_root()
         corners, windows = load_limits(options.limits)
         version = ngspice_version(options.ngspice)
         print(f"buf_op: {version}, {len(corners)} corners")

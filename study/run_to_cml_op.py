@@ -1,12 +1,8 @@
 #!/usr/bin/env python3
 # cmos_to_cml_1 operating-point study
 
-import argparse
-import datetime
 import functools
 import math
-import os
-import shlex
 import sys
 import threading
 import time
@@ -18,19 +14,14 @@ sys.path.insert(0, str(ROOT))
 from spandiff.char.spice import ngspice_version  # noqa: E402
 from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
-from study.opstudy import StudyError, listing, parse_log, region, size_rows  # noqa: E402
-from study.opstudy import margin, row_limit, row_misses, worst_corner, worst_value  # noqa: E402
+from study.opstudy import BIAS, BUFFER, EXTRACT, LIMITS, REFERENCE  # noqa: E402
+from study.opstudy import StudyError, listing, parse_log, region, row_misses, size_rows  # noqa: E402
 
 DECK = ROOT / "study" / "to_cml_op.sp"
 FORMS_DECK = ROOT / "study" / "to_cml_forms.sp"
 BENCH = ROOT / "benches" / "to_cml.sp"
 CELL = ROOT / "cells" / "cmos_to_cml_1.spice"
 FIRST_FORM = ROOT / "study" / "cmos_to_cml_inverter_form.spice"
-BUFFER = ROOT / "cells" / "cml_buf_1.spice"
-BIAS = ROOT / "cells" / "cml_bias_1.spice"
-REFERENCE = ROOT / "build" / "extracted" / "sg13g2_buf_1.spice"
-EXTRACT = "signoff extract signoff/spandiff.toml sg13g2_buf_1"
-LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 REPORT = ROOT / "study" / "to_cml_op.md"
 SCRATCH = ROOT / "build" / "study" / "to_cml_op"
 SENSE = ("XM7", "XM10", "XM11")
@@ -87,11 +78,7 @@ def say(text):
 
 def check_inputs():
     """Fail unless every file that the runs include is there."""
-    if not REFERENCE.is_file():
-        raise StudyError(f"{REFERENCE}: no such file (run `{EXTRACT}` to write it)")
-    for path in (DECK, FORMS_DECK, BENCH, CELL, FIRST_FORM, BUFFER, BIAS):
-        if not path.is_file():
-            raise StudyError(f"{path}: no such file")
+    opstudy.check_files(REFERENCE, EXTRACT, (DECK, FORMS_DECK, BENCH, CELL, FIRST_FORM, BUFFER, BIAS))
 
 
 def load_limits(path=None):
@@ -395,11 +382,6 @@ DEFINITIONS = [
 FORMATS = {"delay_ps": ".1f", "skew_ps": ".1f", "swing_v": ".3f", "tail_dip": ".3f", "cin_ratio": ".3f"}
 
 
-def corner_rows(corners):
-    return [[c["name"], f"mos_{c['process']}", f"res_{c['res']}", f"{c['vdd']:.2f}", f"{c['temp']:g}"]
-            for c in corners]
-
-
 def tail_section(op, names):
     head = ["Device", "State"]
     for name in names:
@@ -519,12 +501,6 @@ def bench_section(bench, names):
     return lines + opstudy.table(["Figure"] + names, rows)
 
 
-def row_value(row, value):
-    figure = row["figure"].split(".", 1)[1]
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    return f"{value:{FORMATS[figure]}}{unit}"
-
-
 def targets_section(rows, op, bench, names, slow):
     crossings = [lower_crossing(op[name])[0] for name in names]
     met = all(lower_crossing(op[name])[0] > CROSSING_MIN for name in slow)
@@ -539,12 +515,7 @@ def targets_section(rows, op, bench, names, slow):
             result = f"missed, triode at {listing(triode)}" if triode else "met"
             table_rows.append([f"{device} Vds/Vdsat, A {state}", "at least 1"] + [f"{ratio:.2f}" for ratio in ratios]
                               + [result])
-    for row in rows:
-        applies = row.get("corners") or names
-        cells = [row_value(row, worst_value(row, bench[name])) if name in applies else "" for name in names]
-        met = all(margin(row, worst_value(row, bench[name])) >= 0 for name in applies)
-        result = ("met" if met else "missed") + (" (stretch row, gates nothing)" if row.get("stretch") else "")
-        table_rows.append([f"{row['name']} ({row['figure']})", row_limit(row)] + cells + [result])
+    table_rows += opstudy.row_results(rows, bench, names, FORMATS)
 
     lines = ["### Targets", "",
              "The crossing target comes from the first design review, R3, and applies at the corners of process "
@@ -554,13 +525,7 @@ def targets_section(rows, op, bench, names, slow):
              "outputs at each corner. The to_cml_toggle rows belong to a bench of their own, which this study "
              "does not run.", ""]
     lines += opstudy.table(["Target", "Limit"] + names + ["Result"], table_rows)
-    worst = []
-    for row in rows:
-        if not row.get("stretch"):
-            value, name = worst_corner(row, bench)
-            worst.append(f"{row['name']} at {name} ({row_value(row, value)})")
-    lines += ["", f"The worst corners of the binding rows are {listing(worst)}."]
-    return lines
+    return lines + ["", opstudy.worst_corners(rows, bench, FORMATS)]
 
 
 FORM_ROWS = (
@@ -597,20 +562,9 @@ def write_report(path, corners, rows, op, bench, forms, run):
     """Write the Markdown report of one run through a .part file."""
     cell = read_cell()
     names = [corner["name"] for corner in corners]
-    lines = ["# cmos_to_cml_1 operating-point study", "",
-             f"`study/run_to_cml_op.py` writes this file. This run is `{run['command']}` on {run['date']} "
-             f"with {run['version']} and the PSP 103.6 models of the kit, {run['runs']} ngspice runs on "
-             f"{run['jobs']} jobs in {run['seconds']:.0f} s.", "", DESIGN, "", "## Sizes", "",
+    lines = ["# cmos_to_cml_1 operating-point study", "", opstudy.run_sentence(run), "", DESIGN, "", "## Sizes", "",
              "The sizes are read from the cell file on each run.", ""]
-    lines += opstudy.table(["Instance", "Device", "Nets", "w (um)", "l (um)", "ng", "Finger (um)"], size_rows(cell))
-
-    lines += ["", "## Testbench", "", TESTBENCH.format(extract=EXTRACT), ""]
-    lines += opstudy.table(["Corner", "MOS section", "Resistor section", "VDD (V)", "Temperature (C)"],
-                           corner_rows(corners))
-    lines += ["", "## Running the study", "", RUNNING, ""]
-    lines += ["## Figures", ""] + opstudy.table(["Figure", "Definition"], DEFINITIONS)
-
-    lines += ["", "## Results", ""]
+    lines += opstudy.setup_sections(cell, corners, TESTBENCH.format(extract=EXTRACT), RUNNING, DEFINITIONS)
     lines += tail_section(op, names) + [""]
     lines += level_section(op, names) + [""]
     lines += steering_section(op, corners) + [""]
@@ -619,9 +573,7 @@ def write_report(path, corners, rows, op, bench, forms, run):
     lines += targets_section(rows, op, bench, names, crossing_corners(corners)) + [""]
     lines += forms_section(forms, names)
 
-    part = Path(f"{path}.part")
-    part.write_text("\n".join(lines) + "\n")
-    os.replace(part, path)
+    opstudy.write_through(path, lines)
 
 
 # Driver
@@ -648,19 +600,12 @@ def summary(corner, op, bench, forms):
 
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(description="Operating point and input edges of cmos_to_cml_1 at every corner.")
-    parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: ngspice)")
-    parser.add_argument("--limits", default=str(LIMITS), help="limits file with the corners and spec rows")
-    parser.add_argument("--report", default=str(REPORT), help="Markdown report (default: study/to_cml_op.md)")
-    parser.add_argument("--scratch", default=str(SCRATCH), help="folder for the runs (default: build/study/to_cml_op)")
-    parser.add_argument("--jobs", type=opstudy.jobs_count, default=1, help="ngspice runs at a time (default: 1)")
-    options = parser.parse_args(arguments)
+    options = opstudy.study_options(arguments, "Operating point and input edges of cmos_to_cml_1 at every corner.",
+                                    LIMITS, REPORT, SCRATCH)
     start = time.monotonic()
 
     try:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise StudyError("PDK_ROOT is not set")
+        pdk_root = opstudy.kit_root()
         check_inputs()
         corners, rows = load_limits(options.limits)
         slow = crossing_corners(corners)
@@ -676,23 +621,13 @@ def main(argv=None):
 
         misses = crossing_misses(op, slow) + row_misses(rows, bench)
         flags = triode_flags(op)
-        now = datetime.datetime.now(datetime.timezone.utc)
-        run = {"command": shlex.join(["study/run_to_cml_op.py", *arguments]),
-               "date": now.strftime("%Y-%m-%d at %H:%M UTC"), "version": version, "runs": len(runs),
-               "jobs": options.jobs, "seconds": time.monotonic() - start}
+        run = opstudy.run_facts("study/run_to_cml_op.py", arguments, version, len(runs), options.jobs, start)
         write_report(options.report, corners, rows, op, bench, forms, run)
         say(f"wrote {options.report}")
     except StudyError as error:
         say(f"FAIL {error}")
         return 1
-
-    for flag in flags:
-        say(f"TRIODE {flag}")
-    for miss in misses:
-        say(f"MISS {miss}")
-    say(f"{'FAIL' if misses else 'PASS'}, {len(misses)} targets missed, {len(flags)} sinks in triode, "
-        f"{time.monotonic() - start:.0f} s")
-    return 1 if misses else 0
+    return opstudy.verdict(flags, misses, "sinks", start, say)
 
 
 if __name__ == "__main__":

@@ -1,37 +1,25 @@
 #!/usr/bin/env python3
 # cml_to_cmos_1 operating-point study
 
-import argparse
-import datetime
 import functools
 import math
-import os
-import re
-import shlex
 import sys
 import threading
 import time
-import tomllib
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from spandiff.char.spice import FIGURE, load_corners, ngspice_version, parse_figures, run_deck  # noqa: E402
+from spandiff.char.spice import ngspice_version  # noqa: E402
 from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
-from study.opstudy import StudyError  # noqa: E402
-from study.opstudy import microns, resize, size_rows  # noqa: E402
+from study.opstudy import BIAS, BUFFER, EXTRACT, LIMITS, REFERENCE  # noqa: E402
+from study.opstudy import StudyError, listing, microns, parse_log, region, resize, row_misses  # noqa: E402
 
 DECK = ROOT / "study" / "to_cmos_op.sp"
 BENCH = ROOT / "benches" / "to_cmos.sp"
 CELL = ROOT / "cells" / "cml_to_cmos_1.spice"
-BUFFER = ROOT / "cells" / "cml_buf_1.spice"
-BIAS = ROOT / "cells" / "cml_bias_1.spice"
-REFERENCE = ROOT / "build" / "extracted" / "sg13g2_buf_1.spice"
-EXTRACT = "signoff extract signoff/spandiff.toml sg13g2_buf_1"
-LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 REPORT = ROOT / "study" / "to_cmos_op.md"
 SCRATCH = ROOT / "build" / "study" / "to_cmos_op"
 SENSE = ("XM3",)
@@ -74,39 +62,12 @@ def say(text):
 
 def check_inputs():
     """Fail unless every file that the runs include is there."""
-    if not REFERENCE.is_file():
-        raise StudyError(f"{REFERENCE}: no such file (run `{EXTRACT}` to write it)")
-    for path in (DECK, BENCH, CELL, BUFFER, BIAS):
-        if not path.is_file():
-            raise StudyError(f"{path}: no such file")
+    opstudy.check_files(REFERENCE, EXTRACT, (DECK, BENCH, CELL, BUFFER, BIAS))
 
 
 def load_limits(path=None):
     """Return the corners of a limits file and its spec rows on the to_cmos bench, the rows of ROWS first."""
-    path = path or LIMITS
-    corners = load_corners(path)
-    _, found = opstudy.load_limits(path, ROWS)
-    data = tomllib.loads(Path(path).read_text())
-    rows = [found[name] for name in ROWS]
-    rows += [spec for spec in data.get("spec", [])
-             if str(spec.get("figure", "")).startswith("to_cmos.") and spec.get("name") not in ROWS]
-
-    names = [corner["name"] for corner in corners]
-    for row in rows:
-        where = f"{path}: spec row {row.get('name')}"
-        figure = str(row.get("figure", "")).split(".", 1)[-1]
-        if figure not in BENCH_FIGURES:
-            raise StudyError(f"{where} judges {row.get('figure')!r}, which the to_cmos bench does not print")
-        for key in ROWS.get(row.get("name"), ()):
-            opstudy.number(row, key, where)
-        limits = {key: opstudy.number(row, key, where) for key in ("min", "max") if key in row}
-        if not limits:
-            raise StudyError(f"{where} has neither min nor max")
-        row.update(limits)
-        unknown = [name for name in row.get("corners", []) if name not in names]
-        if unknown:
-            raise StudyError(f"{where} names corners that the file does not define: {', '.join(unknown)}")
-    return corners, rows
+    return opstudy.bench_rows(path or LIMITS, ROWS, "to_cmos", BENCH_FIGURES)
 
 
 def tail_fingers():
@@ -142,27 +103,6 @@ def inverter_copy(inverter):
 
 # Simulator output
 
-def parse_log(text, counts):
-    """Return the figures of an ngspice log, each a number or, when printed more than once, a tuple.
-
-    counts gives the number of values of each figure. Any error line, a line that starts with a
-    figure's name and does not parse, a missing figure or a wrong count fails.
-    """
-    for line in text.splitlines():
-        match = re.match(r"\s*([A-Za-z_][A-Za-z0-9_]*)", line)
-        if match and match.group(1) in counts and not FIGURE.match(line):
-            raise StudyError(f"line does not parse: {line.strip()!r}")
-    figures = parse_figures(text)
-
-    missing = [name for name in counts if name not in figures]
-    if missing:
-        raise StudyError("figures missing from the ngspice output: " + ", ".join(missing))
-    for name, count in counts.items():
-        if len(figures[name]) != count:
-            raise StudyError(f"figure {name} is printed {len(figures[name])} times, not {count}")
-    return {name: figures[name][0] if count == 1 else tuple(figures[name]) for name, count in counts.items()}
-
-
 def parse_op(text):
     return parse_log(text, dict.fromkeys(OP_FIGURES, 1))
 
@@ -183,24 +123,13 @@ def parse_bench(text):
 
 # Runs
 
-def run(folder, deck, corner, netlists, pdk_root, ngspice, parse):
-    """Run a deck at one corner in folder and return parse of its log."""
-    where = f"{Path(deck).stem} at {corner['name']}"
-    try:
-        run_deck(folder, deck, corner, netlists, pdk_root, ngspice=ngspice)
-        return parse((Path(folder) / "run.log").read_text())
-    except StudyError as error:
-        if "run folder" not in str(error):
-            error = f"{error} (run folder {folder})"
-        raise StudyError(f"{where}: {error}")
-
-
 def run_op(corner, folder, sense, ngspice, pdk_root):
-    return run(folder, DECK, corner, [sense, BUFFER, BIAS], pdk_root, ngspice, parse_op)
+    return opstudy.run_in_folder(folder, DECK, corner, [sense, BUFFER, BIAS], pdk_root, ngspice, parse_op)
 
 
 def run_bench(corner, folder, cell, ngspice, pdk_root):
-    return run(folder, BENCH, corner, [cell, BUFFER, BIAS, REFERENCE], pdk_root, ngspice, parse_bench)
+    return opstudy.run_in_folder(folder, BENCH, corner, [cell, BUFFER, BIAS, REFERENCE], pdk_root, ngspice,
+                                 parse_bench)
 
 
 def study_runs(corners, scratch, ngspice, pdk_root):
@@ -235,28 +164,6 @@ def run_label(key):
     return f"{key[0]} at {key[1]}"
 
 
-def timed(call):
-    start = time.monotonic()
-    return call(), time.monotonic() - start
-
-
-def execute(runs, jobs):
-    """Run each call on up to jobs threads and return the results by key. The first failure stops the rest."""
-    results = {}
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(timed, call): key for key, call in runs}
-        try:
-            for future in as_completed(futures):
-                key = futures[future]
-                results[key], seconds = future.result()
-                say(f"{run_label(key)} finished in {seconds:.1f} s ({len(results)} of {len(runs)})")
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return results
-
-
 def gather(results, corners):
     """Return the operating points, bench figures and sizing figures by corner, with the drawn copy checked."""
     names = [corner["name"] for corner in corners]
@@ -279,56 +186,6 @@ def gather(results, corners):
 
 def in_window(value, window):
     return window[0] <= value <= window[1]
-
-
-def region(vds, vdsat):
-    return "triode" if vds < vdsat else "saturation"
-
-
-def margin(row, value):
-    """Return the distance of a value inside the limits of a row, negative outside."""
-    low = value - row["min"] if "min" in row else math.inf
-    high = row["max"] - value if "max" in row else math.inf
-    return min(low, high)
-
-
-def values(row, figures):
-    value = figures[row["figure"].split(".", 1)[1]]
-    return value if isinstance(value, tuple) else (value,)
-
-
-def worst_value(row, figures):
-    """Return the value of a figure, over its edges, with the least margin to the limits of a row."""
-    return min(values(row, figures), key=lambda value: margin(row, value))
-
-
-def worst_corner(row, bench):
-    """Return the worst value of a row over the corners it applies to, and its corner."""
-    names = row.get("corners") or list(bench)
-    candidates = [(worst_value(row, bench[name]), name) for name in names]
-    return min(candidates, key=lambda item: margin(row, item[0]))
-
-
-def row_limit(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "max" in row:
-        return f"at most {row['max']:g}{unit}"
-    return f"at least {row['min']:g}{unit}"
-
-
-def row_misses(rows, bench):
-    """Return one message for each binding row that a corner misses."""
-    misses = []
-    for row in rows:
-        if row.get("stretch"):
-            continue
-        for name in row.get("corners") or list(bench):
-            value = worst_value(row, bench[name])
-            if margin(row, value) < 0:
-                misses.append(f"{name}: {row['name']} {row['figure']} {value:g} is not {row_limit(row)}")
-    return misses
 
 
 def duty_misses(bench):
@@ -422,22 +279,12 @@ DEFINITIONS = [
 ]
 
 
-def listing(items):
-    items = list(items)
-    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
-
-
 def by_corner(texts, names):
     return listing([f"{text} at {name}" for text, name in zip(texts, names)])
 
 
 def percent(part, whole):
     return f"{100 * part / whole:.1f} %"
-
-
-def corner_rows(corners):
-    return [[c["name"], f"mos_{c['process']}", f"res_{c['res']}", f"{c['vdd']:.2f}", f"{c['temp']:g}"]
-            for c in corners]
 
 
 def tail_section(op, names, fingers):
@@ -562,12 +409,6 @@ def bench_section(bench, names):
 FORMATS = {"delay_ps": ".1f", "duty_pct": ".2f", "supply_ua": ".1f", "slew_ratio": ".3f"}
 
 
-def row_value(row, value):
-    figure = row["figure"].split(".", 1)[1]
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    return f"{value:{FORMATS[figure]}}{unit}"
-
-
 def targets_section(rows, op, bench, names):
     low, high = DUTY_TARGET
     duty_met = all(in_window(bench[name]["duty_pct"], DUTY_TARGET) for name in names)
@@ -579,25 +420,14 @@ def targets_section(rows, op, bench, names):
                   if region(op[name][f"{state}_tail_vds_v"], op[name][f"{state}_tail_vdsat_v"]) == "triode"]
         result = f"missed, triode at {listing(triode)}" if triode else "met"
         table_rows.append([f"Tail Vds/Vdsat, {label}", "at least 1"] + [f"{ratio:.2f}" for ratio in ratios] + [result])
-    for row in rows:
-        applies = row.get("corners") or names
-        cells = [row_value(row, worst_value(row, bench[name])) if name in applies else "" for name in names]
-        met = all(margin(row, worst_value(row, bench[name])) >= 0 for name in applies)
-        result = ("met" if met else "missed") + (" (stretch row, gates nothing)" if row.get("stretch") else "")
-        table_rows.append([f"{row['name']} ({row['figure']})", row_limit(row)] + cells + [result])
+    table_rows += opstudy.row_results(rows, bench, names, FORMATS)
 
     lines = ["### Targets", "",
              "The duty-cycle target comes from the Design review findings (First design review, R8). A tail in "
              "triode is reported and does not set the exit status. The spec rows are those of the to_cmos bench "
              "in `signoff/spandiff.limits.toml`, each with its worst value over the edges at each corner.", ""]
     lines += opstudy.table(["Target", "Limit"] + names + ["Result"], table_rows)
-    worst = []
-    for row in rows:
-        if not row.get("stretch"):
-            value, name = worst_corner(row, bench)
-            worst.append(f"{row['name']} at {name} ({row_value(row, value)})")
-    lines += ["", f"The worst corners of the binding rows are {listing(worst)}."]
-    return lines
+    return lines + ["", opstudy.worst_corners(rows, bench, FORMATS)]
 
 
 def sizing_section(sizing, names, drawn):
@@ -645,19 +475,8 @@ def write_report(path, corners, rows, op, bench, sizing, run):
     except NetlistError as error:
         raise StudyError(str(error))
     names = [corner["name"] for corner in corners]
-    lines = ["# cml_to_cmos_1 operating-point study", "",
-             f"`study/run_to_cmos_op.py` writes this file. This run is `{run['command']}` on {run['date']} "
-             f"with {run['version']} and the PSP 103.6 models of the kit, {run['runs']} ngspice runs on "
-             f"{run['jobs']} jobs in {run['seconds']:.0f} s.", "", DESIGN, "", "## Sizes", ""]
-    lines += opstudy.table(["Instance", "Device", "Nets", "w (um)", "l (um)", "ng", "Finger (um)"], size_rows(cell))
-
-    lines += ["", "## Testbench", "", TESTBENCH.format(extract=EXTRACT), ""]
-    lines += opstudy.table(["Corner", "MOS section", "Resistor section", "VDD (V)", "Temperature (C)"],
-                           corner_rows(corners))
-    lines += ["", "## Running the study", "", RUNNING, ""]
-    lines += ["## Figures", ""] + opstudy.table(["Figure", "Definition"], DEFINITIONS)
-
-    lines += ["", "## Results", ""]
+    lines = ["# cml_to_cmos_1 operating-point study", "", opstudy.run_sentence(run), "", DESIGN, "", "## Sizes", ""]
+    lines += opstudy.setup_sections(cell, corners, TESTBENCH.format(extract=EXTRACT), RUNNING, DEFINITIONS)
     lines += tail_section(op, names, tail_fingers()) + [""]
     lines += mirror_section(op, names) + [""]
     lines += device_section(op, names, corners) + [""]
@@ -665,9 +484,7 @@ def write_report(path, corners, rows, op, bench, sizing, run):
     lines += targets_section(rows, op, bench, names) + [""]
     lines += sizing_section(sizing, names, drawn_inverter())
 
-    part = Path(f"{path}.part")
-    part.write_text("\n".join(lines) + "\n")
-    os.replace(part, path)
+    opstudy.write_through(path, lines)
 
 
 # Driver
@@ -682,28 +499,14 @@ def summary(name, op, bench):
         f"{bench['slew_ratio'][0]:.3f} and {bench['slew_ratio'][1]:.3f}")
 
 
-def jobs_count(text):
-    value = int(text)
-    if value < 1:
-        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
-    return value
-
-
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
-    parser = argparse.ArgumentParser(description="Operating point and sizing of cml_to_cmos_1 at every corner.")
-    parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: ngspice)")
-    parser.add_argument("--limits", default=str(LIMITS), help="limits file with the corners and spec rows")
-    parser.add_argument("--report", default=str(REPORT), help="Markdown report (default: study/to_cmos_op.md)")
-    parser.add_argument("--scratch", default=str(SCRATCH), help="folder for the runs (default: build/study/to_cmos_op)")
-    parser.add_argument("--jobs", type=jobs_count, default=1, help="ngspice runs at a time (default: 1)")
-    options = parser.parse_args(arguments)
+    options = opstudy.study_options(arguments, "Operating point and sizing of cml_to_cmos_1 at every corner.",
+                                    LIMITS, REPORT, SCRATCH)
     start = time.monotonic()
 
     try:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise StudyError("PDK_ROOT is not set")
+        pdk_root = opstudy.kit_root()
         check_inputs()
         corners, rows = load_limits(options.limits)
         drawn = drawn_inverter()
@@ -714,7 +517,7 @@ def main(argv=None):
 
         runs = study_runs(corners, options.scratch, options.ngspice, pdk_root)
         say(f"{version}, {len(corners)} corners, {len(runs)} runs on {options.jobs} jobs in {options.scratch}")
-        results = execute(runs, options.jobs)
+        results = opstudy.execute(runs, options.jobs, run_label, say)
         op, bench, sizing = gather(results, corners)
         for corner in corners:
             summary(corner["name"], op[corner["name"]], bench[corner["name"]])
@@ -724,23 +527,13 @@ def main(argv=None):
 
         misses = duty_misses(bench) + row_misses(rows, bench)
         flags = triode_flags(op)
-        now = datetime.datetime.now(datetime.timezone.utc)
-        run = {"command": shlex.join(["study/run_to_cmos_op.py", *arguments]),
-               "date": now.strftime("%Y-%m-%d at %H:%M UTC"), "version": version, "runs": len(runs),
-               "jobs": options.jobs, "seconds": time.monotonic() - start}
+        run = opstudy.run_facts("study/run_to_cmos_op.py", arguments, version, len(runs), options.jobs, start)
         write_report(options.report, corners, rows, op, bench, sizing, run)
         say(f"wrote {options.report}")
     except StudyError as error:
         say(f"FAIL {error}")
         return 1
-
-    for flag in flags:
-        say(f"TRIODE {flag}")
-    for miss in misses:
-        say(f"MISS {miss}")
-    say(f"{'FAIL' if misses else 'PASS'}, {len(misses)} targets missed, {len(flags)} tails in triode, "
-        f"{time.monotonic() - start:.0f} s")
-    return 1 if misses else 0
+    return opstudy.verdict(flags, misses, "tails", start, say)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import pytest
 
 from spandiff.rules import load_rules
 from spandiff.template import load_template
+from tests.study_driver import copy_cases
 
 
 @pytest.fixture(scope="module")
@@ -24,3 +25,9 @@ def pdk(tmp_path):
     spiceinit.parent.mkdir(parents=True)
     spiceinit.write_text("* empty\n")
     return root
+
+
+@pytest.fixture
+def fake(tmp_path, pdk, monkeypatch, request):
+    """A copy of the output cases of a study driver test module (its CASES), read by the stand-in ngspice."""
+    return copy_cases(request.module.CASES, tmp_path, pdk, monkeypatch)

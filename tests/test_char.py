@@ -670,6 +670,53 @@ def test_toggle_check_at_and_above_the_found_rate(at_found, above, passed):
     assert [row["passed"] for row in rows] == passed
 
 
+def toggle_run(folder, freq_ghz, amplitude, swing=0.375):
+    """Write a toggle run's waveform into folder and return the figures that its deck prints."""
+    folder.mkdir(parents=True, exist_ok=True)
+    times = [k * 1e-12 for k in range(10401)]
+    wave = square(times, freq_ghz * 1e9)
+    write_waveform(folder / "waveform.txt", times, [0.85 + amplitude * v for v in wave],
+                   [0.85 - amplitude * v for v in wave])
+    return {"dc_swing_y": [swing], "dc_swing_y_n": [swing], "amp_y": [2 * amplitude], "amp_y_n": [2 * amplitude]}
+
+
+def fake_probe(tmp_path, rates):
+    def probe(freq_ghz):
+        raise AssertionError("the search is over")
+
+    probe.runs = [(rate, tmp_path / f"probe_{rate:g}", toggle_run(tmp_path / f"probe_{rate:g}", rate, 0.15))
+                  for rate in rates]
+    return probe
+
+
+def test_toggle_waveforms_read_the_found_run_and_a_run_above_it(tmp_path, monkeypatch):
+    calls = []
+
+    def run(folder, deck, corner, netlists, pdk_root, params=None, ngspice="ngspice"):
+        calls.append((folder, deck, params))
+        return toggle_run(folder, params["freq"] / 1e9, 0.1)
+
+    monkeypatch.setattr(checks, "run_deck", run)
+    probe = fake_probe(tmp_path, (4.0, 5.0, 5.5))
+    at_found, above = checks.toggle_waveforms(probe, 5.2, tmp_path / "above", {"name": "typ"}, ["cell.spice"],
+                                              "pdk", "ngspice", "extracted typ")
+    assert calls == [(tmp_path / "above", toggle.DECK, {"freq": pytest.approx(6.24e9), "periods": 65})]
+    assert at_found[0] == pytest.approx(5.0, rel=2e-3) and at_found[1] == pytest.approx(0.3 / 0.375)
+    assert above[0] == pytest.approx(6.24, rel=2e-3) and above[1] == pytest.approx(0.2 / 0.375)
+
+
+def test_toggle_waveforms_run_above_without_a_figure_fails(tmp_path, monkeypatch):
+    def run(folder, deck, corner, netlists, pdk_root, params=None, ngspice="ngspice"):
+        figures = toggle_run(folder, params["freq"] / 1e9, 0.1)
+        del figures["amp_y_n"]
+        return figures
+
+    monkeypatch.setattr(checks, "run_deck", run)
+    with pytest.raises(CharError, match="extracted typ run above the found rate.*amp_y_n"):
+        checks.toggle_waveforms(fake_probe(tmp_path, (5.0,)), 5.0, tmp_path / "above", {"name": "typ"},
+                                ["cell.spice"], "pdk", "ngspice", "extracted typ")
+
+
 # Datasheet and command line
 
 def fake_results():

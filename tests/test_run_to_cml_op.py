@@ -1,26 +1,19 @@
 # cmos_to_cml_1 operating-point driver
 
-import importlib.util
 import re
-import shutil
 from pathlib import Path
 
 import pytest
 
 from spandiff.netlist import read_netlist
+from tests.study_driver import NAMES, ROOT, SLOW, TYPICAL, DriverChecks, bad_output_stops, load_runner, replace_line
+from tests.study_driver import run_study, spec_row, with_garbled_figure, without_figure, write_limits
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "to_cml_op"
-FAKE = CASES / "fake_ngspice"
 
-spec = importlib.util.spec_from_file_location("run_to_cml_op", ROOT / "study" / "run_to_cml_op.py")
-run_to_cml_op = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(run_to_cml_op)
+run_to_cml_op = load_runner("run_to_cml_op")
 StudyError = run_to_cml_op.StudyError
-
-TYPICAL = "typ_1p20V_25C"
-SLOW = "slow_1p08V_125C"
-NAMES = (TYPICAL, SLOW)
+opstudy = run_to_cml_op.opstudy
 
 
 def case(name):
@@ -43,18 +36,12 @@ def corner_of(name):
     return next(corner for corner in run_to_cml_op.load_limits()[0] if corner["name"] == name)
 
 
-def replace_line(text, start, line):
-    """Return text with each line that starts with start replaced by line, or removed when line is None."""
-    lines = [line if old.startswith(start) else old for old in text.splitlines()]
-    return "\n".join(item for item in lines if item is not None) + "\n"
-
-
 def limits_rows():
     return run_to_cml_op.load_limits()[1]
 
 
 def row(name):
-    return next(item for item in limits_rows() if item["name"] == name)
+    return spec_row(limits_rows(), name)
 
 
 # Limits file
@@ -80,14 +67,6 @@ def test_crossing_target_applies_at_the_slow_corner():
     assert run_to_cml_op.crossing_corners(corners) == [SLOW]
 
 
-def write_limits(tmp_path, old, new):
-    text = (ROOT / "signoff" / "spandiff.limits.toml").read_text()
-    assert old in text
-    path = tmp_path / "limits.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 @pytest.mark.parametrize("old, new, message", [
     ('name = "to_cml_skew"', 'name = "to_cml_skew_ps"', "to_cml_skew is missing"),
     ('min = 0.34\nmax = 0.46\nunit = "V"\nabout = "single-ended swing of cmos_to_cml_1"',
@@ -105,11 +84,6 @@ def write_limits(tmp_path, old, new):
 def test_bad_limits_file_fails(tmp_path, old, new, message):
     with pytest.raises(StudyError, match=message):
         run_to_cml_op.load_limits(write_limits(tmp_path, old, new))
-
-
-def test_absent_limits_file_fails(tmp_path):
-    with pytest.raises(StudyError, match="no such file"):
-        run_to_cml_op.load_limits(tmp_path / "absent.toml")
 
 
 def test_limits_file_without_a_slow_corner_fails(tmp_path):
@@ -145,7 +119,7 @@ def test_bench_prints_each_figure_as_often_as_the_driver_reads_it():
 
 def test_sense_copy_moves_only_the_tail_sources():
     cell = run_to_cml_op.CELL.read_text()
-    text, ports = run_to_cml_op.opstudy.sense_copy(run_to_cml_op.CELL, run_to_cml_op.SENSE)
+    text, ports = opstudy.sense_copy(run_to_cml_op.CELL, run_to_cml_op.SENSE)
     assert ports == ["xm7_s", "xm10_s", "xm11_s"]
     changed = [(before.split(), after.split()) for before, after in zip(cell.splitlines(), text.splitlines())
                if before != after]
@@ -213,18 +187,14 @@ def test_operating_point_gives_every_figure():
 
 @pytest.mark.parametrize("name", run_to_cml_op.OP_FIGURES)
 def test_operating_point_without_a_figure_fails(name):
-    text = replace_line(case(f"to_cml_op_{SLOW}.out"), f"{name} = ", None)
-    with pytest.raises(StudyError, match=f"missing from the ngspice output: {name}$"):
-        run_to_cml_op.parse_op(text)
+    without_figure(run_to_cml_op.parse_op, case(f"to_cml_op_{SLOW}.out"), name)
 
 
 @pytest.mark.parametrize("name", run_to_cml_op.OP_FIGURES)
 @pytest.mark.parametrize("value, message", [("0.1.2", "has no number"), ("", "has no number"),
                                             ("inf", "not finite"), ("0.9 V", "line does not parse")])
 def test_operating_point_with_a_garbled_figure_fails(name, value, message):
-    text = replace_line(case(f"to_cml_op_{SLOW}.out"), f"{name} = ", f"{name} = {value}")
-    with pytest.raises(StudyError, match=message):
-        run_to_cml_op.parse_op(text)
+    with_garbled_figure(run_to_cml_op.parse_op, case(f"to_cml_op_{SLOW}.out"), name, value, message)
 
 
 def test_operating_point_figure_printed_twice_fails():
@@ -308,18 +278,14 @@ def test_bench_gives_every_figure():
 
 @pytest.mark.parametrize("name", run_to_cml_op.BENCH_FIGURES)
 def test_bench_without_a_figure_fails(name):
-    text = replace_line(case(f"to_cml_{SLOW}.out"), f"{name} = ", None)
-    with pytest.raises(StudyError, match=f"missing from the ngspice output: {name}$"):
-        run_to_cml_op.parse_bench(text)
+    without_figure(run_to_cml_op.parse_bench, case(f"to_cml_{SLOW}.out"), name)
 
 
 @pytest.mark.parametrize("name", run_to_cml_op.BENCH_FIGURES)
 @pytest.mark.parametrize("value, message", [("1x37.8", "has no number"), ("", "has no number"),
                                             ("nan", "not finite"), ("137.8 ps", "line does not parse")])
 def test_bench_with_a_garbled_figure_fails(name, value, message):
-    text = replace_line(case(f"to_cml_{SLOW}.out"), f"{name} = ", f"{name} = {value}")
-    with pytest.raises(StudyError, match=message):
-        run_to_cml_op.parse_bench(text)
+    with_garbled_figure(run_to_cml_op.parse_bench, case(f"to_cml_{SLOW}.out"), name, value, message)
 
 
 @pytest.mark.parametrize("name", [name for name, count in run_to_cml_op.BENCH_FIGURES.items() if count == 2])
@@ -373,18 +339,14 @@ def test_forms_deck_gives_every_figure(form, corner, delay, dip, ratio):
 
 @pytest.mark.parametrize("name", run_to_cml_op.FORM_FIGURES)
 def test_forms_deck_without_a_figure_fails(name):
-    text = replace_line(case(f"to_cml_forms_inverter_{SLOW}.out"), f"{name} = ", None)
-    with pytest.raises(StudyError, match=f"missing from the ngspice output: {name}$"):
-        run_to_cml_op.parse_forms(text)
+    without_figure(run_to_cml_op.parse_forms, case(f"to_cml_forms_inverter_{SLOW}.out"), name)
 
 
 @pytest.mark.parametrize("name", run_to_cml_op.FORM_FIGURES)
 @pytest.mark.parametrize("value, message", [("1x37.8", "has no number"), ("", "has no number"),
                                             ("-inf", "not finite"), ("137.8 ps", "line does not parse")])
 def test_forms_deck_with_a_garbled_figure_fails(name, value, message):
-    text = replace_line(case(f"to_cml_forms_inverter_{SLOW}.out"), f"{name} = ", f"{name} = {value}")
-    with pytest.raises(StudyError, match=message):
-        run_to_cml_op.parse_forms(text)
+    with_garbled_figure(run_to_cml_op.parse_forms, case(f"to_cml_forms_inverter_{SLOW}.out"), name, value, message)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -497,11 +459,6 @@ def test_off_share_is_the_device_that_is_to_be_off(state, on, off):
 
 # Tail region
 
-@pytest.mark.parametrize("vds, expected", [(0.1669, "triode"), (0.167, "saturation"), (0.1671, "saturation")])
-def test_region_against_vdsat(vds, expected):
-    assert run_to_cml_op.region(vds, 0.167) == expected
-
-
 @pytest.mark.parametrize("tail, device", [("ptail", "XM7"), ("tail", "XM10"), ("ref", "XM11")])
 @pytest.mark.parametrize("state", ["high", "low"])
 def test_triode_flag_names_its_tail_and_state(tail, device, state):
@@ -522,24 +479,24 @@ def test_triode_flag_names_its_tail_and_state(tail, device, state):
 def test_worst_edge_is_the_greater(name, key, first, second):
     figures = bench_figures()
     figures[key] = (first, second)
-    assert run_to_cml_op.worst_value(row(name), figures) == 15.1
+    assert opstudy.worst_value(row(name), figures) == 15.1
 
 
 @pytest.mark.parametrize("first, second", [(0.85, 0.86), (0.86, 0.85)])
 def test_worst_tail_dip_is_the_lesser_edge(first, second):
     figures = bench_figures()
     figures["tail_dip"] = (first, second)
-    assert run_to_cml_op.worst_value(row("to_cml_tail_dip"), figures) == 0.85
+    assert opstudy.worst_value(row("to_cml_tail_dip"), figures) == 0.85
 
 
 @pytest.mark.parametrize("first, second, worst", [(0.35, 0.44, 0.35), (0.44, 0.35, 0.35), (0.355, 0.45, 0.45),
                                                   (0.45, 0.355, 0.45)])
 def test_worst_swing_is_the_nearer_to_its_window(first, second, worst):
     swing = row("to_cml_swing")
-    assert run_to_cml_op.worst_value(swing, dict(bench_figures(), swing_v=(first, second))) == worst
+    assert opstudy.worst_value(swing, dict(bench_figures(), swing_v=(first, second))) == worst
     bench = {name: bench_figures(name) for name in NAMES}
     bench[TYPICAL]["swing_v"], bench[SLOW]["swing_v"] = (first, 0.4), (second, 0.4)
-    assert run_to_cml_op.worst_corner(swing, bench) == (worst, TYPICAL if first == worst else SLOW)
+    assert opstudy.worst_corner(swing, bench) == (worst, TYPICAL if first == worst else SLOW)
 
 
 @pytest.mark.parametrize("name, key", [("to_cml_delay", "delay_ps"), ("to_cml_skew", "skew_ps"),
@@ -549,7 +506,7 @@ def test_worst_corner_is_the_greater(name, key, first, second):
     bench = {corner: bench_figures(corner) for corner in NAMES}
     for corner, value in zip(NAMES, (first, second)):
         bench[corner][key] = (value, 0.1) if key != "cin_ratio" else value
-    assert run_to_cml_op.worst_corner(row(name), bench) == (0.6, TYPICAL if first > second else SLOW)
+    assert opstudy.worst_corner(row(name), bench) == (0.6, TYPICAL if first > second else SLOW)
 
 
 @pytest.mark.parametrize("first, second", [(0.85, 0.86), (0.86, 0.85)])
@@ -557,14 +514,14 @@ def test_worst_corner_of_the_tail_dip_is_the_lesser(first, second):
     bench = {corner: bench_figures(corner) for corner in NAMES}
     for corner, value in zip(NAMES, (first, second)):
         bench[corner]["tail_dip"] = (0.95, value)
-    assert run_to_cml_op.worst_corner(row("to_cml_tail_dip"), bench) == (0.85, TYPICAL if first < second else SLOW)
+    assert opstudy.worst_corner(row("to_cml_tail_dip"), bench) == (0.85, TYPICAL if first < second else SLOW)
 
 
 def test_typical_row_judges_the_typical_corner_alone():
     typical = row("to_cml_delay_typ")
     bench = {name: bench_figures(name) for name in NAMES}
     bench[SLOW]["delay_ps"] = (200.0, 100.0)
-    assert run_to_cml_op.worst_corner(typical, bench) == (71.862, TYPICAL)
+    assert opstudy.worst_corner(typical, bench) == (71.862, TYPICAL)
     assert run_to_cml_op.row_misses([typical], bench) == []
     bench[TYPICAL]["delay_ps"] = (170.01, 100.0)
     assert run_to_cml_op.row_misses([typical], bench) == [
@@ -615,21 +572,13 @@ def test_stretch_row_sets_no_miss():
 
 # Driver
 
-@pytest.fixture
-def fake(tmp_path, pdk, monkeypatch):
-    """Copy the output cases to a folder of their own and point the stand-in ngspice at it."""
-    cases = tmp_path / "cases"
-    shutil.copytree(CASES, cases)
-    monkeypatch.setenv("FAKE_CASES", str(cases))
-    monkeypatch.setenv("PDK_ROOT", str(pdk))
-    monkeypatch.delenv("FAKE_STATUS", raising=False)
-    return cases
+class TestDriver(DriverChecks):
+    runner = run_to_cml_op
+    cases = CASES
 
 
 def study(tmp_path, *extra):
-    report = tmp_path / "to_cml_op.md"
-    arguments = ["--ngspice", str(FAKE), "--report", str(report), "--scratch", str(tmp_path / "scratch"), *extra]
-    return run_to_cml_op.main(arguments), report
+    return run_study(run_to_cml_op, CASES, tmp_path, *extra)
 
 
 def test_driver_runs_every_run_and_writes_the_report(tmp_path, fake, capsys):
@@ -755,16 +704,6 @@ def test_driver_flags_a_tail_in_triode_without_failing(tmp_path, fake, capsys):
     assert f"| XM11 Vds/Vdsat, A high | at least 1 | 6.11 | 0.90 | missed, triode at {SLOW} |" in report.read_text()
 
 
-def test_missing_reference_netlist_names_the_extract_command(tmp_path, fake, monkeypatch, capsys):
-    monkeypatch.setattr(run_to_cml_op, "REFERENCE", tmp_path / "sg13g2_buf_1.spice")
-    status, report = study(tmp_path)
-    out = capsys.readouterr().out
-    assert status == 1
-    assert "sg13g2_buf_1.spice: no such file (run `signoff extract signoff/spandiff.toml sg13g2_buf_1` " \
-           "to write it)" in out
-    assert not report.exists()
-
-
 @pytest.mark.parametrize("name", ["DECK", "FORMS_DECK", "BENCH", "CELL", "FIRST_FORM", "BUFFER", "BIAS"])
 def test_missing_input_stops_the_driver(tmp_path, fake, monkeypatch, capsys, name):
     monkeypatch.setattr(run_to_cml_op, name, tmp_path / "absent.spice")
@@ -806,22 +745,7 @@ def test_first_form_with_other_ports_stops_the_driver(tmp_path, fake, monkeypatc
     (f"to_cml_op_{SLOW}.out", "rise_p_cross_v = 0.941802", "Error: no such vector pc_r", "ngspice reported"),
 ])
 def test_bad_run_output_stops_the_driver_without_a_report(tmp_path, fake, capsys, name, old, new, message):
-    path = fake / name
-    assert old in path.read_text()
-    path.write_text(path.read_text().replace(old, new))
-    status, report = study(tmp_path, "--jobs", "2")
-    out = capsys.readouterr().out
-    assert status == 1
-    assert message in out and "run folder" in out
-    assert not report.exists() and not Path(f"{report}.part").exists()
-
-
-def test_ngspice_exit_status_stops_the_driver(tmp_path, fake, monkeypatch, capsys):
-    monkeypatch.setenv("FAKE_STATUS", "1")
-    status, report = study(tmp_path)
-    assert status == 1
-    assert "ngspice exited with 1" in capsys.readouterr().out
-    assert not report.exists()
+    bad_output_stops(study, fake, tmp_path, capsys, name, old, new, message)
 
 
 def test_absent_ngspice_stops_the_driver(tmp_path, fake, capsys):
@@ -831,16 +755,3 @@ def test_absent_ngspice_stops_the_driver(tmp_path, fake, capsys):
     assert status == 1
     assert "cannot start" in capsys.readouterr().out
     assert not report.exists()
-
-
-def test_unset_pdk_root_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    status, report = study(tmp_path)
-    assert status == 1
-    assert "PDK_ROOT is not set" in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
-def test_jobs_must_be_a_positive_count(tmp_path, jobs):
-    with pytest.raises(SystemExit):
-        study(tmp_path, "--jobs", jobs)

@@ -1,23 +1,17 @@
 # cml_to_cmos_1 operating-point driver
 
-import importlib.util
-import shutil
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from tests.study_driver import NAMES, ROOT, SLOW, TYPICAL, DriverChecks, bad_output_stops, load_runner, run_study
+from tests.study_driver import spec_row, with_garbled_figure, without_figure, write_limits
+
 CASES = ROOT / "tests" / "cases" / "to_cmos_op"
-FAKE = CASES / "fake_ngspice"
 
-spec = importlib.util.spec_from_file_location("run_to_cmos_op", ROOT / "study" / "run_to_cmos_op.py")
-run_to_cmos_op = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(run_to_cmos_op)
+run_to_cmos_op = load_runner("run_to_cmos_op")
 StudyError = run_to_cmos_op.StudyError
-
-TYPICAL = "typ_1p20V_25C"
-SLOW = "slow_1p08V_125C"
-NAMES = (TYPICAL, SLOW)
+opstudy = run_to_cmos_op.opstudy
 
 
 def case(name):
@@ -32,18 +26,12 @@ def bench_figures(corner=SLOW):
     return run_to_cmos_op.parse_bench(case(f"to_cmos_{corner}.out"))
 
 
-def replace_line(text, start, line):
-    """Return text with each line that starts with start replaced by line, or removed when line is None."""
-    lines = [line if old.startswith(start) else old for old in text.splitlines()]
-    return "\n".join(item for item in lines if item is not None) + "\n"
-
-
 def limits_rows():
     return run_to_cmos_op.load_limits()[1]
 
 
 def row(name):
-    return next(item for item in limits_rows() if item["name"] == name)
+    return spec_row(limits_rows(), name)
 
 
 # Limits file
@@ -61,14 +49,6 @@ def test_limits_file_gives_both_corners_and_the_bench_rows():
     assert rows[-1]["stretch"] is True
 
 
-def write_limits(tmp_path, old, new):
-    text = (ROOT / "signoff" / "spandiff.limits.toml").read_text()
-    assert old in text
-    path = tmp_path / "limits.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 @pytest.mark.parametrize("old, new, message", [
     ('name = "to_cmos_duty"', 'name = "to_cmos_duty_cycle"', "to_cmos_duty is missing"),
     ('min = 45\nmax = 55', 'max = 55', "to_cmos_duty has no number min"),
@@ -82,11 +62,6 @@ def write_limits(tmp_path, old, new):
 def test_bad_limits_file_fails(tmp_path, old, new, message):
     with pytest.raises(StudyError, match=message):
         run_to_cmos_op.load_limits(write_limits(tmp_path, old, new))
-
-
-def test_absent_limits_file_fails(tmp_path):
-    with pytest.raises(StudyError, match="no such file"):
-        run_to_cmos_op.load_limits(tmp_path / "absent.toml")
 
 
 # Operating-point output
@@ -103,16 +78,13 @@ def test_operating_point_gives_every_figure():
 
 @pytest.mark.parametrize("name", run_to_cmos_op.OP_FIGURES)
 def test_operating_point_without_a_figure_fails(name):
-    text = replace_line(case(f"to_cmos_op_{SLOW}.out"), f"{name} = ", None)
-    with pytest.raises(StudyError, match=f"missing from the ngspice output: {name}$"):
-        run_to_cmos_op.parse_op(text)
+    without_figure(run_to_cmos_op.parse_op, case(f"to_cmos_op_{SLOW}.out"), name)
 
 
 @pytest.mark.parametrize("name", run_to_cmos_op.OP_FIGURES)
 def test_operating_point_with_a_garbled_figure_fails(name):
-    text = replace_line(case(f"to_cmos_op_{SLOW}.out"), f"{name} = ", f"{name} = 0.1.2")
-    with pytest.raises(StudyError, match=f"figure {name} has no number"):
-        run_to_cmos_op.parse_op(text)
+    with_garbled_figure(run_to_cmos_op.parse_op, case(f"to_cmos_op_{SLOW}.out"), name, "0.1.2",
+                        f"figure {name} has no number")
 
 
 def test_operating_point_figure_printed_twice_fails():
@@ -135,18 +107,14 @@ def test_bench_gives_every_figure():
 
 @pytest.mark.parametrize("name", run_to_cmos_op.BENCH_FIGURES)
 def test_bench_without_a_figure_fails(name):
-    text = replace_line(case(f"to_cmos_{SLOW}.out"), f"{name} = ", None)
-    with pytest.raises(StudyError, match=f"missing from the ngspice output: {name}$"):
-        run_to_cmos_op.parse_bench(text)
+    without_figure(run_to_cmos_op.parse_bench, case(f"to_cmos_{SLOW}.out"), name)
 
 
 @pytest.mark.parametrize("name", run_to_cmos_op.BENCH_FIGURES)
 @pytest.mark.parametrize("value, message", [("4x8.6", "has no number"), ("", "has no number"),
                                             ("nan", "not finite"), ("48.6 %", "line does not parse")])
 def test_bench_with_a_garbled_figure_fails(name, value, message):
-    text = replace_line(case(f"to_cmos_{SLOW}.out"), f"{name} = ", f"{name} = {value}")
-    with pytest.raises(StudyError, match=message):
-        run_to_cmos_op.parse_bench(text)
+    with_garbled_figure(run_to_cmos_op.parse_bench, case(f"to_cmos_{SLOW}.out"), name, value, message)
 
 
 @pytest.mark.parametrize("name", ["delay_ps", "slew_ratio"])
@@ -203,11 +171,6 @@ def test_sizing_row_keeps_the_target_only_at_every_corner(corner, duty, keeps):
 
 # Tail region
 
-@pytest.mark.parametrize("vds, expected", [(0.1669, "triode"), (0.167, "saturation"), (0.1671, "saturation")])
-def test_region_against_vdsat(vds, expected):
-    assert run_to_cmos_op.region(vds, 0.167) == expected
-
-
 @pytest.mark.parametrize("state, label", [("high", "A high"), ("low", "A low")])
 def test_triode_flag_names_its_state(state, label):
     op = {name: op_figures(name) for name in NAMES}
@@ -234,7 +197,7 @@ def test_slow_case_flags_the_tail_with_a_high():
 def test_worst_delay_is_the_greater_edge(first, second):
     figures = bench_figures()
     figures["delay_ps"] = (first, second)
-    assert run_to_cmos_op.worst_value(row("to_cmos_delay"), figures) == 151.0
+    assert opstudy.worst_value(row("to_cmos_delay"), figures) == 151.0
 
 
 @pytest.mark.parametrize("first, second, worst", [(46.0, 53.0, 46.0), (53.0, 46.0, 46.0), (46.5, 54.0, 54.0),
@@ -243,7 +206,7 @@ def test_worst_duty_is_the_nearer_to_its_window(first, second, worst):
     duty = row("to_cmos_duty")
     values = {name: bench_figures(name) for name in NAMES}
     values[TYPICAL]["duty_pct"], values[SLOW]["duty_pct"] = first, second
-    assert run_to_cmos_op.worst_corner(duty, values) == (worst, TYPICAL if first == worst else SLOW)
+    assert opstudy.worst_corner(duty, values) == (worst, TYPICAL if first == worst else SLOW)
 
 
 @pytest.mark.parametrize("name, key", [("to_cmos_delay", "delay_ps"), ("to_cmos_supply", "supply_ua"),
@@ -253,14 +216,14 @@ def test_worst_corner_is_the_greater(name, key, first, second):
     bench = {corner: bench_figures(corner) for corner in NAMES}
     for corner, value in zip(NAMES, (first, second)):
         bench[corner][key] = (value, 0.1) if key in ("delay_ps", "slew_ratio") else value
-    assert run_to_cmos_op.worst_corner(row(name), bench) == (0.6, TYPICAL if first > second else SLOW)
+    assert opstudy.worst_corner(row(name), bench) == (0.6, TYPICAL if first > second else SLOW)
 
 
 def test_row_limited_to_one_corner_judges_that_corner_alone():
     delay = dict(row("to_cmos_delay"), corners=[SLOW])
     bench = {name: bench_figures(name) for name in NAMES}
     bench[TYPICAL]["delay_ps"] = (200.0, 100.0)
-    assert run_to_cmos_op.worst_corner(delay, bench) == (131.621, SLOW)
+    assert opstudy.worst_corner(delay, bench) == (131.621, SLOW)
     assert run_to_cmos_op.row_misses([delay], bench) == []
 
 
@@ -340,21 +303,13 @@ def test_copy_of_the_drawn_inverter_must_give_the_cell_figures():
 
 # Driver
 
-@pytest.fixture
-def fake(tmp_path, pdk, monkeypatch):
-    """Copy the output cases to a folder of their own and point the stand-in ngspice at it."""
-    cases = tmp_path / "cases"
-    shutil.copytree(CASES, cases)
-    monkeypatch.setenv("FAKE_CASES", str(cases))
-    monkeypatch.setenv("PDK_ROOT", str(pdk))
-    monkeypatch.delenv("FAKE_STATUS", raising=False)
-    return cases
+class TestDriver(DriverChecks):
+    runner = run_to_cmos_op
+    cases = CASES
 
 
 def study(tmp_path, *extra):
-    report = tmp_path / "to_cmos_op.md"
-    arguments = ["--ngspice", str(FAKE), "--report", str(report), "--scratch", str(tmp_path / "scratch"), *extra]
-    return run_to_cmos_op.main(arguments), report
+    return run_study(run_to_cmos_op, CASES, tmp_path, *extra)
 
 
 def test_driver_runs_every_run_and_writes_the_report(tmp_path, fake, capsys):
@@ -399,38 +354,13 @@ def test_driver_reports_a_missed_duty_target(tmp_path, fake, capsys):
     assert "| Duty cycle of the drawn converter | 48 to 52 % | 47.99 | 50.88 | missed |" in report.read_text()
 
 
-def test_missing_reference_netlist_names_the_extract_command(tmp_path, fake, monkeypatch, capsys):
-    monkeypatch.setattr(run_to_cmos_op, "REFERENCE", tmp_path / "sg13g2_buf_1.spice")
-    status, report = study(tmp_path)
-    out = capsys.readouterr().out
-    assert status == 1
-    assert "sg13g2_buf_1.spice: no such file (run `signoff extract signoff/spandiff.toml sg13g2_buf_1` " \
-           "to write it)" in out
-    assert not report.exists()
-
-
 @pytest.mark.parametrize("name, old, new, message", [
     (f"to_cmos_{SLOW}.out", "duty_pct = 50.8841", "duty_pct = 5O.88", "figure duty_pct has no number"),
     (f"to_cmos_{SLOW}.out", "duty_pct = 50.8841", "", "missing from the ngspice output: duty_pct"),
     (f"to_cmos_op_{TYPICAL}.out", "vbn_v = ", "vbn_v : ", "line does not parse"),
 ])
 def test_bad_run_output_stops_the_driver_without_a_report(tmp_path, fake, capsys, name, old, new, message):
-    path = fake / name
-    assert old in path.read_text()
-    path.write_text(path.read_text().replace(old, new))
-    status, report = study(tmp_path, "--jobs", "2")
-    out = capsys.readouterr().out
-    assert status == 1
-    assert message in out and "run folder" in out
-    assert not report.exists() and not Path(f"{report}.part").exists()
-
-
-def test_ngspice_exit_status_stops_the_driver(tmp_path, fake, monkeypatch, capsys):
-    monkeypatch.setenv("FAKE_STATUS", "1")
-    status, report = study(tmp_path)
-    assert status == 1
-    assert "ngspice exited with 1" in capsys.readouterr().out
-    assert not report.exists()
+    bad_output_stops(study, fake, tmp_path, capsys, name, old, new, message)
 
 
 def test_missing_deck_stops_the_driver(tmp_path, fake, monkeypatch, capsys):
@@ -439,16 +369,3 @@ def test_missing_deck_stops_the_driver(tmp_path, fake, monkeypatch, capsys):
     assert status == 1
     assert "to_cmos_op.sp: no such file" in capsys.readouterr().out
     assert not report.exists()
-
-
-def test_unset_pdk_root_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    status, report = study(tmp_path)
-    assert status == 1
-    assert "PDK_ROOT is not set" in capsys.readouterr().out
-
-
-@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
-def test_jobs_must_be_a_positive_count(tmp_path, jobs):
-    with pytest.raises(SystemExit):
-        study(tmp_path, "--jobs", jobs)

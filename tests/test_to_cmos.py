@@ -3,10 +3,11 @@
 import pytest
 
 from spandiff.char import __main__ as char
-from spandiff.char import datasheet, to_cmos
+from spandiff.char import checks, datasheet, to_cmos, toggle
 from spandiff.char.spice import CharError
 
 from tests.test_char import LIMITS, fake_layout, fake_results
+from tests.test_toggle import rails, write_rails
 
 VDD = 1.2
 PERIOD = 1e-9
@@ -210,6 +211,29 @@ def test_input_capacitance_check_just_past_its_tolerance(charge, passed):
 ])
 def test_toggle_checks_at_and_above_the_found_rate(at_found, above, passed):
     assert [row["passed"] for row in to_cmos.toggle_checks(at_found, above)] == passed
+
+
+def test_toggle_waveforms_read_the_rails_of_both_runs(tmp_path, monkeypatch):
+    def probe(freq_ghz):
+        raise AssertionError("the search is over")
+
+    found = tmp_path / "probe_01"
+    found.mkdir()
+    write_rails(found / "waveform.txt", 4e9, 6, 1.1, 0.09)
+    probe.runs = [(4.0, found, rails(1.1, 0.09))]
+
+    def run(folder, deck, corner, netlists, pdk_root, params=None, ngspice="ngspice"):
+        assert deck == toggle.BENCHES["to_cmos_toggle"].deck
+        folder.mkdir()
+        write_rails(folder / "waveform.txt", params["freq"], params["periods"], 1.0, 0.3)
+        return rails(1.0, 0.3)
+
+    monkeypatch.setattr(checks, "run_deck", run)
+    at_found, above = checks.toggle_waveforms(probe, 4.0, tmp_path / "above", {"name": "typ", "vdd": 1.2},
+                                              ["cell.spice"], "pdk", "ngspice", "extracted typ",
+                                              toggle.BENCHES["to_cmos_toggle"], to_cmos.rail_waveform)
+    assert at_found == pytest.approx(1.1 / 1.2) and above == pytest.approx(0.9 / 1.2)
+    assert [row["passed"] for row in to_cmos.toggle_checks(at_found, above)] == [True, True]
 
 
 # Bench table and datasheet

@@ -83,19 +83,9 @@ def characterise(kind, netlists, corner, base, pdk_root, ngspice, context=None):
     require(small_signal, ["bandwidth_hz"], f"{where} small-signal run")
     rows += checks.bandwidth_check(buf, small_signal["bandwidth_hz"][-1])
 
-    _, found_folder, found_figures = max((run for run in probe.runs if run[0] <= found), key=lambda run: run[0])
-    at_found = measure.toggle_waveform(found_folder, found,
-                                       (found_figures["dc_swing_y"][-1], found_figures["dc_swing_y_n"][-1]),
-                                       toggle.MEASURED_PERIODS)
-    above_ghz = checks.ABOVE * found
-    above_folder = base / "buf_toggle_above"
-    above_figures = run_deck(above_folder, toggle.DECK, corner, netlists, pdk_root,
-                             {"freq": above_ghz * 1e9, "periods": toggle.periods(above_ghz)}, ngspice)
-    require(above_figures, toggle.NAMES, f"{where} run above the found rate")
-    above = measure.toggle_waveform(above_folder, above_ghz,
-                                    (above_figures["dc_swing_y"][0], above_figures["dc_swing_y_n"][0]),
-                                    toggle.MEASURED_PERIODS)
-    rows += checks.toggle_check(found, at_found, above)
+    rows += checks.toggle_check(found, *checks.toggle_waveforms(probe, found, base / "buf_toggle_above", corner,
+                                                                netlists, pdk_root, ngspice, where))
+    _, found_folder, _ = toggle.found_run(probe, found)
 
     if kind == "extracted":
         rows += wiring_checks(where, netlists[0], corner, base, pdk_root, ngspice)

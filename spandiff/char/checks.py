@@ -5,7 +5,8 @@ import re
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from spandiff.char.spice import DEVICES, CharError
+from spandiff.char import measure, toggle
+from spandiff.char.spice import DEVICES, CharError, require, run_deck
 from spandiff.char.toggle import SHARE
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -179,6 +180,29 @@ def toggle_check(found_ghz, at_found, above):
             "passed": share >= floor if wanted else share < SHARE,
         })
     return rows
+
+
+def swing_waveform(folder, freq_ghz, figures, corner):
+    """Return the output frequency (GHz) and the smaller share of the DC swing from a toggle run's waveform."""
+    swings = (figures["dc_swing_y"][-1], figures["dc_swing_y_n"][-1])
+    return measure.toggle_waveform(folder, freq_ghz, swings, toggle.MEASURED_PERIODS)
+
+
+def toggle_waveforms(probe, found_ghz, folder, corner, netlists, pdk_root, ngspice, where,
+                     bench=toggle.BUF_TOGGLE, waveform=swing_waveform):
+    """Return what waveform reads from the probe run at the found rate and from a new run at ABOVE times it.
+
+    The new run is made in folder on the bench's deck. waveform(folder, freq_ghz, figures, corner) reads one
+    run, by default as swing_waveform does.
+    """
+    _, found_folder, found_figures = toggle.found_run(probe, found_ghz)
+    at_found = waveform(found_folder, found_ghz, found_figures, corner)
+
+    above_ghz = ABOVE * found_ghz
+    above_figures = run_deck(folder, bench.deck, corner, netlists, pdk_root,
+                             {"freq": above_ghz * 1e9, "periods": toggle.periods(above_ghz)}, ngspice)
+    require(above_figures, bench.names, f"{where} run above the found rate")
+    return at_found, waveform(folder, above_ghz, above_figures, corner)
 
 
 def startup_check(bias, remeasured_ns):

@@ -418,19 +418,8 @@ def characterise(kind, netlists, corner, base, pdk_root, ngspice, context=None):
     rows += swing_checks(found, loads)
     rows += supply_checks(found, again) + cin_checks(found, cap)
 
-    _, found_folder, found_figures = max((run for run in probe.runs if run[0] <= rate), key=lambda run: run[0])
-    at_found = measure.toggle_waveform(found_folder, rate,
-                                       (found_figures["dc_swing_y"][-1], found_figures["dc_swing_y_n"][-1]),
-                                       toggle.MEASURED_PERIODS)
-    above_ghz = checks.ABOVE * rate
-    above_folder = base / "to_cml_toggle_above"
-    above_figures = run_deck(above_folder, bench.deck, corner, netlists, pdk_root,
-                             {"freq": above_ghz * 1e9, "periods": toggle.periods(above_ghz)}, ngspice)
-    require(above_figures, bench.names, f"{where} run above the found rate")
-    above = measure.toggle_waveform(above_folder, above_ghz,
-                                    (above_figures["dc_swing_y"][-1], above_figures["dc_swing_y_n"][-1]),
-                                    toggle.MEASURED_PERIODS)
-    rows += checks.toggle_check(rate, at_found, above)
+    rows += checks.toggle_check(rate, *checks.toggle_waveforms(probe, rate, base / "to_cml_toggle_above", corner,
+                                                               netlists, pdk_root, ngspice, where, bench))
 
     return {"to_cml": dict(found, ac_cin_ff=cap["ac_cin_ff"],
                            ac_kit_cin_ff=cap["ac_kit_cin_ff"], swept=swept, loads_ohm=loads,

@@ -155,6 +155,11 @@ def cin_checks(cap):
             for label, key in (("A of " + CELL, "cin_ff"), ("A of " + KIT_CELL, "kit_cin_ff"))]
 
 
+def rail_waveform(folder, freq_ghz, figures, corner):
+    """Return the share of the way to each rail from a toggle run's waveform."""
+    return toggle.rail_share_waveform(folder, freq_ghz, corner["vdd"])
+
+
 def toggle_checks(at_found, above):
     """The output still crosses 10 % and 90 % of VDD at the found rate and no longer does at ABOVE times it.
 
@@ -196,14 +201,8 @@ def characterise(kind, netlists, corner, base, pdk_root, ngspice, context=None):
 
     again = waveform_figures(base / "to_cmos" / "waveform.txt", corner["vdd"])
     rows = waveform_checks(found, again) + supply_check(found, cap) + cin_checks(cap)
-    _, found_folder, _ = max((run for run in probe.runs if run[0] <= rate), key=lambda run: run[0])
-    at_found = toggle.rail_share_waveform(found_folder, rate, corner["vdd"])
-    above_ghz = checks.ABOVE * rate
-    above_folder = base / "to_cmos_toggle_above"
-    run_deck(above_folder, bench.deck, corner, netlists, pdk_root,
-             {"freq": above_ghz * 1e9, "periods": toggle.periods(above_ghz)}, ngspice)
-    above = toggle.rail_share_waveform(above_folder, above_ghz, corner["vdd"])
-    rows += toggle_checks(at_found, above)
+    rows += toggle_checks(*checks.toggle_waveforms(probe, rate, base / "to_cmos_toggle_above", corner, netlists,
+                                                   pdk_root, ngspice, where, bench, rail_waveform))
 
     return {"to_cmos": dict(found, **{key: cap[key] for key in ("cin_ff", "kit_cin_ff", "static_ua", "out_cap_ff")},
                             toggle_ghz=rate, probes=len(probe.runs)),

@@ -165,6 +165,11 @@ def search(probe, low=None, high=None, resolution=RESOLUTION_GHZ, limit=PROBE_LI
 
 # Runs
 
+def found_run(probe, found_ghz):
+    """Return the probe's run (frequency, folder, figures) at the found rate, the fastest not above it."""
+    return max((run for run in probe.runs if run[0] <= found_ghz), key=lambda run: run[0])
+
+
 def probe_folder(base, count):
     return Path(base) / f"probe_{count:02d}"
 
