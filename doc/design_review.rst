@@ -326,9 +326,9 @@ Review of the converters and the routing over the rows
    * - T2
      - The cmos_to_cml_1 budget of 350 um² cannot hold a full cml_buf_1
        stage (277.6 um², its N row full) and four input NMOS of at least
-       1.59 um each. By hand that needs at least 370 um², and the placer
-       drew such a netlist 41.76 um wide (473.6 um²) before any level
-       shift.
+       1.59 um each. The sum of their widths needs at least 370 um², and
+       the placer drew such a netlist 41.76 um wide (473.6 um²) before
+       any level shift.
      - high
      - The output stage drives one cml_buf_1 only. It runs on 16 of the
        buffer's 28 tail fingers with rppd loads of 3.6 um, which keeps
