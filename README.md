@@ -138,7 +138,7 @@ cml_row follows the template's feed budget: a row is fed at least every 1.6 mA o
 
 ![cml_converter_row](doc/img/cml_converter_row.png)
 
-cml_converter_row holds them instead, in the order of a serial link's row: the bias cell, the transmit converter, a buffer and the receive converter, 1.34 mA with the buffer counted at 460 uA. Its bench drives A of cmos_to_cml_1 at both logic states, joins its outputs to the buffer and the buffer's outputs to cml_to_cmos_1, and feeds the row from the bias end with wire resistance. In the `signoff run --only spec` that finished on 2026-12-21 at 04:09 UTC the buffer's tail kept 345.5 uA at the slow corner against 377 uA in its own bench, and its swing fell to 0.337 V at the typical corner, 3 mV below the floor of buf_swing. The row holds the buffer's tail to buf_tail's window, and prints its swing against buf_swing's as a stretch row, which gates nothing.
+cml_converter_row holds them instead, in the order of a serial link's row: the bias cell, the transmit converter, a buffer and the receive converter, 1.34 mA with the buffer counted at 460 uA. Its bench drives A of cmos_to_cml_1 at both logic states, joins its outputs to the buffer and the buffer's outputs to cml_to_cmos_1, and feeds the row from the bias end with wire resistance. In the `signoff run --only spec` that finished on 2026-12-21 at 04:09 UTC the buffer's tail kept 345.5 uA at the slow corner against 375.5 uA in the buf bench, and its swing fell to 0.337 V at the typical corner, 3 mV below the floor of buf_swing. The row holds the buffer's tail to buf_tail's window, and prints its swing against buf_swing's as a stretch row, which gates nothing.
 
 ## Benches and characterisation
 
