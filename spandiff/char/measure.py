@@ -54,12 +54,12 @@ def summarise_buf(figures):
 
 # Waveforms
 
-def read_waveform(path, count):
-    """Read an ngspice wrdata file of count vectors; return the time and each vector."""
+def number_rows(path, columns):
+    """Yield the line number and the values of each line of an ngspice wrdata file, which must hold
+    columns finite numbers."""
     path = Path(path)
     if not path.is_file():
         raise CharError(f"{path}: no such file")
-    times, columns = [], [[] for _ in range(count)]
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
@@ -67,10 +67,17 @@ def read_waveform(path, count):
             values = [float(token) for token in line.split()]
         except ValueError:
             raise CharError(f"{path}:{number}: not a row of numbers")
-        if len(values) != 2 * count:
-            raise CharError(f"{path}:{number}: {len(values)} columns, not {2 * count}")
+        if len(values) != columns:
+            raise CharError(f"{path}:{number}: {len(values)} columns, not {columns}")
         if any(not math.isfinite(value) for value in values):
             raise CharError(f"{path}:{number}: a value is not finite")
+        yield number, values
+
+
+def read_waveform(path, count):
+    """Read an ngspice wrdata file of count vectors; return the time and each vector."""
+    times, columns = [], [[] for _ in range(count)]
+    for number, values in number_rows(path, 2 * count):
         if any(values[2 * k] != values[0] for k in range(count)):
             raise CharError(f"{path}:{number}: the vectors do not share a time")
         if times and values[0] < times[-1]:

@@ -251,22 +251,8 @@ class Sweep:
 def read_sweep(path, printed_points):
     """Read the sweep that the tail deck writes: drain voltage, source current, drain voltage and gate voltage
     on each line, every drain voltage at each gate voltage."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharError(f"{path}: no such file")
     points = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(token) for token in line.split()]
-        except ValueError:
-            raise CharError(f"{path}:{number}: not a row of numbers")
-        if len(values) != 4:
-            raise CharError(f"{path}:{number}: {len(values)} columns, not 4")
-        if any(not math.isfinite(value) for value in values):
-            raise CharError(f"{path}:{number}: a value is not finite")
-        drain, current, _, gate = values
+    for number, (drain, current, _, gate) in measure.number_rows(path, 4):
         key = (round(gate, 9), round(drain, 9))
         if key in points:
             raise CharError(f"{path}:{number}: the drain at {drain:g} V and the gate at {gate:g} V come twice")
