@@ -329,6 +329,29 @@ def test_short_part_column_holds_m1_d(rules, template):
             assert (t.x1 - t.x0) * (t.y1 - t.y0) >= area
 
 
+@pytest.mark.parametrize("step, split", [(0, True), (-1, False)], ids=["two_contacts", "one_contact"])
+def test_column_splits_only_where_each_part_keeps_a_contact(step, split, rules, template):
+    kit = Kit(rules, template)
+    two = 2 * kit("Cnt.c") + 2 * kit("Cnt.a") + kit("Cnt.b") + step * kit.grid
+    device, counts = contact_counts(kit, pair_cell(two / 1000, 1, 0.1))
+    print(f"columns of a {two / 1000} um finger:", counts)
+    assert all(n == 1 for ns in counts.values() for n in ns)
+    m1 = {t.net: (t.y0, t.y1) for t in device.terminals if t.kind == "sd"}
+    # split columns hold their contacts at opposite ends of the finger; full ones share theirs
+    assert (m1["tail"] != m1["Y_N"]) == split
+
+
+def test_narrow_pair_builds(rules, template):
+    layout = build_layout(CASES / "narrow_pair.spice", rules, template)
+    print(f"{layout.name}: {layout.width / 1000:.2f} um wide")
+    check_drawn(layout, rules)
+    row = (template.nm("row.n.activ_y0"), template.nm("row.n.activ_y1"))
+    for name in ("MN1", "MN2"):
+        device = next(p for p in layout.placed if p.name == name)
+        # one diffusion contact in the source column and one in the drain column
+        assert sum(1 for r in device.rects if r.layer == "Cont" and row[0] <= r.y0 and r.y1 <= row[1]) == 2
+
+
 def test_wide_head_stays_inside_its_resistor(rules, template):
     kit = Kit(rules, template)
     text = "*@ current Y 1m\n.subckt r Y VBN VDD VSS\nXR1 VDD Y VDD rppd w=2u l=2u m=1 b=0\n.ends r\n"
