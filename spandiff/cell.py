@@ -9,7 +9,7 @@ from spandiff.geometry import BuildError, box
 from spandiff.layers import DRAWING, pin_layer, text_layer
 from spandiff.netlist import read_netlist
 from spandiff.place import placements
-from spandiff.route import ChannelError, route
+from spandiff.route import TRACK_LIMIT, Budget, ChannelError, SearchSpent, route
 
 
 GDS_UNIT = 1e-6
@@ -70,27 +70,40 @@ def frame(kit, width):
 
 
 def place_and_route(cell, primitives, kit):
-    """Route the placements in turn and keep the first that the tracks hold."""
+    """Route the placements in turn and keep the first that the tracks hold. The track search of
+    all of them shares one count of tries, and the build stops when that is spent."""
     failure = None
     tried = 0
+    budget = Budget("track search", TRACK_LIMIT)
     for placed, width in placements(cell, primitives, kit):
         tried += 1
         try:
-            return route(placed, cell, kit), width
+            return route(placed, cell, kit, budget), width
         except ChannelError as error:
             failure = failure or error
+        except SearchSpent as error:
+            raise BuildError(f"{error} over {tried} placement{'' if tried == 1 else 's'}") from None
     if tried > 1:
         raise BuildError(f"{failure} in any of the {tried} placements tried")
     raise failure
 
 
-def build_layout(path, rules, template):
-    kit = Kit(rules, template)
+def read_cell(path, template):
+    """The cell's netlist, with each finger held to its row and the frame's nets as ports that
+    no device needs to touch."""
     limits = {"sg13_lv_nmos": template["row.n.activ_y1"] - template["row.n.activ_y0"],
               "sg13_lv_pmos": template["row.p.activ_y1"] - template["row.p.activ_y0"]}
-    frame_nets = (template["nets.ground"], template["nets.power"], template["nets.bias"])
-    cell = read_netlist(path, limits=limits, frame=frame_nets)
-    for port in frame_nets:
+    return read_netlist(path, limits=limits, frame=frame_nets(template))
+
+
+def frame_nets(template):
+    return (template["nets.ground"], template["nets.power"], template["nets.bias"])
+
+
+def build_layout(path, rules, template):
+    kit = Kit(rules, template)
+    cell = read_cell(path, template)
+    for port in frame_nets(template):
         if port not in cell.ports:
             raise BuildError(f"{cell.name}: the template needs a port {port}")
 

@@ -1,6 +1,6 @@
 # Device primitives
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 from spandiff.geometry import BuildError, Rect, box, centred, snap_up
 
@@ -22,10 +22,11 @@ class Terminal:
     current: float = 0.0
 
     def moved(self, dx):
-        return replace(self, x0=self.x0 + dx, x1=self.x1 + dx)
+        return Terminal(self.net, self.x0 + dx, self.x1 + dx, self.y0, self.y1, self.side, self.kind, self.current)
 
     def flipped(self, total):
-        return replace(self, x0=total - self.x1, x1=total - self.x0)
+        return Terminal(self.net, total - self.x1, total - self.x0, self.y0, self.y1, self.side, self.kind,
+                        self.current)
 
 
 @dataclass
@@ -37,12 +38,14 @@ class Primitive:
     terminals: list = field(default_factory=list)
     layers: set = field(default_factory=set)
 
-    def placed(self, x, mirror=False):
+    def placed(self, x, mirror=False, shapes=True):
+        """The primitive at x, mirrored first if asked; without shapes, only its terminals, which
+        is all that a placement's cost reads."""
+        rects = self.rects if shapes else []
+        terminals = self.terminals
         if mirror:
-            rects = [r.flipped(self.width) for r in self.rects]
-            terminals = [t.flipped(self.width) for t in self.terminals]
-        else:
-            rects, terminals = self.rects, self.terminals
+            rects = [r.flipped(self.width) for r in rects]
+            terminals = [t.flipped(self.width) for t in terminals]
         return Primitive(self.name, self.row, self.width,
                          [r.moved(x) for r in rects], [t.moved(x) for t in terminals], self.layers)
 
@@ -62,9 +65,12 @@ class Kit:
         self.rules = rules
         self.template = template
         self.grid = round(rules.grid * 1000)
+        self.known = {}
 
     def __call__(self, name):
-        return round(self.rules[name] * 1000)
+        if name not in self.known:
+            self.known[name] = round(self.rules[name] * 1000)
+        return self.known[name]
 
     def t(self, key):
         return self.template.nm(key)

@@ -1,6 +1,6 @@
 # Shapes in integer nanometres
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 
 class BuildError(ValueError):
@@ -21,10 +21,10 @@ class Rect:
             raise BuildError(f"empty {self.layer} rectangle {self.x0},{self.y0} {self.x1},{self.y1}")
 
     def moved(self, dx):
-        return replace(self, x0=self.x0 + dx, x1=self.x1 + dx)
+        return Rect(self.layer, self.x0 + dx, self.y0, self.x1 + dx, self.y1, self.net)
 
     def flipped(self, total):
-        return replace(self, x0=total - self.x1, x1=total - self.x0)
+        return Rect(self.layer, total - self.x1, self.y0, total - self.x0, self.y1, self.net)
 
     def overlaps_x(self, other, space=0):
         return self.x0 < other.x1 + space and other.x0 < self.x1 + space

@@ -1,5 +1,6 @@
 # Placement in the differential template
 
+from bisect import bisect_left
 from dataclasses import dataclass, field, replace
 
 from spandiff.devices import MOS, joined_in_row, primitive
@@ -8,6 +9,11 @@ from spandiff.route import crowded, tracks_needed
 
 # Placements that a cell may try before the build gives up on it
 ORDER_LIMIT = 40
+# Orders of the stacks whose cost the order search works out, after which it keeps the best found
+CHAIN_LIMIT = 600
+# Arrangements that turning devices may try over all the placements of one build, after which
+# each device keeps the way it faces
+FLIP_LIMIT = 300
 
 
 class Overflow(BuildError):
@@ -168,11 +174,20 @@ def stack_nets(stack, signals):
     return {net for i in stack.members() for net in i.pins.values() if net in signals}
 
 
-def chain(stacks, nets, cost):
-    """Order stacks so that each follows the ones it shares nets with."""
+def chain(stacks, nets, cost, limit=CHAIN_LIMIT):
+    """Order stacks so that each follows the ones it shares nets with, working out the cost of at
+    most limit orders."""
     count = len(stacks)
+    spent = [0]
+
+    def priced(order):
+        spent[0] += 1
+        return cost(order)
+
     best = None
     for start in range(count):
+        if spent[0] == limit:
+            break
         order = [start]
         rest = [i for i in range(count) if i != start]
         while rest:
@@ -183,25 +198,27 @@ def chain(stacks, nets, cost):
             pick = max(rest, key=affinity)
             order.append(pick)
             rest.remove(pick)
-        found = cost(order)
+        found = priced(order)
         if best is None or found < best[0]:
             best = (found, order)
-    order = best[1]
+    if best is None:
+        return []
+    now, order = best
 
-    # Move single stacks while that lowers the cost
-    for _ in range(count * count):
-        now = cost(order)
+    # Move single stacks while that lowers the cost; where the count runs out in a round, take
+    # the best move found in it
+    while spent[0] < limit:
         moves = []
         for i in range(count):
             for j in range(count):
-                if i != j:
+                if i != j and spent[0] < limit:
                     trial = order[:i] + order[i + 1:]
                     trial.insert(j, order[i])
-                    moves.append((cost(trial), i, j, trial))
+                    moves.append((priced(trial), i, j, trial))
         found = min(moves, key=lambda move: move[:-1], default=None)
         if found is None or found[0] >= now:
             break
-        order = found[-1]
+        now, order = found[0], found[-1]
     return [stacks[i] for i in order]
 
 
@@ -303,13 +320,14 @@ class Layouter:
         extent = max(cursor.values()) - gap if stacks else 0
         return where, extent
 
-    def arrange(self, block, left, right, flips):
-        """Placed primitives and the cell width: the block on the axis, stacks beside it."""
+    def arrange(self, block, left, right, flips, shapes=True):
+        """Placed primitives and the cell width: the block on the axis, stacks beside it. Without
+        shapes, the primitives hold only their terminals, for a cost that reads no more."""
         gap, grid = self.gap, self.kit.grid
         placed = []
 
         def put(name, x):
-            placed.append(self.primitives[name].placed(x, mirror=flips.get(name, False)))
+            placed.append(self.primitives[name].placed(x, mirror=flips.get(name, False), shapes=shapes))
 
         if not any(row.items for row in block.values()):
             where, extent = self.offsets(left + right, flips)
@@ -332,7 +350,7 @@ class Layouter:
                 raise BuildError(f"{row.name.upper()} row is {row.width} nm wide, off the half grid of the axis")
             for instance, flip in row.items:
                 primitive = self.primitives[instance.name]
-                drawn = primitive.placed(x, mirror=flip)
+                drawn = primitive.placed(x, mirror=flip, shapes=shapes)
                 pads = [t for t in drawn.terminals if t.kind == "gate"]
                 if instance.name in self.paired and len(pads) == 2:
                     # Contact a pair's gate only at its pad away from the axis, which keeps the
@@ -382,10 +400,16 @@ def crossings(placed, kit, signals, bias):
                 middle = (t.x0 + t.x1) // 2
                 low, high = ends.get(t.net, (middle, middle))
                 ends[t.net] = (min(low, middle), max(high, middle))
+    # Only P risers that start within the widest riser and the space before an N riser, and
+    # before it ends with the space, can face it
+    upper = sorted(risers["p"], key=lambda u: u.x0)
+    starts = [u.x0 for u in upper]
+    widest = max((u.x1 - u.x0 for u in upper), default=0)
     blocked = facing = 0
     for t in risers["n"]:
-        for u in risers["p"]:
-            if t.net != u.net and t.x0 < u.x1 + space and u.x0 < t.x1 + space:
+        low = bisect_left(starts, t.x0 - space - widest)
+        for u in upper[low:bisect_left(starts, t.x1 + space)]:
+            if t.net != u.net and t.x0 < u.x1 + space:
                 if u.net == bias:
                     blocked += 1
                 else:
@@ -393,17 +417,38 @@ def crossings(placed, kit, signals, bias):
     return blocked, facing, sum(high - low for low, high in ends.values())
 
 
-def settle_flips(layouter, block, left, right, singles, flips, kit, signals, bias):
-    """Turn single devices one at a time while that lowers the crossings."""
+class Allowance:
+    """A count of steps that one build may take in a search, shared by all its placements."""
+
+    def __init__(self, limit):
+        self.left = limit
+
+    def take(self):
+        if self.left <= 0:
+            return False
+        self.left -= 1
+        return True
+
+
+def settle_flips(layouter, block, left, right, singles, flips, kit, signals, bias, allowance=None):
+    """Turn single devices one at a time while that lowers the crossings, trying as many
+    arrangements as the allowance holds."""
+    if allowance is None:
+        allowance = Allowance(FLIP_LIMIT)
+
     def cost(trial):
-        placed, _ = layouter.arrange(block, left, right, trial)
+        placed, _ = layouter.arrange(block, left, right, trial, shapes=False)
         return crossings(placed, kit, signals, bias)
 
     flips = dict(flips)
+    if not allowance.take():
+        return flips
     best = cost(flips)
     for _ in range(len(singles) + 1):
         better = False
         for instance in singles:
+            if not allowance.take():
+                return flips
             trial = dict(flips)
             trial[instance.name] = not trial.get(instance.name, False)
             found = cost(trial)
@@ -422,7 +467,7 @@ def balance(order, layouter, block, kit, signals, bias):
         for cut in range(len(sequence) + 1):
             left, right = list(reversed(sequence[:cut])), sequence[cut:]
             try:
-                placed, width = layouter.arrange(block, left, right, {})
+                placed, width = layouter.arrange(block, left, right, {}, shapes=False)
             except Overflow:
                 continue
             cost = crossings(placed, kit, signals, bias)[-1] + width * len(signals)
@@ -433,10 +478,10 @@ def balance(order, layouter, block, kit, signals, bias):
     return best[1], best[2]
 
 
-def variants(layouter, block, left, right, loose, flips, kit, signals, bias):
+def variants(layouter, block, left, right, loose, flips, kit, signals, bias, allowance):
     """Placements to try after the first, each as a function that draws it."""
     def settled(way, trial_left, trial_right, start):
-        turned = settle_flips(way, block, trial_left, trial_right, loose, start, kit, signals, bias)
+        turned = settle_flips(way, block, trial_left, trial_right, loose, start, kit, signals, bias, allowance)
         return way.arrange(block, trial_left, trial_right, turned)
 
     # The same order with no device above another one that shares no net with it
@@ -508,12 +553,13 @@ def placements(cell, primitives, kit):
         left, right = balance(order, layouter, block, kit, signals, bias)
     else:
         left, right = [], order
-    flips = settle_flips(layouter, block, left, right, loose, {}, kit, signals, bias)
+    allowance = Allowance(FLIP_LIMIT)
+    flips = settle_flips(layouter, block, left, right, loose, {}, kit, signals, bias, allowance)
     yield layouter.arrange(block, left, right, flips)
 
     # Then other placements, up to the limit, leaving out those that overflow the frame
     tried = 1
-    for variant in variants(layouter, block, left, right, loose, flips, kit, signals, bias):
+    for variant in variants(layouter, block, left, right, loose, flips, kit, signals, bias, allowance):
         if tried == ORDER_LIMIT:
             return
         try:

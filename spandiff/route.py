@@ -6,12 +6,33 @@ from dataclasses import dataclass, field, replace
 from spandiff.geometry import BuildError, box, centred, snap_up
 
 
-SEARCH_LIMIT = 20000
+# Tries of the track search in one placement, and in all the placements of one build
+SEARCH_LIMIT = 500
+TRACK_LIMIT = 5000
 CURRENT_TOLERANCE = 1e-9
 
 
 class ChannelError(BuildError):
     """The tracks cannot hold the nets of one placement."""
+
+
+class SearchSpent(BuildError):
+    """A build has spent the tries of a search that all its placements share."""
+
+
+class Budget:
+    """A count of tries that one build may spend on a search over all the placements it tries."""
+
+    def __init__(self, what, limit):
+        self.what = what
+        self.limit = limit
+        self.used = 0
+
+    def spend(self, nets=()):
+        self.used += 1
+        if self.used > self.limit:
+            names = f" on nets {', '.join(sorted(nets))}" if nets else ""
+            raise SearchSpent(f"the {self.what} spent its {self.limit} tries{names}")
 
 
 @dataclass
@@ -123,11 +144,9 @@ def apart(kit, t, t_extent, u, u_extent):
     return max(u_extent[0] - t_extent[1], t_extent[0] - u_extent[1]) >= space
 
 
-def clashes(kit, net, first, count, assigned, terminals, spans, obstacles=(), blocked=()):
-    """Whether net on tracks first..first+count-1 clashes with nets already assigned, with supply
-    terminals and plates, or with the wide Metal2 of a supply strap."""
-    mine = set(range(first, first + count))
-    m2_space = kit("M2.b")
+def clashes_fixed(kit, net, first, count, terminals, spans, obstacles=(), blocked=()):
+    """Whether net on tracks first..first+count-1 clashes with supply terminals and plates, or with
+    the wide Metal2 of a supply strap."""
     half = kit.t("tracks.width") // 2
     a0, a1 = spans[net]
     y0, y1 = kit.template.track_y(first) - half, kit.template.track_y(first + count - 1) + half
@@ -135,22 +154,47 @@ def clashes(kit, net, first, count, assigned, terminals, spans, obstacles=(), bl
     for r in blocked:
         if a0 < r.x1 + wide and r.x0 < a1 + wide and y0 < r.y1 + wide and r.y0 < y1 + wide:
             return True
-    for other, (o_first, o_count) in assigned.items():
-        theirs = set(range(o_first, o_first + o_count))
-        b0, b1 = spans[other]
-        if mine & theirs and a0 < b1 + m2_space and b0 < a1 + m2_space:
-            return True
-        for t in terminals[net]:
-            t_extent = extent(kit, t, first, count)
-            for u in terminals[other]:
-                if not apart(kit, t, t_extent, u, extent(kit, u, o_first, o_count)):
-                    return True
     for t in terminals[net]:
         t_extent = extent(kit, t, first, count)
         for u in obstacles:
             if not apart(kit, t, t_extent, u, (u.y0, u.y1)):
                 return True
     return False
+
+
+def extents(kit, terminals, first, count):
+    """The extent of each terminal of a net on tracks first..first+count-1."""
+    return [extent(kit, t, first, count) for t in terminals]
+
+
+def clashes_pair(kit, net, first, count, other, o_first, o_count, terminals, spans, reach_of=None):
+    """Whether net on tracks first..first+count-1 clashes with another net on its tracks: their
+    Metal2 shares a track within M2.b, or their risers come closer than M1.b across the channel.
+    reach_of(net, first, count) gives the extents of a net's terminals, if they are known."""
+    a0, a1 = spans[net]
+    b0, b1 = spans[other]
+    m2_space = kit("M2.b")
+    shared_track = first < o_first + o_count and o_first < first + count
+    if shared_track and a0 < b1 + m2_space and b0 < a1 + m2_space:
+        return True
+    if reach_of is None:
+        def reach_of(name, k, n):
+            return extents(kit, terminals[name], k, n)
+    theirs = reach_of(other, o_first, o_count)
+    for t, t_extent in zip(terminals[net], reach_of(net, first, count)):
+        for u, u_extent in zip(terminals[other], theirs):
+            if not apart(kit, t, t_extent, u, u_extent):
+                return True
+    return False
+
+
+def clashes(kit, net, first, count, assigned, terminals, spans, obstacles=(), blocked=()):
+    """Whether net on tracks first..first+count-1 clashes with nets already assigned, with supply
+    terminals and plates, or with the wide Metal2 of a supply strap."""
+    if clashes_fixed(kit, net, first, count, terminals, spans, obstacles, blocked):
+        return True
+    return any(clashes_pair(kit, net, first, count, other, o_first, o_count, terminals, spans)
+               for other, (o_first, o_count) in assigned.items())
 
 
 def crowded(kit, nets, spans, needs):
@@ -218,13 +262,37 @@ def capacity(kit, nets, terminals, spans, needs):
                            f"{', '.join(sorted(nets))}, which need {most} tracks at one place")
 
 
-def assign(kit, nets, terminals, spans, needs, fixed, obstacles=(), blocked=()):
+def assign(kit, nets, terminals, spans, needs, fixed, obstacles=(), blocked=(), budget=None):
+    """Tracks for each net, searched net by net with backtracking, in at most SEARCH_LIMIT tries
+    and in what is left of the build's budget."""
     channel = kit.template.channel()
     capacity(kit, nets, terminals, spans, needs)
     order = sorted(nets, key=lambda n: (-needs[n], spans[n][0], n))
     tries = [0]
     options = {net: starts(kit, net, terminals[net], needs[net]) for net in nets}
     rows = any(row_of(kit, first) for found in options.values() for first in found)
+
+    # Each clash depends only on the two nets and their tracks, so it is worked out once
+    alone, pairs, known = {}, {}, {}
+
+    def reach_of(net, first, count):
+        if (net, first) not in known:
+            known[net, first] = extents(kit, terminals[net], first, count)
+        return known[net, first]
+
+    def clash(net, first, count, assigned):
+        if (net, first) not in alone:
+            alone[net, first] = clashes_fixed(kit, net, first, count, terminals, spans, obstacles, blocked)
+        if alone[net, first]:
+            return True
+        for other, (o_first, o_count) in assigned.items():
+            key = (net, first, other, o_first)
+            if key not in pairs:
+                pairs[key] = clashes_pair(kit, net, first, count, other, o_first, o_count, terminals, spans,
+                                          reach_of)
+            if pairs[key]:
+                return True
+        return False
 
     def search(index, assigned):
         if index == len(order):
@@ -233,10 +301,12 @@ def assign(kit, nets, terminals, spans, needs, fixed, obstacles=(), blocked=()):
         if tries[0] > SEARCH_LIMIT:
             raise ChannelError(f"the track search gave up after {SEARCH_LIMIT} tries on nets "
                                f"{', '.join(sorted(nets))}")
+        if budget is not None:
+            budget.spend(nets)
         net = order[index]
         count = needs[net]
         for first in options[net]:
-            if clashes(kit, net, first, count, assigned, terminals, spans, obstacles, blocked):
+            if clash(net, first, count, assigned):
                 continue
             assigned[net] = (first, count)
             found = search(index + 1, assigned)
@@ -348,14 +418,17 @@ def extremes(kit, terminal, supplies, bias):
     return (low, high) if terminal.side == "n" else (high, low)
 
 
-def threat(kit, pad, terminals, supplies, bias):
-    """How a pad riser meets other nets across the channel: 2 always clashes, 1 may clash, 0 never."""
-    pad_near, pad_far = extremes(kit, pad, supplies, bias)
+def threat(kit, pad, terminals, supplies, bias, known=None):
+    """How a pad riser meets other nets across the channel: 2 always clashes, 1 may clash, 0 never.
+    known gives the extremes of each terminal, where they are worked out already."""
+    if known is None:
+        known = {t: extremes(kit, t, supplies, bias) for t in [pad, *terminals]}
+    pad_near, pad_far = known[pad]
     worst = 0
     for u in terminals:
         if u.net == pad.net or u.side == pad.side:
             continue
-        near, far = extremes(kit, u, supplies, bias)
+        near, far = known[u]
         if not apart(kit, pad, pad_near, u, near):
             return 2
         if not apart(kit, pad, pad_far, u, far):
@@ -371,13 +444,14 @@ def single_pads(kit, placed, supplies, bias, least, keeps):
     """Leave out the pad of each gate whose riser meets other nets at least as badly as least,
     where the other pad of the gate meets them less badly."""
     terminals = [t for p in placed for t in p.terminals]
+    known = {t: extremes(kit, t, supplies, bias) for t in terminals}
     result = []
     for primitive in placed:
         pads = [t for t in primitive.terminals if t.kind == "gate"]
         if len(pads) != 2 or keeps(primitive) or pads[0].net in supplies:
             result.append(primitive)
             continue
-        ranks = [threat(kit, pad, terminals, supplies, bias) for pad in pads]
+        ranks = [threat(kit, pad, terminals, supplies, bias, known) for pad in pads]
         high = max(ranks)
         if high >= least and min(ranks) < high:
             primitive = primitive.without(pads[ranks.index(high)])
@@ -453,7 +527,7 @@ def join_vias(kit, routing):
     routing.rects = [r for r in routing.rects if id(r) not in dropped]
 
 
-def route(placed, cell, kit):
+def route(placed, cell, kit, budget=None):
     ground, power, bias = (kit.template[f"nets.{k}"] for k in ("ground", "power", "bias"))
     for primitive in placed:
         for t in primitive.terminals:
@@ -471,13 +545,13 @@ def route(placed, cell, kit):
     for least, keeps in stages:
         trial = single_pads(kit, placed, supplies, bias, least, keeps)
         try:
-            return draw(trial, cell, kit)
+            return draw(trial, cell, kit, budget)
         except ChannelError as error:
             failure = failure or error
     raise failure
 
 
-def draw(placed, cell, kit):
+def draw(placed, cell, kit, budget=None):
     routing = Routing(placed=placed)
     ground, power, bias = (kit.template[f"nets.{k}"] for k in ("ground", "power", "bias"))
     by_net = {}
@@ -529,7 +603,7 @@ def draw(placed, cell, kit):
         fixed[bias] = (kit.template["tracks.bias"], 1)
         spans[bias] = span(kit, by_net[bias])
     assigned = assign(kit, list(signals), {**signals, bias: by_net.get(bias, [])}, spans, needs, fixed,
-                      obstacles, blocked)
+                      obstacles, blocked, budget)
     half = kit.t("tracks.width") // 2
     for net, terminals in signals.items():
         first, count = assigned[net]

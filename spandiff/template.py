@@ -37,13 +37,19 @@ class Template:
     def __init__(self, data, path):
         self.data = data
         self.path = Path(path)
+        # entries already looked up; the data is not changed once loaded
+        self.values = {}
+        self.lengths = {}
 
     def __getitem__(self, key):
+        if key in self.values:
+            return self.values[key]
         node = self.data
         for part in key.split("."):
             if not isinstance(node, dict) or part not in node:
                 raise TemplateError(f"{self.path.name}: template has no entry {key}")
             node = node[part]
+        self.values[key] = node
         return node
 
     def __contains__(self, key):
@@ -54,10 +60,13 @@ class Template:
         return True
 
     def nm(self, key):
+        if key in self.lengths:
+            return self.lengths[key]
         value = self[key]
         if not _number(value):
             raise TemplateError(f"{self.path.name}: {key} is {value!r}, not a length")
-        return round(value * 1000)
+        self.lengths[key] = round(value * 1000)
+        return self.lengths[key]
 
     def track_y(self, k):
         return self.nm("tracks.first_centre") + k * self.nm("tracks.pitch")

@@ -34,8 +34,9 @@ WIDE_RUN = 1.0
 # numbers that are no lengths: unit steps, halves, pairs, nm per um, and rounding digits
 PLAIN_NUMBERS = {0, 1, 2, 1000, 6}
 
-# module constants that hold no length: the GDS database units and two search counts
-NAMED_NUMBERS = {"GDS_UNIT", "GDS_PRECISION", "SEARCH_LIMIT", "ORDER_LIMIT", "CURRENT_TOLERANCE"}
+# module constants that hold no length: the GDS database units, the search counts and a float tolerance
+NAMED_NUMBERS = {"GDS_UNIT", "GDS_PRECISION", "SEARCH_LIMIT", "TRACK_LIMIT", "ORDER_LIMIT", "CHAIN_LIMIT", "FLIP_LIMIT",
+                 "CURRENT_TOLERANCE"}
 
 # modules that still hold a bare number
 LITERAL_MISSES = {}
