@@ -106,6 +106,11 @@ def build_layout(path, rules, template):
     for port in frame_nets(template):
         if port not in cell.ports:
             raise BuildError(f"{cell.name}: the template needs a port {port}")
+    if not cell.instances:
+        # A fill cell's width is in its layout, not in its netlist, so an empty frame would have
+        # no width to take
+        raise BuildError(f"{cell.name}: no devices; a cell is drawn around its devices, and a netlist "
+                         f"without any gives no width for an empty frame")
 
     primitives = {i.name: primitive(i, cell, kit) for i in cell.instances}
     routing, width = place_and_route(cell, primitives, kit)

@@ -308,6 +308,7 @@ def test_assign_stops_at_once_where_spans_need_more_tracks(rules, template):
                                   "one P-row terminal can take a plate"),
     ("nmos_on_vdd.spice", "XM1: a terminal on VDD in the N row, which reaches only the VSS rail"),
     ("pmos_on_vss.spice", "XM2: a terminal on VSS in the P row, which reaches only the VDD rail"),
+    ("no_devices.spice", "no_devices: no devices; a cell is drawn around its devices"),
 ])
 def test_bad_cell_stops_the_build(case, message, rules, template):
     print("building", case)
