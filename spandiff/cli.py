@@ -16,6 +16,9 @@ from spandiff.template import TemplateError, load_template
 
 GENERATOR = "spandiff build"
 
+# Errors that refuse a netlist with one message; any other exception is a fault of spandiff
+REFUSALS = (BuildError, NetlistError, RuleError, TemplateError, OSError)
+
 
 def build(path, out, rules_path=None, template_path=None):
     start = time.monotonic()
@@ -65,7 +68,7 @@ def main(argv=None):
     for path in args.netlists:
         try:
             build(path, args.out, args.rules, args.template)
-        except (BuildError, NetlistError, RuleError, TemplateError, OSError) as error:
+        except REFUSALS as error:
             print(f"spandiff: {path}: {error}", file=sys.stderr)
             status = 1
     return status

@@ -340,11 +340,17 @@ def test_cmos_cell_is_placed_by_nets(case, rules, template):
     check_stacked(layout)
 
 
-def kit_subcircuit(name):
+def kit_cdl():
+    """The kit's standard-cell CDL under $PDK_ROOT, which must be there."""
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
     path = Path(root) / KIT_CDL
     assert path.is_file(), f"{path}: no such file"
+    return path
+
+
+def kit_subcircuit(name):
+    path = kit_cdl()
     lines = path.read_text().splitlines()
     starts = [i for i, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", f"sg13g2_{name}"]]
     assert len(starts) == 1, f"{path} holds {len(starts)} subcircuits sg13g2_{name}"
