@@ -58,7 +58,8 @@ char: extract $(ENVIRONMENT)
 startup: $(ENVIRONMENT)
 	$(PYTHON) -m spandiff.char.startup cells/cml_bias_1.spice
 
-signoff: cells
+# the spec benches of signoff run simulate the extracted netlists, so it runs on what make extract writes
+signoff: extract
 	$(SIGNOFF) run $(CONFIG)
 
 # what CI runs; the pending list is printed whatever the verdict

@@ -12,6 +12,8 @@ from tests.study_driver import run_study, spec_row, with_garbled_figure, without
 CASES = ROOT / "tests" / "cases" / "to_cml_op"
 
 run_to_cml_op = load_runner("run_to_cml_op")
+# runners that take the stand-in extracted sg13g2_buf_1 of the fake fixture
+RUNNERS = (run_to_cml_op,)
 StudyError = run_to_cml_op.StudyError
 opstudy = run_to_cml_op.opstudy
 

@@ -10,6 +10,8 @@ from tests.study_driver import spec_row, with_garbled_figure, without_figure, wr
 CASES = ROOT / "tests" / "cases" / "to_cmos_op"
 
 run_to_cmos_op = load_runner("run_to_cmos_op")
+# runners that take the stand-in extracted sg13g2_buf_1 of the fake fixture
+RUNNERS = (run_to_cmos_op,)
 StudyError = run_to_cmos_op.StudyError
 opstudy = run_to_cmos_op.opstudy
 
