@@ -7,9 +7,10 @@ the project took and the test or sign-off check that covers the fix. When a
 part is not built yet, the last column says so and names the row of
 ``signoff/pending`` that stays open until the part is built. Findings R1 to R11
 are those of the Design review of the first plan. Cases S1 to S4 were raised
-after it, D1 and D2 come from the Review of the placement and bias change, and
-T1 to T4 from the Review of the converters and the routing over the rows.
-Those tables add a status.
+after it, D1 and D2 come from the Review of the placement and bias change,
+T1 to T4 from the Review of the converters and the routing over the rows, and
+K1 to K4 from the review that built the kit's standard-cell netlists. Those
+tables add a status.
 
 First design review
 -------------------
@@ -385,3 +386,66 @@ Review of the converters and the routing over the rows
        in series resistance and junction capacitance, are in
        ``study/buf_layout.md``. ``tests/test_rows.py`` holds the tail over
        the N row and the drain and source columns apart.
+
+
+Review of the kit's standard-cell netlists as input
+---------------------------------------------------
+
+Each of the 84 subcircuits of the kit's standard-cell CDL was renamed, given
+a VBN port and built with ``spandiff build``. 60 built and passed drc, lvs,
+lef and original in a scratch ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 10 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Status
+     - Covered by
+   * - K1
+     - 16 flip-flops, latches and clock gates stopped with an IndexError in
+       ``mos()``. A 0.42 um finger holds one diffusion contact, and the split
+       into source and drain halves left both halves empty; the current
+       test passed because the column carried almost nothing.
+     - high
+     - A column splits only where each half keeps at least one contact and
+       half the contacts carry its current.
+     - fixed
+     - ``tests/cases/build/narrow_pair.spice`` and the split tests in
+       ``tests/test_rows.py``. In a scratch ``signoff run --only
+       drc,lvs,lef`` (2026-12-21), the 16 cells and the narrow case passed
+       every item.
+   * - K2
+     - fill_1, fill_2, fill_4 and fill_8, which hold no devices, stopped
+       with a ValueError.
+     - low
+     - A netlist with no devices is refused with one message: a fill cell's
+       width is in its layout, not in its netlist.
+     - fixed
+     - ``tests/cases/build/no_devices.spice`` in ``tests/test_layout.py``,
+       and the listed misses of ``tests/test_kit_cdl.py``.
+   * - K3
+     - mux4_1 gave no result after 300 s. The track search may take 20000
+       tries in each pad stage of each of 40 placements, and on mux4_1 2000
+       tries took about 30 s, since every try worked out each clash again.
+     - medium
+     - Every search of the placer and the router stops at a count (README,
+       Describing a cell), and each clash is worked out once a search.
+       mux4_1 stops with one message after 5000 tries over 4 placements.
+       The longest build of a kit cell took 0.54 s.
+     - fixed; mux4_1 stays a listed miss
+     - ``tests/test_search.py`` (each count just past its limit, and the
+       library's cells inside every count) and ``tests/test_kit_cdl.py``.
+   * - K4
+     - On a fresh clone after ``make cells``, ``make unit`` failed in the
+       study driver tests, which read ``build/extracted/sg13g2_buf_1.spice``,
+       and so did the fault char_faster_edge on signoff's clean copy.
+     - medium
+     - The study driver tests hand the runners a stand-in netlist, and
+       ``make signoff`` runs ``make extract`` first.
+     - fixed
+     - ``make cells`` then ``make unit`` and ``make signoff`` on a fresh
+       clone.

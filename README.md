@@ -30,8 +30,8 @@ Other targets:
 | `make check-rules` | compares every entry of the rule table with the value that the kit's deck enforces |
 | `make char` | characterises cml_buf_1, cml_to_cmos_1, cmos_to_cml_1, cml_bias_1, cml_term_50 and cml_row at both corners, schematic and extracted, into `doc/datasheet.md` |
 | `make startup` | checks that the start-up circuit of cml_bias_1 pulls the reference out of its zero-current state |
-| `make unit` | runs the unit tests alone |
-| `make signoff` | runs `signoff run` alone |
+| `make unit` | runs the unit tests alone; they read only `tests/`, the committed sources and the kit, and need nothing that another target leaves in `build/` |
+| `make signoff` | runs `signoff extract` on the library's cells and sg13g2_buf_1, whose netlists the spec benches simulate, and then `signoff run` |
 
 ## Describing a cell
 
@@ -54,9 +54,24 @@ A `*@ dead NET PORT` line names an inner net of a self-biased reference and the 
 
 A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs about the axis, and a device that maps onto itself and shares a signal net with a pair (a tail) is split into two halves of equal fingers, one outside the pairs on each side. Where its fingers do not split evenly (one finger, or an odd number), it is centred between the pairs instead. Every other device is placed by its nets: each PMOS goes above the NMOS it shares most nets with, preferring a shared gate, and these stacks are ordered to keep the nets short. In a cell that mixes pairs with such devices, they are placed on both sides of the pairs. An order that would need more tracks at one place than the channel has is ranked below every order that does not. When a placement does not route, up to 40 others are tried (flips, then neighbour swaps) before the build stops. The gate of a mirror pair is contacted at its pad away from the axis. Any other gate is contacted at one pad only where the other pad's riser would clash with another net.
 
-The router joins each signal net on Metal2 tracks. A net whose terminals all lie in one row may run on the tracks over that row (3 to 9 over the N row, 17 to 23 over the P row) wherever no Via1 of another net lies under them, crossing other nets' Metal1 columns. A net that joins only sources and drains takes its row's tracks before the channel, and a gate net takes them only when the channel is full. Its columns grow along their own x to reach the vias. A device whose source is joined over its row and whose drain is another signal net draws its source contacts in the half of each finger away from the channel and its drain contacts in the half next to it, when half the contacts carry the column's current. The other nets rise into the channel on Metal1 risers, and the track beside the bias rail is taken last. Where two risers of a net come closer than V1.b, one via is dropped and the kept one must carry the current of both. When the nets need more tracks at one place than the channel holds, or than the channel and the tracks over the rows hold, the build stops with one message that names the nets.
+Every search of the placer and the router stops at a count, so that a build ends whatever the netlist, and the counts are set so that the largest cells of the kit build inside the plan's budget of 1 s a cell: the order search works out the cost of at most 600 orders of the stacks (`CHAIN_LIMIT` in `spandiff/place.py`) and keeps the best it found, and turning devices tries at most 300 arrangements over all the placements of a build (`FLIP_LIMIT`), after which each device keeps the way it faces. The track search takes at most 500 tries in one placement (`SEARCH_LIMIT` in `spandiff/route.py`) and 5,000 over all the placements of a build (`TRACK_LIMIT`). When that count is spent, the build stops with one message that names the nets of the placement it was searching and the number of placements tried. None of the library's cells comes near these counts. cml_bias_1, the cell with the most stacks, ends its order search after 560 orders, where no move lowers the cost, and its track search after 12 tries in its first placement (measured on 2026-12-21; `tests/test_search.py` holds both searches of cml_bias_1 below their counts), so the counts do not change how any cell of the library is drawn.
 
-A netlist that the template cannot hold stops the build with one message that names the file, the line and the instance, and nothing is written. Examples are in `tests/cases/netlist` and `tests/cases/build`.
+The router joins each signal net on Metal2 tracks. A net whose terminals all lie in one row may run on the tracks over that row (3 to 9 over the N row, 17 to 23 over the P row) wherever no Via1 of another net lies under them, crossing other nets' Metal1 columns. A net that joins only sources and drains takes its row's tracks before the channel, and a gate net takes them only when the channel is full. Its columns grow along their own x to reach the vias. A device whose source is joined over its row and whose drain is another signal net draws its source contacts in the half of each finger away from the channel and its drain contacts in the half next to it, when each half keeps at least one contact and half the contacts carry the column's current. A narrower finger, such as one of 0.42 um, which holds one diffusion contact, keeps full columns. The other nets rise into the channel on Metal1 risers, and the track beside the bias rail is taken last. Where two risers of a net come closer than V1.b, one via is dropped and the kept one must carry the current of both. When the nets need more tracks at one place than the channel holds, or than the channel and the tracks over the rows hold, the build stops with one message that names the nets.
+
+A netlist that the template cannot hold stops the build with one message that names the file, the line and the instance, and nothing is written. Examples are in `tests/cases/netlist` and `tests/cases/build`. A netlist with no devices, such as one of the kit's fill cells, is refused with one message: a cell is drawn around its devices, and a fill cell's width is in its layout, not in its netlist, so an empty netlist gives no width for a frame.
+
+### The kit's standard cells as input
+
+`tests/test_kit_cdl.py` takes each of the 84 subcircuits of the kit's standard-cell CDL (`libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` under `$PDK_ROOT/ihp-sg13g2`), read at run time, renames it from sg13g2_NAME to kit_NAME, adds the VBN port and builds it with `spandiff build`. It fails on a traceback, on a build that stops without one message naming the file, and on a refusal that is not on its list. In the run of 2026-12-21, 76 built and 8 were refused, each with one message. The longest build took 0.54 s, as `spandiff build` printed it (kit_sdfrbp_1). The refused cells are the test's listed misses:
+
+| Kit cell | Message | Why the template cannot hold it |
+|---|---|---|
+| antennanp | line 3: line does not parse (DD1 is not ... an X, M or R instance) | two antenna diodes, and the template has no diode primitive |
+| decap_4, decap_8 | MN0: a terminal on VDD in the N row, which reaches only the VSS rail | the NMOS gate is on VDD, which only the P row reaches |
+| fill_1, fill_2, fill_4, fill_8 | no devices | a fill cell's width is in its layout |
+| mux4_1 | the track search spent its 5000 tries on nets A0, ... net8 over 4 placements | no placement within the counts routes its 20 signal nets |
+
+In a scratch copy, `signoff run --only drc,lvs,lef` on the 76 built kit cells and on `tests/cases/build/narrow_pair.spice` passed every item (drc 77 of 77, lvs 154 of 154, lef 231 of 231; 2026-12-21, 06:16 UTC). The 16 flip-flops, latches and clock gates among them built for the first time in this run. Before, each stopped with a Python traceback where a 0.42 um finger split its one contact into two empty halves.
 
 ## The template
 
