@@ -5,7 +5,7 @@ from dataclasses import dataclass, field, replace
 
 from spandiff.devices import MOS, joined_in_row, primitive
 from spandiff.geometry import BuildError, snap_up
-from spandiff.route import crowded, tracks_needed
+from spandiff.route import Budget, crowded, tracks_needed
 
 # Placements that a cell may try before the build gives up on it
 ORDER_LIMIT = 40
@@ -417,24 +417,11 @@ def crossings(placed, kit, signals, bias):
     return blocked, facing, sum(high - low for low, high in ends.values())
 
 
-class Allowance:
-    """A count of steps that one build may take in a search, shared by all its placements."""
-
-    def __init__(self, limit):
-        self.left = limit
-
-    def take(self):
-        if self.left <= 0:
-            return False
-        self.left -= 1
-        return True
-
-
 def settle_flips(layouter, block, left, right, singles, flips, kit, signals, bias, allowance=None):
     """Turn single devices one at a time while that lowers the crossings, trying as many
-    arrangements as the allowance holds."""
+    arrangements as the allowance, a Budget shared by the placements of a build, holds."""
     if allowance is None:
-        allowance = Allowance(FLIP_LIMIT)
+        allowance = Budget("turning of devices", FLIP_LIMIT)
 
     def cost(trial):
         placed, _ = layouter.arrange(block, left, right, trial, shapes=False)
@@ -553,7 +540,7 @@ def placements(cell, primitives, kit):
         left, right = balance(order, layouter, block, kit, signals, bias)
     else:
         left, right = [], order
-    allowance = Allowance(FLIP_LIMIT)
+    allowance = Budget("turning of devices", FLIP_LIMIT)
     flips = settle_flips(layouter, block, left, right, loose, {}, kit, signals, bias, allowance)
     yield layouter.arrange(block, left, right, flips)
 

@@ -28,9 +28,16 @@ class Budget:
         self.limit = limit
         self.used = 0
 
-    def spend(self, nets=()):
+    def take(self):
+        """Take one try, or say that none is left."""
+        if self.used >= self.limit:
+            return False
         self.used += 1
-        if self.used > self.limit:
+        return True
+
+    def spend(self, nets=()):
+        """Take one try, or stop the search with one message naming the nets."""
+        if not self.take():
             names = f" on nets {', '.join(sorted(nets))}" if nets else ""
             raise SearchSpent(f"the {self.what} spent its {self.limit} tries{names}")
 

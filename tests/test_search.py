@@ -10,7 +10,7 @@ import spandiff.route
 from spandiff.cell import build_layout, read_cell
 from spandiff.devices import Kit, Terminal, primitive
 from spandiff.geometry import BuildError
-from spandiff.place import CHAIN_LIMIT, FLIP_LIMIT, Allowance, Layouter, Stack, chain, crossings, placements, settle_flips
+from spandiff.place import CHAIN_LIMIT, FLIP_LIMIT, Layouter, Stack, chain, crossings, placements, settle_flips
 from spandiff.route import Budget, ChannelError, SearchSpent, assign
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -124,9 +124,9 @@ def test_bias_cell_orders_and_turns_within_the_counts(rules, template, monkeypat
 
     def counting_settle(*args):
         allowance = args[-1]
-        before = allowance.left
+        before = allowance.used
         found = real_settle(*args)
-        turns.append(before - allowance.left)
+        turns.append(allowance.used - before)
         return found
 
     monkeypatch.setattr(Layouter, "length", counting_length)
@@ -155,7 +155,7 @@ def test_settle_flips_tries_at_most_its_allowance(count, rules, template):
         return arrange(*args, **kwargs)
     layouter.arrange = counting
     signals = cell.nets() - set(FRAME)
-    flips = settle_flips(layouter, block, left, right, cell.instances, {}, kit, signals, "VBN", Allowance(count))
+    flips = settle_flips(layouter, block, left, right, cell.instances, {}, kit, signals, "VBN", Budget("turning of devices", count))
     assert arranged[0] == count
     if count == 0:
         assert flips == {}
