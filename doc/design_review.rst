@@ -435,7 +435,8 @@ lef and original in a scratch ``signoff run``.
      - Every search of the placer and the router stops at a count (README,
        Describing a cell), and each clash is worked out once a search.
        mux4_1 stops with one message after 5000 tries over 4 placements.
-       The longest build of a kit cell took 0.54 s.
+       The longest build of a kit cell took 0.54 s (kit_sdfbbp_1, in the
+       clean-clone CI run of 2026-12-21 at 06:34 UTC).
      - fixed; mux4_1 stays a listed miss
      - ``tests/test_search.py`` (each count just past its limit, and the
        library's cells inside every count) and ``tests/test_kit_cdl.py``.

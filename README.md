@@ -62,7 +62,7 @@ A netlist that the template cannot hold stops the build with one message that na
 
 ### The kit's standard cells as input
 
-`tests/test_kit_cdl.py` takes each of the 84 subcircuits of the kit's standard-cell CDL (`libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` under `$PDK_ROOT/ihp-sg13g2`), read at run time, renames it from sg13g2_NAME to kit_NAME, adds the VBN port and builds it with `spandiff build`. It fails on a traceback, on a build that stops without one message naming the file, and on a refusal that is not on its list. In the run of 2026-12-21, 76 built and 8 were refused, each with one message. The longest build took 0.54 s, as `spandiff build` printed it (kit_sdfrbp_1). The refused cells are the test's listed misses:
+`tests/test_kit_cdl.py` takes each of the 84 subcircuits of the kit's standard-cell CDL (`libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl` under `$PDK_ROOT/ihp-sg13g2`), read at run time, renames it from sg13g2_NAME to kit_NAME, adds the VBN port and builds it with `spandiff build`. It fails on a traceback, on a build that stops without one message naming the file, and on a refusal that is not on its list. In the clean-clone `.ci/run` started on 2026-12-21 at 06:34 UTC, 76 built and 8 were refused, each with one message, and the longest build took 0.54 s as `spandiff build` printed it (kit_sdfbbp_1). The refused cells are the test's listed misses:
 
 | Kit cell | Message | Why the template cannot hold it |
 |---|---|---|
