@@ -189,8 +189,8 @@ def mos(instance, cell, kit, share=1.0):
     nets = [instance.pins["s"] if j % 2 == 0 else instance.pins["d"] for j in range(fingers + 1)]
     parts = [contacts] * (fingers + 1)
     if split_columns(instance, cell, kit):
-        # Split only where each part keeps a contact and carries its column's current; a narrow
-        # finger of one or two contacts keeps full columns
+        # Split only where each part keeps a contact and carries its column's current; a finger
+        # that holds one contact keeps full columns
         half = len(contacts) // 2
         if half >= 1 and half * kit.current("Cont") >= max(column_current) - CURRENT_TOLERANCE:
             parts = [contacts[:half] if j % 2 == 0 else contacts[len(contacts) - half:] for j in range(fingers + 1)]
