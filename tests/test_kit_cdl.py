@@ -9,9 +9,8 @@ import pytest
 from spandiff.cell import build_layout
 from spandiff.cli import main
 from spandiff.route import TRACK_LIMIT
-from test_layout import check_drawn, kit_cdl
-
-PREFIX = "sg13g2_"
+from tests.kit_cdl import PREFIX, as_library_netlist, kit_cdl, subcircuits
+from test_layout import check_drawn
 
 # Listed misses: kit cells that the template cannot hold. Each stops the build with one message,
 # which holds the first text; the second says why the template cannot hold the cell.
@@ -31,36 +30,6 @@ REFUSED = {
 }
 
 BUILT = re.compile(r"spandiff: (\S+) ([\d.]+) x ([\d.]+) um, (\d+) shapes, ([\d.]+) s")
-
-
-def subcircuits(text, where="CDL"):
-    """Each subcircuit of a CDL file as its name and lines, from .SUBCKT to .ENDS."""
-    found, lines = [], None
-    for number, line in enumerate(text.splitlines(), 1):
-        head = line.split()[:1]
-        if head and head[0].upper() == ".SUBCKT":
-            assert lines is None, f"{where}:{number}: .SUBCKT inside {found[-1][0] if found else 'a subcircuit'}"
-            assert len(line.split()) > 1, f"{where}:{number}: .SUBCKT without a name"
-            lines = [line]
-            found.append((line.split()[1], lines))
-        elif lines is not None:
-            lines.append(line)
-            if head and head[0].upper() == ".ENDS":
-                lines = None
-    assert lines is None, f"{where}: {found[-1][0]} has no .ENDS"
-    assert found, f"{where}: no .SUBCKT"
-    return found
-
-
-def as_library_netlist(name, lines):
-    """A kit subcircuit renamed from sg13g2_X to kit_X and given the VBN port of the template."""
-    assert name.startswith(PREFIX), f"{name} does not start with {PREFIX}"
-    header = lines[0].split()
-    header[1] = "kit_" + name[len(PREFIX):]
-    out = [" ".join(header + ["VBN"])]
-    for line in lines[1:]:
-        out.append(line + " VBN:B" if line.upper().startswith("*.PININFO") else line)
-    return header[1], "\n".join(out) + "\n"
 
 
 def test_subcircuits_reads_each_cell():

@@ -3,7 +3,6 @@
 import ast
 import copy
 import math
-import os
 from dataclasses import replace
 from pathlib import Path
 
@@ -17,13 +16,13 @@ from spandiff.netlist import Instance, Subcircuit, parse_netlist, read_netlist
 from spandiff.place import Layouter, Stack, halves
 from spandiff.route import ChannelError, Routing, assign, crowded, draw, plate, route, span, strap, via_array
 from spandiff.template import Template
+from tests.kit_cdl import kit_subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "build"
 BUFFER = ROOT / "cells" / "cml_buf_1.spice"
 TERMINATION = ROOT / "cells" / "cml_term_50.spice"
 GEOMETRY = ["devices.py", "place.py", "route.py", "cell.py"]
-KIT_CDL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl")
 
 # Space rules between shapes of different nets: the plain space, the space to a wide line, and
 # how wide a line must be for it, with the parallel run past which it applies (SG13G2 Main DRC
@@ -338,25 +337,6 @@ def test_cmos_cell_is_placed_by_nets(case, rules, template):
     print(f"{layout.name}: {layout.width / 1000:.2f} um wide")
     check_drawn(layout, rules)
     check_stacked(layout)
-
-
-def kit_cdl():
-    """The kit's standard-cell CDL under $PDK_ROOT, which must be there."""
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / KIT_CDL
-    assert path.is_file(), f"{path}: no such file"
-    return path
-
-
-def kit_subcircuit(name):
-    path = kit_cdl()
-    lines = path.read_text().splitlines()
-    starts = [i for i, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", f"sg13g2_{name}"]]
-    assert len(starts) == 1, f"{path} holds {len(starts)} subcircuits sg13g2_{name}"
-    ends = [i for i in range(starts[0], len(lines)) if lines[i].strip().upper() == ".ENDS"]
-    assert ends, f"{path}: sg13g2_{name} has no .ENDS"
-    return lines[starts[0]:ends[0] + 1]
 
 
 @pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_1"])

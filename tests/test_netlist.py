@@ -1,6 +1,5 @@
 # Netlist reader tests
 
-import os
 import re
 import subprocess
 import sys
@@ -10,6 +9,7 @@ import pytest
 
 from spandiff.cdl import direction, write_cdl
 from spandiff.netlist import Instance, NetlistError, Subcircuit, parse_netlist, read_netlist
+from tests.kit_cdl import kit_subcircuit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "netlist"
@@ -34,7 +34,6 @@ BAD_CASES = [
     ("m_rppd", 5, "MR1", "rppd is not a MOS device and cannot be an M instance"),
     ("m_garbled", 5, "MP0", "sg13_lv_pmos takes 4 pins (d g s b), got 3"),
 ]
-KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 
 # kit cell, then its devices with the widths in um that the kit CDL gives
 KIT_SIZES = {
@@ -735,25 +734,9 @@ def test_r_line_reads_as_rppd():
     assert (resistor.device, resistor.pins, resistor.w, resistor.l) == ("rppd", {"1": "VDD", "2": "Y", "bn": "VDD"}, 1.0, 3.4)
 
 
-def kit_cells():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / KIT_CDL
-    assert path.is_file(), f"{path} is missing"
-    return path.read_text(encoding="utf-8").splitlines()
-
-
-def kit_block(lines, cell):
-    start = next((i for i, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", cell]), None)
-    assert start is not None, f"{cell} is not in the kit CDL"
-    end = next(i for i in range(start, len(lines)) if lines[i].strip().upper() == ".ENDS")
-    return lines[start:end + 1]
-
-
-
 @pytest.mark.parametrize("cell", sorted(KIT_SIZES))
 def test_kit_cdl_reads_with_the_kit_sizes(cell, tmp_path):
-    block = kit_block(kit_cells(), f"sg13g2_{cell}")
+    block = list(kit_subcircuit(cell))
     words = block[0].split()
     assert words[-2:] == ["VDD", "VSS"], block[0]
     block[0] = " ".join([".SUBCKT", f"kit_sized_{cell}"] + words[2:-2] + ["VBN", "VDD", "VSS"])
