@@ -53,6 +53,39 @@ def test_bad_limits_file_fails(name, message):
         load_corners(LIMITS_CASES / name)
 
 
+CORNER_CASES = ROOT / "tests" / "cases" / "corners"
+
+
+def test_measured_corner_follows_the_locked_ones():
+    corners = load_corners(LIMITS, CORNER_CASES / "fast.toml")
+    assert [corner["name"] for corner in corners] == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+    assert [corner["locked"] for corner in corners] == [True, True, False]
+    fast = corners[2]
+    assert (fast["process"], fast["res"], fast["vdd"], fast["temp"]) == ("ff", "bcs", 1.32, -40.0)
+
+
+def test_measured_corner_equal_to_a_locked_one_is_taken_once():
+    corners = load_corners(LIMITS, CORNER_CASES / "typical_again.toml")
+    assert [(corner["name"], corner["locked"]) for corner in corners] == [
+        ("typ_1p20V_25C", True), ("slow_1p08V_125C", True), ("fast_1p32V_m40C", False)]
+
+
+def test_project_measured_corners_file_reads():
+    corners = load_corners(LIMITS, ROOT / "signoff" / "measured_corners.toml")
+    assert [corner["name"] for corner in corners if not corner["locked"]] in ([], ["fast_1p32V_m40C"])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.toml", "no such file"),
+    ("garbled.toml", "garbled.toml"),
+    ("typical_hotter.toml", "differs from the one in .* in temp"),
+    ("fast_twice.toml", "fast_1p32V_m40C is given twice"),
+])
+def test_bad_measured_corners_fail(name, message):
+    with pytest.raises(CharError, match=message):
+        load_corners(LIMITS, CORNER_CASES / name)
+
+
 def test_header_names_the_corner_sections():
     slow = {"name": "slow", "process": "ss", "res": "wcs", "cap": "typ", "hbt": "typ", "vdd": 1.08, "temp": 125.0}
     text = header(slow, "/pdk")

@@ -27,8 +27,7 @@ def _number(entry, key, where):
     return float(value)
 
 
-def load_corners(path):
-    """Return the corners of a limits file as dicts with the model sections of each."""
+def _read_corners(path):
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -42,6 +41,8 @@ def load_corners(path):
         for key in ("name", "process"):
             if not isinstance(entry.get(key), str):
                 raise CharError(f"{where} needs a {key}")
+        if any(corner["name"] == entry["name"] for corner in corners):
+            raise CharError(f"{where} is given twice")
         corners.append({
             "name": entry["name"],
             "process": entry["process"],
@@ -53,6 +54,29 @@ def load_corners(path):
         })
     if not corners:
         raise CharError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def load_corners(path, measured=None):
+    """Return the corners of a limits file as dicts with the model sections of each.
+
+    measured names a file of further corners that are measured but not locked. Each comes after
+    the locked ones with "locked" false; one that the limits file also holds must be equal there,
+    and is then taken once, as locked.
+    """
+    corners = [dict(corner, locked=True) for corner in _read_corners(path)]
+    if measured is None:
+        return corners
+    locked = {corner["name"]: corner for corner in corners}
+    for corner in _read_corners(measured):
+        known = locked.get(corner["name"])
+        if known is None:
+            corners.append(dict(corner, locked=False))
+            continue
+        differ = [key for key in corner if corner[key] != known[key]]
+        if differ:
+            raise CharError(f"{measured}: corner {corner['name']} differs from the one in {path} in "
+                            + ", ".join(differ))
     return corners
 
 

@@ -1,0 +1,7 @@
+# the fast corner, measured beyond the lock
+[[corner]]
+name = "fast_1p32V_m40C"
+process = "ff"
+vdd = 1.32
+temp = -40
+res = "bcs"

@@ -1,0 +1,2 @@
+[[corner]
+name = "fast_1p32V_m40C"

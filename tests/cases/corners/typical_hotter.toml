@@ -1,0 +1,6 @@
+# the locked typical corner at another temperature
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 27
