@@ -4,13 +4,14 @@ PYTHON := .venv/bin/python
 ENVIRONMENT := .venv/ready
 SIGNOFF ?= signoff
 CONFIG := signoff/spandiff.toml
+MEASURED_CONFIG := build/measured/spandiff-measured.toml
 CELLS := cml_buf_1 cml_bias_1 cml_term_50 cml_to_cmos_1 cmos_to_cml_1
 ARRAYS := cml_buf_1_x2 cml_buf_1_x2m cml_to_cmos_1_x2 cml_to_cmos_1_x2m cmos_to_cml_1_x2 cmos_to_cml_1_x2m cml_bias_1_x2 cml_bias_1_x2m cml_term_50_x2 cml_term_50_x2m cml_row cml_converter_row
 NETLISTS := $(CELLS:%=cells/%.spice) $(ARRAYS:%=cells/%.spice)
 KIT_CELLS := sg13g2_buf_1
 JOBS ?= $(shell nproc)
 
-.PHONY: all cells views pictures check-rules unit extract char startup signoff test clean
+.PHONY: all cells views pictures check-rules unit extract measured char startup signoff test clean
 
 all: cells
 
@@ -50,7 +51,12 @@ extract: cells
 	$(SIGNOFF) extract $(CONFIG)
 	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
-# measure every bench of the characteriser's table at both corners, schematic and extracted, into doc/datasheet.md
+# signoff's spec and logic checks at the locked corners and at those of signoff/measured_corners.toml
+measured: extract $(ENVIRONMENT)
+	$(PYTHON) -m spandiff.char.measured
+	$(SIGNOFF) run $(MEASURED_CONFIG) --only spec,logic
+
+# measure every bench of the characteriser's table at every corner, schematic and extracted, into doc/datasheet.md
 char: extract $(ENVIRONMENT)
 	$(PYTHON) -m spandiff.char --jobs $(JOBS)
 
@@ -72,7 +78,10 @@ test: $(ENVIRONMENT)
 	$(MAKE) --no-print-directory startup || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \
 	[ $$status -ne 0 ] || $(SIGNOFF) run $(CONFIG) || status=1; \
-	[ $$status -ne 0 ] || $(PYTHON) -m spandiff.char.compare || status=1; \
+	[ $$status -ne 0 ] || $(PYTHON) -m spandiff.char.measured || status=1; \
+	[ $$status -ne 0 ] || $(SIGNOFF) run $(MEASURED_CONFIG) --only spec,logic || status=1; \
+	[ $$status -ne 0 ] || $(PYTHON) -m spandiff.char.compare --values build/signoff/spandiff/spec/values.csv \
+	  --values build/signoff/spandiff-measured/spec/values.csv || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 

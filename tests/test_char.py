@@ -1,5 +1,6 @@
 # Characteriser of cml_buf_1 and cml_bias_1
 
+import dataclasses
 import json
 import math
 import os
@@ -926,6 +927,87 @@ def test_command_line_needs_the_kit(tmp_path, capsys, monkeypatch):
     assert "PDK_ROOT is not set" in capsys.readouterr().out
 
 
+# Command line with the measured corners
+
+def fake_benches(calls):
+    """Return the benches with stand-ins for their runs, each giving the figures of fake_results and noting
+    its bench, kind and corner in calls."""
+    figures = fake_results()["extracted"]["typ"]
+    sections = {"buf": ("buf", "toggle_ghz", "probes"), "bias": ("bias",), "term": ("term",), "row": ("row",),
+                "to_cmos": ("to_cmos",), "to_cml": ("to_cml",)}
+
+    def stand_in(name):
+        def work(kind, netlists, corner, base, pdk_root, ngspice, context=None):
+            calls.append((name, kind, corner["name"]))
+            output = {key: figures[key] for key in sections[name]}
+            if name == "buf":
+                toggle_run(base / "buf_toggle" / "probe_06", 5.4, 0.15)
+                output["found_folder"] = str(base / "buf_toggle" / "probe_06")
+            return dict(output, checks=figures["checks"] if name == "buf" else [], seconds=1.0)
+        return work
+
+    return tuple(dataclasses.replace(bench, work=stand_in(bench.name)) for bench in char.BENCHES)
+
+
+def measured_command(tmp_path, pdk, monkeypatch, measured):
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    kit_lef(pdk)
+    folders = netlist_folders(tmp_path, extracted=CASES / "extracted_style.spice")
+    return char.main(["--schematics", str(folders["schematic"]), "--extracted", str(folders["extracted"]),
+                      "--lefs", str(lef_folder(tmp_path)), "--out", str(tmp_path / "doc" / "datasheet.md"),
+                      "--runs", str(tmp_path / "runs"), "--ngspice", str(FAKE), "--jobs", "2",
+                      "--measured", str(measured)])
+
+
+def test_command_line_runs_every_bench_at_the_measured_corner(tmp_path, pdk, capsys, monkeypatch):
+    calls = []
+    monkeypatch.setattr(char, "BENCHES", fake_benches(calls))
+    assert measured_command(tmp_path, pdk, monkeypatch, CORNER_CASES / "fast.toml") == 0
+    out = capsys.readouterr().out
+    print(out)
+    names = ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+    assert "3 corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C (measured, not locked))" in out
+    assert sorted(calls) == sorted((bench.name, kind, corner) for bench in char.BENCHES
+                                   for kind in ("schematic", "extracted") for corner in names)
+
+    saved = json.loads((tmp_path / "runs" / "results.json").read_text())
+    assert [(corner["name"], corner["locked"]) for corner in saved["corners"]] == list(zip(names, [True, True, False]))
+    assert all(list(saved["results"][kind]) == names for kind in ("schematic", "extracted"))
+    assert [row["corner"] for row in saved["layout"]["budgets"]] == [None] + [name for name in names for _ in (0, 1)]
+
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "The corner fast_1p32V_m40C is measured but is not yet in the locked specification." in text
+    assert "| fast_1p32V_m40C schematic | fast_1p32V_m40C extracted | change |" in text
+    assert "| cml_to_cmos_1 fast_1p32V_m40C | sg13g2_buf_1 fast_1p32V_m40C |" in text
+    assert "| Extracted toggle rate over the schematic one | fast_1p32V_m40C | 100.00 % |" in text
+    assert "| fast_1p32V_m40C | supply_ua |" in text
+    assert "| cmos_to_cml_1 | extracted | fast_1p32V_m40C | 6 | 2.3100 |" in text
+    assert (tmp_path / "doc" / "img" / "cml_buf_1_toggle.svg").is_file()
+
+
+def test_command_line_without_measured_corners_runs_the_locked_ones(tmp_path, pdk, capsys, monkeypatch):
+    calls = []
+    monkeypatch.setattr(char, "BENCHES", fake_benches(calls))
+    assert measured_command(tmp_path, pdk, monkeypatch, "") == 0
+    assert {corner for _, _, corner in calls} == {"typ_1p20V_25C", "slow_1p08V_125C"}
+    assert "measured but" not in (tmp_path / "doc" / "datasheet.md").read_text()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.toml", "garbled.toml: "),
+    ("absent.toml", "absent.toml: no such file"),
+    ("typical_hotter.toml", "corner typ_1p20V_25C differs from the one in"),
+])
+def test_command_line_with_a_bad_measured_file_fails_and_writes_nothing(tmp_path, pdk, capsys, monkeypatch,
+                                                                        name, message):
+    calls = []
+    monkeypatch.setattr(char, "BENCHES", fake_benches(calls))
+    assert measured_command(tmp_path, pdk, monkeypatch, CORNER_CASES / name) == 1
+    out = capsys.readouterr().out
+    assert f"char: FAIL {CORNER_CASES / name}" in out and message in out
+    assert calls == [] and not (tmp_path / "runs").exists() and not (tmp_path / "doc").exists()
+
+
 # Layout budgets
 
 def budget_results(schematic_toggle, extracted_toggle, schematic_delay, extracted_delay, corner="typ"):
@@ -1216,6 +1298,100 @@ def test_compare_command_passes_equal_runs(tmp_path, capsys):
     assert compare.main(["--results", str(tmp_path / "results.json"),
                          "--values", str(CASES / "values_good.csv")]) == 0
     assert "PASS, 17 of 17 row and corner pairs agree" in capsys.readouterr().out
+
+
+# Against the main and the scratch run of signoff
+
+def two_corner_results():
+    results = compared_results()
+    results["extracted"]["fast"] = results["extracted"]["typ"]
+    return results
+
+
+def values_file(path, corner="typ", toggle=5.4194):
+    """Write the rows of values_good.csv at a corner, with another toggle rate of the buffer if given."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text((CASES / "values_good.csv").read_text().replace(",typ,", f",{corner},")
+                    .replace(",5.4194,", f",{toggle:.6g},"))
+    return path
+
+
+def sources(*paths):
+    return [(path, compare.read_values(path)) for path in paths]
+
+
+def compare_command(tmp_path, results, *values):
+    (tmp_path / "results.json").write_text(json.dumps({"results": results}))
+    arguments = ["--results", str(tmp_path / "results.json")]
+    for path in values:
+        arguments += ["--values", str(path)]
+    return compare.main(arguments)
+
+
+def test_corner_found_only_in_the_second_file(tmp_path, capsys):
+    good, fast = CASES / "values_good.csv", values_file(tmp_path / "fast.csv", "fast")
+    misses, origin = compare.compare_files(two_corner_results(), sources(good, fast))
+    assert misses == [] and origin == {"typ": good, "fast": fast}
+    assert compare_command(tmp_path, two_corner_results(), good, fast) == 0
+    out = capsys.readouterr().out
+    assert f"compare: typ from {good}\n" in out and f"compare: fast from {fast}\n" in out
+    assert "PASS, 34 of 34 row and corner pairs agree" in out
+
+
+def test_corner_in_neither_file_is_a_miss(tmp_path, capsys):
+    good, other = CASES / "values_good.csv", values_file(tmp_path / "other.csv", "other")
+    misses, origin = compare.compare_files(two_corner_results(), sources(good, other))
+    assert misses == [f"fast: no values file holds it ({good}, {other})"]
+    assert origin == {"typ": good, "fast": None}
+    assert compare_command(tmp_path, two_corner_results(), good, other) == 1
+    out = capsys.readouterr().out
+    assert "compare: MISS fast: no values file holds it" in out
+    assert "compare: FAIL, 17 of 34 row and corner pairs agree" in out
+
+
+@pytest.mark.parametrize("name, message", [
+    ("values_garbled.csv", "values_garbled.csv:5: value '4x1.3' is not a number"),
+    ("values_header.csv", "not a table"),
+    ("absent.csv", "absent.csv: no such file"),
+])
+def test_bad_second_file_fails(tmp_path, capsys, name, message):
+    fast = values_file(tmp_path / "fast.csv", "fast")
+    assert compare_command(tmp_path, compared_results(), CASES / "values_good.csv", CASES / name) == 1
+    assert compare_command(tmp_path, two_corner_results(), CASES / "values_good.csv", fast, CASES / name) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 2 and all(line.startswith("compare: FAIL ") and message in line for line in lines)
+
+
+@pytest.mark.parametrize("first_good, agrees", [(True, True), (False, False)])
+def test_first_file_holding_a_corner_is_taken(tmp_path, capsys, first_good, agrees):
+    # the second file's buffer toggle rate is 1 % above the characteriser's
+    good, off = CASES / "values_good.csv", values_file(tmp_path / "off.csv", toggle=5.4194 * 1.01)
+    order = (good, off) if first_good else (off, good)
+    misses, origin = compare.compare_files(compared_results(), sources(*order))
+    assert origin == {"typ": order[0]}
+    assert misses == ([] if agrees else
+                      ["buf_toggle at typ: the least value is 5.4194 here and 5.47359 in signoff's run",
+                       "buf_toggle at typ: the greatest value is 5.4194 here and 5.47359 in signoff's run"])
+    assert compare_command(tmp_path, compared_results(), *order) == (0 if agrees else 1)
+    assert f"compare: typ from {order[0]}\n" in capsys.readouterr().out
+
+
+def test_command_reads_the_main_and_the_scratch_run_by_default(tmp_path, monkeypatch, capsys):
+    main_run = values_file(tmp_path / compare.VALUES[0])
+    scratch = tmp_path / compare.VALUES[1]
+    values_file(tmp_path / "off.csv", toggle=5.4194 * 1.01)
+    values_file(tmp_path / "fast.csv", "fast")
+    scratch.parent.mkdir(parents=True)
+    scratch.write_text((tmp_path / "off.csv").read_text()
+                       + "".join((tmp_path / "fast.csv").read_text().splitlines(keepends=True)[1:]))
+    (tmp_path / "build" / "char").mkdir(parents=True)
+    (tmp_path / "build" / "char" / "results.json").write_text(json.dumps({"results": two_corner_results()}))
+    monkeypatch.chdir(tmp_path)
+    assert main_run.is_file() and compare.main([]) == 0
+    out = capsys.readouterr().out
+    assert "compare: typ from build/signoff/spandiff/spec/values.csv\n" in out
+    assert "compare: fast from build/signoff/spandiff-measured/spec/values.csv\n" in out
+    assert "PASS, 34 of 34 row and corner pairs agree" in out
 
 
 def test_failed_run_removes_the_old_results(tmp_path, pdk, capsys, monkeypatch):

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "startup"
 BIAS = ROOT / "cells" / "cml_bias_1.spice"
 FAKE = ROOT / "tests" / "cases" / "fake_ngspice"
+CORNERS = ROOT / "tests" / "cases" / "corners"
 SMALL = CASES / "no_dead_lines.spice"
 DEAD = {"nb": "VSS", "pg": "VDD"}
 TYPICAL = {"name": "typ", "process": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "vdd": 1.2, "temp": 25.0}
@@ -169,6 +170,37 @@ def test_command_judges_the_kick(tmp_path, pdk, monkeypatch, capsys, output, sta
     assert word in capsys.readouterr().out
 
 
+def test_command_runs_at_the_measured_corners(tmp_path, pdk, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    monkeypatch.setenv("FAKE_OUTPUT", str(CASES / "kick_above.out"))
+    monkeypatch.setenv("FAKE_STATUS", "0")
+    assert startup.main([str(CASES / "dead_lines.spice"), "--folder", str(tmp_path), "--ngspice", str(FAKE),
+                         "--measured", str(CORNERS / "fast.toml")]) == 0
+    out = capsys.readouterr().out
+    assert "3 corners (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C (measured, not locked))" in out
+    assert "startup: fast_1p32V_m40C: supply 200 uA" in out
+    deck = (tmp_path / "small_ref" / "fast_1p32V_m40C" / "alone" / "run.sp").read_text()
+    assert ".temp -40" in deck and ".param vdd=1.32" in deck and "res_bcs" in deck
+
+
+def test_command_with_a_bad_measured_file_fails(tmp_path, pdk, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    status = startup.main([str(CASES / "dead_lines.spice"), "--folder", str(tmp_path / "runs"),
+                           "--ngspice", str(FAKE), "--measured", str(CORNERS / "garbled.toml")])
+    assert status == 1
+    assert f"startup: FAIL {CORNERS / 'garbled.toml'}: " in capsys.readouterr().out
+    assert not (tmp_path / "runs").exists()
+
+
+def test_command_reads_the_project_measured_corners_by_default(tmp_path, pdk, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    monkeypatch.setenv("FAKE_OUTPUT", str(CASES / "kick_above.out"))
+    monkeypatch.setenv("FAKE_STATUS", "0")
+    assert startup.main([str(CASES / "dead_lines.spice"), "--folder", str(tmp_path), "--ngspice", str(FAKE)]) == 0
+    names = sorted(corner["name"] for corner in load_corners(startup.LIMITS, startup.MEASURED))
+    assert sorted(path.name for path in (tmp_path / "small_ref").iterdir()) == names
+
+
 # Kit runs
 
 def kit_root():
@@ -196,6 +228,6 @@ def test_bias_cell_without_its_start_up_fails(tmp_path, capsys):
     out = capsys.readouterr().out
     print(out)
     assert status == 1, out
-    corners = load_corners(startup.LIMITS)
+    corners = load_corners(startup.LIMITS, startup.MEASURED)
     for corner in corners:
         assert f"startup: FAIL {corner['name']}: no start-up" in out

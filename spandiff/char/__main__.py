@@ -225,8 +225,11 @@ def toggle_picture(result, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spandiff.char",
                                      description="Characterise every bench of the table at every corner of the "
-                                                 "limits file: " + ", ".join(bench.name for bench in BENCHES) + ".")
+                                                 "limits file and of the measured corners file: "
+                                                 + ", ".join(bench.name for bench in BENCHES) + ".")
     parser.add_argument("--limits", default="signoff/spandiff.limits.toml")
+    parser.add_argument("--measured", default="signoff/measured_corners.toml",
+                        help="corners measured beside the locked ones; an empty name for none")
     parser.add_argument("--config", default="signoff/spandiff.toml", help="for the project's own spec rows")
     parser.add_argument("--schematics", default="cells", help="folder of the schematics, CELL.spice")
     parser.add_argument("--extracted", default="build/extracted",
@@ -252,7 +255,7 @@ def main(argv=None):
                 for path in paths:
                     if not path.is_file():
                         raise CharError(f"{path}: no such file")
-        corners = load_corners(options.limits)
+        corners = load_corners(options.limits, options.measured or None)
         specs = load_specs(options.limits, options.config)
         if "term_ohm" not in specs or not {"min", "max"} <= set(specs["term_ohm"]):
             raise CharError(f"{options.limits}: no term_ohm row with a min and a max")
@@ -260,7 +263,9 @@ def main(argv=None):
         version = ngspice_version(options.ngspice)
         runs = Path(options.runs)
         (runs / "results.json").unlink(missing_ok=True)
-        say(f"{version}, {len(corners)} corners, {options.jobs} runs at a time, run folders in {runs}")
+        names = ", ".join(corner["name"] + ("" if corner["locked"] else " (measured, not locked)")
+                          for corner in corners)
+        say(f"{version}, {len(corners)} corners ({names}), {options.jobs} runs at a time, run folders in {runs}")
         layout = layout_figures(Path(options.lefs) / f"{CELL}.lef", inputs["buf"])
         say(f"{CELL} area {layout['area_um2']:.2f} um2; wiring " + ", ".join(
             f"{net} {layout['wiring']['extracted'][net]['total_ff']:.3f} fF" for net in OUTPUTS) + " extracted")
@@ -303,8 +308,8 @@ def main(argv=None):
     run = {"command": "python -m spandiff.char" + "".join(" " + shlex.quote(a) for a in (argv or sys.argv[1:])),
            "date": datasheet.now(), "built": built, "ngspice": version, "seconds": seconds, "jobs": options.jobs}
     runs.mkdir(parents=True, exist_ok=True)
-    (runs / "results.json").write_text(json.dumps({"run": run, "results": results, "layout": layout},
-                                                  indent=1) + "\n")
+    (runs / "results.json").write_text(json.dumps({"run": run, "corners": corners, "results": results,
+                                                   "layout": layout}, indent=1) + "\n")
 
     failed = sum(not row["passed"] for kind in results.values() for result in kind.values()
                  for row in result["checks"])
@@ -321,7 +326,8 @@ def main(argv=None):
         say(f"FAIL the toggle picture: {error}")
         return 1
     text = datasheet.render([corner["name"] for corner in corners], specs, results, run, layout,
-                            image.relative_to(out.parent).as_posix())
+                            image.relative_to(out.parent).as_posix(),
+                            [corner["name"] for corner in corners if not corner["locked"]])
 
     # Write both files only once both are made
     image.parent.mkdir(parents=True, exist_ok=True)

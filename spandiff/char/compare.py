@@ -10,6 +10,7 @@ from pathlib import Path
 from spandiff.char.spice import CharError
 
 TOLERANCE = 1e-3
+VALUES = ("build/signoff/spandiff/spec/values.csv", "build/signoff/spandiff-measured/spec/values.csv")
 ROWS = {
     "buf_swing": ("buf", "swing_low_v", "swing_high_v"),
     "buf_tail": ("buf", "tail_low_ua", "tail_high_ua"),
@@ -84,11 +85,33 @@ def compare(results, values):
     return misses
 
 
+def compare_files(results, sources):
+    """Compare each corner with the first values file that holds any value at it.
+
+    sources holds (path, values) in the order given. Return the misses, with one for each corner that
+    no file holds, and the file taken for each corner, None where there is none.
+    """
+    misses, origin = [], {}
+    for corner, result in results["extracted"].items():
+        origin[corner] = None
+        for path, values in sources:
+            held = {key: found for key, found in values.items() if key[1] == corner}
+            if held:
+                origin[corner] = path
+                misses += compare({"extracted": {corner: result}}, held)
+                break
+        else:
+            misses.append(f"{corner}: no values file holds it ({', '.join(str(path) for path, _ in sources)})")
+    return misses, origin
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m spandiff.char.compare",
                                      description="Compare the characterisation with signoff's spec values.")
     parser.add_argument("--results", default="build/char/results.json")
-    parser.add_argument("--values", default="build/signoff/spandiff/spec/values.csv")
+    parser.add_argument("--values", action="append",
+                        help="signoff's spec/values.csv, once for each run; each corner is taken from the first "
+                             "that holds it (default: " + " and ".join(VALUES) + ")")
     options = parser.parse_args(argv)
     try:
         try:
@@ -97,14 +120,19 @@ def main(argv=None):
             raise CharError(f"{options.results}: no such file")
         except (json.JSONDecodeError, KeyError, TypeError):
             raise CharError(f"{options.results}: not a results file of spandiff.char")
-        misses = compare(results, read_values(options.values))
+        sources = [(path, read_values(path)) for path in options.values or VALUES]
+        misses, origin = compare_files(results, sources)
     except CharError as error:
         print(f"compare: FAIL {error}")
         return 1
+    for corner, path in origin.items():
+        if path:
+            print(f"compare: {corner} from {path}")
     for miss in misses:
         print(f"compare: MISS {miss}")
-    checked = len(results["extracted"]) * len(ROWS)
-    disagreeing = len({miss.split(":")[0] for miss in misses})
+    absent = {corner for corner, path in origin.items() if path is None}
+    checked = len(origin) * len(ROWS)
+    disagreeing = len({miss.split(":")[0] for miss in misses} - absent) + len(absent) * len(ROWS)
     print(f"compare: {'FAIL' if misses else 'PASS'}, {checked - disagreeing} of {checked} row and corner "
           f"pairs agree within {100 * TOLERANCE:g} %")
     return 1 if misses else 0

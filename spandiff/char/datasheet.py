@@ -245,8 +245,18 @@ def built_text(built):
     return " and ".join(f"{date} ({cell})" for cell, date in built.items())
 
 
-def render(corners, specs, results, run, layout, image=None):
-    """Return the datasheet in Markdown."""
+def measured_text(measured):
+    """Return the sentence that names the corners measured beyond the locked specification."""
+    if not measured:
+        return []
+    names = " and ".join(measured)
+    if len(measured) == 1:
+        return [f"The corner {names} is measured but is not yet in the locked specification.", ""]
+    return [f"The corners {names} are measured but are not yet in the locked specification.", ""]
+
+
+def render(corners, specs, results, run, layout, image=None, measured=()):
+    """Return the datasheet in Markdown; measured names the corners that are not locked."""
     lines = [
         "# cml_buf_1, cml_to_cmos_1, cmos_to_cml_1, cml_bias_1 and cml_term_50 datasheet",
         "",
@@ -255,6 +265,7 @@ def render(corners, specs, results, run, layout, image=None):
         f"{built_text(run['built'])}, with {run['ngspice']}. The run took {run['seconds']:.0f} s with "
         f"{run['jobs']} ngspice runs at a time.",
         "",
+        *measured_text(measured),
         "## Conditions",
         "",
         "The buffer under test is driven through two cml_buf_1 stages from ideal sources with a 0.38 V "

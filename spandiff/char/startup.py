@@ -11,6 +11,7 @@ from spandiff.netlist import DEVICES, NetlistError, read_netlist
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
+MEASURED = ROOT / "signoff" / "measured_corners.toml"
 FOLDER = ROOT / "build" / "startup"
 SHARE = 0.01
 CLEARANCE = 0.1
@@ -178,12 +179,13 @@ def judge(supply_ua, kick_ua):
     return None
 
 
-def check(path, limits, folder, pdk_root, ngspice="ngspice", say=print):
-    """Check the start-up of a cell at every corner; return the list of failures."""
+def check(path, limits, folder, pdk_root, ngspice="ngspice", say=print, measured=None):
+    """Check the start-up of a cell at every corner, locked and measured; return the list of failures."""
     cell, dead = load_cell(path)
-    corners = load_corners(limits)
+    corners = load_corners(limits, measured)
     held = ", ".join(f"{net} at {dead[net]}" for net in sorted(dead))
-    say(f"{cell.name}: dead nets {held}, {len(corners)} corners")
+    names = ", ".join(corner["name"] + ("" if corner["locked"] else " (measured, not locked)") for corner in corners)
+    say(f"{cell.name}: dead nets {held}, {len(corners)} corners ({names})")
 
     failures = []
     for corner in corners:
@@ -204,6 +206,9 @@ def main(argv=None):
                                      description="Check that a bias cell leaves its zero-current state.")
     parser.add_argument("netlist", help="cell schematic with *@ dead lines (cells/NAME.spice)")
     parser.add_argument("--limits", default=str(LIMITS), help="limits file with the corners")
+    parser.add_argument("--measured", default=str(MEASURED),
+                        help="corners measured beside the locked ones (default: signoff/measured_corners.toml); "
+                             "an empty name for none")
     parser.add_argument("--folder", default=str(FOLDER), help="run folder (default: build/startup)")
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: ngspice)")
     options = parser.parse_args(argv)
@@ -215,7 +220,8 @@ def main(argv=None):
         pdk_root = os.environ.get("PDK_ROOT")
         if not pdk_root:
             raise CharError("PDK_ROOT is not set")
-        failures = check(options.netlist, options.limits, options.folder, pdk_root, options.ngspice, say)
+        failures = check(options.netlist, options.limits, options.folder, pdk_root, options.ngspice, say,
+                         options.measured or None)
     except CharError as error:
         say(f"FAIL {error}")
         return 1

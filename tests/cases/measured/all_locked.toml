@@ -1,0 +1,13 @@
+# both locked corners again, equal to the lock, and nothing beyond it
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+vdd = 1.08
+temp = 125
+res = "wcs"
