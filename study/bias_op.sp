@@ -61,10 +61,12 @@ let mirror_ua = i(vmns) * 1e6
 let replica_ua = i(vmnt) * 1e6
 let nb_v = v(xbias.nb)
 let tr_v = v(xbias.tr)
+let xmns_vdsat_v = @n.xbias.xmns.nsg13_lv_nmos[vdss]
 echo figure mirror_ua $&mirror_ua
 echo figure replica_ua $&replica_ua
 echo figure nb_v $&nb_v
 echo figure tr_v $&tr_v
+echo figure xmns_vdsat_v $&xmns_vdsat_v
 
 * Start-up from the supply ramp, to 90 % of the settled tail
 let goal_ua = 0.9 * tail_ua

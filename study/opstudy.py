@@ -25,6 +25,8 @@ BIAS = ROOT / "cells" / "cml_bias_1.spice"
 REFERENCE = ROOT / "build" / "extracted" / "sg13g2_buf_1.spice"
 EXTRACT = "signoff extract signoff/spandiff.toml sg13g2_buf_1"
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
+MEASURED = ROOT / "signoff" / "measured_corners.toml"
+CONFIG = ROOT / "signoff" / "spandiff.toml"
 
 StudyError = CharError
 
@@ -38,10 +40,11 @@ def number(entry, key, where):
     return float(value)
 
 
-def load_limits(path, rows):
-    """Return the corners of a limits file and its spec rows named in rows."""
+def load_limits(path, rows, measured=None):
+    """Return the corners of a limits file, followed by those of the measured file, and its spec rows named in rows."""
     corners = [{"name": corner["name"], "mos": f"mos_{corner['process']}", "res": f"res_{corner['res']}",
-                "vdd": corner["vdd"], "temp": corner["temp"]} for corner in load_corners(path)]
+                "vdd": corner["vdd"], "temp": corner["temp"], "locked": corner["locked"]}
+               for corner in load_corners(path, measured)]
 
     data = tomllib.loads(Path(path).read_text())
     specs = {spec.get("name"): spec for spec in data.get("spec", [])}
@@ -59,9 +62,45 @@ def window(specs, row, path):
 
 
 def corner_rows(corners):
-    """Return the rows of a corners table for corners read by load_corners."""
-    return [[c["name"], f"mos_{c['process']}", f"res_{c['res']}", f"{c['vdd']:.2f}", f"{c['temp']:g}"]
-            for c in corners]
+    """Return the rows of a corners table, with a column for the lock when a corner is measured only."""
+    column = any(not c.get("locked", True) for c in corners)
+    rows = []
+    for c in corners:
+        mos = c.get("mos") or f"mos_{c['process']}"
+        res = c["res"] if c["res"].startswith("res_") else f"res_{c['res']}"
+        row = [c["name"], mos, res, f"{c['vdd']:.2f}", f"{c['temp']:g}"]
+        rows.append(row + (["locked" if c.get("locked", True) else "measured only"] if column else []))
+    return rows
+
+
+def corner_table(corners):
+    """Return the lines of the corners table."""
+    head = ["Corner", "MOS section", "Resistor section", "VDD (V)", "Temperature (C)"]
+    if any(not c.get("locked", True) for c in corners):
+        head.append("Specification")
+    return table(head, corner_rows(corners))
+
+
+def measured_names(corners):
+    return [c["name"] for c in corners if not c.get("locked", True)]
+
+
+def corner_sentence(corners):
+    """Return the sentence that names the locked corners and those measured only."""
+    locked = [c["name"] for c in corners if c.get("locked", True)]
+    measured = measured_names(corners)
+    if not measured:
+        return f"The corners are those of the locked specification ({listing(locked)})."
+    return (f"{listing(locked)} are the corners of the locked specification, and {listing(measured)} "
+            f"{'is' if len(measured) == 1 else 'are'} measured beside them only. A target missed at a corner "
+            "that is measured only is reported and does not set the exit status.")
+
+
+def split_misses(misses, corners):
+    """Return the misses at locked corners and those at corners measured only, each named by its corner first."""
+    prefixes = tuple(f"{name}: " for name in measured_names(corners))
+    measured = [miss for miss in misses if prefixes and miss.startswith(prefixes)]
+    return [miss for miss in misses if miss not in measured], measured
 
 
 def corner_include(corner):
@@ -75,7 +114,79 @@ def corner_include(corner):
     ])
 
 
+# Tail currents after extraction
+
+# Tails that signoff measured on the extracted netlists, as (row, corner, uA), which the studies quote
+SIGNOFF_TAILS = (
+    ("buf_tail", "typ_1p20V_25C", 399.2),
+    ("buf_tail", "slow_1p08V_125C", 375.5),
+    ("buf_tail", "fast_1p32V_m40C", 455.8),
+    ("bias_tail", "fast_1p32V_m40C", 456.2),
+    ("converter_row_tail", "slow_1p08V_125C", 345.5),
+    ("row_far_tail", "slow_1p08V_125C", 364.9),
+)
+
+
+def tail_windows(limits, config=CONFIG):
+    """Return the window of each row of SIGNOFF_TAILS, from the limits file or else the project's configuration."""
+    specs = {}
+    for path in (config, limits):
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except FileNotFoundError:
+            raise StudyError(f"{path}: no such file")
+        except tomllib.TOMLDecodeError as error:
+            raise StudyError(f"{path}: {error}")
+        specs.update({spec.get("name"): (spec, path) for spec in data.get("spec", [])})
+    windows = {}
+    for row in dict.fromkeys(row for row, _, _ in SIGNOFF_TAILS):
+        if row not in specs:
+            raise StudyError(f"neither {limits} nor {config} has the spec row {row}")
+        spec, path = specs[row]
+        where = f"{path}: spec row {row}"
+        windows[row] = (number(spec, "min", where), number(spec, "max", where))
+    return windows
+
+
+def nearer_limit(value, window):
+    """Return the limit of a window nearer to a value, the margin to it (negative outside) and that margin in
+    percent of the limit."""
+    low, high = window
+    if value - low < high - value:
+        return low, value - low, 100 * (value - low) / low
+    return high, high - value, 100 * (high - value) / high
+
+
+def margin_cells(value, window):
+    limit, gap, share = nearer_limit(value, window)
+    return [f"{value:.1f}", f"{limit:g}", f"{gap:.1f}", f"{share:.1f}"]
+
+
+def signoff_tails(names, rows=None):
+    """Return the quoted signoff tails of the rows in rows (every row when None), failing on a corner not in names."""
+    chosen = [entry for entry in SIGNOFF_TAILS if rows is None or entry[0] in rows]
+    absent = sorted({corner for _, corner, _ in chosen} - set(names))
+    if absent:
+        raise StudyError(f"the signoff tails quoted at {listing(absent)} need that corner, which this run does "
+                         "not have")
+    return chosen
+
+
+def signoff_table(tails, windows):
+    """Return the lines of the table of quoted signoff tails with their margins, each to the window of its row."""
+    rows = [[row, corner] + margin_cells(value, windows[row]) for row, corner, value in tails]
+    return table(["Row", "Corner", "Tail after extraction (uA)", "Nearer limit (uA)", "Margin (uA)",
+                  "Margin (% of the limit)"], rows)
+
+
 # Sense copy of a cell
+
+def read_cell(path):
+    try:
+        return read_netlist(path)
+    except NetlistError as error:
+        raise StudyError(str(error))
+
 
 def instance(path, name):
     """Return one instance of the cell in a netlist, by name."""
@@ -95,6 +206,15 @@ def microns(value):
 
 def resize(text, path, name, w, l, ng):
     """Return a copy of a cell's text in which the MOS instance name has the given w, l (um) and ng."""
+    return set_sizes(text, path, name, {"w": w, "l": l, "ng": ng}, True)
+
+
+def resize_resistor(text, path, name, w, l):
+    """Return a copy of a cell's text in which the rppd instance name has the given w and l (um)."""
+    return set_sizes(text, path, name, {"w": w, "l": l}, False)
+
+
+def set_sizes(text, path, name, sizes, mos):
     try:
         cell = parse_netlist(text, str(path))
     except NetlistError as error:
@@ -102,18 +222,20 @@ def resize(text, path, name, w, l, ng):
     instance = next((item for item in cell.instances if item.name == name), None)
     if instance is None:
         raise StudyError(f"{path}: {cell.name} has no instance {name}")
-    if instance.device not in MOS:
+    if mos and instance.device not in MOS:
         raise StudyError(f"{path}:{instance.line}: {name} is not a MOS device")
+    if not mos and instance.device != "rppd":
+        raise StudyError(f"{path}:{instance.line}: {name} is not an rppd resistor")
+    given = " ".join(f"{key}={microns(value) if key != 'ng' else value}" for key, value in sizes.items())
 
     # Replace the sizes on the instance line
     lines = text.splitlines()
     tokens = lines[instance.line - 1].split()
-    values = {"w": f"{microns(w)}u", "l": f"{microns(l)}u", "ng": str(ng)}
-    for key, value in values.items():
+    for key, value in sizes.items():
         places = [i for i, token in enumerate(tokens) if token.lower().startswith(key + "=")]
         if len(places) != 1:
             raise StudyError(f"{path}:{instance.line}: {name} does not give {key} on its first line")
-        tokens[places[0]] = f"{key}={value}"
+        tokens[places[0]] = f"{key}={value}" if key == "ng" else f"{key}={microns(value)}u"
     lines[instance.line - 1] = " ".join(tokens)
     copy = "\n".join(lines) + "\n"
 
@@ -121,9 +243,10 @@ def resize(text, path, name, w, l, ng):
     try:
         changed = next(item for item in parse_netlist(copy, str(path)).instances if item.name == name)
     except NetlistError as error:
-        raise StudyError(f"{name} at w={microns(w)} l={microns(l)} ng={ng}: {error}")
-    if (changed.w, changed.l, changed.ng) != (round(w, 6), round(l, 6), ng):
-        raise StudyError(f"{path}: {name} reads back as w={changed.w:g} l={changed.l:g} ng={changed.ng}")
+        raise StudyError(f"{name} at {given}: {error}")
+    found = {"w": changed.w, "l": changed.l, "ng": changed.ng}
+    if any(found[key] != (round(value, 6) if key != "ng" else value) for key, value in sizes.items()):
+        raise StudyError(f"{path}: {name} reads back as " + " ".join(f"{key}={found[key]:g}" for key in sizes))
     return copy
 
 
@@ -257,7 +380,9 @@ def setup_sections(cell, corners, testbench, running, definitions):
     """Return the lines of a report from the sizes table of a cell to the head of its results."""
     lines = table(["Instance", "Device", "Nets", "w (um)", "l (um)", "ng", "Finger (um)"], size_rows(cell))
     lines += ["", "## Testbench", "", testbench, ""]
-    lines += table(["Corner", "MOS section", "Resistor section", "VDD (V)", "Temperature (C)"], corner_rows(corners))
+    lines += corner_table(corners)
+    if any(not c.get("locked", True) for c in corners):
+        lines += ["", corner_sentence(corners)]
     lines += ["", "## Running the study", "", running, ""]
     lines += ["## Figures", ""] + table(["Figure", "Definition"], definitions)
     return lines + ["", "## Results", ""]
@@ -270,13 +395,13 @@ def listing(items):
 
 # Spec rows of a bench
 
-def bench_rows(path, rows, bench, figures):
+def bench_rows(path, rows, bench, figures, measured=None):
     """Return the corners of a limits file and its spec rows on one bench, the rows named in rows first.
 
     rows maps each row that must be there to the limits that it must give. figures holds the names
-    of the figures that the bench prints.
+    of the figures that the bench prints. measured names a file of corners measured beside the locked ones.
     """
-    corners = load_corners(path)
+    corners = load_corners(path, measured)
     _, found = load_limits(path, rows)
     data = tomllib.loads(Path(path).read_text())
     chosen = [found[name] for name in rows]
@@ -358,15 +483,25 @@ def row_value(row, value, formats):
     return f"{value:{formats[figure]}}{unit}"
 
 
-def row_results(rows, bench, names, formats):
-    """Return a line of the targets table for each spec row, with its worst value at each corner it applies to."""
+def row_results(rows, bench, names, formats, measured=()):
+    """Return a line of the targets table for each spec row, with its worst value at each corner it applies to.
+
+    measured names the corners that are measured only, whose misses are named apart.
+    """
     results = []
     for row in rows:
         applies = row.get("corners") or names
         cells = [row_value(row, worst_value(row, bench[name]), formats) if name in applies else "" for name in names]
-        met = all(margin(row, worst_value(row, bench[name])) >= 0 for name in applies)
-        result = ("met" if met else "missed") + (" (stretch row, gates nothing)" if row.get("stretch") else "")
-        results.append([f"{row['name']} ({row['figure']})", row_limit(row)] + cells + [result])
+        missed = [name for name in applies if margin(row, worst_value(row, bench[name])) < 0]
+        outside = [name for name in missed if name in measured]
+        if len(outside) < len(missed):
+            result = "missed"
+        elif outside:
+            result = f"met at the locked corners, missed at {listing(outside)} (measured only)"
+        else:
+            result = "met"
+        results.append([f"{row['name']} ({row['figure']})", row_limit(row)] + cells
+                       + [result + (" (stretch row, gates nothing)" if row.get("stretch") else "")])
     return results
 
 
@@ -449,15 +584,24 @@ def jobs_count(text):
 
 # Drivers
 
-def study_options(arguments, description, limits, report, scratch):
-    """Return the options that every bench study takes, read from arguments."""
+def study_options(arguments, description, limits, report, scratch=None, measured=None):
+    """Return the options that every bench study takes, read from arguments.
+
+    A study takes --scratch when scratch names its default folder, and --measured when measured names
+    its default file of measured corners. An empty --measured reads no measured corners.
+    """
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: ngspice)")
     parser.add_argument("--limits", default=str(limits), help="limits file with the corners and spec rows")
+    if measured is not None:
+        parser.add_argument("--measured", default=str(measured),
+                            help="corners measured beside the locked ones (default: "
+                                 f"{Path(measured).relative_to(ROOT)}); an empty name for none")
     parser.add_argument("--report", default=str(report),
                         help=f"Markdown report (default: {Path(report).relative_to(ROOT)})")
-    parser.add_argument("--scratch", default=str(scratch),
-                        help=f"folder for the runs (default: {Path(scratch).relative_to(ROOT)})")
+    if scratch is not None:
+        parser.add_argument("--scratch", default=str(scratch),
+                            help=f"folder for the runs (default: {Path(scratch).relative_to(ROOT)})")
     parser.add_argument("--jobs", type=jobs_count, default=1, help="ngspice runs at a time (default: 1)")
     return parser.parse_args(arguments)
 
@@ -499,12 +643,18 @@ def write_through(path, lines):
     os.replace(part, path)
 
 
-def verdict(flags, misses, sinks, start, say):
-    """Say each triode flag, each miss and the result, and return the exit status."""
+def verdict(flags, misses, sinks, start, say, measured=()):
+    """Say each triode flag, each miss and the result, and return the exit status.
+
+    measured holds the misses at corners that are measured only, which are said and set no status.
+    """
     for flag in flags:
         say(f"TRIODE {flag}")
     for miss in misses:
         say(f"MISS {miss}")
-    say(f"{'FAIL' if misses else 'PASS'}, {len(misses)} targets missed, {len(flags)} {sinks} in triode, "
+    for miss in measured:
+        say(f"MISS (measured only) {miss}")
+    apart = f", {len(measured)} missed at corners measured only" if measured else ""
+    say(f"{'FAIL' if misses else 'PASS'}, {len(misses)} targets missed{apart}, {len(flags)} {sinks} in triode, "
         f"{time.monotonic() - start:.0f} s")
     return 1 if misses else 0

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # cml_bias_1 operating-point study
 
-import argparse
-import datetime
+import functools
 import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from spandiff.char.spice import ngspice_version  # noqa: E402
 from study import opstudy  # noqa: E402
-from study.opstudy import BIAS, BUFFER, LIMITS, StudyError, number  # noqa: E402
+from study.opstudy import BIAS, BUFFER, LIMITS, MEASURED, StudyError, listing, microns, number  # noqa: E402
 
 DECK = ROOT / "study" / "bias_op.sp"
 REPORT = ROOT / "study" / "bias_op.md"
@@ -20,7 +21,7 @@ SENSE = ("XMN1", "XMNS", "XMNT")
 BUFFER_FIGURES = ("tail_ua", "swing_v", "tail_node_v")
 BIAS_FIGURES = ("vbn_v", "replica_t_v", "t_offset_mv", "bias_supply_ua", "ref_ua")
 REFERENCE_FIGURES = ("xr1_drop_v", "xr1_ohm", "mp2_gm_id")
-COPY_FIGURES = ("mirror_ua", "replica_ua", "nb_v", "tr_v")
+COPY_FIGURES = ("mirror_ua", "replica_ua", "nb_v", "tr_v", "xmns_vdsat_v")
 FIGURES = BUFFER_FIGURES + BIAS_FIGURES + REFERENCE_FIGURES + COPY_FIGURES + ("startup_ns",)
 
 # Study targets
@@ -31,27 +32,69 @@ TYPICAL_MOS = "mos_tt"
 SLOW_MOS = "mos_ss"
 RUN_NS = 2000
 
+# Re-centring goal: every tail at least this share of the upper limit inside it
+RECENTRE_SHARE = 0.02
+
+# Corner settings that are set back to the typical corner one at a time
+FACTORS = (("res", "resistor section"), ("vdd", "VDD"), ("temp", "temperature"), ("mos", "MOS section"))
+
+# Re-centring candidates, each a name and its edits: (instance, w, l) for an rppd, (instance, w, l, ng) for a MOS
+NB_MIRROR = ("XMN1", "XMN2", "XMNS")
+CANDIDATES = (
+    ("XR1 longer", (("XR1", 0.5, 13.65),)),
+    ("XR1 twice as wide", (("XR1", 1.0, 27.0),)),
+    ("nb mirror at 0.8 um", (("XMN1", 2.0, 0.8, 1), ("XMN2", 2.0, 0.8, 1), ("XMNS", 6.0, 0.8, 3),
+                             ("XR1", 0.5, 13.1))),
+    ("nb mirror at 1 um", (("XMN1", 2.0, 1.0, 1), ("XMN2", 2.0, 1.0, 1), ("XMNS", 6.0, 1.0, 3),
+                           ("XR1", 0.5, 12.8))),
+    ("nb mirror at 1.5 um", (("XMN1", 2.0, 1.5, 1), ("XMN2", 2.0, 1.5, 1), ("XMNS", 6.0, 1.5, 3),
+                             ("XR1", 0.5, 12.5))),
+    ("nb mirror at 2 um", (("XMN1", 2.0, 2.0, 1), ("XMN2", 2.0, 2.0, 1), ("XMNS", 6.0, 2.0, 3),
+                           ("XR1", 0.5, 12.3))),
+)
+DRAWN = "as drawn"
+
+_print_lock = threading.Lock()
+
+
+def say(text):
+    with _print_lock:
+        print(f"bias_op: {text}", flush=True)
+
 
 # Corners and limits
 
-def load_limits(path=LIMITS):
-    """Return the corners, the swing and tail windows, and the start-up limit of the limits file."""
-    corners, specs = opstudy.load_limits(path, ("buf_swing", "buf_tail", "bias_startup"))
+def load_limits(path=LIMITS, measured=None):
+    """Return the corners, the swing and tail windows, and the start-up limit of the limits file.
+
+    measured names a file of corners measured beside the locked ones, which follow them.
+    """
+    corners, specs = opstudy.load_limits(path, ("buf_swing", "buf_tail", "bias_startup"), measured)
     windows = {"swing_v": opstudy.window(specs, "buf_swing", path),
                "tail_ua": opstudy.window(specs, "buf_tail", path)}
     startup_max = number(specs["bias_startup"], "max", f"{path}: spec row bias_startup")
     return corners, windows, startup_max
 
 
-def corner_pair(corners):
-    """Return the names of the typical and the slow corner."""
-    names = []
-    for mos in (TYPICAL_MOS, SLOW_MOS):
-        found = [corner["name"] for corner in corners if corner["mos"] == mos]
-        if len(found) != 1:
-            raise StudyError(f"the limits file has {len(found)} corners with {mos}, and the study needs one")
-        names.append(found[0])
-    return tuple(names)
+def typical_corner(corners):
+    """Return the one locked corner of the typical MOS section, against which the others are compared."""
+    found = [corner for corner in corners if corner["mos"] == TYPICAL_MOS and corner["locked"]]
+    if len(found) != 1:
+        raise StudyError(f"the limits file has {len(found)} locked corners with {TYPICAL_MOS}, and the study needs one")
+    return found[0]
+
+
+def slow_corners(corners):
+    """Return the names of the corners of the slow MOS section, where the ratio target applies."""
+    names = [corner["name"] for corner in corners if corner["mos"] == SLOW_MOS]
+    if not names:
+        raise StudyError(f"the corners have none with {SLOW_MOS}, where the ratio target applies")
+    return names
+
+
+def factor_corner(corner, typical, key):
+    """Return a corner with one setting, key, taken from the typical corner."""
+    return dict(corner, name=f"{corner['name']}_typical_{key}", **{key: typical[key]})
 
 
 # Simulator output
@@ -88,11 +131,11 @@ def judge(figures, windows, startup_max, typical):
     return misses
 
 
-def tail_ratio(typical, slow):
-    """Return the slow-to-typical ratio of the tail current."""
+def tail_ratio(typical, other):
+    """Return the ratio of the tail current of a corner to that of the typical corner."""
     if typical["tail_ua"] <= 0:
         raise StudyError(f"the typical tail current is {typical['tail_ua']:g} uA")
-    return slow["tail_ua"] / typical["tail_ua"]
+    return other["tail_ua"] / typical["tail_ua"]
 
 
 def judge_ratio(ratio):
@@ -101,29 +144,171 @@ def judge_ratio(ratio):
     return []
 
 
+def corner_misses(corners, results, windows, startup_max, typical):
+    """Return the misses of every corner, each after its name, with the ratio target at the slow corners."""
+    misses = []
+    for corner in corners:
+        name = corner["name"]
+        misses += [f"{name}: {miss}" for miss in judge(results[name], windows, startup_max,
+                                                       name == typical["name"])]
+    for name in slow_corners(corners):
+        ratio = tail_ratio(results[typical["name"]], results[name])
+        misses += [f"{name}: {miss}" for miss in judge_ratio(ratio)]
+    return misses
+
+
+# Candidate copies
+
+def edit_text(edits, cell=None):
+    """Return the changes that a candidate's edits make to the drawn cell, in words."""
+    drawn = {instance.name: instance for instance in opstudy.read_cell(cell or BIAS).instances}
+    parts = []
+    for edit in edits:
+        instance = drawn.get(edit[0])
+        if instance is None:
+            raise StudyError(f"{cell or BIAS}: cml_bias_1 has no instance {edit[0]}")
+        sizes = dict(zip(("w", "l", "ng"), edit[1:]))
+        changed = [f"{key} {microns(value)} um" if key != "ng" else f"ng {value}" for key, value in sizes.items()
+                   if (getattr(instance, key) != (round(value, 6) if key != "ng" else value))]
+        parts.append(f"{edit[0]} {', '.join(changed)}" if changed else f"{edit[0]} as drawn")
+    return "; ".join(parts)
+
+
+def candidate_copy(edits, bias=None):
+    """Return the sense copy of the bias cell with a candidate's edits made."""
+    bias = bias or BIAS
+    text, _ = opstudy.sense_copy(bias, SENSE)
+    for edit in edits:
+        if len(edit) == 3:
+            text = opstudy.resize_resistor(text, bias, *edit)
+        elif len(edit) == 4:
+            text = opstudy.resize(text, bias, *edit)
+        else:
+            raise StudyError(f"the edit {edit!r} is neither (instance, w, l) nor (instance, w, l, ng)")
+    return text
+
+
 # Runs
 
-def run_corner(corner, ngspice, pdk_root):
-    """Run the deck at one corner in a fresh folder and return its figures."""
+def run_copy(study, sense, corner, ngspice, pdk_root):
+    """Run the deck at one corner with the given sense copy of the bias cell, in a fresh folder."""
     if not BUFFER.is_file():
         raise StudyError(f"{BUFFER}: no such file")
-    sense, _ = opstudy.sense_copy(BIAS, SENSE)
     files = {BUFFER.name: BUFFER.read_text(), "cml_bias_1_sense.spice": sense}
-    return opstudy.run_corner("bias_op", DECK, files, corner, ngspice, pdk_root, parse_output)
+    return opstudy.run_corner(study, DECK, files, corner, ngspice, pdk_root, parse_output)
 
 
-def report(figures):
-    print(f"  {'figure':<20} {'value':>10}")
-    for name in FIGURES:
-        print(f"  {name:<20} {figures[name]:>10.4g}")
+def run_corner(corner, ngspice, pdk_root):
+    """Run the deck at one corner on the bias cell as drawn and return its figures."""
+    sense, _ = opstudy.sense_copy(BIAS, SENSE)
+    return run_copy("bias_op", sense, corner, ngspice, pdk_root)
+
+
+def run_candidate(edits, corner, ngspice, pdk_root):
+    """Run the deck at one corner on a copy of the bias cell with a candidate's edits."""
+    return run_copy("bias_op_candidate", candidate_copy(edits), corner, ngspice, pdk_root)
+
+
+def study_runs(corners, typical, ngspice, pdk_root):
+    """Return each run of the study as (key, call)."""
+    runs = [(("corner", corner["name"]), functools.partial(run_corner, corner, ngspice, pdk_root))
+            for corner in corners]
+    for corner in corners:
+        for key, _ in FACTORS:
+            if corner["name"] != typical["name"] and corner[key] != typical[key]:
+                runs.append((("factor", corner["name"], key),
+                             functools.partial(run_corner, factor_corner(corner, typical, key), ngspice, pdk_root)))
+    for name, edits in CANDIDATES:
+        for corner in corners:
+            runs.append((("candidate", name, corner["name"]),
+                         functools.partial(run_candidate, edits, corner, ngspice, pdk_root)))
+    return runs
+
+
+def run_label(key):
+    if key[0] == "corner":
+        return key[1]
+    if key[0] == "factor":
+        return f"{key[1]} with the {dict(FACTORS)[key[2]]} of the typical corner"
+    return f"candidate {key[1]} at {key[2]}"
+
+
+def gather(results, corners):
+    """Return the figures of the drawn cell, of the factor runs and of the candidates, by corner."""
+    names = [corner["name"] for corner in corners]
+    drawn = {name: results[("corner", name)] for name in names}
+    factors = {}
+    for key, figures in results.items():
+        if key[0] == "factor":
+            factors.setdefault(key[1], {})[key[2]] = figures
+    candidates = {DRAWN: drawn}
+    candidates.update({name: {corner: results[("candidate", name, corner)] for corner in names}
+                       for name, _ in CANDIDATES})
+    return drawn, factors, candidates
+
+
+def report(name, figures):
+    say(f"{name}:")
+    for figure in FIGURES:
+        print(f"  {figure:<20} {figures[figure]:>10.4g}")
+
+
+# Re-centring
+
+def spread(tails):
+    """Return the greatest tail less the least over the corners."""
+    return max(tails.values()) - min(tails.values())
+
+
+def scaled_signoff(tails, drawn, quoted):
+    """Return each quoted signoff tail scaled by the candidate's schematic tail over the drawn one at its corner."""
+    return [(row, corner, value * tails[corner] / drawn[corner]) for row, corner, value in quoted]
+
+
+def candidate_misses(results, drawn, quoted, windows, startup_max, typical):
+    """Return one message for each goal of the re-centring that a candidate's figures miss.
+
+    quoted holds the signoff tails as (row, corner, uA), and windows the window of each of their rows
+    besides those of the figures.
+    """
+    tails = {name: figures["tail_ua"] for name, figures in results.items()}
+    values = [(f"tail at {name}", value, windows["tail_ua"]) for name, value in tails.items()]
+    values += [(f"{row} at {corner}", value, windows[row])
+               for row, corner, value in scaled_signoff(tails, {name: drawn[name]["tail_ua"] for name in drawn},
+                                                        quoted)]
+    misses = []
+    for label, value, (low, high) in values:
+        ceiling = high * (1 - RECENTRE_SHARE)
+        if value > ceiling:
+            misses.append(f"{label} {value:.1f} uA is above {ceiling:g}")
+        if value < low:
+            misses.append(f"{label} {value:.1f} uA is below {low:g}")
+
+    swing_low, swing_high = windows["swing_v"]
+    for name, figures in results.items():
+        window = TYPICAL_SWING if name == typical else (swing_low, swing_high)
+        if not window[0] <= figures["swing_v"] <= window[1]:
+            misses.append(f"swing at {name} {figures['swing_v']:.3f} V is outside {window[0]:g} to {window[1]:g}")
+        if figures["startup_ns"] > startup_max:
+            misses.append(f"start-up at {name} {figures['startup_ns']:.1f} ns is above {startup_max:g}")
+        if opstudy.region(figures["tr_v"], figures["xmns_vdsat_v"]) == "triode":
+            misses.append(f"XMNS in triode at {name} (Vds {figures['tr_v']:.3f} V, Vdsat "
+                          f"{figures['xmns_vdsat_v']:.3f} V)")
+    return misses
+
+
+def saturation_margin(figures):
+    """Return the Vds of XMNS over its Vdsat."""
+    return figures["tr_v"] / figures["xmns_vdsat_v"]
 
 
 # Report
 
 DESIGN = """\
 cml_bias_1 sets VBN, the tail gate of cml_buf_1. This study gives the operating point and the start-up \
-of the bias cell at the two corners of the specification, with one cml_buf_1 on VBN, on the schematics \
-`cells/cml_bias_1.spice` and `cells/cml_buf_1.spice`. `study/run_bias_op.py` writes this file on each run.
+of the bias cell at every corner, with one cml_buf_1 on VBN, on the schematics `cells/cml_bias_1.spice` \
+and `cells/cml_buf_1.spice`. It then sets the tail current against its window, splits its change between \
+the corners, and runs copies of the bias cell that re-centre it.
 
 ## Design
 
@@ -162,40 +347,165 @@ def percent(new, old):
     return 100 * (new / old - 1)
 
 
-def ratio_paragraph(typical, slow, temperatures):
-    """Return the paragraph on the change of the reference current from the typical to the slow corner."""
-    absolute = percent(temperatures[1] + 273.15, temperatures[0] + 273.15)
-    drop = percent(slow["xr1_drop_v"], typical["xr1_drop_v"])
-    resistor = percent(slow["xr1_ohm"], typical["xr1_ohm"])
-    reference = percent(slow["ref_ua"], typical["ref_ua"])
-    tail = percent(slow["tail_ua"], typical["tail_ua"])
-    return (
-        "The reference current is the drop across XR1 divided by its resistance, and that drop is the "
-        "difference between the gate-source voltages of XMP1 and XMP2. XMP2 works in moderate inversion "
-        f"(gm/Id {typical['mp2_gm_id']:.1f} /V at the typical corner and {slow['mp2_gm_id']:.1f} /V at the "
-        "slow one). In weak inversion the difference would follow absolute temperature, which rises by "
-        f"{absolute:.1f} % from the typical to the slow corner. Here the drop changes by {drop:+.1f} % and XR1 "
-        f"by {resistor:+.1f} %, so the reference current changes by {reference:+.1f} %. The tail current "
-        f"changes by {tail:+.1f} %, and the table splits that change along the copy from XMN1 to the tail.")
+def others(corners, typical):
+    return [corner for corner in corners if corner["name"] != typical["name"]]
 
 
-def copy_rows(typical, slow):
+def reference_rows(results, corners, typical):
+    """Return a row for each other corner with the change of temperature, drop, XR1 and currents from typical."""
+    base = results[typical["name"]]
     rows = []
-    for label, numerator, denominator in COPY_STEPS:
-        ratios = [figures[numerator] / figures[denominator] for figures in (typical, slow)]
-        rows.append([label, f"{ratios[0]:.3f}", f"{ratios[1]:.3f}", f"{percent(ratios[1], ratios[0]):+.1f} %"])
-    rows.append(["Reference current (uA)", f"{typical['ref_ua']:.2f}", f"{slow['ref_ua']:.2f}",
-                 f"{percent(slow['ref_ua'], typical['ref_ua']):+.1f} %"])
-    rows.append(["Tail current (uA)", f"{typical['tail_ua']:.1f}", f"{slow['tail_ua']:.1f}",
-                 f"{percent(slow['tail_ua'], typical['tail_ua']):+.1f} %"])
+    for corner in others(corners, typical):
+        figures = results[corner["name"]]
+        rows.append([corner["name"], f"{percent(corner['temp'] + 273.15, typical['temp'] + 273.15):+.1f}",
+                     f"{percent(figures['xr1_drop_v'], base['xr1_drop_v']):+.1f}",
+                     f"{percent(figures['xr1_ohm'], base['xr1_ohm']):+.1f}",
+                     f"{percent(figures['ref_ua'], base['ref_ua']):+.1f}",
+                     f"{percent(figures['tail_ua'], base['tail_ua']):+.1f}"])
     return rows
 
 
-def mirror_sentence(typical, slow):
+def reference_paragraph(results, names):
+    inversion = listing([f"{results[name]['mp2_gm_id']:.1f} /V at {name}" for name in names])
     return (
-        f"XMNS has its drain at TR ({typical['tr_v']:.3f} V at the typical corner and {slow['tr_v']:.3f} V at "
-        f"the slow one), while XMN1 has its drain at nb ({typical['nb_v']:.3f} V and {slow['nb_v']:.3f} V).")
+        "The reference current is the drop across XR1 divided by its resistance, and that drop is the "
+        "difference between the gate-source voltages of XMP1 and XMP2. XMP2 works in moderate inversion "
+        f"(gm/Id {inversion}). In weak inversion the difference would follow absolute temperature. The table "
+        "gives each change from the typical corner in percent.")
 
+
+def copy_rows(results, corners, typical):
+    """Return the rows of the copy table: each ratio and current at every corner, then its change from typical."""
+    names = [corner["name"] for corner in corners]
+    rest = [corner["name"] for corner in others(corners, typical)]
+    base = typical["name"]
+    rows = []
+    for label, numerator, denominator in COPY_STEPS:
+        ratios = {name: results[name][numerator] / results[name][denominator] for name in names}
+        rows.append([label] + [f"{ratios[name]:.3f}" for name in names]
+                    + [f"{percent(ratios[name], ratios[base]):+.1f} %" for name in rest])
+    for label, key, spec in (("Reference current (uA)", "ref_ua", ".2f"), ("Tail current (uA)", "tail_ua", ".1f")):
+        rows.append([label] + [format(results[name][key], spec) for name in names]
+                    + [f"{percent(results[name][key], results[base][key]):+.1f} %" for name in rest])
+    return rows
+
+
+def mirror_sentence(results, names):
+    drains = listing([f"{results[name]['tr_v']:.3f} V at {name}" for name in names])
+    nb = listing([f"{results[name]['nb_v']:.3f} V" for name in names])
+    return (f"XMNS has its drain at TR ({drains}), while XMN1 has its drain at nb ({nb}), so the Vds of the two "
+            "devices of the nb mirror part as the corners move TR.")
+
+
+def factor_rows(results, factors, corners, typical):
+    """Return the rows of the factor table: each corner's tail with one setting typical, and that setting's effect."""
+    rest = [corner for corner in others(corners, typical)]
+    rows = [["The corner as it is"] + sum(([f"{results[c['name']]['tail_ua']:.1f}", "", ""] for c in rest), [])]
+    for key, label in FACTORS:
+        row = [f"{label[0].upper()}{label[1:]} set to that of {typical['name']}"]
+        for corner in rest:
+            figures = factors.get(corner["name"], {}).get(key)
+            if figures is None:
+                row += ["", "", ""]
+                continue
+            effect = results[corner["name"]]["tail_ua"] - figures["tail_ua"]
+            row += [f"{figures['tail_ua']:.1f}", f"{effect:+.1f}", f"{figures['ref_ua']:.2f}"]
+        rows.append(row)
+    total = ["Sum of the four effects"]
+    change = [f"Change from {typical['name']}"]
+    for corner in rest:
+        effects = [results[corner["name"]]["tail_ua"] - figures["tail_ua"]
+                   for figures in factors.get(corner["name"], {}).values()]
+        total += ["", f"{sum(effects):+.1f}", ""]
+        change += ["", f"{results[corner['name']]['tail_ua'] - results[typical['name']]['tail_ua']:+.1f}", ""]
+    return rows + [total, change]
+
+
+def effect_sentence(results, factors, corners, typical):
+    """Return the sentence that orders the effects of the settings at each other corner by size."""
+    parts = []
+    for corner in others(corners, typical):
+        runs = factors.get(corner["name"], {})
+        effects = [(results[corner["name"]]["tail_ua"] - runs[key]["tail_ua"], label)
+                   for key, label in FACTORS if key in runs]
+        effects.sort(key=lambda item: -abs(item[0]))
+        parts.append(f"Largest first, the effects at {corner['name']} are "
+                     + listing([f"{label} ({effect:+.1f} uA)" for effect, label in effects]) + ".")
+    return " ".join(parts)
+
+
+def factor_head(corners, typical):
+    head = ["Run"]
+    for corner in others(corners, typical):
+        name = corner["name"]
+        head += [f"{name} tail (uA)", f"{name} effect (uA)", f"{name} reference (uA)"]
+    return head
+
+
+def margin_rows(results, corners, window):
+    return [[corner["name"], "locked" if corner["locked"] else "measured only"]
+            + opstudy.margin_cells(results[corner["name"]]["tail_ua"], window) for corner in corners]
+
+
+def candidate_rows(candidates, corners, quoted, windows, startup_max, typical):
+    """Return a row of the candidate table for each candidate, the drawn cell first."""
+    names = [corner["name"] for corner in corners]
+    drawn = {name: candidates[DRAWN][name]["tail_ua"] for name in names}
+    edits = dict(CANDIDATES)
+    rows = []
+    for label, results in candidates.items():
+        tails = {name: results[name]["tail_ua"] for name in names}
+        row = [label, edit_text(edits[label]) if label in edits else "none"]
+        for name in names:
+            figures = results[name]
+            row += [f"{figures['tail_ua']:.1f}", f"{figures['swing_v']:.3f}", f"{figures['startup_ns']:.0f}"]
+        scaled = [value for _, _, value in scaled_signoff(tails, drawn, quoted)]
+        least = min(saturation_margin(results[name]) for name in names)
+        row += [f"{spread(tails):.1f}", f"{100 * spread(tails) / tails[typical]:.1f}", f"{max(scaled):.1f}",
+                f"{min(scaled):.1f}", f"{least:.2f}"]
+        misses = candidate_misses(results, candidates[DRAWN], quoted, windows, startup_max, typical)
+        row.append("met" if not misses else "; ".join(misses))
+        rows.append(row)
+    return rows
+
+
+def meeting(candidates, quoted, windows, startup_max, typical):
+    """Return the candidates that meet every goal of the re-centring, narrowest spread first."""
+    found = [label for label, results in candidates.items()
+             if not candidate_misses(results, candidates[DRAWN], quoted, windows, startup_max, typical)]
+    return sorted(found, key=lambda label: spread({name: figures["tail_ua"]
+                                                   for name, figures in candidates[label].items()}))
+
+
+RUNNING = """\
+You run the study from the top of the work tree, with `PDK_ROOT` set to the folder that holds `ihp-sg13g2`.
+
+```
+study/run_bias_op.py --jobs 3
+```
+
+The driver reads the corners and the limits from `signoff/spandiff.limits.toml` and the corners measured \
+beside them from `signoff/measured_corners.toml` (`--measured`, or an empty name for none). It runs the \
+cells as drawn at each corner, each other corner again with one setting taken from the typical corner, and \
+each re-centring candidate at each corner, up to `--jobs` ngspice at a time. Each run uses ngspice in batch \
+mode and one thread, in a new folder under the system temporary directory, which is removed after a good \
+run and kept after a failed one. The driver prints the figures of each corner and exits with status 1, \
+naming the target, when a target is missed at a locked corner, and also when ngspice fails, reports an \
+error or leaves out a figure. It also stops when a corner at which signoff's tails are quoted is not run, \
+so it needs the measured file. It writes this file only when every run has finished. The unit tests of the \
+driver are in `tests/test_run_bias_op.py`."""
+
+TESTBENCH = """\
+`study/bias_op.sp` holds one cml_bias_1 (XBIAS) and one cml_buf_1 (XDUT) on VBN. A is at VDD and A_N 0.38 V \
+below it, and both inputs follow VDD. The buffer has a ground of its own, whose 0 V source carries the tail \
+current, and the bias cell has a VDD lead of its own. The deck includes a copy of cml_bias_1 in which the \
+sources of XMN1, XMNS and XMNT are on ports of their own, so 0 V sources carry their currents without \
+device-current probes. The copy is written into the run folder and the cell file is not changed. The swing \
+is V(Y) minus V(Y_N), which is what each output swings between the two states of the buffer.
+
+The operating point is taken with VDD held at the corner's supply. A transient then ramps VDD from 0 in \
+100 ns and runs for {run_ns} ns, and the start-up time runs from the start of the ramp to the point where the \
+tail current first reaches 90 % of its operating-point value."""
 
 RESULT_ROWS = (
     ("Tail current", "tail_ua", "uA", ".1f"), ("Swing", "swing_v", "V", ".3f"),
@@ -203,60 +513,110 @@ RESULT_ROWS = (
     ("T minus the tail node", "t_offset_mv", "mV", ".2f"), ("VBN", "vbn_v", "V", ".3f"),
     ("Bias supply current", "bias_supply_ua", "uA", ".1f"), ("Reference current (XMN1)", "ref_ua", "uA", ".2f"),
     ("XMNS current", "mirror_ua", "uA", ".2f"), ("XMNT current", "replica_ua", "uA", ".2f"),
-    ("nb", "nb_v", "V", ".3f"), ("TR", "tr_v", "V", ".3f"),
+    ("nb", "nb_v", "V", ".3f"), ("TR", "tr_v", "V", ".3f"), ("Vdsat of XMNS", "xmns_vdsat_v", "V", ".3f"),
     ("Drop across XR1", "xr1_drop_v", "V", ".4f"), ("XR1", "xr1_ohm", "Ohm", ".0f"),
     ("gm/Id of XMP2", "mp2_gm_id", "1/V", ".1f"), ("Start-up time", "startup_ns", "ns", ".1f"),
 )
 
 
-def write_report(path, corners, results, pair, windows, startup_max, misses, version, date):
-    """Write the Markdown report of one run."""
-    typical, slow = results[pair[0]], results[pair[1]]
-    ratio = tail_ratio(typical, slow)
-    temperatures = [next(c["temp"] for c in corners if c["name"] == name) for name in pair]
+ROW_MEANINGS = {"buf_tail": "one cml_buf_1 on one cml_bias_1, as in this deck",
+                "bias_tail": "each of four cml_buf_1 on one cml_bias_1",
+                "row_far_tail": "the buffer at the far end of cml_row, fed from the bias end",
+                "converter_row_tail": "the buffer of cml_converter_row, fed from the bias end"}
+
+
+def margins_section(results, corners, windows, quoted):
+    low, high = windows["tail_ua"]
+    lines = ["## Tail margins", "",
+             f"The tail window is {low:g} to {high:g} uA (the buf_tail row). The table gives the schematic tail of "
+             "this study at each corner and its margin to the nearer limit, in uA and in percent of that limit.", ""]
+    lines += opstudy.table(["Corner", "Specification", "Tail (uA)", "Nearer limit (uA)", "Margin (uA)",
+                            "Margin (% of the limit)"], margin_rows(results, corners, windows["tail_ua"]))
+    rows = [[row, ROW_MEANINGS.get(row, ""), f"{windows[row][0]:g} to {windows[row][1]:g}"]
+            for row in dict.fromkeys(row for row, _, _ in quoted)]
+    lines += ["", "The tails in the second table are signoff's, measured on the extracted netlists and quoted "
+              "here, not run by this study. Their rows are these, each with its window as the limits file or the "
+              "project's configuration gives it:", ""]
+    lines += opstudy.table(["Row", "Tail of", "Window (uA)"], rows) + [""]
+    return lines + opstudy.signoff_table(quoted, windows)
+
+
+def moves_section(results, factors, corners, typical):
+    names = [corner["name"] for corner in corners]
+    rest = [corner["name"] for corner in others(corners, typical)]
+    lines = ["## What moves the tail", "", reference_paragraph(results, names), ""]
+    lines += opstudy.table([f"From {typical['name']} to", "Absolute temperature (%)", "Drop across XR1 (%)", "XR1 (%)",
+                            "Reference current (%)", "Tail current (%)"], reference_rows(results, corners, typical))
+    lines += ["", "The next table splits the change of the tail along the copy from XMN1 to the tail.", ""]
+    lines += opstudy.table(["Current ratio"] + names + [f"Change at {name}" for name in rest],
+                           copy_rows(results, corners, typical))
+    lines += ["", mirror_sentence(results, names), "",
+              "Each other corner is run again with one of its settings taken from the typical corner and the rest "
+              "held. The effect of that setting at the corner is the corner's own tail less the tail of that run. "
+              "The resistor section sets every rppd of the deck, and the reference current shows what it does "
+              "through XR1. The effects do not add up exactly to the change from the typical corner, because each "
+              "setting acts on the others. VDD moves TR with it, since the inputs of the buffer and so its tail "
+              "node follow VDD.", ""]
+    lines += opstudy.table(factor_head(corners, typical), factor_rows(results, factors, corners, typical))
+    return lines + ["", effect_sentence(results, factors, corners, typical)]
+
+
+def candidates_section(candidates, corners, quoted, windows, startup_max, typical):
+    names = [corner["name"] for corner in corners]
+    low, high = windows["tail_ua"]
+    ceiling = high * (1 - RECENTRE_SHARE)
+    head = ["Candidate", "Edits"]
+    for name in names:
+        head += [f"{name} tail (uA)", f"{name} swing (V)", f"{name} start-up (ns)"]
+    head += ["Spread (uA)", "Spread (% of typical)", "Greatest signoff tail, scaled (uA)",
+             "Least signoff tail, scaled (uA)", "Least Vds/Vdsat of XMNS", "Goal"]
+    found = meeting(candidates, quoted, windows, startup_max, typical)
+    if found:
+        verdict = (f"Read from the table, the candidates that meet every goal are, narrowest spread first, "
+                   f"{listing(found)}.")
+    else:
+        verdict = "No candidate meets every goal."
+    lines = ["## Re-centring candidates", "",
+             f"The goal is every tail at most {ceiling:g} uA, {100 * RECENTRE_SHARE:g} % inside the upper limit, and "
+             f"at least {low:g} uA, with the swing in its window, the start-up within {startup_max:g} ns and XMNS "
+             "in saturation at every corner. Each candidate is a copy of the bias cell with the edits given, "
+             "written into its run folder, and runs at every corner in this deck. A plain scale of every current, "
+             "such as a longer XR1, moves every corner alike. The candidates that lengthen XMN1, XMN2 and XMNS keep "
+             "the nb mirror closer to its ratio as TR moves, and shorten XR1 to bring the typical tail back. The "
+             "loads of the buffer are rppd and follow the resistor section as XR1 does, so the drawn tail holds the "
+             "swing within a few mV over the corners, and a candidate that narrows the spread of the tail widens "
+             "that of the swing.", "",
+             "The signoff tails cannot be run on a copy, as the extracted netlists hold the drawn cell. Each is "
+             "scaled by the candidate's schematic tail over the drawn one at its corner, which assumes that the "
+             "drop along a row takes the same share of the tail. The spread is the greatest tail less the least "
+             "over the corners.", ""]
+    lines += opstudy.table(head, candidate_rows(candidates, corners, quoted, windows, startup_max, typical))
+    return lines + ["", verdict]
+
+
+def write_report(path, corners, results, factors, candidates, windows, startup_max, misses, measured, run):
+    """Write the Markdown report of one run through a .part file.
+
+    windows holds the swing and tail windows and the window of each row of the quoted signoff tails.
+    """
+    typical = typical_corner(corners)
+    names = [corner["name"] for corner in corners]
+    quoted = opstudy.signoff_tails(names)
     tail, replica = opstudy.instance(BUFFER, "XM3"), opstudy.instance(BIAS, "XMNT")
-    design = DESIGN.format(replica=replica.ng, tail=tail.ng)
-    lines = ["# cml_bias_1 operating-point study", "", design, "", replica_paragraph(typical, tail.l), "",
-             ratio_paragraph(typical, slow, temperatures), ""]
-    lines += opstudy.table(["Current ratio", pair[0], pair[1], "Change"], copy_rows(typical, slow))
-    lines += ["", mirror_sentence(typical, slow), ""]
+    lines = ["# cml_bias_1 operating-point study", "", opstudy.run_sentence(run), "",
+             DESIGN.format(replica=replica.ng, tail=tail.ng), "",
+             replica_paragraph(results[typical["name"]], tail.l), ""]
 
-    # Testbench
-    lines += [
-        "## Testbench", "",
-        "`study/bias_op.sp` holds one cml_bias_1 (XBIAS) and one cml_buf_1 (XDUT) on VBN. A is at VDD and "
-        "A_N 0.38 V below it, and both inputs follow VDD. The buffer has a ground of its own, whose 0 V source "
-        "carries the tail current, and the bias cell has a VDD lead of its own. The deck includes a copy of "
-        "cml_bias_1 in which the sources of XMN1, XMNS and XMNT are on ports of their own, so 0 V sources "
-        "carry their currents without device-current probes. The copy is written into the run folder and "
-        "the cell file is not changed. The swing is V(Y) minus V(Y_N), which is what each output swings "
-        "between the two states of the buffer.", "",
-        "The operating point is taken with VDD held at the corner's supply. A transient then ramps VDD from 0 "
-        f"in 100 ns and runs for {RUN_NS} ns, and the start-up time runs from the start of the ramp to the "
-        "point where the tail current first reaches 90 % of its operating-point value.", "",
-    ]
-    lines += opstudy.table(["Corner", "MOS section", "Resistor section", "VDD (V)", "Temperature (C)"],
-                           [[c["name"], c["mos"], c["res"], f"{c['vdd']:.2f}", f"{c['temp']:g}"] for c in corners])
-
-    # Running
-    lines += [
-        "", "## Running the study", "",
-        "You run the study from the top of the work tree, with `PDK_ROOT` set to the folder that holds "
-        "`ihp-sg13g2`.", "", "```", "study/run_bias_op.py", "```", "",
-        "The driver reads the corners and the limits from `signoff/spandiff.limits.toml`. Each corner runs "
-        "with ngspice in batch mode and one thread, in a new folder under the system temporary directory, "
-        "which is removed after a good run and kept after a failed one. The driver prints the figures of "
-        "each corner and exits with status 1, naming the target, when a target is missed, and also when "
-        "ngspice fails, reports an error or leaves out a figure. It rewrites this file when every corner "
-        "has run. The unit tests of the driver are in `tests/test_run_bias_op.py`.", "",
-    ]
+    lines += ["## Testbench", "", TESTBENCH.format(run_ns=RUN_NS), ""]
+    lines += opstudy.corner_table(corners) + ["", opstudy.corner_sentence(corners), ""]
+    lines += ["## Running the study", "", RUNNING, ""]
 
     # Targets
-    swing, tail = windows["swing_v"], windows["tail_ua"]
+    swing, window = windows["swing_v"], windows["tail_ua"]
     lines += ["## Targets", ""]
     lines += opstudy.table(["Target", "Limit", "Source"], [
-        ["Tail current at both corners", f"{tail[0]:g} to {tail[1]:g} uA", "the buf_tail row of the limits file"],
-        ["Swing at both corners", f"{swing[0]:g} to {swing[1]:g} V", "the buf_swing row of the limits file"],
+        ["Tail current at every corner", f"{window[0]:g} to {window[1]:g} uA", "the buf_tail row of the limits file"],
+        ["Swing at every corner", f"{swing[0]:g} to {swing[1]:g} V", "the buf_swing row of the limits file"],
         ["Swing at the typical corner", f"{TYPICAL_SWING[0]:g} to {TYPICAL_SWING[1]:g} V",
          "near 0.36 V (spandiff architecture, Cells of the first release)"],
         ["Slow-to-typical ratio of the tail current", f"at most {RATIO_MAX:g}",
@@ -267,56 +627,81 @@ def write_report(path, corners, results, pair, windows, startup_max, misses, ver
     ])
 
     # Results
-    lines += ["", "## Results", "", f"Run on {date} with {version} and the PSP 103.6 models of the kit.", ""]
-    lines += opstudy.table(["Figure"] + list(pair),
-                           [[f"{label} ({unit})"] + [format(results[name][key], spec) for name in pair]
+    lines += ["", "## Results", ""]
+    lines += opstudy.table(["Figure"] + names,
+                           [[f"{label} ({unit})"] + [format(results[name][key], spec) for name in names]
                             for label, key, unit, spec in RESULT_ROWS])
-    lines += ["", f"The slow-to-typical ratio of the tail current is {ratio:.3f}.", ""]
+    base = results[typical["name"]]
+    ratios = listing([f"{tail_ratio(base, results[corner['name']]):.3f} at {corner['name']}"
+                      for corner in others(corners, typical)])
+    lines += ["", f"The ratio of the tail current to that of {typical['name']} is {ratios}. The ratio target "
+              f"applies at {listing(slow_corners(corners))}.", ""]
     if misses:
-        lines += ["The run misses these targets:", ""] + [f"- {miss}" for miss in misses]
-    else:
-        lines += ["Both corners meet every target."]
-    Path(path).write_text("\n".join(lines) + "\n")
+        lines += ["The run misses these targets at locked corners:", ""] + [f"- {miss}" for miss in misses] + [""]
+    if measured:
+        lines += ["The run misses these targets at corners measured only:", ""] + [f"- {miss}" for miss in measured]
+        lines += [""]
+    if not misses and not measured:
+        lines += ["Every corner meets every target.", ""]
+    elif not misses:
+        lines += ["Every locked corner meets every target.", ""]
 
+    lines += margins_section(results, corners, windows, quoted) + [""]
+    lines += moves_section(results, factors, corners, typical) + [""]
+    lines += candidates_section(candidates, corners, quoted, windows, startup_max, typical["name"])
+    opstudy.write_through(path, lines)
+
+
+# Driver
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Operating point and start-up of cml_bias_1 feeding cml_buf_1.")
-    parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: ngspice)")
-    parser.add_argument("--limits", default=str(LIMITS), help="limits file with the corners")
-    parser.add_argument("--report", default=str(REPORT), help="Markdown report to write (default: study/bias_op.md)")
-    options = parser.parse_args(argv)
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    options = opstudy.study_options(arguments, "Operating point, start-up and tail of cml_bias_1 feeding cml_buf_1 "
+                                    "at every corner.", LIMITS, REPORT, measured=MEASURED)
+    start = time.monotonic()
 
     try:
         pdk_root = opstudy.kit_root()
-        corners, windows, startup_max = load_limits(options.limits)
-        pair = corner_pair(corners)
+        corners, windows, startup_max = load_limits(options.limits, options.measured or None)
+        typical = typical_corner(corners)
+        slow_corners(corners)
+        quoted = opstudy.signoff_tails([corner["name"] for corner in corners])
+        goals = dict(windows, **opstudy.tail_windows(options.limits))
+
+        # Check the copies first
+        for _, edits in CANDIDATES:
+            candidate_copy(edits)
+            edit_text(edits)
         version = ngspice_version(options.ngspice)
-        print(f"bias_op: {version}, {len(corners)} corners")
 
-        results = {}
-        misses = []
+        runs = study_runs(corners, typical, options.ngspice, pdk_root)
+        names = ", ".join(corner["name"] + ("" if corner["locked"] else " (measured only)") for corner in corners)
+        say(f"{version}, {len(corners)} corners ({names}), {len(runs)} runs on {options.jobs} jobs")
+        done = opstudy.execute(runs, options.jobs, run_label, say)
+        results, factors, candidates = gather(done, corners)
         for corner in corners:
-            print(f"bias_op: running {corner['name']} ({corner['mos']}, {corner['res']}, "
-                  f"{corner['vdd']:g} V, {corner['temp']:g} C)", flush=True)
-            figures = run_corner(corner, options.ngspice, pdk_root)
-            report(figures)
-            results[corner["name"]] = figures
-            misses += [f"{corner['name']}: {miss}"
-                       for miss in judge(figures, windows, startup_max, corner["name"] == pair[0])]
+            report(corner["name"], results[corner["name"]])
 
-        ratio = tail_ratio(results[pair[0]], results[pair[1]])
-        print(f"bias_op: slow-to-typical ratio of the tail current {ratio:.4f}")
-        misses += judge_ratio(ratio)
-        write_report(options.report, corners, results, pair, windows, startup_max, misses, version,
-                     datetime.date.today().isoformat())
-        print(f"bias_op: wrote {options.report}")
+        misses, measured = opstudy.split_misses(corner_misses(corners, results, windows, startup_max, typical),
+                                                corners)
+        for corner in others(corners, typical):
+            say(f"ratio of the tail current at {corner['name']} to {typical['name']} "
+                f"{tail_ratio(results[typical['name']], results[corner['name']]):.4f}")
+        for label in meeting(candidates, quoted, goals, startup_max, typical["name"]):
+            say(f"candidate {label} meets every goal of the re-centring")
+        run = opstudy.run_facts("study/run_bias_op.py", arguments, version, len(runs), options.jobs, start)
+        write_report(options.report, corners, results, factors, candidates, goals, startup_max, misses, measured, run)
+        say(f"wrote {options.report}")
     except StudyError as error:
-        print(f"bias_op: FAIL {error}")
+        say(f"FAIL {error}")
         return 1
 
     for miss in misses:
-        print(f"bias_op: MISS {miss}")
-    print(f"bias_op: {'FAIL' if misses else 'PASS'}, {len(misses)} targets missed")
+        say(f"MISS {miss}")
+    for miss in measured:
+        say(f"MISS (measured only) {miss}")
+    apart = f", {len(measured)} missed at corners measured only" if measured else ""
+    say(f"{'FAIL' if misses else 'PASS'}, {len(misses)} targets missed{apart}")
     return 1 if misses else 0
 
 

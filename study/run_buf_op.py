@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # cml_buf_1 operating-point study
 
-import argparse
-import datetime
+import functools
 import sys
+import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 from spandiff.char.spice import ngspice_version  # noqa: E402
 from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
-from study.opstudy import BIAS, LIMITS, StudyError, corner_include, microns, resize, size_rows  # noqa: E402, F401
+from study.opstudy import BIAS, LIMITS, MEASURED, StudyError, corner_include, listing, microns  # noqa: E402, F401
+from study.opstudy import resize, size_rows  # noqa: E402, F401
 
 DECK = ROOT / "study" / "buf_op.sp"
 CELL = ROOT / "cells" / "cml_buf_1.spice"
@@ -35,12 +37,22 @@ REPLICA_TOLERANCE = 0.01
 FINGER_W = 2.72
 TAIL_SIZES = ((0.13, 16), (0.13, 20), (0.13, 24), (0.13, 28), (0.13, 32), (0.13, 36), (0.3, 32), (0.3, 48))
 
+_print_lock = threading.Lock()
+
+
+def say(text):
+    with _print_lock:
+        print(f"buf_op: {text}", flush=True)
+
 
 # Corners and limits
 
-def load_limits(path=LIMITS):
-    """Return the corners and the swing and tail windows of the limits file."""
-    corners, specs = opstudy.load_limits(path, ("buf_swing", "buf_tail"))
+def load_limits(path=LIMITS, measured=None):
+    """Return the corners and the swing and tail windows of the limits file.
+
+    measured names a file of corners measured beside the locked ones, which follow them.
+    """
+    corners, specs = opstudy.load_limits(path, ("buf_swing", "buf_tail"), measured)
     windows = {"swing_v": opstudy.window(specs, "buf_swing", path),
                "tail_ua": opstudy.window(specs, "buf_tail", path)}
     return corners, windows
@@ -126,9 +138,11 @@ def size_copies(size, cell=CELL, bias=BIAS):
     return buffer, resize(sense, bias, "XMNT", replica * FINGER_W, length, replica)
 
 
-def size_misses(results, windows):
-    """Return the tail-size rule misses of one size, each after the name of its corner."""
-    return [f"{name}: {miss}" for name, figures in results.items() for miss in rule_misses(figures, windows)]
+def size_misses(results, windows, names=None):
+    """Return the tail-size rule misses of one size at the corners of names (every corner when None), each after
+    the name of its corner."""
+    return [f"{name}: {miss}" for name, figures in results.items() if names is None or name in names
+            for miss in rule_misses(figures, windows)]
 
 
 def worst_vdsat(results):
@@ -138,9 +152,9 @@ def worst_vdsat(results):
     return max(candidates, key=lambda item: item[0])
 
 
-def smallest_passing(sweep, windows):
-    """Return the size of least gate area among those that meet the rule, or None."""
-    passing = [size for size, results in sweep if not size_misses(results, windows)]
+def smallest_passing(sweep, windows, names=None):
+    """Return the size of least gate area among those that meet the rule at the corners of names, or None."""
+    passing = [size for size, results in sweep if not size_misses(results, windows, names)]
     if not passing:
         return None
     return min(passing, key=lambda size: (gate_area(size), size[1], size[0]))
@@ -169,20 +183,37 @@ def run_size(size, corner, ngspice, pdk_root):
     return figures
 
 
-def report(figures):
+def study_runs(corners, ngspice, pdk_root):
+    """Return each run of the study as (key, call): the cells as drawn, then each tail size, at every corner."""
+    runs = [(("drawn", corner["name"]), functools.partial(run_corner, corner, ngspice, pdk_root))
+            for corner in corners]
+    for size in TAIL_SIZES:
+        runs += [(("size", size, corner["name"]), functools.partial(run_size, size, corner, ngspice, pdk_root))
+                 for corner in corners]
+    return runs
+
+
+def run_label(key):
+    if key[0] == "size":
+        return f"tail {size_name(key[1])} at {key[2]}"
+    return f"drawn at {key[1]}"
+
+
+def report(name, figures):
+    say(f"{name}:")
     print(f"  {'figure':<20} {'value':>10}")
-    for name in FIGURES + DERIVED:
-        print(f"  {name:<20} {figures[name]:>10.4g}")
+    for figure in FIGURES + DERIVED:
+        print(f"  {figure:<20} {figures[figure]:>10.4g}")
 
 
 # Report
 
 DESIGN = """\
 cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and an NMOS tail (XM3) whose \
-gate is VBN, which cml_bias_1 sets. This study gives the DC operating point of the buffer at the two corners \
-of the specification, with the bias cell feeding VBN, on the schematic `cells/cml_buf_1.spice`, which is also \
-the LVS reference. The logic is Y = A, so when A is high XM1 conducts and pulls Y_N low. \
-`study/run_buf_op.py` writes this file on each run, and `study/bias_op.md` covers the bias cell."""
+gate is VBN, which cml_bias_1 sets. This study gives the DC operating point of the buffer at every corner, \
+with the bias cell feeding VBN, on the schematic `cells/cml_buf_1.spice`, which is also the LVS reference. \
+The logic is Y = A, so when A is high XM1 conducts and pulls Y_N low. `study/bias_op.md` covers the bias \
+cell, and what moves the tail current between the corners."""
 
 LOAD_WIDTH = """\
 The load width stays at 1.0 um, whose heads need two contacts for the 460 uA tail limit and hold three as \
@@ -211,17 +242,19 @@ RUNNING = """\
 You run the study from the top of the work tree, with `PDK_ROOT` set to the folder that holds `ihp-sg13g2`.
 
 ```
-study/run_buf_op.py
+study/run_buf_op.py --jobs 3
 ```
 
-The driver reads the corners and the windows from `signoff/spandiff.limits.toml`. It runs the cells as drawn \
-at each corner, and then each size of the tail-size table at each corner, one ngspice at a time. Each run \
-uses ngspice in batch mode and one thread, in a new folder under the system temporary directory, which \
-receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed \
-after a good run and kept after a failed one, and its path is printed. The driver prints the figures of each \
-run and exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when the cells as \
-drawn miss a target. It rewrites this file when every run has finished. The unit tests of the driver are in \
-`tests/test_run_buf_op.py`."""
+The driver reads the corners and the windows from `signoff/spandiff.limits.toml` and the corners measured \
+beside them from `signoff/measured_corners.toml` (`--measured`, or an empty name for none). It runs the \
+cells as drawn at each corner, and each size of the tail-size table at each corner, up to `--jobs` ngspice \
+at a time. Each run uses ngspice in batch mode and one thread, in a new folder under the system temporary \
+directory, which receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The \
+folder is removed after a good run and kept after a failed one, and its path is printed. The driver prints \
+the figures of the cells as drawn and exits with status 1 when ngspice fails, reports an error or leaves \
+out a figure, and when the cells as drawn miss a target at a locked corner. It also stops when a corner at \
+which signoff's buf_tail is quoted is not run, so it needs the measured file. It writes this file only when \
+every run has finished. The unit tests of the driver are in `tests/test_run_buf_op.py`."""
 
 DEFINITIONS = [
     ("tail_ua", "current in the ground of XDUT, which is the drain current of XM3"),
@@ -264,13 +297,14 @@ swing of 0.380 V."""
 
 
 TAIL_SIZE = """\
-The tail is sized as the smallest that keeps tail_ua and swing_v in their windows at both corners, with a \
-tail Vdsat of at most {vdsat:g} V and a tail Vds above it in XDUT and XCROSS, at the current that cml_bias_1 \
-delivers. After the runs of the cells as drawn, the driver runs each size below at both corners with the same \
-deck. The buffer is a copy with XM3 at that size, and the bias cell is the sense copy with XMNT at a quarter \
-of the tail fingers, of the same finger width and length. Both copies are written into the run folder. The \
-table gives the figures of XDUT, and its last column names the rule targets that a size misses at each \
-corner, in XDUT or XCROSS. The greatest tail Vdsat of a size is taken over both corners and both copies."""
+The tail is sized as the smallest that keeps tail_ua and swing_v in their windows at the locked corners, \
+with a tail Vdsat of at most {vdsat:g} V and a tail Vds above it in XDUT and XCROSS, at the current that \
+cml_bias_1 delivers. The driver runs each size below at every corner with the same deck. The buffer is a \
+copy with XM3 at that size, and the bias cell is the sense copy with XMNT at a quarter of the tail fingers, \
+of the same finger width and length. Both copies are written into the run folder. The table gives the \
+figures of XDUT, and its last column names the rule targets that a size misses at each corner, in XDUT or \
+XCROSS. A miss at a corner that is measured only is named and does not count against the size. The \
+greatest tail Vdsat of a size is taken over every corner and both copies."""
 
 
 def drawn_tail():
@@ -289,7 +323,7 @@ def distance(value, reference):
     return f"{abs(gap):.1f} mV {'under' if gap >= 0 else 'over'}"
 
 
-def tail_size_rows(sweep, names, windows):
+def tail_size_rows(sweep, names, windows, measured=()):
     rows = []
     for size, results in sweep:
         replica = size[1] // REPLICA_WIDTH
@@ -302,17 +336,20 @@ def tail_size_rows(sweep, names, windows):
         for name in names:
             targets = [miss.split()[0] for miss in rule_misses(results[name], windows)]
             if targets:
-                missed.append(f"{', '.join(targets)} at {name}")
+                missed.append(f"{', '.join(targets)} at {name}" + (" (measured only)" if name in measured else ""))
         row.append(" and ".join(missed) if missed else "meets")
         rows.append(row)
     return rows
 
 
-def size_verdict(sweep, results, windows, tail):
-    """Return the sentences that name the smallest passing size and place the drawn tail against it and the bound."""
+def size_verdict(sweep, results, windows, tail, names=None):
+    """Return the sentences that name the smallest passing size and place the drawn tail against it and the bound.
+
+    names holds the corners at which a size must meet the rule, every corner when None.
+    """
     drawn_vdsat, drawn_corner = worst_vdsat(results)
     bound = f"the {VDSAT_MAX:g} V bound"
-    best = smallest_passing(sweep, windows)
+    best = smallest_passing(sweep, windows, names)
     if best is None:
         sentences = ["No size in the table meets the rule."]
     else:
@@ -336,22 +373,36 @@ def size_verdict(sweep, results, windows, tail):
     return " ".join(sentences)
 
 
-def write_report(path, corners, results, sweep, windows, misses, version, date):
-    """Write the Markdown report of one run."""
-    try:
-        cell = read_netlist(CELL)
-    except NetlistError as error:
-        raise StudyError(str(error))
+def margins_section(results, corners, windows, quoted):
+    """Return the lines of the tail margins section: the schematic tail of XDUT and the quoted signoff buf_tail."""
+    low, high = windows["tail_ua"]
+    rows = [[corner["name"], "locked" if corner["locked"] else "measured only"]
+            + opstudy.margin_cells(results[corner["name"]]["tail_ua"], windows["tail_ua"]) for corner in corners]
+    lines = ["## Tail margins", "",
+             f"The table gives the schematic tail of XDUT at each corner against the window of the buf_tail row "
+             f"({low:g} to {high:g} uA), with its margin to the nearer limit in uA and in percent of that limit.", ""]
+    lines += opstudy.table(["Corner", "Specification", "Tail (uA)", "Nearer limit (uA)", "Margin (uA)",
+                            "Margin (% of the limit)"], rows)
+    lines += ["", "Signoff measured the buf_tail row on the extracted netlists at these values, quoted here and not "
+              "run by this study. `study/bias_op.md` gives the tails of the rows and the corners, what moves them, "
+              "and the candidates that re-centre them.", ""]
+    return lines + opstudy.signoff_table(quoted, {"buf_tail": windows["tail_ua"]})
+
+
+def write_report(path, corners, results, sweep, windows, misses, measured, run):
+    """Write the Markdown report of one run through a .part file."""
+    cell = opstudy.read_cell(CELL)
     names = [corner["name"] for corner in corners]
-    lines = ["# cml_buf_1 operating-point study", "", DESIGN, "", "## Sizes", ""]
+    locked = [corner["name"] for corner in corners if corner["locked"]]
+    quoted = opstudy.signoff_tails(names, ("buf_tail",))
+    lines = ["# cml_buf_1 operating-point study", "", opstudy.run_sentence(run), "", DESIGN, "", "## Sizes", ""]
     lines += opstudy.table(["Instance", "Device", "Nets", "w (um)", "l (um)", "ng", "Finger (um)"], size_rows(cell))
-    loads = " and ".join(f"{results[name]['load_ohm']:.0f} Ohm at {name}" for name in names)
+    loads = listing([f"{results[name]['load_ohm']:.0f} Ohm at {name}" for name in names])
     lines += ["", f"At its operating point each load reads {loads}. {LOAD_WIDTH}", ""]
 
     lines += ["## Testbench", "", TESTBENCH, ""]
-    lines += opstudy.table(["Corner", "MOS section", "Resistor section", "VDD (V)", "Temperature (C)"],
-                           [[c["name"], c["mos"], c["res"], f"{c['vdd']:.2f}", f"{c['temp']:g}"] for c in corners])
-    lines += ["", "## Running the study", "", RUNNING, ""]
+    lines += opstudy.corner_table(corners) + ["", opstudy.corner_sentence(corners), ""]
+    lines += ["## Running the study", "", RUNNING, ""]
 
     # Figures and targets
     lines += ["## Figures and targets", ""]
@@ -392,7 +443,7 @@ def write_report(path, corners, results, sweep, windows, misses, version, date):
                 else:
                     row.append(format(value, spec))
         table_rows.append(row)
-    lines += ["", "## Results", "", f"Run on {date} with {version} and the PSP 103.6 models of the kit.", ""]
+    lines += ["", "## Results", ""]
     lines += opstudy.table(head, table_rows)
 
     replica = [[f"{label}"] + [format(results[name][key], spec) for name in names] for label, key, spec in (
@@ -404,75 +455,87 @@ def write_report(path, corners, results, sweep, windows, misses, version, date):
     lines += opstudy.table(["Figure"] + names, replica)
     lines += [""]
     if misses:
-        lines += ["The run misses these targets:", ""] + [f"- {miss}" for miss in misses]
-    else:
-        lines += ["Both corners meet every target."]
+        lines += ["The run misses these targets at locked corners:", ""] + [f"- {miss}" for miss in misses] + [""]
+    if measured:
+        lines += ["The run misses these targets at corners measured only:", ""] + [f"- {miss}" for miss in measured]
+        lines += [""]
+    if not misses and not measured:
+        lines += ["Every corner meets every target.", ""]
+    elif not misses:
+        lines += ["Every locked corner meets every target.", ""]
+
+    lines += margins_section(results, corners, windows, quoted)
 
     # Tail size
     head = ["Tail w (um)", "l (um)", "ng", "Replica w (um)", "Replica ng"]
     for name in names:
         head += [f"{name} tail (uA)", f"{name} Vds (V)", f"{name} Vdsat (V)", f"{name} swing (V)"]
+    measured_corners = opstudy.measured_names(corners)
     lines += ["", "## Tail size", "", TAIL_SIZE.format(vdsat=VDSAT_MAX), ""]
-    lines += opstudy.table(head + ["Rule"], tail_size_rows(sweep, names, windows))
-    lines += ["", size_verdict(sweep, results, windows, drawn_tail())]
+    lines += opstudy.table(head + ["Rule"], tail_size_rows(sweep, names, windows, measured_corners))
+    lines += ["", size_verdict(sweep, results, windows, drawn_tail(), locked)]
 
     lines += ["", "## First sizing, with a stand-in bias", "", TAIL_WIDTH]
-    Path(path).write_text("\n".join(lines) + "\n")
+    opstudy.write_through(path, lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Operating point of cml_buf_1 at every corner of the limits file.")
-    parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: ngspice)")
-    parser.add_argument("--limits", default=str(LIMITS), help="limits file with the corners")
-    parser.add_argument("--report", default=str(REPORT), help="Markdown report to write (default: study/buf_op.md)")
-    options = parser.parse_args(argv)
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    options = opstudy.study_options(arguments, "Operating point of cml_buf_1 at every corner.", LIMITS, REPORT,
+                                    measured=MEASURED)
+    start = time.monotonic()
 
     try:
         pdk_root = opstudy.kit_root()
-        corners, windows = load_limits(options.limits)
-        version = ngspice_version(options.ngspice)
-        print(f"buf_op: {version}, {len(corners)} corners")
+        corners, windows = load_limits(options.limits, options.measured or None)
+        opstudy.signoff_tails([corner["name"] for corner in corners], ("buf_tail",))
+        locked = [corner["name"] for corner in corners if corner["locked"]]
 
         # Check the copies first
         for size in TAIL_SIZES:
             size_copies(size)
+        version = ngspice_version(options.ngspice)
+
+        runs = study_runs(corners, options.ngspice, pdk_root)
+        names = ", ".join(corner["name"] + ("" if corner["locked"] else " (measured only)") for corner in corners)
+        say(f"{version}, {len(corners)} corners ({names}), {len(runs)} runs on {options.jobs} jobs")
+        done = opstudy.execute(runs, options.jobs, run_label, say)
 
         results = {}
-        misses = []
+        all_misses = []
         for corner in corners:
-            print(f"buf_op: running {corner['name']} ({corner['mos']}, {corner['res']}, "
-                  f"{corner['vdd']:g} V, {corner['temp']:g} C)", flush=True)
-            figures = run_corner(corner, options.ngspice, pdk_root)
-            report(figures)
+            figures = done[("drawn", corner["name"])]
+            report(corner["name"], figures)
             results[corner["name"]] = figures
-            misses += [f"{corner['name']}: {miss}" for miss in judge(figures, windows)]
+            all_misses += [f"{corner['name']}: {miss}" for miss in judge(figures, windows)]
+        misses, measured = opstudy.split_misses(all_misses, corners)
 
         # Tail sizes
         sweep = []
         for size in TAIL_SIZES:
-            print(f"buf_op: tail {size_name(size)}", flush=True)
-            size_results = {}
-            for corner in corners:
-                figures = run_size(size, corner, options.ngspice, pdk_root)
-                size_results[corner["name"]] = figures
-                print(f"  {corner['name']:<20} tail {figures['tail_ua']:.1f} uA, Vds {figures['tail_vds_v']:.3f} V, "
-                      f"Vdsat {figures['tail_vdsat_v']:.4f} V, swing {figures['swing_v']:.3f} V, "
-                      f"replica_ratio {figures['replica_ratio']:.4f}", flush=True)
+            size_results = {corner["name"]: done[("size", size, corner["name"])] for corner in corners}
+            for name, figures in size_results.items():
+                say(f"tail {size_name(size)} at {name}: tail {figures['tail_ua']:.1f} uA, Vds "
+                    f"{figures['tail_vds_v']:.3f} V, Vdsat {figures['tail_vdsat_v']:.4f} V, swing "
+                    f"{figures['swing_v']:.3f} V, replica_ratio {figures['replica_ratio']:.4f}")
             missed = size_misses(size_results, windows)
-            print(f"  {'meets the rule' if not missed else 'misses ' + '; '.join(missed)}")
+            say(f"tail {size_name(size)} {'meets the rule' if not missed else 'misses ' + '; '.join(missed)}")
             sweep.append((size, size_results))
-        print(f"buf_op: {size_verdict(sweep, results, windows, drawn_tail())}")
+        say(size_verdict(sweep, results, windows, drawn_tail(), locked))
 
-        write_report(options.report, corners, results, sweep, windows, misses, version,
-                     datetime.date.today().isoformat())
-        print(f"buf_op: wrote {options.report}")
+        run = opstudy.run_facts("study/run_buf_op.py", arguments, version, len(runs), options.jobs, start)
+        write_report(options.report, corners, results, sweep, windows, misses, measured, run)
+        say(f"wrote {options.report}")
     except StudyError as error:
-        print(f"buf_op: FAIL {error}")
+        say(f"FAIL {error}")
         return 1
 
     for miss in misses:
-        print(f"buf_op: MISS {miss}")
-    print(f"buf_op: {'FAIL' if misses else 'PASS'}, {len(misses)} targets missed")
+        say(f"MISS {miss}")
+    for miss in measured:
+        say(f"MISS (measured only) {miss}")
+    apart = f", {len(measured)} missed at corners measured only" if measured else ""
+    say(f"{'FAIL' if misses else 'PASS'}, {len(misses)} targets missed{apart}")
     return 1 if misses else 0
 
 

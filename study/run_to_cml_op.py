@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from spandiff.char.spice import ngspice_version  # noqa: E402
 from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
-from study.opstudy import BIAS, BUFFER, EXTRACT, LIMITS, REFERENCE  # noqa: E402
+from study.opstudy import BIAS, BUFFER, EXTRACT, LIMITS, MEASURED, REFERENCE  # noqa: E402
 from study.opstudy import StudyError, listing, parse_log, region, row_misses, size_rows  # noqa: E402
 
 DECK = ROOT / "study" / "to_cml_op.sp"
@@ -81,9 +81,12 @@ def check_inputs():
     opstudy.check_files(REFERENCE, EXTRACT, (DECK, FORMS_DECK, BENCH, CELL, FIRST_FORM, BUFFER, BIAS))
 
 
-def load_limits(path=None):
-    """Return the corners of a limits file and its spec rows on the to_cml bench, the rows of ROWS first."""
-    return opstudy.bench_rows(path or LIMITS, ROWS, "to_cml", BENCH_FIGURES)
+def load_limits(path=None, measured=None):
+    """Return the corners of a limits file and its spec rows on the to_cml bench, the rows of ROWS first.
+
+    measured names a file of corners measured beside the locked ones, which follow them.
+    """
+    return opstudy.bench_rows(path or LIMITS, ROWS, "to_cml", BENCH_FIGURES, measured)
 
 
 def crossing_corners(corners):
@@ -289,7 +292,7 @@ the common mode that the output stage needs. XM11 sinks a current set by VBN thr
 below VDD by the drop across XR5, about 0.3 V. The output stage is the pair XM8 and XM9 on the tail XM10 with rppd loads \
 XR3 and XR4, and drives Y and Y_N. Every tail and XM11 take their gate from VBN. P and Y follow A. This \
 study gives the DC operating point of the converter in both logic states and its behaviour during an \
-input edge at the two corners of the specification, with cml_bias_1 feeding VBN, on the schematic \
+input edge at every corner, with cml_bias_1 feeding VBN, on the schematic \
 `cells/cmos_to_cml_1.spice`. It also runs the bench `benches/to_cml.sp` on the schematic netlists, and \
 sets the drawn form beside the first form of the converter, which had an input inverter and a driver \
 in place of the reference. The cml_buf_1 operating-point study covers the buffer, and the cml_bias_1 \
@@ -339,14 +342,15 @@ study/run_to_cml_op.py --jobs 3
 ```
 
 The driver reads the corners and the spec rows of the to_cml bench from `signoff/spandiff.limits.toml`, \
-and the device sizes from the cell file. At each corner it runs the operating-point deck, the bench and \
+the corners measured beside them from `signoff/measured_corners.toml` (`--measured`, or an empty name for \
+none), and the device sizes from the cell file. At each corner it runs the operating-point deck, the bench and \
 the deck of the two forms, up to `--jobs` ngspice at a time, each in batch mode with one thread. Each run \
 has a folder of its own under the scratch folder (`build/study/to_cml_op`, or `--scratch`), which keeps \
 its deck, its log and the waveforms. The driver stops with status 1 when a file is missing, when ngspice \
 fails, reports an error, leaves out a figure or prints a line that does not parse, and when the figures \
 of a run disagree with each other. It writes this file only when every run has finished, and exits with \
-status 1 when the drawn converter misses the crossing target or a binding spec row. The first form gates \
-nothing. The unit tests of the driver are in `tests/test_run_to_cml_op.py`."""
+status 1 when the drawn converter misses the crossing target or a binding spec row at a locked corner. The \
+first form gates nothing. The unit tests of the driver are in `tests/test_run_to_cml_op.py`."""
 
 DEFINITIONS = [
     ("sink current", "DC current in the source of XM7 (pre-stage tail), XM10 (output-stage tail) or XM11 "
@@ -501,7 +505,7 @@ def bench_section(bench, names):
     return lines + opstudy.table(["Figure"] + names, rows)
 
 
-def targets_section(rows, op, bench, names, slow):
+def targets_section(rows, op, bench, names, slow, measured=()):
     crossings = [lower_crossing(op[name])[0] for name in names]
     met = all(lower_crossing(op[name])[0] > CROSSING_MIN for name in slow)
     cells = [f"{value:.3f}" if name in slow else f"({value:.3f})" for name, value in zip(names, crossings)]
@@ -515,14 +519,15 @@ def targets_section(rows, op, bench, names, slow):
             result = f"missed, triode at {listing(triode)}" if triode else "met"
             table_rows.append([f"{device} Vds/Vdsat, A {state}", "at least 1"] + [f"{ratio:.2f}" for ratio in ratios]
                               + [result])
-    table_rows += opstudy.row_results(rows, bench, names, FORMATS)
+    table_rows += opstudy.row_results(rows, bench, names, FORMATS, measured)
 
     lines = ["### Targets", "",
              "The crossing target comes from the first design review, R3, and applies at the corners of process "
              f"{CROSSING_PROCESS}. A value in parentheses is given for comparison and judged against nothing. A "
              "current sink in triode is reported and does not set the exit status. The spec rows are those of "
              "the to_cml bench in `signoff/spandiff.limits.toml`, each with its worst value over the edges or "
-             "outputs at each corner. The to_cml_toggle rows belong to a bench of their own, which this study "
+             "outputs at each corner. A row missed only at a corner that is measured only says so and sets no exit "
+             "status. The to_cml_toggle rows belong to a bench of their own, which this study "
              "does not run.", ""]
     lines += opstudy.table(["Target", "Limit"] + names + ["Result"], table_rows)
     return lines + ["", opstudy.worst_corners(rows, bench, FORMATS)]
@@ -570,7 +575,8 @@ def write_report(path, corners, rows, op, bench, forms, run):
     lines += steering_section(op, corners) + [""]
     lines += edge_section(op, names) + [""]
     lines += bench_section(bench, names) + [""]
-    lines += targets_section(rows, op, bench, names, crossing_corners(corners)) + [""]
+    lines += targets_section(rows, op, bench, names, crossing_corners(corners), opstudy.measured_names(corners))
+    lines += [""]
     lines += forms_section(forms, names)
 
     opstudy.write_through(path, lines)
@@ -601,25 +607,27 @@ def summary(corner, op, bench, forms):
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     options = opstudy.study_options(arguments, "Operating point and input edges of cmos_to_cml_1 at every corner.",
-                                    LIMITS, REPORT, SCRATCH)
+                                    LIMITS, REPORT, SCRATCH, MEASURED)
     start = time.monotonic()
 
     try:
         pdk_root = opstudy.kit_root()
         check_inputs()
-        corners, rows = load_limits(options.limits)
+        corners, rows = load_limits(options.limits, options.measured or None)
         slow = crossing_corners(corners)
         read_first_form()
         version = ngspice_version(options.ngspice)
 
         runs = study_runs(corners, options.scratch, options.ngspice, pdk_root)
-        say(f"{version}, {len(corners)} corners, {len(runs)} runs on {options.jobs} jobs in {options.scratch}")
+        names = ", ".join(corner["name"] + ("" if corner["locked"] else " (measured only)") for corner in corners)
+        say(f"{version}, {len(corners)} corners ({names}), {len(runs)} runs on {options.jobs} jobs in "
+            f"{options.scratch}")
         results = opstudy.execute(runs, options.jobs, run_label, say)
         op, bench, forms = gather(results, corners)
         for corner in corners:
             summary(corner, op[corner["name"]], bench[corner["name"]], forms)
 
-        misses = crossing_misses(op, slow) + row_misses(rows, bench)
+        misses, measured = opstudy.split_misses(crossing_misses(op, slow) + row_misses(rows, bench), corners)
         flags = triode_flags(op)
         run = opstudy.run_facts("study/run_to_cml_op.py", arguments, version, len(runs), options.jobs, start)
         write_report(options.report, corners, rows, op, bench, forms, run)
@@ -627,7 +635,7 @@ def main(argv=None):
     except StudyError as error:
         say(f"FAIL {error}")
         return 1
-    return opstudy.verdict(flags, misses, "sinks", start, say)
+    return opstudy.verdict(flags, misses, "sinks", start, say, measured)
 
 
 if __name__ == "__main__":

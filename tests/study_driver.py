@@ -11,6 +11,7 @@ from spandiff.char.spice import CharError
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "typ_1p20V_25C"
 SLOW = "slow_1p08V_125C"
+FAST = "fast_1p32V_m40C"
 NAMES = (TYPICAL, SLOW)
 
 

@@ -1,7 +1,5 @@
 # cml_bias_1 operating-point driver
 
-import datetime
-import importlib.util
 import os
 import shutil
 import sys
@@ -10,32 +8,45 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from tests.study_driver import FAST, ROOT, SLOW, TYPICAL, load_runner
+
 CASES = ROOT / "tests" / "cases" / "bias_op"
 LIMITS_CASES = ROOT / "tests" / "cases" / "buf_op"
 
-spec = importlib.util.spec_from_file_location("run_bias_op", ROOT / "study" / "run_bias_op.py")
-run_bias_op = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(run_bias_op)
+run_bias_op = load_runner("run_bias_op")
 StudyError = run_bias_op.StudyError
 opstudy = run_bias_op.opstudy
 
 WINDOWS = {"swing_v": (0.34, 0.46), "tail_ua": (340.0, 460.0)}
+GOALS = dict(WINDOWS, buf_tail=(340.0, 460.0), bias_tail=(340.0, 460.0), converter_row_tail=(340.0, 460.0),
+             row_far_tail=(340.0, 460.0))
 STARTUP_MAX = 1000.0
-TYPICAL = "typ_1p20V_25C"
-SLOW = "slow_1p08V_125C"
+NAMES = (TYPICAL, SLOW, FAST)
+MIRROR_1 = dict(run_bias_op.CANDIDATES)["nb mirror at 1 um"]
 
 
 def case(name):
     return (CASES / name).read_text()
 
 
+def figures_at(name):
+    return run_bias_op.parse_output(case(f"{name}.out"), "")
+
+
 def slow_figures():
-    return run_bias_op.parse_output(case("slow.out"), "")
+    return figures_at(SLOW)
 
 
 def typical_figures():
-    return run_bias_op.parse_output(case("typ.out"), "")
+    return figures_at(TYPICAL)
+
+
+def all_figures():
+    return {name: figures_at(name) for name in NAMES}
+
+
+def corners(measured=True):
+    return run_bias_op.load_limits(measured=run_bias_op.MEASURED if measured else None)[0]
 
 
 @pytest.fixture(autouse=True)
@@ -47,11 +58,18 @@ def run_folders(tmp_path, monkeypatch):
 # Limits file
 
 def test_limits_file_gives_corners_windows_and_start_up():
-    corners, windows, startup_max = run_bias_op.load_limits()
-    assert [corner["name"] for corner in corners] == [TYPICAL, SLOW]
+    found, windows, startup_max = run_bias_op.load_limits()
+    assert [(corner["name"], corner["locked"]) for corner in found] == [(TYPICAL, True), (SLOW, True)]
     assert windows == WINDOWS
     assert startup_max == STARTUP_MAX
-    assert run_bias_op.corner_pair(corners) == (TYPICAL, SLOW)
+    assert run_bias_op.typical_corner(found)["name"] == TYPICAL
+    assert run_bias_op.slow_corners(found) == [SLOW]
+
+
+def test_measured_corners_follow_the_locked_ones():
+    found = corners()
+    assert [(corner["name"], corner["locked"]) for corner in found] == [(TYPICAL, True), (SLOW, True), (FAST, False)]
+    assert found[2] == {"name": FAST, "mos": "mos_ff", "res": "res_bcs", "vdd": 1.32, "temp": -40.0, "locked": False}
 
 
 @pytest.mark.parametrize("path, message", [
@@ -66,16 +84,40 @@ def test_bad_limits_file_fails(path, message):
         run_bias_op.load_limits(path)
 
 
+@pytest.mark.parametrize("name, message", [("absent.toml", "absent.toml: no such file"),
+                                           ("measured_garbled.toml", "measured_garbled.toml"),
+                                           ("measured_text_temp.toml", "no number temp")])
+def test_bad_measured_file_fails(name, message):
+    with pytest.raises(StudyError, match=message):
+        run_bias_op.load_limits(measured=CASES / name)
+
+
 def test_two_typical_corners_fail():
-    corners, _, _ = run_bias_op.load_limits(CASES / "two_typical.toml")
-    with pytest.raises(StudyError, match="2 corners with mos_tt"):
-        run_bias_op.corner_pair(corners)
+    found, _, _ = run_bias_op.load_limits(CASES / "two_typical.toml")
+    with pytest.raises(StudyError, match="2 locked corners with mos_tt"):
+        run_bias_op.typical_corner(found)
+
+
+def test_typical_corner_measured_only_does_not_count():
+    found = [dict(corner, locked=False) if corner["name"] == TYPICAL else corner for corner in corners()]
+    with pytest.raises(StudyError, match="0 locked corners with mos_tt"):
+        run_bias_op.typical_corner(found)
 
 
 def test_missing_slow_corner_fails():
-    corners, _, _ = run_bias_op.load_limits()
-    with pytest.raises(StudyError, match="0 corners with mos_ss"):
-        run_bias_op.corner_pair(corners[:1])
+    found = [corner for corner in corners() if corner["name"] != SLOW]
+    with pytest.raises(StudyError, match="none with mos_ss"):
+        run_bias_op.slow_corners(found)
+
+
+@pytest.mark.parametrize("key, value", [("res", "res_typ"), ("vdd", 1.2), ("temp", 25.0), ("mos", "mos_tt")])
+def test_factor_corner_takes_one_setting_from_the_typical_corner(key, value):
+    typical, _, fast = corners()
+    changed = run_bias_op.factor_corner(fast, typical, key)
+    assert changed[key] == value
+    assert {k: v for k, v in changed.items() if k not in (key, "name")} == \
+        {k: v for k, v in fast.items() if k not in (key, "name")}
+    assert changed["name"] == f"{FAST}_typical_{key}"
 
 
 # Sense copy
@@ -112,14 +154,64 @@ def test_sense_net_already_in_the_cell_fails(tmp_path):
         opstudy.sense_copy(cell, ("XMN1",))
 
 
+# Candidate copies
+
+def changed_lines(before, after):
+    return [pair for pair in zip(before.splitlines(), after.splitlines()) if pair[0] != pair[1]]
+
+
+def test_candidate_copy_changes_only_the_edited_lines():
+    cell = run_bias_op.BIAS.read_text()
+    drawn, _ = opstudy.sense_copy(run_bias_op.BIAS, run_bias_op.SENSE)
+    copy = run_bias_op.candidate_copy(MIRROR_1)
+    assert [after for _, after in changed_lines(drawn, copy)] == [
+        "XR1 VDD sp VDD rppd w=0.5u l=12.8u m=1 b=0",
+        "XMN1 nb nb xmn1_s VSS sg13_lv_nmos w=2u l=1u ng=1 m=1",
+        "XMN2 pg nb VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1",
+        "XMNS TR nb xmns_s VSS sg13_lv_nmos w=6u l=1u ng=3 m=1",
+    ]
+    assert run_bias_op.BIAS.read_text() == cell
+
+
+def test_every_candidate_can_be_copied():
+    for _, edits in run_bias_op.CANDIDATES:
+        run_bias_op.candidate_copy(edits)
+
+
+def test_edit_text_names_only_what_changes():
+    assert run_bias_op.edit_text(MIRROR_1) == "XMN1 l 1 um; XMN2 l 1 um; XMNS l 1 um; XR1 l 12.8 um"
+    assert run_bias_op.edit_text((("XR1", 1.0, 27.0),)) == "XR1 w 1 um, l 27 um"
+    assert run_bias_op.edit_text((("XMN1", 2.0, 0.5, 2),)) == "XMN1 ng 2"
+    assert run_bias_op.edit_text((("XMN1", 2.0, 0.5, 1),)) == "XMN1 as drawn"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("XMNZ", 2.0, 1.0, 1), "cml_bias_1 has no instance XMNZ"),
+    (("XR1", 2.0, 1.0, 1), "XR1 is not a MOS device"),
+    (("XMN1", 0.5, 13.0), "XMN1 is not an rppd resistor"),
+    (("XR1", 1.0), "neither"),
+])
+def test_bad_candidate_edit_fails(edit, message):
+    with pytest.raises(StudyError, match=message):
+        run_bias_op.candidate_copy((edit,))
+
+
+def test_resistor_with_its_length_on_a_continuation_line_fails(tmp_path):
+    bias = tmp_path / "cml_bias_1.spice"
+    bias.write_text(run_bias_op.BIAS.read_text().replace("w=0.5u l=13.5u m=1 b=0", "w=0.5u\n+ l=13.5u m=1 b=0"))
+    with pytest.raises(StudyError, match="XR1 does not give l on its first line"):
+        run_bias_op.candidate_copy((("XR1", 0.5, 13.65),), bias=bias)
+
+
 # Simulator output
 
 def test_good_output_gives_every_figure():
     figures = slow_figures()
     assert set(figures) == set(run_bias_op.FIGURES)
-    assert figures["tail_ua"] == pytest.approx(385.546)
-    assert figures["t_offset_mv"] == pytest.approx(-0.831437)
-    assert figures["startup_ns"] == pytest.approx(112.901)
+    assert figures["tail_ua"] == pytest.approx(377.171)
+    assert figures["xmns_vdsat_v"] == pytest.approx(0.218659)
+    assert figures["startup_ns"] == pytest.approx(114.61)
+    assert figures_at(FAST)["tail_ua"] == pytest.approx(456.224)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -132,6 +224,13 @@ def test_bad_output_fails(name, message):
         run_bias_op.parse_output(case(name), "")
 
 
+def test_output_without_the_saturation_voltage_of_xmns_fails():
+    text = case(f"{FAST}.out")
+    assert "figure xmns_vdsat_v 0.1463\n" in text
+    with pytest.raises(StudyError, match="missing from the ngspice output: xmns_vdsat_v"):
+        run_bias_op.parse_output(text.replace("figure xmns_vdsat_v 0.1463\n", ""), "")
+
+
 def test_empty_output_fails():
     with pytest.raises(StudyError, match="missing"):
         run_bias_op.parse_output("", "")
@@ -139,7 +238,7 @@ def test_empty_output_fails():
 
 def test_error_on_stderr_fails():
     with pytest.raises(StudyError, match="ngspice reported"):
-        run_bias_op.parse_output(case("slow.out"), (LIMITS_CASES / "device_error.err").read_text())
+        run_bias_op.parse_output(case(f"{SLOW}.out"), (LIMITS_CASES / "device_error.err").read_text())
 
 
 def test_start_up_that_never_reaches_the_goal_names_its_target():
@@ -152,6 +251,7 @@ def test_start_up_that_never_reaches_the_goal_names_its_target():
 def test_good_figures_meet_every_target():
     assert run_bias_op.judge(typical_figures(), WINDOWS, STARTUP_MAX, True) == []
     assert run_bias_op.judge(slow_figures(), WINDOWS, STARTUP_MAX, False) == []
+    assert run_bias_op.judge(figures_at(FAST), WINDOWS, STARTUP_MAX, False) == []
 
 
 @pytest.mark.parametrize("name, value, typical", [
@@ -198,30 +298,308 @@ def test_ratio_needs_a_typical_tail():
         run_bias_op.tail_ratio({"tail_ua": 0.0}, {"tail_ua": 400.0})
 
 
+def test_ratio_target_applies_at_the_slow_corner_alone():
+    found = corners()
+    results = all_figures()
+    assert results[FAST]["tail_ua"] / results[TYPICAL]["tail_ua"] > run_bias_op.RATIO_MAX
+    assert run_bias_op.corner_misses(found, results, WINDOWS, STARTUP_MAX, found[0]) == []
+    results[SLOW]["tail_ua"] = results[TYPICAL]["tail_ua"] * 1.121
+    assert run_bias_op.corner_misses(found, results, WINDOWS, STARTUP_MAX, found[0]) == [
+        f"{SLOW}: tail_ratio 1.121 is above 1.12"]
+
+
+def test_corner_misses_name_their_corner():
+    found = corners()
+    results = all_figures()
+    results[FAST]["startup_ns"] = 1200.0
+    results[TYPICAL]["swing_v"] = 0.395
+    assert run_bias_op.corner_misses(found, results, WINDOWS, STARTUP_MAX, found[0]) == [
+        f"{TYPICAL}: swing_v 0.395 is outside the typical 0.35 to 0.39", f"{FAST}: startup_ns 1200 is above 1000"]
+
+
+# Locked and measured corners
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_misses_part_into_locked_and_measured_corners(order):
+    misses = [f"{SLOW}: startup_ns 1200 is above 1000", f"{FAST}: tail_ua 461 is outside 340 to 460"][::order]
+    locked, measured = opstudy.split_misses(misses, corners())
+    assert locked == [f"{SLOW}: startup_ns 1200 is above 1000"]
+    assert measured == [f"{FAST}: tail_ua 461 is outside 340 to 460"]
+
+
+def test_without_measured_corners_every_miss_binds():
+    misses = [f"{SLOW}: startup_ns 1200 is above 1000"]
+    assert opstudy.split_misses(misses, corners(False)) == (misses, [])
+
+
+def test_corner_sentence_names_the_locked_and_the_measured_corners():
+    assert opstudy.corner_sentence(corners()).startswith(
+        f"{TYPICAL} and {SLOW} are the corners of the locked specification, and {FAST} is measured beside them only.")
+    assert opstudy.corner_sentence(corners(False)) == \
+        f"The corners are those of the locked specification ({TYPICAL} and {SLOW})."
+
+
+def test_corner_table_marks_the_measured_corner():
+    lines = opstudy.corner_table(corners())
+    assert lines[0].endswith("| Specification |")
+    assert f"| {FAST} | mos_ff | res_bcs | 1.32 | -40 | measured only |" in lines
+    assert f"| {TYPICAL} | mos_tt | res_typ | 1.20 | 25 | locked |" in lines
+    assert opstudy.corner_table(corners(False))[0] == \
+        "| Corner | MOS section | Resistor section | VDD (V) | Temperature (C) |"
+
+
+# Tail margins
+
+@pytest.mark.parametrize("value, limit, gap, share", [
+    (340.0, 340.0, 0.0, 0.0), (339.9, 340.0, -0.1, -0.1 / 3.4), (460.0, 460.0, 0.0, 0.0),
+    (460.1, 460.0, -0.1, -0.1 / 4.6), (456.2, 460.0, 3.8, 3.8 / 4.6), (345.5, 340.0, 5.5, 5.5 / 3.4),
+    (399.9, 340.0, 59.9, 59.9 / 3.4), (400.1, 460.0, 59.9, 59.9 / 4.6),
+])
+def test_margin_is_to_the_nearer_limit(value, limit, gap, share):
+    found = opstudy.nearer_limit(value, (340.0, 460.0))
+    assert found == (limit, pytest.approx(gap), pytest.approx(share))
+
+
+def test_signoff_tails_need_their_corners():
+    assert len(opstudy.signoff_tails(NAMES)) == len(opstudy.SIGNOFF_TAILS)
+    assert [corner for _, corner, _ in opstudy.signoff_tails(NAMES, ("buf_tail",))] == [TYPICAL, SLOW, FAST]
+    with pytest.raises(StudyError, match=f"quoted at {FAST} need that corner"):
+        opstudy.signoff_tails((TYPICAL, SLOW))
+
+
+def test_tail_windows_come_from_both_files():
+    assert opstudy.tail_windows(run_bias_op.LIMITS) == {row: (340.0, 460.0) for row in
+                                                        ("buf_tail", "bias_tail", "converter_row_tail", "row_far_tail")}
+    windows = opstudy.tail_windows(run_bias_op.LIMITS, CASES / "config_narrow.toml")
+    assert windows["row_far_tail"] == (350.0, 450.0) and windows["converter_row_tail"] == (330.0, 460.0)
+
+
+@pytest.mark.parametrize("config, message", [
+    ("absent.toml", "absent.toml: no such file"),
+    ("config_no_row.toml", "has the spec row converter_row_tail"),
+    ("config_text_min.toml", "converter_row_tail has no number min"),
+    ("measured_garbled.toml", "measured_garbled.toml"),
+])
+def test_bad_tail_windows_fail(config, message):
+    with pytest.raises(StudyError, match=message):
+        opstudy.tail_windows(run_bias_op.LIMITS, CASES / config)
+
+
+def test_signoff_table_takes_the_window_of_each_row():
+    windows = {"buf_tail": (340.0, 460.0), "converter_row_tail": (330.0, 460.0)}
+    lines = opstudy.signoff_table([("buf_tail", SLOW, 345.5), ("converter_row_tail", SLOW, 345.5)], windows)
+    assert f"| buf_tail | {SLOW} | 345.5 | 340 | 5.5 | 1.6 |" in lines
+    assert f"| converter_row_tail | {SLOW} | 345.5 | 330 | 15.5 | 4.7 |" in lines
+
+
+# Re-centring
+
+def scaled(results, factors):
+    """Return a copy of the figures of every corner with the tail and swing scaled by the factor of its corner."""
+    copy = {name: dict(figures) for name, figures in results.items()}
+    for name, factor in factors.items():
+        copy[name]["tail_ua"] *= factor
+        copy[name]["swing_v"] *= factor
+    return copy
+
+
+@pytest.mark.parametrize("tails, expected", [((380.0, 400.0, 450.0), 70.0), ((450.0, 400.0, 380.0), 70.0),
+                                             ((400.0, 380.0, 450.0), 70.0)])
+def test_spread_is_greatest_less_least(tails, expected):
+    assert run_bias_op.spread(dict(zip(NAMES, tails))) == pytest.approx(expected)
+
+
+def test_signoff_tails_scale_with_the_schematic_tail_at_their_corner():
+    drawn = {TYPICAL: 400.0, SLOW: 377.0, FAST: 456.0}
+    tails = {TYPICAL: 400.0, SLOW: 392.08, FAST: 447.0}
+    quoted = [("converter_row_tail", SLOW, 345.5), ("bias_tail", FAST, 456.2)]
+    found = run_bias_op.scaled_signoff(tails, drawn, quoted)
+    assert found == [("converter_row_tail", SLOW, pytest.approx(345.5 * 1.04)),
+                     ("bias_tail", FAST, pytest.approx(456.2 * 447 / 456))]
+
+
+def goal_misses(results):
+    drawn = all_figures()
+    return run_bias_op.candidate_misses(results, drawn, opstudy.SIGNOFF_TAILS, GOALS, STARTUP_MAX, TYPICAL)
+
+
+def test_drawn_cell_misses_the_fast_goal():
+    assert goal_misses(all_figures()) == [f"tail at {FAST} 456.2 uA is above 450.8",
+                                          f"buf_tail at {FAST} 455.8 uA is above 450.8",
+                                          f"bias_tail at {FAST} 456.2 uA is above 450.8"]
+
+
+@pytest.mark.parametrize("fast, missed", [(450.8 / 456.224 - 1e-9, False), (450.81 / 456.224, True)])
+def test_fast_goal_bounds(fast, missed):
+    misses = goal_misses(scaled(all_figures(), {FAST: fast}))
+    assert any(miss.startswith(f"tail at {FAST} ") for miss in misses) == missed
+    assert all(f"at {FAST}" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("slow, missed", [(340.001 / 345.5, False), (339.9 / 345.5, True)])
+def test_slow_goal_bounds_on_the_row_tail(slow, missed):
+    misses = goal_misses(scaled(all_figures(), {FAST: 0.97, SLOW: slow}))
+    assert misses == ([f"converter_row_tail at {SLOW} 339.9 uA is below 340"] if missed else [])
+
+
+def test_row_window_of_its_own_judges_its_scaled_tail():
+    goals = dict(GOALS, converter_row_tail=(346.0, 460.0))
+    misses = run_bias_op.candidate_misses(scaled(all_figures(), {FAST: 0.97}), all_figures(), opstudy.SIGNOFF_TAILS,
+                                          goals, STARTUP_MAX, TYPICAL)
+    assert misses == [f"converter_row_tail at {SLOW} 345.5 uA is below 346"]
+
+
+@pytest.mark.parametrize("name, key, value, message", [
+    (FAST, "swing_v", 0.3399, f"swing at {FAST} 0.340 V is outside 0.34 to 0.46"),
+    (TYPICAL, "swing_v", 0.3499, f"swing at {TYPICAL} 0.350 V is outside 0.35 to 0.39"),
+    (SLOW, "startup_ns", 1000.1, f"start-up at {SLOW} 1000.1 ns is above 1000"),
+    (SLOW, "tr_v", 0.218, f"XMNS in triode at {SLOW} (Vds 0.218 V, Vdsat 0.219 V)"),
+])
+def test_candidate_goal_past_its_limit(name, key, value, message):
+    results = scaled(all_figures(), {FAST: 0.97})
+    assert goal_misses(results) == []
+    results[name][key] = value
+    assert goal_misses(results) == [message]
+
+
+@pytest.mark.parametrize("name, key, value", [(FAST, "swing_v", 0.34), (TYPICAL, "swing_v", 0.35),
+                                              (SLOW, "startup_ns", 1000.0), (SLOW, "tr_v", 0.218659)])
+def test_candidate_goal_on_its_limit(name, key, value):
+    results = scaled(all_figures(), {FAST: 0.97})
+    results[name][key] = value
+    assert goal_misses(results) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_candidates_that_meet_the_goal_come_narrowest_first(order):
+    drawn = all_figures()
+    items = [("wide", scaled(drawn, {FAST: 0.985})), ("narrow", scaled(drawn, {FAST: 0.95, SLOW: 1.02}))][::order]
+    candidates = {run_bias_op.DRAWN: drawn, **dict(items)}
+    assert run_bias_op.meeting(candidates, opstudy.SIGNOFF_TAILS, GOALS, STARTUP_MAX, TYPICAL) == ["narrow", "wide"]
+
+
+def test_saturation_margin_is_vds_over_vdsat():
+    assert run_bias_op.saturation_margin(slow_figures()) == pytest.approx(0.312773 / 0.218659)
+
+
 # Report
 
-def write_report(path, results, misses=()):
-    corners, windows, startup_max = run_bias_op.load_limits()
-    run_bias_op.write_report(path, corners, results, (TYPICAL, SLOW), windows, startup_max, list(misses),
-                             "ngspice-45", datetime.date.today().isoformat())
+def factor_results():
+    """Return stand-in factor runs: the tail of each corner with one setting typical, in steps of 10 uA."""
+    results = all_figures()
+    factors = {}
+    for name in (SLOW, FAST):
+        for step, (key, _) in enumerate(run_bias_op.FACTORS, 1):
+            figures = dict(results[name])
+            figures["tail_ua"] = results[name]["tail_ua"] + 10.0 * step * (1 if name == SLOW else -1)
+            factors.setdefault(name, {})[key] = figures
+    return factors
+
+
+def candidate_results():
+    drawn = all_figures()
+    candidates = {run_bias_op.DRAWN: drawn}
+    for (label, _), factor in zip(run_bias_op.CANDIDATES, (0.988, 1.0, 0.97, 0.965, 0.95, 0.94)):
+        candidates[label] = scaled(drawn, {FAST: factor})
+    return candidates
+
+
+def write_report(path, misses=(), measured=()):
+    found, windows, startup_max = run_bias_op.load_limits(measured=run_bias_op.MEASURED)
+    run = {"script": "study/run_bias_op.py", "command": "study/run_bias_op.py --jobs 3", "date": "today",
+           "version": "ngspice-45", "runs": 29, "jobs": 3, "seconds": 120.0}
+    run_bias_op.write_report(path, found, all_figures(), factor_results(), candidate_results(),
+                             dict(windows, **opstudy.tail_windows(run_bias_op.LIMITS)), startup_max, list(misses),
+                             list(measured), run)
     return path.read_text()
 
 
 def test_report_gives_the_run_and_the_figures(tmp_path):
-    text = write_report(tmp_path / "bias_op.md", {TYPICAL: typical_figures(), SLOW: slow_figures()})
-    assert text.startswith("# cml_bias_1 operating-point study\n")
-    assert f"Run on {datetime.date.today().isoformat()} with ngspice-45" in text
-    assert "| Tail current (uA) | 412.0 | 385.5 |" in text
-    assert "| Start-up time (ns) | 98.3 | 112.9 |" in text
-    assert "The slow-to-typical ratio of the tail current is 0.936." in text
-    assert "the reference current changes by -0.6 %" in text
-    assert "| XMNS against XMN1 (mirror of nb) | 2.587 | 2.421 | -6.4 % |" in text
-    assert "| Buffer tail against XMNT | 3.999 | 4.003 | +0.1 % |" in text
-    assert text.rstrip().endswith("Both corners meet every target.")
+    text = write_report(tmp_path / "bias_op.md")
+    assert text.startswith("# cml_bias_1 operating-point study\n\n`study/run_bias_op.py` writes this file. "
+                           "This run is `study/run_bias_op.py --jobs 3` on today with ngspice-45")
+    assert f"| Figure | {TYPICAL} | {SLOW} | {FAST} |" in text
+    assert "| Tail current (uA) | 399.9 | 377.2 | 456.2 |" in text
+    assert "| Vdsat of XMNS (V) | 0.171 | 0.219 | 0.146 |" in text
+    assert "| Start-up time (ns) | 102.3 | 114.6 | 93.4 |" in text
+    assert f"is 0.943 at {SLOW} and 1.141 at {FAST}. The ratio target applies at {SLOW}." in text
+    assert f"| {FAST} | mos_ff | res_bcs | 1.32 | -40 | measured only |" in text
+    assert "Every corner meets every target." in text
+
+
+def test_report_gives_the_tail_margins(tmp_path):
+    text = write_report(tmp_path / "bias_op.md")
+    assert f"| {TYPICAL} | locked | 399.9 | 340 | 59.9 | 17.6 |" in text
+    assert f"| {SLOW} | locked | 377.2 | 340 | 37.2 | 10.9 |" in text
+    assert f"| {FAST} | measured only | 456.2 | 460 | 3.8 | 0.8 |" in text
+    assert f"| bias_tail | {FAST} | 456.2 | 460 | 3.8 | 0.8 |" in text
+    assert f"| converter_row_tail | {SLOW} | 345.5 | 340 | 5.5 | 1.6 |" in text
+    assert f"| row_far_tail | {SLOW} | 364.9 | 340 | 24.9 | 7.3 |" in text
+    assert text.index("## Results") < text.index("## Tail margins") < text.index("## What moves the tail") \
+        < text.index("## Re-centring candidates")
+
+
+def test_report_splits_the_change_of_the_tail(tmp_path):
+    text = write_report(tmp_path / "bias_op.md")
+    assert f"| Current ratio | {TYPICAL} | {SLOW} | {FAST} | Change at {SLOW} | Change at {FAST} |" in text
+    assert "| XMNS against XMN1 (mirror of nb) | 3.011 | 2.810 | 3.230 | -6.7 % | +7.3 % |" in text
+    assert "| Tail current (uA) | 399.9 | 377.2 | 456.2 | -5.7 % | +14.1 % |" in text
+    assert f"| {SLOW} | +33.5 | +11.6 | +11.9 | -0.2 | -5.7 |" in text
+    assert f"| {FAST} | -21.8 | -3.2 | -10.5 | +8.1 | +14.1 |" in text
+    assert f"XMNS has its drain at TR (0.436 V at {TYPICAL}, 0.313 V at {SLOW} and 0.556 V at {FAST})" in text
+
+
+def test_report_gives_the_effect_of_each_setting(tmp_path):
+    text = write_report(tmp_path / "bias_op.md")
+    assert f"| Resistor section set to that of {TYPICAL} | 387.2 | -10.0 | 14.69 | 446.2 | +10.0 | 15.92 |" in text
+    assert f"| MOS section set to that of {TYPICAL} | 417.2 | -40.0 | 14.69 | 416.2 | +40.0 | 15.92 |" in text
+    assert "| Sum of the four effects |  | -100.0 |  |  | +100.0 |  |" in text
+    assert f"| Change from {TYPICAL} |  | -22.8 |  |  | +56.3 |  |" in text
+    assert (f"Largest first, the effects at {SLOW} are MOS section (-40.0 uA), temperature (-30.0 uA), VDD "
+            f"(-20.0 uA) and resistor section (-10.0 uA). Largest first, the effects at {FAST} are MOS section "
+            "(+40.0 uA),") in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_effects_are_ordered_by_size_whatever_their_sign(order):
+    found = corners()
+    results = all_figures()
+    factors = {name: {} for name in (SLOW, FAST)}
+    for name in (SLOW, FAST):
+        for (key, _), effect in zip(run_bias_op.FACTORS, (5.0, -30.0, 12.0, -1.0)[::order]):
+            factors[name][key] = dict(results[name], tail_ua=results[name]["tail_ua"] - effect)
+    text = run_bias_op.effect_sentence(results, factors, found, found[0])
+    labels = ("resistor section", "VDD", "temperature", "MOS section")[::order]
+    expected = f"{labels[1]} (-30.0 uA), {labels[2]} (+12.0 uA), {labels[0]} (+5.0 uA) and {labels[3]} (-1.0 uA)."
+    assert text == f"Largest first, the effects at {SLOW} are {expected} Largest first, the effects at {FAST} are " \
+                   f"{expected}"
+
+
+def test_report_gives_the_candidates(tmp_path):
+    text = write_report(tmp_path / "bias_op.md")
+    assert "| as drawn | none | 399.9 | 0.359 | 102 | 377.2 | 0.369 | 115 | 456.2 | 0.372 | 93 | 79.1 | 19.8 | " \
+           f"456.2 | 345.5 | 1.43 | tail at {FAST} 456.2 uA is above 450.8; " in text
+    assert "| nb mirror at 1 um | XMN1 l 1 um; XMN2 l 1 um; XMNS l 1 um; XR1 l 12.8 um | 399.9 | 0.359 | 102 | " \
+           "377.2 | 0.369 | 115 | 440.3 | 0.359 | 93 | 63.1 | 15.8 | 440.2 | 345.5 | 1.43 | met |" in text
+    assert "the candidates that meet every goal are, narrowest spread first, nb mirror at 2 um, nb mirror at " \
+           "1.5 um, nb mirror at 1 um, nb mirror at 0.8 um and XR1 longer." in text
+
+
+def test_report_lists_the_misses_apart(tmp_path):
+    text = write_report(tmp_path / "bias_op.md", [f"{SLOW}: startup_ns 1200 is above 1000"],
+                        [f"{FAST}: tail_ua 461 is outside 340 to 460"])
+    assert f"at locked corners:\n\n- {SLOW}: startup_ns 1200 is above 1000\n" in text
+    assert f"at corners measured only:\n\n- {FAST}: tail_ua 461 is outside 340 to 460\n" in text
+    assert "meets every target" not in text
+
+
+def test_report_with_a_miss_at_the_measured_corner_alone(tmp_path):
+    text = write_report(tmp_path / "bias_op.md", measured=[f"{FAST}: tail_ua 461 is outside 340 to 460"])
+    assert "Every locked corner meets every target." in text
 
 
 def test_report_gives_the_drawn_tail_and_replica(tmp_path):
-    text = write_report(tmp_path / "bias_op.md", {TYPICAL: typical_figures(), SLOW: slow_figures()})
+    text = write_report(tmp_path / "bias_op.md")
     assert "on a tail of 7 of the 28 tail fingers of the buffer" in text
     assert "the output resistance of the 0.13 um tail" in text
 
@@ -239,45 +617,110 @@ def test_report_without_a_replica_in_the_bias_cell_fails(tmp_path, monkeypatch):
     bias.write_text(run_bias_op.BIAS.read_text().replace("XMNT T", "XMNU T"))
     monkeypatch.setattr(run_bias_op, "BIAS", bias)
     with pytest.raises(StudyError, match="cml_bias_1 has no instance XMNT"):
-        write_report(tmp_path / "bias_op.md", {TYPICAL: typical_figures(), SLOW: slow_figures()})
-
-
-def test_report_lists_the_misses(tmp_path):
-    text = write_report(tmp_path / "bias_op.md", {TYPICAL: typical_figures(), SLOW: slow_figures()},
-                        ["slow_1p08V_125C: startup_ns 1200 is above 1000"])
-    assert "- slow_1p08V_125C: startup_ns 1200 is above 1000" in text
-    assert "Both corners meet every target." not in text
+        write_report(tmp_path / "bias_op.md")
+    assert not (tmp_path / "bias_op.md").exists()
 
 
 # Driver
 
-def fake_study(monkeypatch, tmp_path, change):
-    figures = {TYPICAL: typical_figures(), SLOW: slow_figures()}
-    change(figures)
+def fake_study(monkeypatch, tmp_path, change=None):
+    """Stand in for ngspice with the corner cases: a factor run gives its corner's figures less 10 uA, and a
+    candidate its corner's figures with the fast tail and swing cut by 3 %."""
+    results = all_figures()
+    if change:
+        change(results)
+    seen = []
+
+    def run_copy(study, sense, corner, ngspice, pdk_root):
+        name = corner["name"].split("_typical_")[0]
+        figures = dict(results[name])
+        if corner["name"] != name:
+            figures["tail_ua"] -= 10.0
+        if study == "bias_op_candidate" and name == FAST:
+            figures["tail_ua"] *= 0.97
+            figures["swing_v"] *= 0.97
+        seen.append((study, corner["name"], sense))
+        return figures
+
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setattr(run_bias_op, "ngspice_version", lambda ngspice: "ngspice-45")
-    monkeypatch.setattr(run_bias_op, "run_corner", lambda corner, ngspice, pdk_root: dict(figures[corner["name"]]))
+    monkeypatch.setattr(run_bias_op, "run_copy", run_copy)
+    return seen
+
+
+def run_main(tmp_path, *extra):
+    return run_bias_op.main(["--report", str(tmp_path / "bias_op.md"), *extra])
+
+
+def test_driver_runs_every_corner_setting_and_candidate(tmp_path, monkeypatch, capsys):
+    seen = fake_study(monkeypatch, tmp_path)
+    assert run_main(tmp_path, "--jobs", "3") == 0
+    out = capsys.readouterr().out
+    candidates = len(run_bias_op.CANDIDATES)
+    assert f"bias_op: ngspice-45, 3 corners ({TYPICAL}, {SLOW}, {FAST} (measured only)), {3 + 8 + 3 * candidates} " \
+           "runs on 3 jobs" in out
+    assert f"bias_op: {FAST} with the VDD of the typical corner finished in" in out
+    assert f"bias_op: ratio of the tail current at {FAST} to {TYPICAL} 1.1408" in out
+    assert "bias_op: candidate nb mirror at 1 um meets every goal of the re-centring" in out
+    assert "bias_op: PASS, 0 targets missed" in out
+    factors = sorted(name for study, name, _ in seen if "_typical_" in name)
+    assert factors == sorted(f"{name}_typical_{key}" for name in (SLOW, FAST) for key in ("res", "vdd", "temp", "mos"))
+    copies = {sense for study, _, sense in seen if study == "bias_op_candidate"}
+    assert len(copies) == candidates
+    assert all("xmns_s" in sense for sense in copies)
+    text = (tmp_path / "bias_op.md").read_text()
+    assert f"| Resistor section set to that of {TYPICAL} | 367.2 | +10.0 |" in text
 
 
 def test_driver_names_a_missed_corner_target(tmp_path, monkeypatch, capsys):
-    fake_study(monkeypatch, tmp_path, lambda figures: figures[SLOW].update(startup_ns=1200.0))
-    assert run_bias_op.main(["--report", str(tmp_path / "bias_op.md")]) == 1
+    fake_study(monkeypatch, tmp_path, lambda results: results[SLOW].update(startup_ns=1200.0))
+    assert run_main(tmp_path) == 1
     out = capsys.readouterr().out
-    assert "bias_op: MISS slow_1p08V_125C: startup_ns 1200 is above 1000" in out
+    assert f"bias_op: MISS {SLOW}: startup_ns 1200 is above 1000" in out
     assert "bias_op: FAIL, 1 targets missed" in out
     assert "startup_ns 1200 is above 1000" in (tmp_path / "bias_op.md").read_text()
 
 
+def test_driver_reports_a_miss_at_the_measured_corner_without_failing(tmp_path, monkeypatch, capsys):
+    fake_study(monkeypatch, tmp_path, lambda results: results[FAST].update(tail_ua=460.1))
+    assert run_main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert f"bias_op: MISS (measured only) {FAST}: tail_ua 460.1 is outside 340 to 460" in out
+    assert "bias_op: PASS, 0 targets missed, 1 missed at corners measured only" in out
+
+
 def test_driver_names_a_missed_ratio(tmp_path, monkeypatch, capsys):
-    fake_study(monkeypatch, tmp_path, lambda figures: figures[SLOW].update(tail_ua=figures[TYPICAL]["tail_ua"] * 1.121))
-    assert run_bias_op.main(["--report", str(tmp_path / "bias_op.md")]) == 1
-    assert "bias_op: MISS tail_ratio 1.121 is above 1.12" in capsys.readouterr().out
+    fake_study(monkeypatch, tmp_path,
+               lambda results: results[SLOW].update(tail_ua=results[TYPICAL]["tail_ua"] * 1.121, swing_v=0.4))
+    assert run_main(tmp_path) == 1
+    assert f"bias_op: MISS {SLOW}: tail_ratio 1.121 is above 1.12" in capsys.readouterr().out
 
 
-def test_driver_passes_good_figures(tmp_path, monkeypatch, capsys):
-    fake_study(monkeypatch, tmp_path, lambda figures: None)
-    assert run_bias_op.main(["--report", str(tmp_path / "bias_op.md")]) == 0
-    assert "bias_op: PASS, 0 targets missed" in capsys.readouterr().out
+def test_driver_without_the_fast_corner_cannot_place_the_signoff_tails(tmp_path, monkeypatch, capsys):
+    fake_study(monkeypatch, tmp_path)
+    assert run_main(tmp_path, "--measured", "") == 1
+    assert f"bias_op: FAIL the signoff tails quoted at {FAST} need that corner" in capsys.readouterr().out
+    assert not (tmp_path / "bias_op.md").exists()
+
+
+def test_driver_stops_on_a_bad_candidate_before_any_run(tmp_path, monkeypatch, capsys):
+    seen = fake_study(monkeypatch, tmp_path)
+    monkeypatch.setattr(run_bias_op, "CANDIDATES", (("bad", (("XMNZ", 2.0, 1.0, 1),)),))
+    assert run_main(tmp_path) == 1
+    assert "cml_bias_1 has no instance XMNZ" in capsys.readouterr().out
+    assert seen == [] and not (tmp_path / "bias_op.md").exists()
+
+
+def test_driver_stops_on_a_failed_run_without_a_report(tmp_path, monkeypatch, capsys):
+    fake_study(monkeypatch, tmp_path)
+
+    def failing(study, sense, corner, ngspice, pdk_root):
+        raise StudyError(f"{corner['name']}: ngspice exited with 1 (run folder x)")
+
+    monkeypatch.setattr(run_bias_op, "run_copy", failing)
+    assert run_main(tmp_path, "--jobs", "2") == 1
+    assert "ngspice exited with 1" in capsys.readouterr().out
+    assert not (tmp_path / "bias_op.md").exists()
 
 
 # Runs
@@ -289,7 +732,7 @@ def fake_ngspice(tmp_path, code, text=""):
     return str(script)
 
 
-CORNER = {"name": TYPICAL, "mos": "mos_tt", "res": "res_typ", "vdd": 1.2, "temp": 25.0}
+CORNER = {"name": TYPICAL, "mos": "mos_tt", "res": "res_typ", "vdd": 1.2, "temp": 25.0, "locked": True}
 
 
 def test_ngspice_exit_status_fails(tmp_path, pdk):
@@ -312,8 +755,23 @@ def test_failed_run_keeps_its_folder(tmp_path, pdk):
     assert (folder / "cml_bias_1_sense.spice").is_file() and (folder / "corner.inc").is_file()
 
 
+def test_good_candidate_run_gives_its_figures(tmp_path, pdk):
+    ngspice = fake_ngspice(tmp_path, 0, case(f"{TYPICAL}.out"))
+    assert run_bias_op.run_candidate(MIRROR_1, CORNER, ngspice, pdk)["tail_ua"] == pytest.approx(399.921)
+
+
+def test_failed_candidate_run_keeps_its_copy(tmp_path, pdk):
+    ngspice = fake_ngspice(tmp_path, 1, case(f"{TYPICAL}.out"))
+    with pytest.raises(StudyError, match="exited with 1") as error:
+        run_bias_op.run_candidate(MIRROR_1, CORNER, ngspice, pdk)
+    folder = Path(str(error.value).rsplit("run folder ", 1)[1].rstrip(")"))
+    copy = (folder / "cml_bias_1_sense.spice").read_text()
+    assert "\nXMNS TR nb xmns_s VSS sg13_lv_nmos w=6u l=1u ng=3 m=1\n" in copy
+    assert "\nXR1 VDD sp VDD rppd w=0.5u l=12.8u m=1 b=0\n" in copy
+
+
 def test_missing_spiceinit_fails(tmp_path):
-    ngspice = fake_ngspice(tmp_path, 0, case("typ.out"))
+    ngspice = fake_ngspice(tmp_path, 0, case(f"{TYPICAL}.out"))
     with pytest.raises(StudyError, match=r"\.spiceinit: no such file"):
         run_bias_op.run_corner(CORNER, ngspice, tmp_path / "nokit")
 
@@ -331,6 +789,12 @@ def test_unset_pdk_root_fails(monkeypatch, capsys):
     assert "PDK_ROOT is not set" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_jobs_must_be_a_positive_count(tmp_path, jobs):
+    with pytest.raises(SystemExit):
+        run_main(tmp_path, "--jobs", jobs)
+
+
 # Kit runs
 
 def kit_root():
@@ -340,13 +804,14 @@ def kit_root():
     return root
 
 
-def test_study_meets_its_targets_at_both_corners(tmp_path, capsys):
-    kit_root()
-    report = tmp_path / "bias_op.md"
-    status = run_bias_op.main(["--report", str(report)])
-    out = capsys.readouterr().out
-    print(out)
-    assert status == 0, out
-    assert "running typ_1p20V_25C" in out and "running slow_1p08V_125C" in out
-    assert "bias_op: PASS" in out
-    assert "Both corners meet every target." in report.read_text()
+def test_drawn_cells_and_a_candidate_run_at_every_corner(capsys):
+    root = kit_root()
+    found = corners()
+    runs = [(corner["name"], lambda corner=corner: run_bias_op.run_corner(corner, "ngspice", root))
+            for corner in found]
+    runs.append(("candidate", lambda: run_bias_op.run_candidate(MIRROR_1, found[2], "ngspice", root)))
+    results = opstudy.execute(runs, 3, str, print)
+    for corner in found:
+        misses = run_bias_op.judge(results[corner["name"]], WINDOWS, STARTUP_MAX, corner["name"] == TYPICAL)
+        assert misses == [], f"{corner['name']}: {misses}"
+    assert results[FAST]["tail_ua"] > 450.8 > results["candidate"]["tail_ua"]

@@ -1,6 +1,5 @@
 # cml_buf_1 operating-point driver
 
-import datetime
 import importlib.util
 import os
 import shutil
@@ -21,6 +20,9 @@ spec.loader.exec_module(run_buf_op)
 StudyError = run_buf_op.StudyError
 
 WINDOWS = {"swing_v": (0.34, 0.46), "tail_ua": (340.0, 460.0)}
+TYPICAL = "typ_1p20V_25C"
+SLOW = "slow_1p08V_125C"
+FAST = "fast_1p32V_m40C"
 
 
 def case(name):
@@ -42,9 +44,23 @@ def run_folders(tmp_path, monkeypatch):
 def test_limits_file_gives_both_corners():
     corners, windows = run_buf_op.load_limits()
     by_name = {corner["name"]: corner for corner in corners}
-    assert by_name["typ_1p20V_25C"] == {"name": "typ_1p20V_25C", "mos": "mos_tt", "res": "res_typ", "vdd": 1.2, "temp": 25.0}
-    assert by_name["slow_1p08V_125C"] == {"name": "slow_1p08V_125C", "mos": "mos_ss", "res": "res_wcs", "vdd": 1.08, "temp": 125.0}
+    assert by_name[TYPICAL] == {"name": TYPICAL, "mos": "mos_tt", "res": "res_typ", "vdd": 1.2, "temp": 25.0,
+                                "locked": True}
+    assert by_name[SLOW] == {"name": SLOW, "mos": "mos_ss", "res": "res_wcs", "vdd": 1.08, "temp": 125.0,
+                             "locked": True}
     assert windows == WINDOWS
+
+
+def test_measured_corners_follow_the_locked_ones():
+    corners, windows = run_buf_op.load_limits(measured=run_buf_op.MEASURED)
+    assert [(corner["name"], corner["locked"]) for corner in corners] == [(TYPICAL, True), (SLOW, True), (FAST, False)]
+    assert corners[2]["mos"] == "mos_ff" and corners[2]["res"] == "res_bcs"
+    assert windows == WINDOWS
+
+
+def test_missing_measured_file_fails(tmp_path):
+    with pytest.raises(StudyError, match="absent.toml: no such file"):
+        run_buf_op.load_limits(measured=tmp_path / "absent.toml")
 
 
 @pytest.mark.parametrize("name, message", [
@@ -156,51 +172,82 @@ def good_sweep(corners):
     return [(size, {corner["name"]: good_figures() for corner in corners}) for size in run_buf_op.TAIL_SIZES]
 
 
-def report_text(tmp_path, sweep=None, misses=(), today=None):
-    """Write the report from good figures at every corner and return its text."""
-    corners, windows = run_buf_op.load_limits()
+RUN = {"script": "study/run_buf_op.py", "command": "study/run_buf_op.py --jobs 3", "date": "today",
+       "version": "ngspice-45", "runs": 27, "jobs": 3, "seconds": 5.0}
+
+
+def report_text(tmp_path, sweep=None, misses=(), measured=()):
+    """Write the report from good figures at every corner, the measured one included, and return its text."""
+    corners, windows = run_buf_op.load_limits(measured=run_buf_op.MEASURED)
     results = {corner["name"]: good_figures() for corner in corners}
     run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, sweep or good_sweep(corners), windows,
-                            list(misses), "ngspice-45", today or datetime.date.today().isoformat())
+                            list(misses), list(measured), RUN)
     return (tmp_path / "buf_op.md").read_text()
 
 
 def test_report_gives_the_run_and_the_figures(tmp_path):
-    today = datetime.date.today().isoformat()
-    text = report_text(tmp_path, today=today)
-    assert text.startswith("# cml_buf_1 operating-point study\n")
-    assert f"Run on {today} with ngspice-45" in text
+    text = report_text(tmp_path)
+    assert text.startswith("# cml_buf_1 operating-point study\n\n`study/run_buf_op.py` writes this file. This run is "
+                           "`study/run_buf_op.py --jobs 3` on today with ngspice-45")
     assert "| XM3 | sg13_lv_nmos | tail VBN VSS VSS | 76.16 | 0.13 | 28 | 2.72 |" in text
-    assert "| Tail current (uA) | 385.5 | 360.6 | 385.5 | 360.6 |" in text
-    assert "| replica_ratio | 1.0008 | 1.0008 |" in text
-    assert "Both corners meet every target." in text
+    assert "| Tail current (uA) | 385.5 | 360.6 | 385.5 | 360.6 | 385.5 | 360.6 |" in text
+    assert "| replica_ratio | 1.0008 | 1.0008 | 1.0008 |" in text
+    assert f"| {FAST} | mos_ff | res_bcs | 1.32 | -40 | measured only |" in text
+    assert "Every corner meets every target." in text
+
+
+def test_report_gives_the_tail_margins(tmp_path):
+    text = report_text(tmp_path)
+    assert f"| {TYPICAL} | locked | 385.5 | 340 | 45.5 | 13.4 |" in text
+    assert f"| {FAST} | measured only | 385.5 | 340 | 45.5 | 13.4 |" in text
+    assert f"| buf_tail | {FAST} | 455.8 | 460 | 4.2 | 0.9 |" in text
+    assert f"| buf_tail | {SLOW} | 375.5 | 340 | 35.5 | 10.4 |" in text
+    assert "bias_tail" not in text
+    assert text.index("## Results") < text.index("## Tail margins") < text.index("## Tail size")
+
+
+def test_report_without_the_fast_corner_fails(tmp_path):
+    corners, windows = run_buf_op.load_limits()
+    results = {corner["name"]: good_figures() for corner in corners}
+    with pytest.raises(StudyError, match=f"quoted at {FAST} need that corner"):
+        run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, good_sweep(corners), windows, [], [], RUN)
+    assert not (tmp_path / "buf_op.md").exists()
 
 
 def test_report_gives_the_tail_sizes_before_the_first_sizing(tmp_path):
     text = report_text(tmp_path)
     assert text.index("## Results") < text.index("## Tail size") < text.index("## First sizing, with a stand-in bias")
     assert ("| 43.52 | 0.13 | 16 | 10.88 | 4 | 385.5 | 0.310 | 0.1668 | 0.381 "
-            "| 385.5 | 0.310 | 0.1668 | 0.381 | meets |") in text
+            "| 385.5 | 0.310 | 0.1668 | 0.381 | 385.5 | 0.310 | 0.1668 | 0.381 | meets |") in text
     assert "| 130.56 | 0.3 | 48 | 32.64 | 12 |" in text
     assert "is 43.52/0.13 in 16 fingers, with a greatest tail Vdsat of 0.1668 V" in text
     assert "| 120 | 48 | 2.5 | 15, 6 | 419.3 | 378.8 |" in text
 
 
 def test_report_names_the_rule_targets_a_size_misses(tmp_path):
-    corners, _ = run_buf_op.load_limits()
+    corners, _ = run_buf_op.load_limits(measured=run_buf_op.MEASURED)
     sweep = good_sweep(corners)
-    sweep[0][1]["typ_1p20V_25C"]["swing_v"] = 0.33
-    sweep[0][1]["slow_1p08V_125C"].update(tail_vdsat_v=0.18, cross_tail_vdsat_v=0.18)
+    sweep[0][1][TYPICAL]["swing_v"] = 0.33
+    sweep[0][1][SLOW].update(tail_vdsat_v=0.18, cross_tail_vdsat_v=0.18)
+    sweep[1][1][FAST]["tail_ua"] = 460.1
     text = report_text(tmp_path, sweep=sweep)
-    assert ("| swing_v at typ_1p20V_25C and tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |\n"
+    assert (f"| swing_v at {TYPICAL} and tail_vdsat_v, cross_tail_vdsat_v at {SLOW} |\n"
             "| 54.4 | 0.13 | 20 |") in text
+    assert f"| tail_ua at {FAST} (measured only) |\n| 65.28 | 0.13 | 24 |" in text
     assert "is 54.4/0.13 in 20 fingers" in text
 
 
 def test_report_lists_the_misses(tmp_path):
-    text = report_text(tmp_path, misses=["slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1"])
-    assert "- slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1" in text
-    assert "Both corners meet every target." not in text
+    text = report_text(tmp_path, misses=[f"{SLOW}: replica_ratio 1.02 is more than 1 % from 1"],
+                       measured=[f"{FAST}: tail_ua 461 is outside 340 to 460"])
+    assert f"at locked corners:\n\n- {SLOW}: replica_ratio 1.02 is more than 1 % from 1\n" in text
+    assert f"at corners measured only:\n\n- {FAST}: tail_ua 461 is outside 340 to 460\n" in text
+    assert "meets every target." not in text
+
+
+def test_report_with_a_miss_at_the_measured_corner_alone(tmp_path):
+    text = report_text(tmp_path, measured=[f"{FAST}: tail_ua 461 is outside 340 to 460"])
+    assert "Every locked corner meets every target." in text
 
 
 def fake_study(monkeypatch, tmp_path, figures):
@@ -216,18 +263,30 @@ def test_driver_names_a_missed_target(tmp_path, monkeypatch, capsys):
     fake_study(monkeypatch, tmp_path, figures)
     assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md")]) == 1
     out = capsys.readouterr().out
-    assert "buf_op: MISS slow_1p08V_125C: replica_ratio 1.02 is more than 1 % from 1" in out
-    assert "buf_op: FAIL, 2 targets missed" in out
+    assert f"buf_op: MISS {SLOW}: replica_ratio 1.02 is more than 1 % from 1" in out
+    assert f"buf_op: MISS (measured only) {FAST}: replica_ratio 1.02 is more than 1 % from 1" in out
+    assert "buf_op: FAIL, 2 targets missed, 1 missed at corners measured only" in out
 
 
 def test_driver_runs_every_tail_size(tmp_path, monkeypatch, capsys):
     fake_study(monkeypatch, tmp_path, good_figures())
-    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md")]) == 0
+    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md"), "--jobs", "3"]) == 0
     out = capsys.readouterr().out
+    runs = 3 * (1 + len(run_buf_op.TAIL_SIZES))
+    assert f"buf_op: ngspice-45, 3 corners ({TYPICAL}, {SLOW}, {FAST} (measured only)), {runs} runs on 3 jobs" in out
+    assert f"({runs} of {runs})" in out
     for size in run_buf_op.TAIL_SIZES:
-        assert f"buf_op: tail {run_buf_op.size_name(size)}\n" in out
+        assert f"buf_op: tail {run_buf_op.size_name(size)} meets the rule\n" in out
+        assert f"buf_op: tail {run_buf_op.size_name(size)} at {FAST}: tail 385.5 uA" in out
     assert "buf_op: The smallest size in the table that meets the rule" in out
     assert "buf_op: PASS, 0 targets missed" in out
+
+
+def test_driver_without_the_fast_corner_cannot_place_the_signoff_tails(tmp_path, monkeypatch, capsys):
+    fake_study(monkeypatch, tmp_path, good_figures())
+    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md"), "--measured", ""]) == 1
+    assert f"buf_op: FAIL the signoff tails quoted at {FAST} need that corner" in capsys.readouterr().out
+    assert not (tmp_path / "buf_op.md").exists()
 
 
 def test_driver_stops_on_a_size_without_a_replica(tmp_path, monkeypatch, capsys):
@@ -329,6 +388,16 @@ def test_size_rule_leaves_out_the_replica_targets():
     results = size_results({(1, "replica_ratio"): 1.02})
     assert run_buf_op.size_misses(results, WINDOWS) == []
     assert run_buf_op.judge(results[NAMES[1]], WINDOWS) != []
+
+
+def test_size_rule_at_the_locked_corners_leaves_out_the_measured_one():
+    results = {name: good_figures() for name in (TYPICAL, SLOW, FAST)}
+    results[FAST]["tail_ua"] = 460.1
+    assert run_buf_op.size_misses(results, WINDOWS, (TYPICAL, SLOW)) == []
+    assert run_buf_op.size_misses(results, WINDOWS) == [f"{FAST}: tail_ua 460.1 is outside 340 to 460"]
+    sweep = [((0.13, 24), results), ((0.13, 28), {name: good_figures() for name in results})]
+    assert run_buf_op.smallest_passing(sweep, WINDOWS, (TYPICAL, SLOW)) == (0.13, 24)
+    assert run_buf_op.smallest_passing(sweep, WINDOWS) == (0.13, 28)
 
 
 @pytest.mark.parametrize("first, second", [(0.161, 0.162), (0.162, 0.161)])
@@ -473,17 +542,17 @@ def test_unknown_corner_section_fails_in_ngspice():
         run_buf_op.run_corner(corners[0], "ngspice", kit_root())
 
 
-def test_study_meets_its_targets_at_both_corners(tmp_path, capsys):
+def test_study_meets_its_targets_at_every_corner(tmp_path, capsys):
     kit_root()
     report = tmp_path / "buf_op.md"
-    status = run_buf_op.main(["--report", str(report)])
+    status = run_buf_op.main(["--report", str(report), "--jobs", "3"])
     out = capsys.readouterr().out
     print(out)
     assert status == 0, out
-    assert "running typ_1p20V_25C" in out and "running slow_1p08V_125C" in out
+    assert f"drawn at {TYPICAL} finished" in out and f"drawn at {FAST} finished" in out
     assert "buf_op: PASS" in out
     text = report.read_text()
-    assert "Both corners meet every target." in text
+    assert "Every corner meets every target." in text
     assert "| 76.16 | 0.13 | 28 | 19.04 | 7 |" in text
     assert next(line for line in text.splitlines() if line.startswith("| 76.16 | 0.13 | 28 |")).endswith("| meets |")
     assert "The smallest size in the table that meets the rule" in text

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from spandiff.netlist import read_netlist
-from tests.study_driver import NAMES, ROOT, SLOW, TYPICAL, DriverChecks, bad_output_stops, load_runner, replace_line
-from tests.study_driver import run_study, spec_row, with_garbled_figure, without_figure, write_limits
+from tests.study_driver import FAST, NAMES, ROOT, SLOW, TYPICAL, DriverChecks, bad_output_stops, load_runner
+from tests.study_driver import replace_line, run_study, spec_row, with_garbled_figure, without_figure, write_limits
 
 CASES = ROOT / "tests" / "cases" / "to_cml_op"
 
@@ -62,6 +62,22 @@ def test_limits_file_gives_both_corners_and_the_bench_rows():
     assert limits["to_cml_load"] == (None, 1.5)
     assert row("to_cml_delay_typ")["corners"] == [TYPICAL]
     assert rows[-1]["stretch"] is True
+
+
+def test_measured_corners_follow_the_locked_ones():
+    corners, rows = run_to_cml_op.load_limits(measured=opstudy.MEASURED)
+    assert [(corner["name"], corner["locked"]) for corner in corners] == [(TYPICAL, True), (SLOW, True),
+                                                                          (FAST, False)]
+    assert next(corner for corner in corners if corner["name"] == FAST)["process"] == "ff"
+    assert [item["name"] for item in rows][:2] == ["to_cml_delay", "to_cml_delay_typ"]
+
+
+@pytest.mark.parametrize("name, message", [("absent.toml", "absent.toml: no such file"),
+                                           ("measured_garbled.toml", "measured_garbled.toml"),
+                                           ("measured_text_temp.toml", "no number temp")])
+def test_bad_measured_file_fails(name, message):
+    with pytest.raises(StudyError, match=message):
+        run_to_cml_op.load_limits(measured=ROOT / "tests" / "cases" / "bias_op" / name)
 
 
 def test_crossing_target_applies_at_the_slow_corner():
@@ -587,9 +603,10 @@ def test_driver_runs_every_run_and_writes_the_report(tmp_path, fake, capsys):
     status, report = study(tmp_path, "--jobs", "3")
     out = capsys.readouterr().out
     assert status == 0, out
-    assert "to_cml_op: ngspice-0, 2 corners, 8 runs on 3 jobs" in out
-    assert "(8 of 8)" in out
+    assert f"to_cml_op: ngspice-0, 3 corners ({TYPICAL}, {SLOW}, {FAST} (measured only)), 12 runs on 3 jobs" in out
+    assert "(12 of 12)" in out
     assert f"to_cml_op: {SLOW}: P and P_N cross at 0.942 and 0.995 V" in out
+    assert f"to_cml_op: {FAST}: P and P_N cross at 1.155 and 1.194 V" in out
     assert f"to_cml_op: {SLOW}: first form delay 137.7 and 143.2 ps" in out
     assert f"to_cml_op: TRIODE {SLOW}: XM7 is in triode with A low (Vds 0.0770 V, Vdsat 0.1667 V)" in out
     assert "to_cml_op: PASS, 0 targets missed, 1 sinks in triode" in out
@@ -598,30 +615,34 @@ def test_driver_runs_every_run_and_writes_the_report(tmp_path, fake, capsys):
     assert text.startswith("# cmos_to_cml_1 operating-point study\n\n`study/run_to_cml_op.py` writes this file. "
                            "This run is `study/run_to_cml_op.py --ngspice ")
     assert "with ngspice-0 and" in text
+    assert f"| {FAST} | mos_ff | res_bcs | 1.32 | -40 | measured only |" in text
+    assert f"| {SLOW} | mos_ss | res_wcs | 1.08 | 125 | locked |" in text
+    assert f"{TYPICAL} and {SLOW} are the corners of the locked specification, and {FAST} is measured beside " \
+           "them only." in text
     assert "| XM7, pre-stage tail | A low | 81.9 | 0.193 | 0.144 | saturation | 63.7 | 0.077 | 0.167 | " \
-           "triode |" in text
+           "triode | 108.5 | 0.372 | 0.129 | saturation |" in text
     assert "| XM11, reference | A high | 166.6 | 0.881 | 0.144 | saturation | 163.4 | 0.733 | 0.167 | " \
-           "saturation |" in text
-    assert "| R with A high (V) | 0.881 | 0.733 |" in text
-    assert "| P swing (V) | 0.212 | 0.181 |" in text
-    assert "| Y_N swing (V) | 0.382 | 0.354 |" in text
-    assert "| A high: XM6 off share (%) | 2.52 | 2.78 |" in text
-    assert "| A low: R over the floor (V) | 0.049 | -0.090 |" in text
-    assert "| P and P_N crossing, falling edge (V) | 1.109 | 0.995 |" in text
-    assert "| XM7 least over settled, falling edge | 0.678 | 0.569 |" in text
-    assert "| Output common mode, least, rising edge (V) | 0.943 | 0.815 |" in text
-    assert "| R, range, falling edge (mV) | 25.3 | 21.6 |" in text
-    assert "| cin_ratio | 1.039 | 1.066 |" in text
-    assert f"| Crossing of P and P_N, lower edge, at {SLOW} | above 0.85 V | (1.055) | 0.942 | met |" in text
-    assert f"| XM7 Vds/Vdsat, A low | at least 1 | 1.34 | 0.46 | missed, triode at {SLOW} |" in text
-    assert "| to_cml_delay_typ (to_cml.delay_ps) | at most 170 ps | 71.9 ps |  | met |" in text
-    assert "| to_cml_delay_stretch (to_cml.delay_ps) | at most 130 ps | 71.9 ps | 77.7 ps | " \
+           "saturation | 181.5 | 1.046 | 0.130 | saturation |" in text
+    assert "| R with A high (V) | 0.881 | 0.733 | 1.046 |" in text
+    assert "| P swing (V) | 0.212 | 0.181 | 0.238 |" in text
+    assert "| Y_N swing (V) | 0.382 | 0.354 | 0.419 |" in text
+    assert "| A high: XM6 off share (%) | 2.52 | 2.78 | 7.61 |" in text
+    assert "| A low: R over the floor (V) | 0.049 | -0.090 | 0.243 |" in text
+    assert "| P and P_N crossing, falling edge (V) | 1.109 | 0.995 | 1.194 |" in text
+    assert "| XM7 least over settled, falling edge | 0.678 | 0.569 | 0.782 |" in text
+    assert "| Output common mode, least, rising edge (V) | 0.943 | 0.815 | 1.064 |" in text
+    assert "| R, range, falling edge (mV) | 25.3 | 21.6 | 28.3 |" in text
+    assert "| cin_ratio | 1.039 | 1.066 | 1.031 |" in text
+    assert f"| Crossing of P and P_N, lower edge, at {SLOW} | above 0.85 V | (1.055) | 0.942 | (1.155) | met |" in text
+    assert f"| XM7 Vds/Vdsat, A low | at least 1 | 1.34 | 0.46 | 2.88 | missed, triode at {SLOW} |" in text
+    assert "| to_cml_delay_typ (to_cml.delay_ps) | at most 170 ps | 71.9 ps |  |  | met |" in text
+    assert "| to_cml_delay_stretch (to_cml.delay_ps) | at most 130 ps | 71.9 ps | 77.7 ps | 69.1 ps | " \
            "met (stretch row, gates nothing) |" in text
-    assert f"| Figure | {TYPICAL} drawn form | {TYPICAL} first form | {SLOW} drawn form | {SLOW} first form |" \
-        in text
-    assert "| Tail dip of XM10, falling edge | 0.983 | 0.947 | 1.012 | 0.956 |" in text
-    assert "| cin_ratio | 1.038 | 1.251 | 1.067 | 1.228 |" in text
-    assert "| Supply current (uA) | 492.9 | 308.7 | 465.3 | 285.6 |" in text
+    assert f"| Figure | {TYPICAL} drawn form | {TYPICAL} first form | {SLOW} drawn form | {SLOW} first form | " \
+           f"{FAST} drawn form | {FAST} first form |" in text
+    assert "| Tail dip of XM10, falling edge | 0.983 | 0.947 | 1.012 | 0.956 | 0.958 | 0.943 |" in text
+    assert "| cin_ratio | 1.038 | 1.251 | 1.067 | 1.228 | 1.031 | 1.274 |" in text
+    assert "| Supply current (uA) | 492.9 | 308.7 | 465.3 | 285.6 | 564.0 | 355.2 |" in text
     assert "| XM10 | sg13_lv_nmos | tail VBN VSS VSS | 38.08 | 0.13 | 14 | 2.72 |" in text
     assert "| XM10 | sg13_lv_nmos | tail VBN VSS VSS | 43.52 | 0.13 | 16 | 2.72 |" in text
     assert not Path(f"{report}.part").exists()
@@ -663,7 +684,7 @@ def test_driver_reports_a_missed_crossing(tmp_path, fake, capsys):
     assert status == 1
     assert f"to_cml_op: MISS {SLOW}: P and P_N cross at 0.8500 V at the fall edge, not above 0.85 V" in out
     assert "to_cml_op: FAIL, 1 targets missed" in out
-    assert f"| Crossing of P and P_N, lower edge, at {SLOW} | above 0.85 V | (1.055) | 0.850 | missed |" \
+    assert f"| Crossing of P and P_N, lower edge, at {SLOW} | above 0.85 V | (1.055) | 0.850 | (1.155) | missed |" \
         in report.read_text()
 
 
@@ -672,7 +693,7 @@ def test_driver_passes_a_low_crossing_at_the_typical_corner(tmp_path, fake, caps
     path.write_text(path.read_text().replace("rise_p_cross_v = 1.05451", "rise_p_cross_v = 0.8"))
     status, report = study(tmp_path)
     assert status == 0, capsys.readouterr().out
-    assert "| above 0.85 V | (0.800) | 0.942 | met |" in report.read_text()
+    assert "| above 0.85 V | (0.800) | 0.942 | (1.155) | met |" in report.read_text()
 
 
 def test_driver_reports_a_missed_spec_row(tmp_path, fake, capsys):
@@ -683,7 +704,57 @@ def test_driver_reports_a_missed_spec_row(tmp_path, fake, capsys):
     out = capsys.readouterr().out
     assert status == 1
     assert f"to_cml_op: MISS {TYPICAL}: to_cml_tail_dip to_cml.tail_dip 0.799" in out
-    assert "| to_cml_tail_dip (to_cml.tail_dip) | at least 0.8 | 0.799 | 0.930 | missed |" in report.read_text()
+    assert "| to_cml_tail_dip (to_cml.tail_dip) | at least 0.8 | 0.799 | 0.930 | 0.928 | missed |" in report.read_text()
+
+
+def break_fast_tail_dip(fake):
+    path = fake / f"to_cml_{FAST}.out"
+    text = path.read_text()
+    assert "tail_dip = 0.928467" in text and "tail_dip_rise = 0.928467" in text
+    path.write_text(text.replace("tail_dip = 0.928467", "tail_dip = 0.799").replace("tail_dip_rise = 0.928467",
+                                                                                    "tail_dip_rise = 0.799"))
+
+
+def test_driver_names_a_row_missed_only_at_the_measured_corner_without_failing(tmp_path, fake, capsys):
+    break_fast_tail_dip(fake)
+    status, report = study(tmp_path)
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert f"to_cml_op: MISS (measured only) {FAST}: to_cml_tail_dip to_cml.tail_dip 0.799" in out
+    assert "to_cml_op: PASS, 0 targets missed, 1 missed at corners measured only, 1 sinks in triode" in out
+    assert ("| to_cml_tail_dip (to_cml.tail_dip) | at least 0.8 | 0.937 | 0.930 | 0.799 | met at the locked corners, "
+            f"missed at {FAST} (measured only) |") in report.read_text()
+
+
+def test_driver_fails_a_row_missed_at_a_locked_and_the_measured_corner(tmp_path, fake, capsys):
+    break_fast_tail_dip(fake)
+    path = fake / f"to_cml_{SLOW}.out"
+    path.write_text(path.read_text().replace("tail_dip = 0.929784", "tail_dip = 0.79")
+                    .replace("tail_dip_rise = 0.929784", "tail_dip_rise = 0.79"))
+    status, report = study(tmp_path)
+    out = capsys.readouterr().out
+    assert status == 1
+    assert f"to_cml_op: MISS {SLOW}: to_cml_tail_dip" in out
+    assert f"to_cml_op: MISS (measured only) {FAST}: to_cml_tail_dip" in out
+    assert "to_cml_op: FAIL, 1 targets missed, 1 missed at corners measured only" in out
+    assert "| to_cml_tail_dip (to_cml.tail_dip) | at least 0.8 | 0.937 | 0.790 | 0.799 | missed |" in report.read_text()
+
+
+def test_driver_without_measured_corners_runs_the_locked_ones(tmp_path, fake, capsys):
+    status, report = study(tmp_path, "--measured", "")
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert f"to_cml_op: ngspice-0, 2 corners ({TYPICAL}, {SLOW}), 8 runs on 1 jobs" in out
+    text = report.read_text()
+    assert "| Corner | MOS section | Resistor section | VDD (V) | Temperature (C) |\n" in text
+    assert FAST not in text and "| measured only |" not in text
+
+
+def test_driver_with_a_missing_measured_file_stops(tmp_path, fake, capsys):
+    status, report = study(tmp_path, "--measured", str(tmp_path / "absent.toml"))
+    assert status == 1
+    assert "absent.toml: no such file" in capsys.readouterr().out
+    assert not report.exists()
 
 
 def test_first_form_gates_nothing(tmp_path, fake, capsys):
@@ -703,7 +774,8 @@ def test_driver_flags_a_tail_in_triode_without_failing(tmp_path, fake, capsys):
     assert status == 0
     assert f"to_cml_op: TRIODE {SLOW}: XM11 is in triode with A high (Vds 0.1500 V, Vdsat 0.1672 V)" in out
     assert "to_cml_op: PASS, 0 targets missed, 2 sinks in triode" in out
-    assert f"| XM11 Vds/Vdsat, A high | at least 1 | 6.11 | 0.90 | missed, triode at {SLOW} |" in report.read_text()
+    assert f"| XM11 Vds/Vdsat, A high | at least 1 | 6.11 | 0.90 | 8.04 | missed, triode at {SLOW} |" \
+        in report.read_text()
 
 
 @pytest.mark.parametrize("name", ["DECK", "FORMS_DECK", "BENCH", "CELL", "FIRST_FORM", "BUFFER", "BIAS"])

@@ -1,6 +1,8 @@
 # cml_buf_1 operating-point study
 
-cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and an NMOS tail (XM3) whose gate is VBN, which cml_bias_1 sets. This study gives the DC operating point of the buffer at the two corners of the specification, with the bias cell feeding VBN, on the schematic `cells/cml_buf_1.spice`, which is also the LVS reference. The logic is Y = A, so when A is high XM1 conducts and pulls Y_N low. `study/run_buf_op.py` writes this file on each run, and `study/bias_op.md` covers the bias cell.
+`study/run_buf_op.py` writes this file. This run is `study/run_buf_op.py --jobs 3` on 2026-12-21 at 08:12 UTC with ngspice-45 and the PSP 103.6 models of the kit, 27 ngspice runs on 3 jobs in 5 s.
+
+cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and an NMOS tail (XM3) whose gate is VBN, which cml_bias_1 sets. This study gives the DC operating point of the buffer at every corner, with the bias cell feeding VBN, on the schematic `cells/cml_buf_1.spice`, which is also the LVS reference. The logic is Y = A, so when A is high XM1 conducts and pulls Y_N low. `study/bias_op.md` covers the bias cell, and what moves the tail current between the corners.
 
 ## Sizes
 
@@ -12,7 +14,7 @@ cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and 
 | XR1 | rppd | VDD Y_N VDD | 1 | 3.255 |  |  |
 | XR2 | rppd | VDD Y VDD | 1 | 3.255 |  |  |
 
-At its operating point each load reads 906 Ohm at typ_1p20V_25C and 1002 Ohm at slow_1p08V_125C. The load width stays at 1.0 um, whose heads need two contacts for the 460 uA tail limit and hold three as drawn at 0.3 mA a contact. The current density in the load is then at most 0.46 mA/um against 1.2 mA/um (SG13G2 Process Specification, Rev. 1.2, 2.8 for rppd and 2.15 for Cont).
+At its operating point each load reads 906 Ohm at typ_1p20V_25C, 1002 Ohm at slow_1p08V_125C and 820 Ohm at fast_1p32V_m40C. The load width stays at 1.0 um, whose heads need two contacts for the 460 uA tail limit and hold three as drawn at 0.3 mA a contact. The current density in the load is then at most 0.46 mA/um against 1.2 mA/um (SG13G2 Process Specification, Rev. 1.2, 2.8 for rppd and 2.15 for Cont).
 
 ## Testbench
 
@@ -27,20 +29,23 @@ The replica in cml_bias_1 copies one pair half with XMNT, a tail of a quarter of
 
 The deck includes a file `corner.inc`, which holds the model sections, VDD and the temperature of one corner.
 
-| Corner | MOS section | Resistor section | VDD (V) | Temperature (C) |
-|---|---|---|---|---|
-| typ_1p20V_25C | mos_tt | res_typ | 1.20 | 25 |
-| slow_1p08V_125C | mos_ss | res_wcs | 1.08 | 125 |
+| Corner | MOS section | Resistor section | VDD (V) | Temperature (C) | Specification |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | mos_tt | res_typ | 1.20 | 25 | locked |
+| slow_1p08V_125C | mos_ss | res_wcs | 1.08 | 125 | locked |
+| fast_1p32V_m40C | mos_ff | res_bcs | 1.32 | -40 | measured only |
+
+typ_1p20V_25C and slow_1p08V_125C are the corners of the locked specification, and fast_1p32V_m40C is measured beside them only. A target missed at a corner that is measured only is reported and does not set the exit status.
 
 ## Running the study
 
 You run the study from the top of the work tree, with `PDK_ROOT` set to the folder that holds `ihp-sg13g2`.
 
 ```
-study/run_buf_op.py
+study/run_buf_op.py --jobs 3
 ```
 
-The driver reads the corners and the windows from `signoff/spandiff.limits.toml`. It runs the cells as drawn at each corner, and then each size of the tail-size table at each corner, one ngspice at a time. Each run uses ngspice in batch mode and one thread, in a new folder under the system temporary directory, which receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed after a good run and kept after a failed one, and its path is printed. The driver prints the figures of each run and exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when the cells as drawn miss a target. It rewrites this file when every run has finished. The unit tests of the driver are in `tests/test_run_buf_op.py`.
+The driver reads the corners and the windows from `signoff/spandiff.limits.toml` and the corners measured beside them from `signoff/measured_corners.toml` (`--measured`, or an empty name for none). It runs the cells as drawn at each corner, and each size of the tail-size table at each corner, up to `--jobs` ngspice at a time. Each run uses ngspice in batch mode and one thread, in a new folder under the system temporary directory, which receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed after a good run and kept after a failed one, and its path is printed. The driver prints the figures of the cells as drawn and exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when the cells as drawn miss a target at a locked corner. It also stops when a corner at which signoff's buf_tail is quoted is not run, so it needs the measured file. It writes this file only when every run has finished. The unit tests of the driver are in `tests/test_run_buf_op.py`.
 
 ## Figures and targets
 
@@ -76,47 +81,63 @@ A figure prefixed `cross_` is taken at XCROSS. The driver holds the figures to t
 
 ## Results
 
-Run on 2026-12-20 with ngspice-45 and the PSP 103.6 models of the kit.
-
-| Figure | typ_1p20V_25C static | typ_1p20V_25C crossing | slow_1p08V_125C static | slow_1p08V_125C crossing |
-|---|---|---|---|---|
-| Tail current (uA) | 399.9 | 367.3 | 377.2 | 346.1 |
-| Single-ended swing (V) | 0.361 |  | 0.373 |  |
-| High-output droop (mV) | 1.7 |  | 4.7 |  |
-| Output common mode (V) | 1.019 | 1.034 | 0.891 | 0.907 |
-| Tail Vds (V) | 0.437 | 0.364 | 0.313 | 0.252 |
-| Tail Vdsat (V) | 0.144 | 0.144 | 0.167 | 0.167 |
-| Pair Vgs (V) | 0.763 | 0.646 | 0.767 | 0.638 |
-| VBN (V) | 0.494 |  | 0.496 |  |
+| Figure | typ_1p20V_25C static | typ_1p20V_25C crossing | slow_1p08V_125C static | slow_1p08V_125C crossing | fast_1p32V_m40C static | fast_1p32V_m40C crossing |
+|---|---|---|---|---|---|---|
+| Tail current (uA) | 399.9 | 367.3 | 377.2 | 346.1 | 456.2 | 425.6 |
+| Single-ended swing (V) | 0.361 |  | 0.373 |  | 0.373 |  |
+| High-output droop (mV) | 1.7 |  | 4.7 |  | 1.2 |  |
+| Output common mode (V) | 1.019 | 1.034 | 0.891 | 0.907 | 1.133 | 1.146 |
+| Tail Vds (V) | 0.437 | 0.364 | 0.313 | 0.252 | 0.557 | 0.482 |
+| Tail Vdsat (V) | 0.144 | 0.144 | 0.167 | 0.167 | 0.130 | 0.130 |
+| Pair Vgs (V) | 0.763 | 0.646 | 0.767 | 0.638 | 0.763 | 0.648 |
+| VBN (V) | 0.494 |  | 0.496 |  | 0.478 |  |
 
 The replica against the tail of XDUT:
 
-| Figure | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|
-| Replica tail current (uA) | 100.00 | 94.19 |
-| Replica Vds, node T (V) | 0.4368 | 0.3125 |
-| Tail Vds of XDUT (V) | 0.4366 | 0.3133 |
-| replica_ratio | 0.9998 | 1.0011 |
-| width_ratio | 4 | 4 |
-| finger_ratio | 1 | 1 |
-| length_ratio | 1 | 1 |
+| Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| Replica tail current (uA) | 100.00 | 94.19 | 114.09 |
+| Replica Vds, node T (V) | 0.4368 | 0.3125 | 0.5574 |
+| Tail Vds of XDUT (V) | 0.4366 | 0.3133 | 0.5570 |
+| replica_ratio | 0.9998 | 1.0011 | 0.9997 |
+| width_ratio | 4 | 4 | 4 |
+| finger_ratio | 1 | 1 | 1 |
+| length_ratio | 1 | 1 | 1 |
 
-Both corners meet every target.
+Every corner meets every target.
+
+## Tail margins
+
+The table gives the schematic tail of XDUT at each corner against the window of the buf_tail row (340 to 460 uA), with its margin to the nearer limit in uA and in percent of that limit.
+
+| Corner | Specification | Tail (uA) | Nearer limit (uA) | Margin (uA) | Margin (% of the limit) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | locked | 399.9 | 340 | 59.9 | 17.6 |
+| slow_1p08V_125C | locked | 377.2 | 340 | 37.2 | 10.9 |
+| fast_1p32V_m40C | measured only | 456.2 | 460 | 3.8 | 0.8 |
+
+Signoff measured the buf_tail row on the extracted netlists at these values, quoted here and not run by this study. `study/bias_op.md` gives the tails of the rows and the corners, what moves them, and the candidates that re-centre them.
+
+| Row | Corner | Tail after extraction (uA) | Nearer limit (uA) | Margin (uA) | Margin (% of the limit) |
+|---|---|---|---|---|---|
+| buf_tail | typ_1p20V_25C | 399.2 | 340 | 59.2 | 17.4 |
+| buf_tail | slow_1p08V_125C | 375.5 | 340 | 35.5 | 10.4 |
+| buf_tail | fast_1p32V_m40C | 455.8 | 460 | 4.2 | 0.9 |
 
 ## Tail size
 
-The tail is sized as the smallest that keeps tail_ua and swing_v in their windows at both corners, with a tail Vdsat of at most 0.17 V and a tail Vds above it in XDUT and XCROSS, at the current that cml_bias_1 delivers. After the runs of the cells as drawn, the driver runs each size below at both corners with the same deck. The buffer is a copy with XM3 at that size, and the bias cell is the sense copy with XMNT at a quarter of the tail fingers, of the same finger width and length. Both copies are written into the run folder. The table gives the figures of XDUT, and its last column names the rule targets that a size misses at each corner, in XDUT or XCROSS. The greatest tail Vdsat of a size is taken over both corners and both copies.
+The tail is sized as the smallest that keeps tail_ua and swing_v in their windows at the locked corners, with a tail Vdsat of at most 0.17 V and a tail Vds above it in XDUT and XCROSS, at the current that cml_bias_1 delivers. The driver runs each size below at every corner with the same deck. The buffer is a copy with XM3 at that size, and the bias cell is the sense copy with XMNT at a quarter of the tail fingers, of the same finger width and length. Both copies are written into the run folder. The table gives the figures of XDUT, and its last column names the rule targets that a size misses at each corner, in XDUT or XCROSS. A miss at a corner that is measured only is named and does not count against the size. The greatest tail Vdsat of a size is taken over every corner and both copies.
 
-| Tail w (um) | l (um) | ng | Replica w (um) | Replica ng | typ_1p20V_25C tail (uA) | typ_1p20V_25C Vds (V) | typ_1p20V_25C Vdsat (V) | typ_1p20V_25C swing (V) | slow_1p08V_125C tail (uA) | slow_1p08V_125C Vds (V) | slow_1p08V_125C Vdsat (V) | slow_1p08V_125C swing (V) | Rule |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 43.52 | 0.13 | 16 | 10.88 | 4 | 395.0 | 0.438 | 0.1569 | 0.356 | 371.5 | 0.316 | 0.1796 | 0.368 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
-| 54.4 | 0.13 | 20 | 13.6 | 5 | 397.1 | 0.438 | 0.1510 | 0.358 | 373.9 | 0.315 | 0.1739 | 0.370 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
-| 65.28 | 0.13 | 24 | 16.32 | 6 | 398.6 | 0.437 | 0.1469 | 0.360 | 375.7 | 0.314 | 0.1699 | 0.372 | meets |
-| 76.16 | 0.13 | 28 | 19.04 | 7 | 399.9 | 0.437 | 0.1438 | 0.361 | 377.2 | 0.313 | 0.1669 | 0.373 | meets |
-| 87.04 | 0.13 | 32 | 21.76 | 8 | 401.0 | 0.436 | 0.1414 | 0.362 | 378.4 | 0.313 | 0.1646 | 0.374 | meets |
-| 97.92 | 0.13 | 36 | 24.48 | 9 | 401.9 | 0.436 | 0.1395 | 0.362 | 379.4 | 0.312 | 0.1627 | 0.375 | meets |
-| 87.04 | 0.3 | 32 | 21.76 | 8 | 412.9 | 0.432 | 0.1411 | 0.372 | 390.1 | 0.308 | 0.1780 | 0.386 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
-| 130.56 | 0.3 | 48 | 32.64 | 12 | 416.3 | 0.431 | 0.1322 | 0.375 | 394.4 | 0.306 | 0.1674 | 0.390 | meets |
+| Tail w (um) | l (um) | ng | Replica w (um) | Replica ng | typ_1p20V_25C tail (uA) | typ_1p20V_25C Vds (V) | typ_1p20V_25C Vdsat (V) | typ_1p20V_25C swing (V) | slow_1p08V_125C tail (uA) | slow_1p08V_125C Vds (V) | slow_1p08V_125C Vdsat (V) | slow_1p08V_125C swing (V) | fast_1p32V_m40C tail (uA) | fast_1p32V_m40C Vds (V) | fast_1p32V_m40C Vdsat (V) | fast_1p32V_m40C swing (V) | Rule |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 43.52 | 0.13 | 16 | 10.88 | 4 | 395.0 | 0.438 | 0.1569 | 0.356 | 371.5 | 0.316 | 0.1796 | 0.368 | 451.1 | 0.559 | 0.1452 | 0.369 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
+| 54.4 | 0.13 | 20 | 13.6 | 5 | 397.1 | 0.438 | 0.1510 | 0.358 | 373.9 | 0.315 | 0.1739 | 0.370 | 453.2 | 0.558 | 0.1383 | 0.370 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
+| 65.28 | 0.13 | 24 | 16.32 | 6 | 398.6 | 0.437 | 0.1469 | 0.360 | 375.7 | 0.314 | 0.1699 | 0.372 | 454.9 | 0.557 | 0.1334 | 0.372 | meets |
+| 76.16 | 0.13 | 28 | 19.04 | 7 | 399.9 | 0.437 | 0.1438 | 0.361 | 377.2 | 0.313 | 0.1669 | 0.373 | 456.2 | 0.557 | 0.1297 | 0.373 | meets |
+| 87.04 | 0.13 | 32 | 21.76 | 8 | 401.0 | 0.436 | 0.1414 | 0.362 | 378.4 | 0.313 | 0.1646 | 0.374 | 457.3 | 0.557 | 0.1268 | 0.374 | meets |
+| 97.92 | 0.13 | 36 | 24.48 | 9 | 401.9 | 0.436 | 0.1395 | 0.362 | 379.4 | 0.312 | 0.1627 | 0.375 | 458.3 | 0.556 | 0.1245 | 0.374 | meets |
+| 87.04 | 0.3 | 32 | 21.76 | 8 | 412.9 | 0.432 | 0.1411 | 0.372 | 390.1 | 0.308 | 0.1780 | 0.386 | 470.0 | 0.553 | 0.1202 | 0.384 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C and tail_ua at fast_1p32V_m40C (measured only) |
+| 130.56 | 0.3 | 48 | 32.64 | 12 | 416.3 | 0.431 | 0.1322 | 0.375 | 394.4 | 0.306 | 0.1674 | 0.390 | 473.4 | 0.552 | 0.1115 | 0.387 | tail_ua at fast_1p32V_m40C (measured only) |
 
 The smallest size in the table that meets the rule, by gate area, is 65.28/0.13 in 24 fingers, with a greatest tail Vdsat of 0.1699 V (slow_1p08V_125C), 0.1 mV under the 0.17 V bound. The drawn XM3 (76.16/0.13 in 28 fingers) has a greatest tail Vdsat of 0.1669 V (slow_1p08V_125C), 3.0 mV under that of the smallest passing size and 3.1 mV under the 0.17 V bound.
 
