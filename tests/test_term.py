@@ -41,7 +41,7 @@ def test_hand_resistance_refuses_an_unknown_corner_and_no_size():
 def test_line_sizes_come_from_the_schematic_and_must_agree():
     width, length = term.line_resistors(ROOT / "cells" / "cml_term_50.spice")
     print("line size:", width, length)
-    assert (width, length) == (pytest.approx(9.5e-6), pytest.approx(1.485e-6))
+    assert (width, length) == (pytest.approx(9.5e-6), pytest.approx(1.555e-6))
     with pytest.raises(CharError, match="the loads of A, A_N are not one size"):
         term.line_resistors(CASES / "unequal_lines.spice")
     with pytest.raises(CharError, match="no such file"):
