@@ -365,8 +365,15 @@ def test_vbn_reaches_down_from_the_p_row(case, rules, template):
     assert {r.net for r in on_track} == {"VBN"}
     vias = [r for r in on_track if r.layer == "Via1"]
     p_row = template.nm("row.p.activ_y0")
-    drops = [r for r in shapes(layout, "Metal1", "VBN") if r.y1 > p_row
-             and any(r.x0 <= v.x0 and v.x1 <= r.x1 and r.y0 <= v.y0 for v in vias)]
+
+    # Take each riser from the P row with the Metal1 pieces that overlap it, where a jog may carry it to the via
+    metal = shapes(layout, "Metal1", "VBN")
+    risers = [r for r in metal if r.y1 > p_row]
+    reached = [m for r in risers for m in metal
+               if m.x0 < r.x1 and r.x0 < m.x1 and m.y0 < r.y1 and r.y0 < m.y1]
+    drops = [m for m in reached if any(m.x0 <= v.x0 and v.x1 <= m.x1 and m.y0 <= v.y0 and v.y1 <= m.y1
+                                       for v in vias)]
+    print(f"{len(risers)} VBN risers from the P row, {len(drops)} Metal1 pieces of them on a bias-track via")
     assert drops, "no VBN riser runs from the P row down to the bias track"
 
 

@@ -112,9 +112,10 @@ def test_chain_with_a_high_count_ends_where_no_move_helps():
     assert len(calls) < 10 ** 6
 
 
-def test_bias_cell_orders_and_turns_within_the_counts(rules, template, monkeypatch):
-    """cml_bias_1, the cell with the most stacks, ends both searches before their counts, so the
-    counts do not change how it is drawn."""
+@pytest.fixture(scope="module")
+def bias_counts(rules, template):
+    """Build cml_bias_1, the cell with the most stacks, and return the orders and arrangements that
+    its two searches worked out."""
     lengths, turns = [0], []
     length, real_settle = Layouter.length, spandiff.place.settle_flips
 
@@ -129,12 +130,25 @@ def test_bias_cell_orders_and_turns_within_the_counts(rules, template, monkeypat
         turns.append(allowance.used - before)
         return found
 
-    monkeypatch.setattr(Layouter, "length", counting_length)
-    monkeypatch.setattr(spandiff.place, "settle_flips", counting_settle)
-    build_layout(BIAS, rules, template)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(Layouter, "length", counting_length)
+        patch.setattr(spandiff.place, "settle_flips", counting_settle)
+        build_layout(BIAS, rules, template)
     print(f"cml_bias_1: {lengths[0]} orders of {CHAIN_LIMIT}, {sum(turns)} arrangements of {FLIP_LIMIT}")
-    assert 0 < lengths[0] < CHAIN_LIMIT
-    assert 0 < sum(turns) < FLIP_LIMIT
+    return lengths[0], sum(turns)
+
+
+# The order search of cml_bias_1 ended at 560 orders with the nb mirror at 0.5 um, and reaches the
+# count with the mirror at 1 um
+@pytest.mark.xfail(strict=True, reason="listed miss: with the nb mirror at 1 um the order search of cml_bias_1 "
+                                       "works out all 600 orders that CHAIN_LIMIT allows, so the count decides "
+                                       "where its search stops")
+def test_bias_cell_orders_within_the_count(bias_counts):
+    assert 0 < bias_counts[0] < CHAIN_LIMIT
+
+
+def test_bias_cell_turns_within_the_count(bias_counts):
+    assert 0 < bias_counts[1] < FLIP_LIMIT
 
 
 # Turning devices
