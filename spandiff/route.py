@@ -398,8 +398,10 @@ def strap(kit, terminals, routing):
                          f"too narrow for the {most:g} mA of one head")
     x0, x1 = min(t.x0 for t in heavy), max(t.x1 for t in heavy)
     band = box("Metal2", x0, y0, x1, rail0, power)
+    # Keep V1.b1 below the rail's cuts, since two strap rows and the rail's two rows form an array
+    # of more than three rows, which needs that space along y
     lowest = min(round(y * 1000) for y in kit.template["rail.VDD.via_y"]) - kit("V1.a") // 2
-    top = lowest - kit("V1.b") + max(kit("V1.c1"), kit("M2.c1"))
+    top = lowest - kit("V1.b1") + max(kit("V1.c1"), kit("M2.c1"))
     for t in heavy:
         cuts = via_array(kit, t.x0, t.y0, t.x1, top, power)
         if len(cuts) * kit.current("Via1") < t.current - CURRENT_TOLERANCE:

@@ -681,6 +681,23 @@ def test_plate_takes_only_one_p_row_terminal(terminals, rules, template):
         plate(kit, "Y", heads, 8.0, Routing())
 
 
+@pytest.mark.parametrize("rise", [0, 35, 70, 105])
+def test_strap_cuts_keep_the_array_space_below_the_rail_cuts(rise, rules, template):
+    # Raise the head in 35 nm steps; with the bound at V1.b the top row came within V1.b1 of the
+    # rail's cuts from 70 nm up
+    kit = Kit(rules, template)
+    routing = Routing()
+    strap(kit, [head("VDD", 0, nm(9.44), 8.0, nm(9.405) + rise, nm(9.665) + rise)], routing)
+    cuts = shapes(routing, "Via1", "VDD")
+    size = kit("V1.a")
+    rail = min(round(y * 1000) for y in template["rail.VDD.via_y"]) - size // 2
+    space = rail - max(c.y1 for c in cuts)
+    rows = len({c.y0 for c in cuts})
+    print(f"head {rise} nm higher: {len(cuts)} cuts in {rows} rows, {space} nm below the rail's cuts")
+    assert rows >= 2 and len(cuts) * rules.current("Via1") >= 8.0
+    assert space >= kit("V1.b1")
+
+
 def strap_rating(kit):
     y0 = kit.template.track_y(kit.template["tracks.channel_highest"]) + kit.t("tracks.width") // 2 + kit("M2.e")
     return (kit.t("rail.VDD.y1") - y0) / 1000 * kit.current("Metal2")
