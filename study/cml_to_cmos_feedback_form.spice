@@ -1,0 +1,17 @@
+* cml_to_cmos_1, drawn form with a PMOS that pulls D up as O falls, kept for the study
+*@ current tail 230u
+*@ current D 230u
+*@ current O 230u
+.subckt cml_to_cmos_1 A A_N Y VBN VDD VSS
+* Pair with a PMOS mirror load, whose output O falls when A rises
+XM1 O A tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XM2 D A_N tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XM3 tail VBN VSS VSS sg13_lv_nmos w=38.08u l=0.13u ng=14 m=1
+XM4 D D VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 m=1
+XM5 O D VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 m=1
+* Output inverter
+XM6 Y O VDD VDD sg13_lv_pmos w=5.61u l=0.13u ng=3 m=1
+XM7 Y O VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=1 m=1
+* Positive feedback from O to D
+XM8 D O VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+.ends cml_to_cmos_1
