@@ -27,6 +27,7 @@ EXTRACT = "signoff extract signoff/spandiff.toml sg13g2_buf_1"
 LIMITS = ROOT / "signoff" / "spandiff.limits.toml"
 MEASURED = ROOT / "signoff" / "measured_corners.toml"
 CONFIG = ROOT / "signoff" / "spandiff.toml"
+SIGNOFF = ROOT / "study" / "signoff_tails.toml"
 
 StudyError = CharError
 
@@ -116,19 +117,111 @@ def corner_include(corner):
 
 # Tail currents after extraction
 
-# Tails that signoff measured on the extracted netlists, as (row, corner, uA), which the studies quote
-SIGNOFF_TAILS = (
-    ("buf_tail", "typ_1p20V_25C", 399.2),
-    ("buf_tail", "slow_1p08V_125C", 375.5),
-    ("buf_tail", "fast_1p32V_m40C", 455.8),
-    ("bias_tail", "fast_1p32V_m40C", 456.2),
-    ("converter_row_tail", "slow_1p08V_125C", 345.5),
-    ("row_far_tail", "slow_1p08V_125C", 364.9),
-)
+SIGNOFF_KEYS = {"run", "extracted", "tail"}
+SIZE_KEYS = ("w", "l", "ng")
 
 
-def tail_windows(limits, config=CONFIG):
-    """Return the window of each row of SIGNOFF_TAILS, from the limits file or else the project's configuration."""
+def positive(entry, key, where):
+    value = number(entry, key, where)
+    if value <= 0:
+        raise StudyError(f"{where} has {key} {value:g}, which is not positive")
+    return value
+
+
+def load_signoff(path=None):
+    """Return the tails that signoff measured on the extracted netlists, which the studies quote.
+
+    path names the signoff tails file, SIGNOFF as it stands at the call when None. The result holds the
+    file (path), the run that measured the tails (run), the sizes of cml_bias_1 in its extracted netlists
+    (extracted, each instance a dict of w, l and optionally ng) and the tails as (row, corner, uA).
+    """
+    path = SIGNOFF if path is None else path
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no such file")
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{path}: {error}")
+    unknown = sorted(set(data) - SIGNOFF_KEYS)
+    if unknown:
+        raise StudyError(f"{path}: unknown key {', '.join(unknown)}")
+
+    run = data.get("run")
+    if not isinstance(run, str) or not run.strip():
+        raise StudyError(f"{path}: run does not name the signoff run (found {run!r})")
+
+    # Sizes of the bias cell
+    extracted = data.get("extracted")
+    if not isinstance(extracted, dict) or not extracted:
+        raise StudyError(f"{path}: [extracted] gives no sizes of cml_bias_1")
+    sizes = {}
+    for name, entry in extracted.items():
+        where = f"{path}: extracted {name}"
+        if not isinstance(entry, dict):
+            raise StudyError(f"{where} is not a table of sizes")
+        unknown = sorted(set(entry) - set(SIZE_KEYS))
+        if unknown:
+            raise StudyError(f"{where} has unknown key {', '.join(unknown)}")
+        sizes[name] = {key: positive(entry, key, where) for key in ("w", "l")}
+        if "ng" in entry:
+            ng = entry["ng"]
+            if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+                raise StudyError(f"{where} has no finger count ng (found {ng!r})")
+            sizes[name]["ng"] = ng
+
+    # Tails
+    entries = data.get("tail")
+    if not isinstance(entries, list) or not entries:
+        raise StudyError(f"{path}: no [[tail]] entries")
+    tails = []
+    for index, entry in enumerate(entries, 1):
+        where = f"{path}: tail {index}"
+        if not isinstance(entry, dict):
+            raise StudyError(f"{where} is not a table")
+        unknown = sorted(set(entry) - {"row", "corner", "ua"})
+        if unknown:
+            raise StudyError(f"{where} has unknown key {', '.join(unknown)}")
+        for key in ("row", "corner"):
+            if not isinstance(entry.get(key), str) or not entry[key]:
+                raise StudyError(f"{where} has no {key} (found {entry.get(key)!r})")
+        if any(row == entry["row"] and corner == entry["corner"] for row, corner, _ in tails):
+            raise StudyError(f"{where} gives {entry['row']} at {entry['corner']} a second time")
+        tails.append((entry["row"], entry["corner"], positive(entry, "ua", where)))
+    return {"path": str(path), "run": run.strip(), "extracted": sizes, "tails": tuple(tails)}
+
+
+def size_changes(sizes, cell):
+    """Return each (instance, sizes) of sizes as (instance, changes), the changes being the w, l and ng that
+    differ from those of the cell, in words. sizes gives w and l in um, and cell is a path or a parsed cell."""
+    netlist = read_cell(cell) if isinstance(cell, (str, Path)) else cell
+    drawn = {instance.name: instance for instance in netlist.instances}
+    parts = []
+    for name, given in sizes:
+        instance = drawn.get(name)
+        if instance is None:
+            raise StudyError(f"{cell}: {netlist.name} has no instance {name}")
+        changed = [f"{key} {microns(value)} um" if key != "ng" else f"ng {value}" for key, value in given.items()
+                   if getattr(instance, key) != (round(value, 6) if key != "ng" else value)]
+        parts.append((name, changed))
+    return parts
+
+
+def changes_text(parts, unchanged=True):
+    """Return the changes of size_changes as text, with each unchanged instance as drawn unless unchanged is false."""
+    return "; ".join(f"{name} {', '.join(changed)}" if changed else f"{name} as drawn" for name, changed in parts
+                     if changed or unchanged)
+
+
+def signoff_drawing(signoff, cell=BIAS):
+    """Return the changes from the cell to the sizes that signoff extracted, in words, or "" when there are none."""
+    return changes_text(size_changes(signoff["extracted"].items(), cell), unchanged=False)
+
+
+def tail_windows(limits, config=CONFIG, rows=None):
+    """Return the window of each row of the quoted signoff tails, from the limits file or else the project's
+    configuration. rows names the rows, those of the signoff tails file when None."""
+    if rows is None:
+        rows = [row for row, _, _ in load_signoff()["tails"]]
     specs = {}
     for path in (config, limits):
         try:
@@ -139,7 +232,7 @@ def tail_windows(limits, config=CONFIG):
             raise StudyError(f"{path}: {error}")
         specs.update({spec.get("name"): (spec, path) for spec in data.get("spec", [])})
     windows = {}
-    for row in dict.fromkeys(row for row, _, _ in SIGNOFF_TAILS):
+    for row in dict.fromkeys(rows):
         if row not in specs:
             raise StudyError(f"neither {limits} nor {config} has the spec row {row}")
         spec, path = specs[row]
@@ -162,9 +255,14 @@ def margin_cells(value, window):
     return [f"{value:.1f}", f"{limit:g}", f"{gap:.1f}", f"{share:.1f}"]
 
 
-def signoff_tails(names, rows=None):
-    """Return the quoted signoff tails of the rows in rows (every row when None), failing on a corner not in names."""
-    chosen = [entry for entry in SIGNOFF_TAILS if rows is None or entry[0] in rows]
+def signoff_tails(names, rows=None, tails=None):
+    """Return the quoted signoff tails of the rows in rows (every row when None), failing on a corner not in names.
+
+    tails holds the tails as (row, corner, uA), those of the signoff tails file when None.
+    """
+    if tails is None:
+        tails = load_signoff()["tails"]
+    chosen = [entry for entry in tails if rows is None or entry[0] in rows]
     absent = sorted({corner for _, corner, _ in chosen} - set(names))
     if absent:
         raise StudyError(f"the signoff tails quoted at {listing(absent)} need that corner, which this run does "
@@ -172,10 +270,10 @@ def signoff_tails(names, rows=None):
     return chosen
 
 
-def signoff_table(tails, windows):
+def signoff_table(tails, windows, label="Tail after extraction (uA)"):
     """Return the lines of the table of quoted signoff tails with their margins, each to the window of its row."""
     rows = [[row, corner] + margin_cells(value, windows[row]) for row, corner, value in tails]
-    return table(["Row", "Corner", "Tail after extraction (uA)", "Nearer limit (uA)", "Margin (uA)",
+    return table(["Row", "Corner", label, "Nearer limit (uA)", "Margin (uA)",
                   "Margin (% of the limit)"], rows)
 
 
@@ -584,11 +682,12 @@ def jobs_count(text):
 
 # Drivers
 
-def study_options(arguments, description, limits, report, scratch=None, measured=None):
+def study_options(arguments, description, limits, report, scratch=None, measured=None, signoff=None):
     """Return the options that every bench study takes, read from arguments.
 
-    A study takes --scratch when scratch names its default folder, and --measured when measured names
-    its default file of measured corners. An empty --measured reads no measured corners.
+    A study takes --scratch when scratch names its default folder, --measured when measured names
+    its default file of measured corners, and --signoff when signoff names its default file of signoff
+    tails. An empty --measured reads no measured corners.
     """
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable (default: ngspice)")
@@ -597,6 +696,10 @@ def study_options(arguments, description, limits, report, scratch=None, measured
         parser.add_argument("--measured", default=str(measured),
                             help="corners measured beside the locked ones (default: "
                                  f"{Path(measured).relative_to(ROOT)}); an empty name for none")
+    if signoff is not None:
+        parser.add_argument("--signoff", default=str(signoff),
+                            help="tails that signoff measured after extraction, with the sizes of cml_bias_1 it "
+                                 f"extracted (default: {shown_path(signoff)})")
     parser.add_argument("--report", default=str(report),
                         help=f"Markdown report (default: {Path(report).relative_to(ROOT)})")
     if scratch is not None:
@@ -604,6 +707,12 @@ def study_options(arguments, description, limits, report, scratch=None, measured
                             help=f"folder for the runs (default: {Path(scratch).relative_to(ROOT)})")
     parser.add_argument("--jobs", type=jobs_count, default=1, help="ngspice runs at a time (default: 1)")
     return parser.parse_args(arguments)
+
+
+def shown_path(path):
+    """Return a path relative to the work tree when it lies inside it, and as given otherwise."""
+    resolved = Path(path).resolve()
+    return str(resolved.relative_to(ROOT)) if resolved.is_relative_to(ROOT) else str(path)
 
 
 def kit_root():

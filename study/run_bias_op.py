@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from spandiff.char.spice import ngspice_version  # noqa: E402
+from spandiff.netlist import NetlistError, parse_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
 from study.opstudy import BIAS, BUFFER, LIMITS, MEASURED, StudyError, listing, microns, number  # noqa: E402
 
@@ -40,13 +41,13 @@ FACTORS = (("res", "resistor section"), ("vdd", "VDD"), ("temp", "temperature"),
 
 # Re-centring candidates, each a name and its edits: (instance, w, l) for an rppd, (instance, w, l, ng) for a MOS
 NB_MIRROR = ("XMN1", "XMN2", "XMNS")
+FIRST = "first drawing"
 CANDIDATES = (
-    ("XR1 longer", (("XR1", 0.5, 13.65),)),
-    ("XR1 twice as wide", (("XR1", 1.0, 27.0),)),
+    (FIRST, (("XMN1", 2.0, 0.5, 1), ("XMN2", 2.0, 0.5, 1), ("XMNS", 6.0, 0.5, 3), ("XR1", 0.5, 13.5))),
+    ("XR1 longer", (("XR1", 0.5, 12.95),)),
+    ("XR1 twice as wide", (("XR1", 1.0, 25.6),)),
     ("nb mirror at 0.8 um", (("XMN1", 2.0, 0.8, 1), ("XMN2", 2.0, 0.8, 1), ("XMNS", 6.0, 0.8, 3),
                              ("XR1", 0.5, 13.1))),
-    ("nb mirror at 1 um", (("XMN1", 2.0, 1.0, 1), ("XMN2", 2.0, 1.0, 1), ("XMNS", 6.0, 1.0, 3),
-                           ("XR1", 0.5, 12.8))),
     ("nb mirror at 1.5 um", (("XMN1", 2.0, 1.5, 1), ("XMN2", 2.0, 1.5, 1), ("XMNS", 6.0, 1.5, 3),
                              ("XR1", 0.5, 12.5))),
     ("nb mirror at 2 um", (("XMN1", 2.0, 2.0, 1), ("XMN2", 2.0, 2.0, 1), ("XMNS", 6.0, 2.0, 3),
@@ -161,17 +162,8 @@ def corner_misses(corners, results, windows, startup_max, typical):
 
 def edit_text(edits, cell=None):
     """Return the changes that a candidate's edits make to the drawn cell, in words."""
-    drawn = {instance.name: instance for instance in opstudy.read_cell(cell or BIAS).instances}
-    parts = []
-    for edit in edits:
-        instance = drawn.get(edit[0])
-        if instance is None:
-            raise StudyError(f"{cell or BIAS}: cml_bias_1 has no instance {edit[0]}")
-        sizes = dict(zip(("w", "l", "ng"), edit[1:]))
-        changed = [f"{key} {microns(value)} um" if key != "ng" else f"ng {value}" for key, value in sizes.items()
-                   if (getattr(instance, key) != (round(value, 6) if key != "ng" else value))]
-        parts.append(f"{edit[0]} {', '.join(changed)}" if changed else f"{edit[0]} as drawn")
-    return "; ".join(parts)
+    sizes = [(edit[0], dict(zip(("w", "l", "ng"), edit[1:]))) for edit in edits]
+    return opstudy.changes_text(opstudy.size_changes(sizes, cell or BIAS))
 
 
 def candidate_copy(edits, bias=None):
@@ -186,6 +178,27 @@ def candidate_copy(edits, bias=None):
         else:
             raise StudyError(f"the edit {edit!r} is neither (instance, w, l) nor (instance, w, l, ng)")
     return text
+
+
+def signoff_row(extracted, bias=None):
+    """Return the row of the candidates table that has the sizes of cml_bias_1 that signoff extracted.
+
+    The row is the cell as drawn or a candidate, the first that matches. extracted maps instance names
+    to their sizes, as the signoff tails file gives them.
+    """
+    bias = bias or BIAS
+    rows = [(DRAWN, opstudy.read_cell(bias))]
+    for label, edits in CANDIDATES:
+        try:
+            rows.append((label, parse_netlist(candidate_copy(edits, bias), str(bias))))
+        except NetlistError as error:
+            raise StudyError(str(error))
+    for label, cell in rows:
+        if not any(changed for _, changed in opstudy.size_changes(extracted.items(), cell)):
+            return label
+    sizes = opstudy.changes_text(opstudy.size_changes(extracted.items(), bias), unchanged=False)
+    raise StudyError(f"the signoff tails are of a cml_bias_1 with {sizes}, which is neither the cell as drawn nor "
+                     "a candidate, so the study cannot scale them")
 
 
 # Runs
@@ -260,21 +273,24 @@ def spread(tails):
     return max(tails.values()) - min(tails.values())
 
 
-def scaled_signoff(tails, drawn, quoted):
-    """Return each quoted signoff tail scaled by the candidate's schematic tail over the drawn one at its corner."""
-    return [(row, corner, value * tails[corner] / drawn[corner]) for row, corner, value in quoted]
+def scaled_signoff(tails, base, quoted):
+    """Return each quoted signoff tail scaled by the candidate's schematic tail over that of base at its corner.
+
+    base holds the schematic tails of the drawing that signoff extracted.
+    """
+    return [(row, corner, value * tails[corner] / base[corner]) for row, corner, value in quoted]
 
 
-def candidate_misses(results, drawn, quoted, windows, startup_max, typical):
+def candidate_misses(results, base, quoted, windows, startup_max, typical):
     """Return one message for each goal of the re-centring that a candidate's figures miss.
 
-    quoted holds the signoff tails as (row, corner, uA), and windows the window of each of their rows
-    besides those of the figures.
+    base holds the figures of the drawing that signoff extracted, quoted the signoff tails as (row, corner, uA),
+    and windows the window of each of their rows besides those of the figures.
     """
     tails = {name: figures["tail_ua"] for name, figures in results.items()}
     values = [(f"tail at {name}", value, windows["tail_ua"]) for name, value in tails.items()]
     values += [(f"{row} at {corner}", value, windows[row])
-               for row, corner, value in scaled_signoff(tails, {name: drawn[name]["tail_ua"] for name in drawn},
+               for row, corner, value in scaled_signoff(tails, {name: base[name]["tail_ua"] for name in base},
                                                         quoted)]
     misses = []
     for label, value, (low, high) in values:
@@ -308,7 +324,7 @@ DESIGN = """\
 cml_bias_1 sets VBN, the tail gate of cml_buf_1. This study gives the operating point and the start-up \
 of the bias cell at every corner, with one cml_buf_1 on VBN, on the schematics `cells/cml_bias_1.spice` \
 and `cells/cml_buf_1.spice`. It then sets the tail current against its window, splits its change between \
-the corners, and runs copies of the bias cell that re-centre it.
+the corners, and runs copies of the bias cell that re-centre it, the first drawing of the cell among them.
 
 ## Design
 
@@ -447,10 +463,13 @@ def margin_rows(results, corners, window):
             + opstudy.margin_cells(results[corner["name"]]["tail_ua"], window) for corner in corners]
 
 
-def candidate_rows(candidates, corners, quoted, windows, startup_max, typical):
-    """Return a row of the candidate table for each candidate, the drawn cell first."""
+def candidate_rows(candidates, corners, quoted, windows, startup_max, typical, measured_on=DRAWN):
+    """Return a row of the candidate table for each candidate, the drawn cell first.
+
+    measured_on names the row whose sizes signoff extracted, from which the signoff tails are scaled.
+    """
     names = [corner["name"] for corner in corners]
-    drawn = {name: candidates[DRAWN][name]["tail_ua"] for name in names}
+    base = {name: candidates[measured_on][name]["tail_ua"] for name in names}
     edits = dict(CANDIDATES)
     rows = []
     for label, results in candidates.items():
@@ -459,20 +478,20 @@ def candidate_rows(candidates, corners, quoted, windows, startup_max, typical):
         for name in names:
             figures = results[name]
             row += [f"{figures['tail_ua']:.1f}", f"{figures['swing_v']:.3f}", f"{figures['startup_ns']:.0f}"]
-        scaled = [value for _, _, value in scaled_signoff(tails, drawn, quoted)]
+        scaled = [value for _, _, value in scaled_signoff(tails, base, quoted)]
         least = min(saturation_margin(results[name]) for name in names)
         row += [f"{spread(tails):.1f}", f"{100 * spread(tails) / tails[typical]:.1f}", f"{max(scaled):.1f}",
                 f"{min(scaled):.1f}", f"{least:.2f}"]
-        misses = candidate_misses(results, candidates[DRAWN], quoted, windows, startup_max, typical)
+        misses = candidate_misses(results, candidates[measured_on], quoted, windows, startup_max, typical)
         row.append("met" if not misses else "; ".join(misses))
         rows.append(row)
     return rows
 
 
-def meeting(candidates, quoted, windows, startup_max, typical):
+def meeting(candidates, quoted, windows, startup_max, typical, measured_on=DRAWN):
     """Return the candidates that meet every goal of the re-centring, narrowest spread first."""
     found = [label for label, results in candidates.items()
-             if not candidate_misses(results, candidates[DRAWN], quoted, windows, startup_max, typical)]
+             if not candidate_misses(results, candidates[measured_on], quoted, windows, startup_max, typical)]
     return sorted(found, key=lambda label: spread({name: figures["tail_ua"]
                                                    for name, figures in candidates[label].items()}))
 
@@ -491,9 +510,15 @@ each re-centring candidate at each corner, up to `--jobs` ngspice at a time. Eac
 mode and one thread, in a new folder under the system temporary directory, which is removed after a good \
 run and kept after a failed one. The driver prints the figures of each corner and exits with status 1, \
 naming the target, when a target is missed at a locked corner, and also when ngspice fails, reports an \
-error or leaves out a figure. It also stops when a corner at which signoff's tails are quoted is not run, \
-so it needs the measured file. It writes this file only when every run has finished. The unit tests of the \
-driver are in `tests/test_run_bias_op.py`."""
+error or leaves out a figure. It writes this file only when every run has finished. The unit tests of the \
+driver are in `tests/test_run_bias_op.py`.
+
+The tails that signoff measured after extraction are read from `study/signoff_tails.toml` (`--signoff`), \
+with the sizes of XMN1, XMN2, XMNS and XR1 in the netlists that signoff extracted. The driver scales those \
+tails from the row of the candidates table that has the same sizes, the cell as drawn or a candidate. It \
+stops before any run when the file is missing or does not parse, when those sizes are of no row, and when \
+a corner at which a tail is quoted is not run, so it needs the measured file. After a signoff run, you put \
+its tails and the sizes that it extracted in that file."""
 
 TESTBENCH = """\
 `study/bias_op.sp` holds one cml_bias_1 (XBIAS) and one cml_buf_1 (XDUT) on VBN. A is at VDD and A_N 0.38 V \
@@ -525,20 +550,53 @@ ROW_MEANINGS = {"buf_tail": "one cml_buf_1 on one cml_bias_1, as in this deck",
                 "converter_row_tail": "the buffer of cml_converter_row, fed from the bias end"}
 
 
-def margins_section(results, corners, windows, quoted):
+def row_name(label):
+    """Return the name of a row of the candidates table for use in a sentence."""
+    if label == DRAWN:
+        return "the cell as drawn"
+    if label == FIRST:
+        return "the first drawing"
+    return f"the {label} candidate"
+
+
+def signoff_path(signoff):
+    return opstudy.shown_path(signoff["path"])
+
+
+def margins_section(results, corners, windows, signoff, quoted, base=None, measured_on=DRAWN):
+    """Return the lines of the tail margins section.
+
+    base holds the figures of the row that signoff extracted, measured_on, against which the quoted
+    tails are scaled to the cell as drawn when that row is another.
+    """
     low, high = windows["tail_ua"]
     lines = ["## Tail margins", "",
              f"The tail window is {low:g} to {high:g} uA (the buf_tail row). The table gives the schematic tail of "
-             "this study at each corner and its margin to the nearer limit, in uA and in percent of that limit.", ""]
+             "the cell as drawn at each corner and its margin to the nearer limit, in uA and in percent of that "
+             "limit.", ""]
     lines += opstudy.table(["Corner", "Specification", "Tail (uA)", "Nearer limit (uA)", "Margin (uA)",
                             "Margin (% of the limit)"], margin_rows(results, corners, windows["tail_ua"]))
     rows = [[row, ROW_MEANINGS.get(row, ""), f"{windows[row][0]:g} to {windows[row][1]:g}"]
             for row in dict.fromkeys(row for row, _, _ in quoted)]
-    lines += ["", "The tails in the second table are signoff's, measured on the extracted netlists and quoted "
-              "here, not run by this study. Their rows are these, each with its window as the limits file or the "
-              "project's configuration gives it:", ""]
+    if measured_on == DRAWN:
+        drawing = "They are of the cell as drawn"
+    else:
+        changes = opstudy.signoff_drawing(signoff, BIAS)
+        drawing = f"They are of {row_name(measured_on)} ({changes}), not of the cell as drawn,"
+    lines += ["", f"The tails in the second table are signoff's, measured on the extracted netlists, quoted here from "
+              f"`{signoff_path(signoff)}` and not run by this study. {drawing} and come from {signoff['run']}. "
+              "Their rows are these, each with its window as the limits file or the project's configuration "
+              "gives it:", ""]
     lines += opstudy.table(["Row", "Tail of", "Window (uA)"], rows) + [""]
-    return lines + opstudy.signoff_table(quoted, windows)
+    lines += opstudy.signoff_table(quoted, windows)
+    if measured_on == DRAWN:
+        return lines
+    tails = {name: figures["tail_ua"] for name, figures in results.items()}
+    scaled = scaled_signoff(tails, {name: figures["tail_ua"] for name, figures in base.items()}, quoted)
+    lines += ["", f"Until signoff runs on the cell as drawn, the third table scales each of those tails by the "
+              f"schematic tail of the cell as drawn over that of {row_name(measured_on)} at its corner, as the "
+              "candidates table does.", ""]
+    return lines + opstudy.signoff_table(scaled, windows, "Scaled to the cell as drawn (uA)")
 
 
 def moves_section(results, factors, corners, typical):
@@ -561,7 +619,99 @@ def moves_section(results, factors, corners, typical):
     return lines + ["", effect_sentence(results, factors, corners, typical)]
 
 
-def candidates_section(candidates, corners, quoted, windows, startup_max, typical):
+def reasons(misses):
+    """Return the goals that misses name, each once, without their figures in parentheses."""
+    return list(dict.fromkeys(miss.split(" (")[0] for miss in misses))
+
+
+def signoff_range(results, base, quoted, windows):
+    """Return the least and the greatest signoff tail scaled to results, each as (uA, row, corner, margin), the
+    margin being to the lower limit of its row for the least and to the upper limit for the greatest."""
+    tails = {name: figures["tail_ua"] for name, figures in results.items()}
+    scaled = scaled_signoff(tails, {name: figures["tail_ua"] for name, figures in base.items()}, quoted)
+    row, corner, value = min(scaled, key=lambda item: item[2])
+    least = (value, row, corner, value - windows[row][0])
+    row, corner, value = max(scaled, key=lambda item: item[2])
+    return least, (value, row, corner, windows[row][1] - value)
+
+
+def drawn_paragraphs(candidates, names, quoted, windows, startup_max, typical, measured_on=DRAWN):
+    """Return two paragraphs: what is drawn and how it stands against the first drawing, then how the other
+    candidates stand against it."""
+    cell = {instance.name: instance for instance in opstudy.read_cell(BIAS).instances}
+    lengths = {cell[name].l for name in NB_MIRROR}
+    if len(lengths) == 1:
+        mirror = f"the nb mirror ({listing(NB_MIRROR)}) at {microns(lengths.pop())} um"
+    else:
+        mirror = "the nb mirror with " + listing([f"{name} at {microns(cell[name].l)} um" for name in NB_MIRROR])
+    ceiling = windows["tail_ua"][1] * (1 - RECENTRE_SHARE)
+    base = candidates[measured_on]
+
+    def greatest(label):
+        tails = {name: candidates[label][name]["tail_ua"] for name in names}
+        top = max(names, key=lambda name: tails[name])
+        gap = ceiling - tails[top]
+        return f"{tails[top]:.1f} uA ({top}), {abs(gap):.1f} uA {'under' if gap >= 0 else 'over'} the goal"
+
+    def spread_of(label):
+        return spread({name: candidates[label][name]["tail_ua"] for name in names})
+
+    def missed(label):
+        return candidate_misses(candidates[label], base, quoted, windows, startup_max, typical)
+
+    # Cell as drawn
+    drawn = candidates[DRAWN]
+    sentences = [f"The cell is drawn with {mirror} and XR1 at {microns(cell['XR1'].l)} um."]
+    top = f"Its greatest tail is {greatest(DRAWN)} of {ceiling:g} uA"
+    if FIRST in candidates:
+        top += (f", where that of the first drawing is {greatest(FIRST)}, and its spread over the corners is "
+                f"{spread_of(DRAWN):.1f} uA against {spread_of(FIRST):.1f} uA for the first drawing")
+    sentences.append(top + ".")
+    least, most = signoff_range(drawn, base, quoted, windows)
+    scaled = "" if measured_on == DRAWN else f", scaled from {row_name(measured_on)},"
+    sentences.append(f"Its signoff tails{scaled} run from {least[0]:.1f} uA ({least[1]} at {least[2]}), "
+                     f"{least[3]:.1f} uA above the lower limit, to {most[0]:.1f} uA ({most[1]} at {most[2]}), "
+                     f"{most[3]:.1f} uA below the upper limit.")
+    worst = min(names, key=lambda name: saturation_margin(drawn[name]))
+    state = opstudy.region(drawn[worst]["tr_v"], drawn[worst]["xmns_vdsat_v"])
+    sentences.append(f"XMNS is in {state} at every corner, with its least Vds/Vdsat "
+                     f"{saturation_margin(drawn[worst]):.2f} at {worst}." if state == "saturation" else
+                     f"XMNS is in triode at {worst} (Vds/Vdsat {saturation_margin(drawn[worst]):.2f}).")
+    own = missed(DRAWN)
+    sentences.append("The cell as drawn meets every goal of the re-centring." if not own else
+                     f"The cell as drawn misses the goal: {'; '.join(reasons(own))}.")
+
+    # Other candidates against it
+    others = []
+    wider = []
+    for label in candidates:
+        if label == DRAWN:
+            continue
+        goals = reasons(missed(label))
+        if spread_of(label) >= spread_of(DRAWN):
+            if not goals:
+                wider.append(label)
+        elif goals:
+            others.append(f"The {label} candidate narrows the spread to {spread_of(label):.1f} uA and misses the "
+                          f"goal ({'; '.join(goals)}).")
+        else:
+            least, most = signoff_range(candidates[label], base, quoted, windows)
+            others.append(f"The {label} candidate narrows the spread to {spread_of(label):.1f} uA and meets every "
+                          f"goal, with its signoff tails{'' if measured_on == DRAWN else ', scaled,'} from "
+                          f"{least[0]:.1f} to {most[0]:.1f} uA.")
+    if wider:
+        many = len(wider) > 1
+        others.append(f"The {listing(wider)} candidate{'s' if many else ''} meet{'' if many else 's'} every goal "
+                      "with a wider spread.")
+    return [" ".join(sentences), " ".join(others)] if others else [" ".join(sentences)]
+
+
+def swing_spread(results):
+    swings = [figures["swing_v"] for figures in results.values()]
+    return 1000 * (max(swings) - min(swings))
+
+
+def candidates_section(candidates, corners, quoted, windows, startup_max, typical, measured_on=DRAWN):
     names = [corner["name"] for corner in corners]
     low, high = windows["tail_ua"]
     ceiling = high * (1 - RECENTRE_SHARE)
@@ -570,38 +720,52 @@ def candidates_section(candidates, corners, quoted, windows, startup_max, typica
         head += [f"{name} tail (uA)", f"{name} swing (V)", f"{name} start-up (ns)"]
     head += ["Spread (uA)", "Spread (% of typical)", "Greatest signoff tail, scaled (uA)",
              "Least signoff tail, scaled (uA)", "Least Vds/Vdsat of XMNS", "Goal"]
-    found = meeting(candidates, quoted, windows, startup_max, typical)
+    found = meeting(candidates, quoted, windows, startup_max, typical, measured_on)
     if found:
-        verdict = (f"Read from the table, the candidates that meet every goal are, narrowest spread first, "
-                   f"{listing(found)}.")
+        verdict = (f"Read from the table, the rows that meet every goal are, narrowest spread first, "
+                   f"{listing(row_name(label) if label == DRAWN else label for label in found)}.")
     else:
-        verdict = "No candidate meets every goal."
+        verdict = "No row meets every goal."
+    swings = ""
+    if FIRST in candidates:
+        swings = (f" The swing spreads over {swing_spread(candidates[FIRST]):.0f} mV across the corners in the first "
+                  f"drawing and over {swing_spread(candidates[DRAWN]):.0f} mV in the cell as drawn.")
     lines = ["## Re-centring candidates", "",
              f"The goal is every tail at most {ceiling:g} uA, {100 * RECENTRE_SHARE:g} % inside the upper limit, and "
              f"at least {low:g} uA, with the swing in its window, the start-up within {startup_max:g} ns and XMNS "
              "in saturation at every corner. Each candidate is a copy of the bias cell with the edits given, "
-             "written into its run folder, and runs at every corner in this deck. A plain scale of every current, "
-             "such as a longer XR1, moves every corner alike. The candidates that lengthen XMN1, XMN2 and XMNS keep "
-             "the nb mirror closer to its ratio as TR moves, and shorten XR1 to bring the typical tail back. The "
-             "loads of the buffer are rppd and follow the resistor section as XR1 does, so the drawn tail holds the "
-             "swing within a few mV over the corners, and a candidate that narrows the spread of the tail widens "
-             "that of the swing.", "",
-             "The signoff tails cannot be run on a copy, as the extracted netlists hold the drawn cell. Each is "
-             "scaled by the candidate's schematic tail over the drawn one at its corner, which assumes that the "
-             "drop along a row takes the same share of the tail. The spread is the greatest tail less the least "
-             "over the corners.", ""]
-    lines += opstudy.table(head, candidate_rows(candidates, corners, quoted, windows, startup_max, typical))
-    return lines + ["", verdict]
+             "written into its run folder, and runs at every corner in this deck. The first drawing is the cell "
+             "before its nb mirror was lengthened. A plain scale of every current, such as a longer XR1, moves "
+             "every corner alike. The nb mirror rows set XMN1, XMN2 and XMNS to one length, and XR1 to a length "
+             "that holds the typical tail near that of the first drawing. A longer mirror keeps closer to its "
+             "ratio as TR moves, and needs more Vds to stay in saturation. The loads of the buffer are rppd and "
+             "follow the resistor section as XR1 does, so a tail that follows XR1 holds the swing, and a row that "
+             f"narrows the spread of the tail widens that of the swing.{swings}", "",
+             "The signoff tails cannot be run on a copy, as the extracted netlists hold one drawing of the cell. "
+             f"Each is scaled by the candidate's schematic tail over that of {row_name(measured_on)} at its corner, "
+             "the drawing that signoff extracted, which assumes that the drop along a row takes the same share of "
+             "the tail. The spread is the greatest tail less the least over the corners.", ""]
+    lines += opstudy.table(head, candidate_rows(candidates, corners, quoted, windows, startup_max, typical,
+                                                measured_on))
+    lines += ["", verdict]
+    for text in drawn_paragraphs(candidates, names, quoted, windows, startup_max, typical, measured_on):
+        lines += ["", text]
+    return lines
 
 
-def write_report(path, corners, results, factors, candidates, windows, startup_max, misses, measured, run):
+def write_report(path, corners, results, factors, candidates, windows, startup_max, misses, measured, run,
+                 signoff=None):
     """Write the Markdown report of one run through a .part file.
 
     windows holds the swing and tail windows and the window of each row of the quoted signoff tails.
+    signoff holds the signoff tails and the sizes that signoff extracted, those of the signoff tails file
+    when None.
     """
+    signoff = signoff or opstudy.load_signoff()
     typical = typical_corner(corners)
     names = [corner["name"] for corner in corners]
-    quoted = opstudy.signoff_tails(names)
+    quoted = opstudy.signoff_tails(names, tails=signoff["tails"])
+    measured_on = signoff_row(signoff["extracted"])
     tail, replica = opstudy.instance(BUFFER, "XM3"), opstudy.instance(BIAS, "XMNT")
     lines = ["# cml_bias_1 operating-point study", "", opstudy.run_sentence(run), "",
              DESIGN.format(replica=replica.ng, tail=tail.ng), "",
@@ -646,9 +810,9 @@ def write_report(path, corners, results, factors, candidates, windows, startup_m
     elif not misses:
         lines += ["Every locked corner meets every target.", ""]
 
-    lines += margins_section(results, corners, windows, quoted) + [""]
-    lines += moves_section(results, factors, corners, typical) + [""]
-    lines += candidates_section(candidates, corners, quoted, windows, startup_max, typical["name"])
+    lines += margins_section(results, corners, windows, signoff, quoted, candidates.get(measured_on), measured_on)
+    lines += [""] + moves_section(results, factors, corners, typical) + [""]
+    lines += candidates_section(candidates, corners, quoted, windows, startup_max, typical["name"], measured_on)
     opstudy.write_through(path, lines)
 
 
@@ -657,7 +821,8 @@ def write_report(path, corners, results, factors, candidates, windows, startup_m
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     options = opstudy.study_options(arguments, "Operating point, start-up and tail of cml_bias_1 feeding cml_buf_1 "
-                                    "at every corner.", LIMITS, REPORT, measured=MEASURED)
+                                    "at every corner.", LIMITS, REPORT, measured=MEASURED,
+                                    signoff=opstudy.SIGNOFF)
     start = time.monotonic()
 
     try:
@@ -665,13 +830,16 @@ def main(argv=None):
         corners, windows, startup_max = load_limits(options.limits, options.measured or None)
         typical = typical_corner(corners)
         slow_corners(corners)
-        quoted = opstudy.signoff_tails([corner["name"] for corner in corners])
-        goals = dict(windows, **opstudy.tail_windows(options.limits))
+        signoff = opstudy.load_signoff(options.signoff)
+        quoted = opstudy.signoff_tails([corner["name"] for corner in corners], tails=signoff["tails"])
+        goals = dict(windows, **opstudy.tail_windows(options.limits, rows=[row for row, _, _ in quoted]))
 
         # Check the copies first
         for _, edits in CANDIDATES:
             candidate_copy(edits)
             edit_text(edits)
+        measured_on = signoff_row(signoff["extracted"])
+        say(f"signoff tails from {signoff['run']}, on the sizes of {row_name(measured_on)}")
         version = ngspice_version(options.ngspice)
 
         runs = study_runs(corners, typical, options.ngspice, pdk_root)
@@ -687,10 +855,11 @@ def main(argv=None):
         for corner in others(corners, typical):
             say(f"ratio of the tail current at {corner['name']} to {typical['name']} "
                 f"{tail_ratio(results[typical['name']], results[corner['name']]):.4f}")
-        for label in meeting(candidates, quoted, goals, startup_max, typical["name"]):
-            say(f"candidate {label} meets every goal of the re-centring")
+        for label in meeting(candidates, quoted, goals, startup_max, typical["name"], measured_on):
+            say(f"{row_name(label)} meets every goal of the re-centring")
         run = opstudy.run_facts("study/run_bias_op.py", arguments, version, len(runs), options.jobs, start)
-        write_report(options.report, corners, results, factors, candidates, goals, startup_max, misses, measured, run)
+        write_report(options.report, corners, results, factors, candidates, goals, startup_max, misses, measured, run,
+                     signoff)
         say(f"wrote {options.report}")
     except StudyError as error:
         say(f"FAIL {error}")

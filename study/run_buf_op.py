@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 from spandiff.char.spice import ngspice_version  # noqa: E402
 from spandiff.netlist import NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
-from study.opstudy import BIAS, LIMITS, MEASURED, StudyError, corner_include, listing, microns  # noqa: E402, F401
+from study.opstudy import BIAS, LIMITS, MEASURED, StudyError  # noqa: E402
+from study.opstudy import corner_include, listing, microns  # noqa: E402, F401
 from study.opstudy import resize, size_rows  # noqa: E402, F401
 
 DECK = ROOT / "study" / "buf_op.sp"
@@ -212,8 +213,8 @@ DESIGN = """\
 cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and an NMOS tail (XM3) whose \
 gate is VBN, which cml_bias_1 sets. This study gives the DC operating point of the buffer at every corner, \
 with the bias cell feeding VBN, on the schematic `cells/cml_buf_1.spice`, which is also the LVS reference. \
-The logic is Y = A, so when A is high XM1 conducts and pulls Y_N low. `study/bias_op.md` covers the bias \
-cell, and what moves the tail current between the corners."""
+The logic is Y = A, so when A is high XM1 conducts and pulls Y_N low. The cml_bias_1 operating-point \
+study covers the bias cell, and what moves the tail current between the corners."""
 
 LOAD_WIDTH = """\
 The load width stays at 1.0 um, whose heads need two contacts for the 460 uA tail limit and hold three as \
@@ -252,9 +253,13 @@ at a time. Each run uses ngspice in batch mode and one thread, in a new folder u
 directory, which receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The \
 folder is removed after a good run and kept after a failed one, and its path is printed. The driver prints \
 the figures of the cells as drawn and exits with status 1 when ngspice fails, reports an error or leaves \
-out a figure, and when the cells as drawn miss a target at a locked corner. It also stops when a corner at \
-which signoff's buf_tail is quoted is not run, so it needs the measured file. It writes this file only when \
-every run has finished. The unit tests of the driver are in `tests/test_run_buf_op.py`."""
+out a figure, and when the cells as drawn miss a target at a locked corner. It writes this file only when \
+every run has finished. The unit tests of the driver are in `tests/test_run_buf_op.py`.
+
+The buf_tail that signoff measured after extraction is read from `study/signoff_tails.toml` (`--signoff`), \
+with the sizes of cml_bias_1 in the netlists that signoff extracted, and the report says whether those are \
+the sizes of the cell as drawn. The driver stops before any run when the file is missing or does not parse, \
+and when a corner at which buf_tail is quoted is not run, so it needs the measured file."""
 
 DEFINITIONS = [
     ("tail_ua", "current in the ground of XDUT, which is the drain current of XM3"),
@@ -373,7 +378,7 @@ def size_verdict(sweep, results, windows, tail, names=None):
     return " ".join(sentences)
 
 
-def margins_section(results, corners, windows, quoted):
+def margins_section(results, corners, windows, quoted, signoff):
     """Return the lines of the tail margins section: the schematic tail of XDUT and the quoted signoff buf_tail."""
     low, high = windows["tail_ua"]
     rows = [[corner["name"], "locked" if corner["locked"] else "measured only"]
@@ -383,18 +388,27 @@ def margins_section(results, corners, windows, quoted):
              f"({low:g} to {high:g} uA), with its margin to the nearer limit in uA and in percent of that limit.", ""]
     lines += opstudy.table(["Corner", "Specification", "Tail (uA)", "Nearer limit (uA)", "Margin (uA)",
                             "Margin (% of the limit)"], rows)
-    lines += ["", "Signoff measured the buf_tail row on the extracted netlists at these values, quoted here and not "
-              "run by this study. `study/bias_op.md` gives the tails of the rows and the corners, what moves them, "
-              "and the candidates that re-centre them.", ""]
+    changes = opstudy.signoff_drawing(signoff, BIAS)
+    drawing = ("the cells as drawn" if not changes else
+               f"an earlier drawing of cml_bias_1 ({changes}), not of the cell as drawn")
+    lines += ["", f"Signoff measured the buf_tail row on the extracted netlists at these values, in {signoff['run']}. "
+              f"They are quoted here and not run by this study, and are of {drawing}. The cml_bias_1 operating-point "
+              "study (Tail margins) gives the tails of the other rows, what moves them, and the candidates that "
+              "re-centre them" + ("." if not changes else ", with each tail scaled to the cell as drawn."), ""]
     return lines + opstudy.signoff_table(quoted, {"buf_tail": windows["tail_ua"]})
 
 
-def write_report(path, corners, results, sweep, windows, misses, measured, run):
-    """Write the Markdown report of one run through a .part file."""
+def write_report(path, corners, results, sweep, windows, misses, measured, run, signoff=None):
+    """Write the Markdown report of one run through a .part file.
+
+    signoff holds the signoff tails and the sizes that signoff extracted, those of the signoff tails file
+    when None.
+    """
+    signoff = signoff or opstudy.load_signoff()
     cell = opstudy.read_cell(CELL)
     names = [corner["name"] for corner in corners]
     locked = [corner["name"] for corner in corners if corner["locked"]]
-    quoted = opstudy.signoff_tails(names, ("buf_tail",))
+    quoted = opstudy.signoff_tails(names, ("buf_tail",), signoff["tails"])
     lines = ["# cml_buf_1 operating-point study", "", opstudy.run_sentence(run), "", DESIGN, "", "## Sizes", ""]
     lines += opstudy.table(["Instance", "Device", "Nets", "w (um)", "l (um)", "ng", "Finger (um)"], size_rows(cell))
     loads = listing([f"{results[name]['load_ohm']:.0f} Ohm at {name}" for name in names])
@@ -464,7 +478,7 @@ def write_report(path, corners, results, sweep, windows, misses, measured, run):
     elif not misses:
         lines += ["Every locked corner meets every target.", ""]
 
-    lines += margins_section(results, corners, windows, quoted)
+    lines += margins_section(results, corners, windows, quoted, signoff)
 
     # Tail size
     head = ["Tail w (um)", "l (um)", "ng", "Replica w (um)", "Replica ng"]
@@ -482,13 +496,15 @@ def write_report(path, corners, results, sweep, windows, misses, measured, run):
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else list(argv)
     options = opstudy.study_options(arguments, "Operating point of cml_buf_1 at every corner.", LIMITS, REPORT,
-                                    measured=MEASURED)
+                                    measured=MEASURED, signoff=opstudy.SIGNOFF)
     start = time.monotonic()
 
     try:
         pdk_root = opstudy.kit_root()
         corners, windows = load_limits(options.limits, options.measured or None)
-        opstudy.signoff_tails([corner["name"] for corner in corners], ("buf_tail",))
+        signoff = opstudy.load_signoff(options.signoff)
+        opstudy.signoff_tails([corner["name"] for corner in corners], ("buf_tail",), signoff["tails"])
+        opstudy.signoff_drawing(signoff, BIAS)
         locked = [corner["name"] for corner in corners if corner["locked"]]
 
         # Check the copies first
@@ -524,7 +540,7 @@ def main(argv=None):
         say(size_verdict(sweep, results, windows, drawn_tail(), locked))
 
         run = opstudy.run_facts("study/run_buf_op.py", arguments, version, len(runs), options.jobs, start)
-        write_report(options.report, corners, results, sweep, windows, misses, measured, run)
+        write_report(options.report, corners, results, sweep, windows, misses, measured, run, signoff)
         say(f"wrote {options.report}")
     except StudyError as error:
         say(f"FAIL {error}")

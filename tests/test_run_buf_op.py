@@ -13,6 +13,8 @@ from spandiff.netlist import Instance
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "buf_op"
+SIGNOFF_CASES = ROOT / "tests" / "cases" / "bias_op" / "signoff"
+FIRST_TAILS = SIGNOFF_CASES / "first.toml"
 
 spec = importlib.util.spec_from_file_location("run_buf_op", ROOT / "study" / "run_buf_op.py")
 run_buf_op = importlib.util.module_from_spec(spec)
@@ -176,12 +178,15 @@ RUN = {"script": "study/run_buf_op.py", "command": "study/run_buf_op.py --jobs 3
        "version": "ngspice-45", "runs": 27, "jobs": 3, "seconds": 5.0}
 
 
-def report_text(tmp_path, sweep=None, misses=(), measured=()):
-    """Write the report from good figures at every corner, the measured one included, and return its text."""
+def report_text(tmp_path, sweep=None, misses=(), measured=(), signoff=None):
+    """Write the report from good figures at every corner, the measured one included, and return its text.
+
+    The signoff tails are those of the first drawing unless signoff gives others.
+    """
     corners, windows = run_buf_op.load_limits(measured=run_buf_op.MEASURED)
     results = {corner["name"]: good_figures() for corner in corners}
     run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, sweep or good_sweep(corners), windows,
-                            list(misses), list(measured), RUN)
+                            list(misses), list(measured), RUN, signoff or run_buf_op.opstudy.load_signoff(FIRST_TAILS))
     return (tmp_path / "buf_op.md").read_text()
 
 
@@ -206,11 +211,37 @@ def test_report_gives_the_tail_margins(tmp_path):
     assert text.index("## Results") < text.index("## Tail margins") < text.index("## Tail size")
 
 
+def test_report_says_the_signoff_tails_are_of_an_earlier_drawing(tmp_path):
+    text = report_text(tmp_path)
+    assert ("Signoff measured the buf_tail row on the extracted netlists at these values, in the signoff run at the "
+            "measured corners before commit 320ce87. They are quoted here and not run by this study, and are of an "
+            "earlier drawing of cml_bias_1 (XMN1 l 0.5 um; XMN2 l 0.5 um; XMNS l 0.5 um; XR1 l 13.5 um), not of "
+            "the cell as drawn.") in text
+    assert "re-centre them, with each tail scaled to the cell as drawn." in text
+
+
+def test_report_with_the_signoff_tails_of_the_drawn_cell(tmp_path):
+    text = report_text(tmp_path, signoff=run_buf_op.opstudy.load_signoff(SIGNOFF_CASES / "drawn.toml"))
+    assert ("Signoff measured the buf_tail row on the extracted netlists at these values, in a signoff run. They "
+            "are quoted here and not run by this study, and are of the cells as drawn.") in text
+    assert f"| buf_tail | {SLOW} | 375.5 | 340 | 35.5 | 10.4 |" in text
+    assert f"| buf_tail | {FAST} |" not in text
+    assert "earlier drawing" not in text and "re-centre them." in text
+
+
+def test_report_with_signoff_sizes_of_an_instance_not_in_the_cell_fails(tmp_path):
+    signoff = run_buf_op.opstudy.load_signoff(SIGNOFF_CASES / "extracted_no_instance.toml")
+    with pytest.raises(StudyError, match="cml_bias_1 has no instance XMNZ"):
+        report_text(tmp_path, signoff=signoff)
+    assert not (tmp_path / "buf_op.md").exists()
+
+
 def test_report_without_the_fast_corner_fails(tmp_path):
     corners, windows = run_buf_op.load_limits()
     results = {corner["name"]: good_figures() for corner in corners}
     with pytest.raises(StudyError, match=f"quoted at {FAST} need that corner"):
-        run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, good_sweep(corners), windows, [], [], RUN)
+        run_buf_op.write_report(tmp_path / "buf_op.md", corners, results, good_sweep(corners), windows, [], [], RUN,
+                                run_buf_op.opstudy.load_signoff(FIRST_TAILS))
     assert not (tmp_path / "buf_op.md").exists()
 
 
@@ -250,6 +281,10 @@ def test_report_with_a_miss_at_the_measured_corner_alone(tmp_path):
     assert "Every locked corner meets every target." in text
 
 
+def run_main(tmp_path, *extra, signoff=FIRST_TAILS):
+    return run_buf_op.main(["--report", str(tmp_path / "buf_op.md"), "--signoff", str(signoff), *extra])
+
+
 def fake_study(monkeypatch, tmp_path, figures):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     monkeypatch.setattr(run_buf_op, "ngspice_version", lambda ngspice: "ngspice-45")
@@ -261,7 +296,7 @@ def test_driver_names_a_missed_target(tmp_path, monkeypatch, capsys):
     figures = good_figures()
     figures["replica_ratio"] = 1.02
     fake_study(monkeypatch, tmp_path, figures)
-    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md")]) == 1
+    assert run_main(tmp_path) == 1
     out = capsys.readouterr().out
     assert f"buf_op: MISS {SLOW}: replica_ratio 1.02 is more than 1 % from 1" in out
     assert f"buf_op: MISS (measured only) {FAST}: replica_ratio 1.02 is more than 1 % from 1" in out
@@ -270,7 +305,7 @@ def test_driver_names_a_missed_target(tmp_path, monkeypatch, capsys):
 
 def test_driver_runs_every_tail_size(tmp_path, monkeypatch, capsys):
     fake_study(monkeypatch, tmp_path, good_figures())
-    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md"), "--jobs", "3"]) == 0
+    assert run_main(tmp_path, "--jobs", "3") == 0
     out = capsys.readouterr().out
     runs = 3 * (1 + len(run_buf_op.TAIL_SIZES))
     assert f"buf_op: ngspice-45, 3 corners ({TYPICAL}, {SLOW}, {FAST} (measured only)), {runs} runs on 3 jobs" in out
@@ -284,15 +319,40 @@ def test_driver_runs_every_tail_size(tmp_path, monkeypatch, capsys):
 
 def test_driver_without_the_fast_corner_cannot_place_the_signoff_tails(tmp_path, monkeypatch, capsys):
     fake_study(monkeypatch, tmp_path, good_figures())
-    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md"), "--measured", ""]) == 1
+    assert run_main(tmp_path, "--measured", "") == 1
     assert f"buf_op: FAIL the signoff tails quoted at {FAST} need that corner" in capsys.readouterr().out
     assert not (tmp_path / "buf_op.md").exists()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("absent.toml", "absent.toml: no such file"),
+    ("garbled.toml", "garbled.toml"),
+    ("tail_zero_ua.toml", "tail 1 has ua 0, which is not positive"),
+    ("extracted_no_instance.toml", "cml_bias_1 has no instance XMNZ"),
+])
+def test_driver_stops_on_a_bad_signoff_tails_file(tmp_path, monkeypatch, capsys, name, message):
+    fake_study(monkeypatch, tmp_path, good_figures())
+    assert run_main(tmp_path, signoff=SIGNOFF_CASES / name) == 1
+    out = capsys.readouterr().out
+    assert message in out and "runs on" not in out
+    assert not (tmp_path / "buf_op.md").exists()
+
+
+def test_driver_reads_the_signoff_tails_file_named_at_the_call(tmp_path, monkeypatch):
+    fake_study(monkeypatch, tmp_path, good_figures())
+    tails = tmp_path / "tails.toml"
+    shutil.copy(SIGNOFF_CASES / "drawn.toml", tails)
+    monkeypatch.setattr(run_buf_op.opstudy, "SIGNOFF", tails)
+    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md")]) == 0
+    text = (tmp_path / "buf_op.md").read_text()
+    assert "are quoted here and not run by this study, and are of the cells as drawn." in text
+    assert f"| buf_tail | {SLOW} | 375.5 | 340 | 35.5 | 10.4 |" in text
 
 
 def test_driver_stops_on_a_size_without_a_replica(tmp_path, monkeypatch, capsys):
     fake_study(monkeypatch, tmp_path, good_figures())
     monkeypatch.setattr(run_buf_op, "TAIL_SIZES", ((0.13, 28), (0.13, 30)))
-    assert run_buf_op.main(["--report", str(tmp_path / "buf_op.md")]) == 1
+    assert run_main(tmp_path) == 1
     assert "30 is not a multiple of 4" in capsys.readouterr().out
     assert not (tmp_path / "buf_op.md").exists()
 
@@ -516,7 +576,7 @@ def test_missing_spiceinit_fails(tmp_path):
 
 def test_absent_ngspice_fails(tmp_path, pdk, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(pdk))
-    assert run_buf_op.main(["--ngspice", str(tmp_path / "absent"), "--report", str(tmp_path / "buf_op.md")]) == 1
+    assert run_main(tmp_path, "--ngspice", str(tmp_path / "absent")) == 1
     assert "cannot start" in capsys.readouterr().out
     assert not (tmp_path / "buf_op.md").exists()
 
@@ -545,7 +605,7 @@ def test_unknown_corner_section_fails_in_ngspice():
 def test_study_meets_its_targets_at_every_corner(tmp_path, capsys):
     kit_root()
     report = tmp_path / "buf_op.md"
-    status = run_buf_op.main(["--report", str(report), "--jobs", "3"])
+    status = run_main(tmp_path, "--jobs", "3")
     out = capsys.readouterr().out
     print(out)
     assert status == 0, out

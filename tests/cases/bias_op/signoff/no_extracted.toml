@@ -1,0 +1,12 @@
+run = "a signoff run"
+
+[[tail]]
+row = "buf_tail"
+corner = "slow_1p08V_125C"
+ua = 375.5
+
+[[tail]]
+row = "converter_row_tail"
+corner = "slow_1p08V_125C"
+ua = 345.5
+

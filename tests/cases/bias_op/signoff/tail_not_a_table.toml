@@ -1,0 +1,8 @@
+run = "a signoff run"
+tail = [1, 2]
+[extracted]
+XMN1 = { w = 2.0, l = 0.5, ng = 1 }
+XMN2 = { w = 2.0, l = 0.5, ng = 1 }
+XMNS = { w = 6.0, l = 0.5, ng = 3 }
+XR1 = { w = 0.5, l = 13.5 }
+

@@ -1,8 +1,8 @@
 # cml_buf_1 operating-point study
 
-`study/run_buf_op.py` writes this file. This run is `study/run_buf_op.py --jobs 3` on 2026-12-21 at 08:12 UTC with ngspice-45 and the PSP 103.6 models of the kit, 27 ngspice runs on 3 jobs in 5 s.
+`study/run_buf_op.py` writes this file. This run is `study/run_buf_op.py --jobs 3` on 2026-12-21 at 09:13 UTC with ngspice-45 and the PSP 103.6 models of the kit, 27 ngspice runs on 3 jobs in 3 s.
 
-cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and an NMOS tail (XM3) whose gate is VBN, which cml_bias_1 sets. This study gives the DC operating point of the buffer at every corner, with the bias cell feeding VBN, on the schematic `cells/cml_buf_1.spice`, which is also the LVS reference. The logic is Y = A, so when A is high XM1 conducts and pulls Y_N low. `study/bias_op.md` covers the bias cell, and what moves the tail current between the corners.
+cml_buf_1 is an NMOS differential pair (XM1 and XM2) with rppd loads to VDD and an NMOS tail (XM3) whose gate is VBN, which cml_bias_1 sets. This study gives the DC operating point of the buffer at every corner, with the bias cell feeding VBN, on the schematic `cells/cml_buf_1.spice`, which is also the LVS reference. The logic is Y = A, so when A is high XM1 conducts and pulls Y_N low. The cml_bias_1 operating-point study covers the bias cell, and what moves the tail current between the corners.
 
 ## Sizes
 
@@ -45,7 +45,9 @@ You run the study from the top of the work tree, with `PDK_ROOT` set to the fold
 study/run_buf_op.py --jobs 3
 ```
 
-The driver reads the corners and the windows from `signoff/spandiff.limits.toml` and the corners measured beside them from `signoff/measured_corners.toml` (`--measured`, or an empty name for none). It runs the cells as drawn at each corner, and each size of the tail-size table at each corner, up to `--jobs` ngspice at a time. Each run uses ngspice in batch mode and one thread, in a new folder under the system temporary directory, which receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed after a good run and kept after a failed one, and its path is printed. The driver prints the figures of the cells as drawn and exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when the cells as drawn miss a target at a locked corner. It also stops when a corner at which signoff's buf_tail is quoted is not run, so it needs the measured file. It writes this file only when every run has finished. The unit tests of the driver are in `tests/test_run_buf_op.py`.
+The driver reads the corners and the windows from `signoff/spandiff.limits.toml` and the corners measured beside them from `signoff/measured_corners.toml` (`--measured`, or an empty name for none). It runs the cells as drawn at each corner, and each size of the tail-size table at each corner, up to `--jobs` ngspice at a time. Each run uses ngspice in batch mode and one thread, in a new folder under the system temporary directory, which receives the kit's `.spiceinit`, the deck, the buffer and the copy of the bias cell. The folder is removed after a good run and kept after a failed one, and its path is printed. The driver prints the figures of the cells as drawn and exits with status 1 when ngspice fails, reports an error or leaves out a figure, and when the cells as drawn miss a target at a locked corner. It writes this file only when every run has finished. The unit tests of the driver are in `tests/test_run_buf_op.py`.
+
+The buf_tail that signoff measured after extraction is read from `study/signoff_tails.toml` (`--signoff`), with the sizes of cml_bias_1 in the netlists that signoff extracted, and the report says whether those are the sizes of the cell as drawn. The driver stops before any run when the file is missing or does not parse, and when a corner at which buf_tail is quoted is not run, so it needs the measured file.
 
 ## Figures and targets
 
@@ -83,23 +85,23 @@ A figure prefixed `cross_` is taken at XCROSS. The driver holds the figures to t
 
 | Figure | typ_1p20V_25C static | typ_1p20V_25C crossing | slow_1p08V_125C static | slow_1p08V_125C crossing | fast_1p32V_m40C static | fast_1p32V_m40C crossing |
 |---|---|---|---|---|---|---|
-| Tail current (uA) | 399.9 | 367.3 | 377.2 | 346.1 | 456.2 | 425.6 |
-| Single-ended swing (V) | 0.361 |  | 0.373 |  | 0.373 |  |
-| High-output droop (mV) | 1.7 |  | 4.7 |  | 1.2 |  |
-| Output common mode (V) | 1.019 | 1.034 | 0.891 | 0.907 | 1.133 | 1.146 |
-| Tail Vds (V) | 0.437 | 0.364 | 0.313 | 0.252 | 0.557 | 0.482 |
-| Tail Vdsat (V) | 0.144 | 0.144 | 0.167 | 0.167 | 0.130 | 0.130 |
-| Pair Vgs (V) | 0.763 | 0.646 | 0.767 | 0.638 | 0.763 | 0.648 |
-| VBN (V) | 0.494 |  | 0.496 |  | 0.478 |  |
+| Tail current (uA) | 402.0 | 369.4 | 391.7 | 360.4 | 441.9 | 411.6 |
+| Single-ended swing (V) | 0.363 |  | 0.387 |  | 0.361 |  |
+| High-output droop (mV) | 1.8 |  | 5.5 |  | 1.0 |  |
+| Output common mode (V) | 1.018 | 1.033 | 0.884 | 0.899 | 1.139 | 1.151 |
+| Tail Vds (V) | 0.436 | 0.364 | 0.307 | 0.248 | 0.562 | 0.485 |
+| Tail Vdsat (V) | 0.144 | 0.144 | 0.168 | 0.168 | 0.129 | 0.129 |
+| Pair Vgs (V) | 0.764 | 0.646 | 0.773 | 0.642 | 0.758 | 0.645 |
+| VBN (V) | 0.494 |  | 0.499 |  | 0.476 |  |
 
 The replica against the tail of XDUT:
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| Replica tail current (uA) | 100.00 | 94.19 | 114.09 |
-| Replica Vds, node T (V) | 0.4368 | 0.3125 | 0.5574 |
-| Tail Vds of XDUT (V) | 0.4366 | 0.3133 | 0.5570 |
-| replica_ratio | 0.9998 | 1.0011 | 0.9997 |
+| Replica tail current (uA) | 100.53 | 97.80 | 110.50 |
+| Replica Vds, node T (V) | 0.4360 | 0.3064 | 0.5619 |
+| Tail Vds of XDUT (V) | 0.4359 | 0.3074 | 0.5615 |
+| replica_ratio | 0.9998 | 1.0013 | 0.9997 |
 | width_ratio | 4 | 4 | 4 |
 | finger_ratio | 1 | 1 | 1 |
 | length_ratio | 1 | 1 | 1 |
@@ -112,17 +114,17 @@ The table gives the schematic tail of XDUT at each corner against the window of 
 
 | Corner | Specification | Tail (uA) | Nearer limit (uA) | Margin (uA) | Margin (% of the limit) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | locked | 399.9 | 340 | 59.9 | 17.6 |
-| slow_1p08V_125C | locked | 377.2 | 340 | 37.2 | 10.9 |
-| fast_1p32V_m40C | measured only | 456.2 | 460 | 3.8 | 0.8 |
+| typ_1p20V_25C | locked | 402.0 | 460 | 58.0 | 12.6 |
+| slow_1p08V_125C | locked | 391.7 | 340 | 51.7 | 15.2 |
+| fast_1p32V_m40C | measured only | 441.9 | 460 | 18.1 | 3.9 |
 
-Signoff measured the buf_tail row on the extracted netlists at these values, quoted here and not run by this study. `study/bias_op.md` gives the tails of the rows and the corners, what moves them, and the candidates that re-centre them.
+Signoff measured the buf_tail row on the extracted netlists at these values, in the scratch signoff run of make measured on 2026-12-21 that ended at 09:01 UTC, on the cells of commit 205286c. They are quoted here and not run by this study, and are of the cells as drawn. The cml_bias_1 operating-point study (Tail margins) gives the tails of the other rows, what moves them, and the candidates that re-centre them.
 
 | Row | Corner | Tail after extraction (uA) | Nearer limit (uA) | Margin (uA) | Margin (% of the limit) |
 |---|---|---|---|---|---|
-| buf_tail | typ_1p20V_25C | 399.2 | 340 | 59.2 | 17.4 |
-| buf_tail | slow_1p08V_125C | 375.5 | 340 | 35.5 | 10.4 |
-| buf_tail | fast_1p32V_m40C | 455.8 | 460 | 4.2 | 0.9 |
+| buf_tail | typ_1p20V_25C | 401.3 | 460 | 58.7 | 12.8 |
+| buf_tail | slow_1p08V_125C | 389.9 | 340 | 49.9 | 14.7 |
+| buf_tail | fast_1p32V_m40C | 441.4 | 460 | 18.6 | 4.0 |
 
 ## Tail size
 
@@ -130,16 +132,16 @@ The tail is sized as the smallest that keeps tail_ua and swing_v in their window
 
 | Tail w (um) | l (um) | ng | Replica w (um) | Replica ng | typ_1p20V_25C tail (uA) | typ_1p20V_25C Vds (V) | typ_1p20V_25C Vdsat (V) | typ_1p20V_25C swing (V) | slow_1p08V_125C tail (uA) | slow_1p08V_125C Vds (V) | slow_1p08V_125C Vdsat (V) | slow_1p08V_125C swing (V) | fast_1p32V_m40C tail (uA) | fast_1p32V_m40C Vds (V) | fast_1p32V_m40C Vdsat (V) | fast_1p32V_m40C swing (V) | Rule |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 43.52 | 0.13 | 16 | 10.88 | 4 | 395.0 | 0.438 | 0.1569 | 0.356 | 371.5 | 0.316 | 0.1796 | 0.368 | 451.1 | 0.559 | 0.1452 | 0.369 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
-| 54.4 | 0.13 | 20 | 13.6 | 5 | 397.1 | 0.438 | 0.1510 | 0.358 | 373.9 | 0.315 | 0.1739 | 0.370 | 453.2 | 0.558 | 0.1383 | 0.370 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
-| 65.28 | 0.13 | 24 | 16.32 | 6 | 398.6 | 0.437 | 0.1469 | 0.360 | 375.7 | 0.314 | 0.1699 | 0.372 | 454.9 | 0.557 | 0.1334 | 0.372 | meets |
-| 76.16 | 0.13 | 28 | 19.04 | 7 | 399.9 | 0.437 | 0.1438 | 0.361 | 377.2 | 0.313 | 0.1669 | 0.373 | 456.2 | 0.557 | 0.1297 | 0.373 | meets |
-| 87.04 | 0.13 | 32 | 21.76 | 8 | 401.0 | 0.436 | 0.1414 | 0.362 | 378.4 | 0.313 | 0.1646 | 0.374 | 457.3 | 0.557 | 0.1268 | 0.374 | meets |
-| 97.92 | 0.13 | 36 | 24.48 | 9 | 401.9 | 0.436 | 0.1395 | 0.362 | 379.4 | 0.312 | 0.1627 | 0.375 | 458.3 | 0.556 | 0.1245 | 0.374 | meets |
-| 87.04 | 0.3 | 32 | 21.76 | 8 | 412.9 | 0.432 | 0.1411 | 0.372 | 390.1 | 0.308 | 0.1780 | 0.386 | 470.0 | 0.553 | 0.1202 | 0.384 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C and tail_ua at fast_1p32V_m40C (measured only) |
-| 130.56 | 0.3 | 48 | 32.64 | 12 | 416.3 | 0.431 | 0.1322 | 0.375 | 394.4 | 0.306 | 0.1674 | 0.390 | 473.4 | 0.552 | 0.1115 | 0.387 | tail_ua at fast_1p32V_m40C (measured only) |
+| 43.52 | 0.13 | 16 | 10.88 | 4 | 397.1 | 0.438 | 0.1571 | 0.358 | 385.7 | 0.310 | 0.1809 | 0.381 | 436.9 | 0.563 | 0.1440 | 0.357 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
+| 54.4 | 0.13 | 20 | 13.6 | 5 | 399.2 | 0.437 | 0.1512 | 0.360 | 388.3 | 0.309 | 0.1750 | 0.384 | 439.0 | 0.562 | 0.1373 | 0.359 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
+| 65.28 | 0.13 | 24 | 16.32 | 6 | 400.8 | 0.436 | 0.1470 | 0.361 | 390.2 | 0.308 | 0.1708 | 0.386 | 440.6 | 0.562 | 0.1325 | 0.360 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
+| 76.16 | 0.13 | 28 | 19.04 | 7 | 402.0 | 0.436 | 0.1439 | 0.363 | 391.7 | 0.307 | 0.1677 | 0.387 | 441.9 | 0.562 | 0.1289 | 0.361 | meets |
+| 87.04 | 0.13 | 32 | 21.76 | 8 | 403.1 | 0.436 | 0.1415 | 0.363 | 393.0 | 0.307 | 0.1653 | 0.388 | 443.0 | 0.561 | 0.1260 | 0.362 | meets |
+| 97.92 | 0.13 | 36 | 24.48 | 9 | 404.0 | 0.435 | 0.1396 | 0.364 | 394.1 | 0.306 | 0.1634 | 0.389 | 443.9 | 0.561 | 0.1238 | 0.363 | meets |
+| 87.04 | 0.3 | 32 | 21.76 | 8 | 415.0 | 0.431 | 0.1412 | 0.374 | 405.1 | 0.302 | 0.1794 | 0.400 | 455.3 | 0.557 | 0.1194 | 0.372 | tail_vdsat_v, cross_tail_vdsat_v at slow_1p08V_125C |
+| 130.56 | 0.3 | 48 | 32.64 | 12 | 418.5 | 0.430 | 0.1323 | 0.377 | 409.5 | 0.300 | 0.1684 | 0.404 | 458.5 | 0.556 | 0.1108 | 0.375 | meets |
 
-The smallest size in the table that meets the rule, by gate area, is 65.28/0.13 in 24 fingers, with a greatest tail Vdsat of 0.1699 V (slow_1p08V_125C), 0.1 mV under the 0.17 V bound. The drawn XM3 (76.16/0.13 in 28 fingers) has a greatest tail Vdsat of 0.1669 V (slow_1p08V_125C), 3.0 mV under that of the smallest passing size and 3.1 mV under the 0.17 V bound.
+The smallest size in the table that meets the rule, by gate area, is 76.16/0.13 in 28 fingers, with a greatest tail Vdsat of 0.1677 V (slow_1p08V_125C), 2.3 mV under the 0.17 V bound. The drawn XM3 is that size, and its run gives a greatest tail Vdsat of 0.1677 V (slow_1p08V_125C), 2.3 mV under the 0.17 V bound.
 
 ## First sizing, with a stand-in bias
 

@@ -1,6 +1,6 @@
 # cmos_to_cml_1 operating-point study
 
-`study/run_to_cml_op.py` writes this file. This run is `study/run_to_cml_op.py --jobs 3` on 2026-12-21 at 08:11 UTC with ngspice-45 and the PSP 103.6 models of the kit, 12 ngspice runs on 3 jobs in 123 s.
+`study/run_to_cml_op.py` writes this file. This run is `study/run_to_cml_op.py --jobs 3` on 2026-12-21 at 08:57 UTC with ngspice-45 and the PSP 103.6 models of the kit, 12 ngspice runs on 3 jobs in 103 s.
 
 cmos_to_cml_1 turns a CMOS input A into a CML output pair. A is driven by an sg13g2_buf_1 and goes straight to the gate of XM5 in the pre-stage, a pair that compares A against the reference R on the gate of XM6. The pair runs on the tail XM7 with rppd loads XR1 and XR2 on P_N and P, and puts P and P_N at the common mode that the output stage needs. XM11 sinks a current set by VBN through XR5, and R sits below VDD by the drop across XR5, about 0.3 V. The output stage is the pair XM8 and XM9 on the tail XM10 with rppd loads XR3 and XR4, and drives Y and Y_N. Every tail and XM11 take their gate from VBN. P and Y follow A. This study gives the DC operating point of the converter in both logic states and its behaviour during an input edge at every corner, with cml_bias_1 feeding VBN, on the schematic `cells/cmos_to_cml_1.spice`. It also runs the bench `benches/to_cml.sp` on the schematic netlists, and sets the drawn form beside the first form of the converter, which had an input inverter and a driver in place of the reference. The cml_buf_1 operating-point study covers the buffer, and the cml_bias_1 operating-point study the bias cell.
 
@@ -90,16 +90,16 @@ The driver reads the corners and the spec rows of the to_cml bench from `signoff
 
 ### Tail and reference currents
 
-The DC current and bias of each current sink in XHIGH and XLOW. VBN is 0.494 V at typ_1p20V_25C, 0.496 V at slow_1p08V_125C and 0.478 V at fast_1p32V_m40C.
+The DC current and bias of each current sink in XHIGH and XLOW. VBN is 0.494 V at typ_1p20V_25C, 0.499 V at slow_1p08V_125C and 0.476 V at fast_1p32V_m40C.
 
 | Device | State | typ_1p20V_25C current (uA) | typ_1p20V_25C Vds (V) | typ_1p20V_25C Vdsat (V) | typ_1p20V_25C region | slow_1p08V_125C current (uA) | slow_1p08V_125C Vds (V) | slow_1p08V_125C Vdsat (V) | slow_1p08V_125C region | fast_1p32V_m40C current (uA) | fast_1p32V_m40C Vds (V) | fast_1p32V_m40C Vdsat (V) | fast_1p32V_m40C region |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| XM7, pre-stage tail | A high | 113.9 | 0.434 | 0.144 | saturation | 107.3 | 0.310 | 0.167 | saturation | 130.2 | 0.556 | 0.130 | saturation |
-| XM7, pre-stage tail | A low | 90.0 | 0.251 | 0.144 | saturation | 77.7 | 0.126 | 0.167 | triode | 108.5 | 0.372 | 0.129 | saturation |
-| XM10, output-stage tail | A high | 230.6 | 0.445 | 0.144 | saturation | 218.1 | 0.322 | 0.167 | saturation | 261.9 | 0.562 | 0.130 | saturation |
-| XM10, output-stage tail | A low | 235.3 | 0.463 | 0.144 | saturation | 224.7 | 0.346 | 0.167 | saturation | 266.1 | 0.581 | 0.130 | saturation |
-| XM11, reference | A high | 170.5 | 0.916 | 0.144 | saturation | 168.0 | 0.771 | 0.167 | saturation | 181.5 | 1.046 | 0.130 | saturation |
-| XM11, reference | A low | 170.5 | 0.916 | 0.144 | saturation | 168.0 | 0.771 | 0.167 | saturation | 181.5 | 1.046 | 0.130 | saturation |
+| XM7, pre-stage tail | A high | 114.5 | 0.433 | 0.144 | saturation | 111.4 | 0.304 | 0.168 | saturation | 126.1 | 0.561 | 0.129 | saturation |
+| XM7, pre-stage tail | A low | 90.3 | 0.250 | 0.144 | saturation | 79.0 | 0.115 | 0.168 | triode | 105.5 | 0.382 | 0.129 | saturation |
+| XM10, output-stage tail | A high | 231.8 | 0.444 | 0.144 | saturation | 226.3 | 0.316 | 0.168 | saturation | 253.7 | 0.567 | 0.129 | saturation |
+| XM10, output-stage tail | A low | 236.5 | 0.462 | 0.144 | saturation | 233.3 | 0.340 | 0.168 | saturation | 257.9 | 0.586 | 0.129 | saturation |
+| XM11, reference | A high | 171.3 | 0.915 | 0.144 | saturation | 173.6 | 0.761 | 0.168 | saturation | 176.5 | 1.054 | 0.129 | saturation |
+| XM11, reference | A low | 171.3 | 0.915 | 0.144 | saturation | 173.6 | 0.761 | 0.168 | saturation | 176.5 | 1.054 | 0.129 | saturation |
 
 ### Levels and swings
 
@@ -107,24 +107,24 @@ The DC level of the reference, the pre-stage tail node, the internal nodes and t
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| R with A high (V) | 0.916 | 0.771 | 1.046 |
-| ptail with A high (V) | 0.434 | 0.310 | 0.556 |
-| P_N with A high (V) | 0.916 | 0.784 | 1.030 |
-| P with A high (V) | 1.179 | 1.057 | 1.296 |
-| Y_N with A high (V) | 0.771 | 0.638 | 0.876 |
-| Y with A high (V) | 1.175 | 1.047 | 1.298 |
-| R with A low (V) | 0.916 | 0.771 | 1.046 |
-| ptail with A low (V) | 0.251 | 0.126 | 0.372 |
+| R with A high (V) | 0.915 | 0.761 | 1.054 |
+| ptail with A high (V) | 0.433 | 0.304 | 0.561 |
+| P_N with A high (V) | 0.914 | 0.771 | 1.040 |
+| P with A high (V) | 1.179 | 1.057 | 1.295 |
+| Y_N with A high (V) | 0.768 | 0.617 | 0.893 |
+| Y with A high (V) | 1.176 | 1.050 | 1.296 |
+| R with A low (V) | 0.915 | 0.761 | 1.054 |
+| ptail with A low (V) | 0.250 | 0.115 | 0.382 |
 | P_N with A low (V) | 1.200 | 1.080 | 1.320 |
-| P with A low (V) | 0.959 | 0.849 | 1.058 |
-| Y_N with A low (V) | 1.163 | 1.021 | 1.295 |
-| Y with A low (V) | 0.774 | 0.649 | 0.872 |
-| P swing (V) | 0.220 | 0.208 | 0.238 |
-| P_N swing (V) | 0.284 | 0.296 | 0.290 |
-| Y swing (V) | 0.402 | 0.398 | 0.426 |
-| Y_N swing (V) | 0.392 | 0.384 | 0.419 |
-| Supply with A high (uA) | 515.0 | 493.5 | 573.6 |
-| Supply with A low (uA) | 495.8 | 470.4 | 556.1 |
+| P with A low (V) | 0.958 | 0.845 | 1.065 |
+| Y_N with A low (V) | 1.163 | 1.019 | 1.294 |
+| Y with A low (V) | 0.771 | 0.633 | 0.887 |
+| P swing (V) | 0.221 | 0.213 | 0.230 |
+| P_N swing (V) | 0.286 | 0.309 | 0.280 |
+| Y swing (V) | 0.405 | 0.417 | 0.408 |
+| Y_N swing (V) | 0.395 | 0.402 | 0.401 |
+| Supply with A high (uA) | 517.6 | 511.3 | 556.4 |
+| Supply with A low (uA) | 498.1 | 485.9 | 540.0 |
 
 ### Steering of the pre-stage
 
@@ -132,14 +132,14 @@ With A high the pre-stage steers fully when A stands far enough above R that XM6
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| A high: A minus R (V) | 0.284 | 0.309 | 0.274 |
-| A high: XM6 Vgs - Vth (V) | -0.006 | -0.023 | 0.023 |
-| A high: XM6 off share (%) | 7.00 | 7.34 | 7.61 |
-| A low: XM6 Vgs - Vth (V) | 0.193 | 0.180 | 0.222 |
-| A low: XM5 Vgs - Vth (V) | -0.727 | -0.596 | -0.827 |
-| A low: XM5 off share (%) | 1.9e-08 | 1.9e-05 | 9e-12 |
-| A low: R over the floor (V) | 0.108 | -0.041 | 0.243 |
-| XM7 current, A low over A high | 0.790 | 0.724 | 0.833 |
+| A high: A minus R (V) | 0.285 | 0.319 | 0.266 |
+| A high: XM6 Vgs - Vth (V) | -0.006 | -0.025 | 0.025 |
+| A high: XM6 off share (%) | 6.92 | 6.79 | 8.12 |
+| A low: XM6 Vgs - Vth (V) | 0.194 | 0.182 | 0.219 |
+| A low: XM5 Vgs - Vth (V) | -0.725 | -0.584 | -0.838 |
+| A low: XM5 off share (%) | 2e-08 | 2.4e-05 | 6.4e-12 |
+| A low: R over the floor (V) | 0.106 | -0.052 | 0.253 |
+| XM7 current, A low over A high | 0.789 | 0.709 | 0.837 |
 
 ### Input edges
 
@@ -147,32 +147,32 @@ XEDGE over the third rising and falling edges of A. P and P_N are the inputs of 
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| P and P_N crossing, rising edge (V) | 1.042 | 0.919 | 1.155 |
-| P and P_N crossing, falling edge (V) | 1.087 | 0.972 | 1.194 |
-| XM7 settled, rising edge (uA) | 89.9 | 77.7 | 108.5 |
-| XM7 least, rising edge (uA) | 89.4 | 77.1 | 107.9 |
+| P and P_N crossing, rising edge (V) | 1.041 | 0.914 | 1.161 |
+| P and P_N crossing, falling edge (V) | 1.086 | 0.970 | 1.196 |
+| XM7 settled, rising edge (uA) | 90.3 | 79.0 | 105.5 |
+| XM7 least, rising edge (uA) | 89.8 | 78.4 | 105.0 |
 | XM7 least over settled, rising edge | 0.994 | 0.992 | 0.995 |
-| XM7 settled, falling edge (uA) | 116.2 | 109.3 | 132.6 |
-| XM7 least, falling edge (uA) | 86.7 | 75.5 | 103.7 |
-| XM7 least over settled, falling edge | 0.746 | 0.691 | 0.782 |
-| XM10 settled, rising edge (uA) | 235.1 | 224.3 | 266.0 |
-| XM10 least, rising edge (uA) | 218.1 | 207.0 | 248.0 |
-| XM10 least over settled, rising edge | 0.928 | 0.923 | 0.932 |
-| XM10 settled, falling edge (uA) | 235.1 | 222.0 | 266.7 |
-| XM10 least, falling edge (uA) | 223.7 | 216.1 | 250.9 |
-| XM10 least over settled, falling edge | 0.951 | 0.973 | 0.941 |
-| Output common mode, least, rising edge (V) | 0.952 | 0.823 | 1.064 |
-| Output common mode, greatest, rising edge (V) | 1.001 | 0.867 | 1.118 |
-| Output common mode, range, rising edge (mV) | 49.5 | 43.8 | 53.6 |
-| Output common mode, least, falling edge (V) | 0.964 | 0.832 | 1.077 |
-| Output common mode, greatest, falling edge (V) | 0.985 | 0.844 | 1.105 |
-| Output common mode, range, falling edge (mV) | 20.7 | 12.6 | 27.9 |
-| R, least, rising edge (V) | 0.912 | 0.767 | 1.042 |
-| R, greatest, rising edge (V) | 0.926 | 0.780 | 1.058 |
-| R, range, rising edge (mV) | 14.5 | 13.3 | 16.2 |
-| R, least, falling edge (V) | 0.897 | 0.755 | 1.025 |
-| R, greatest, falling edge (V) | 0.922 | 0.775 | 1.053 |
-| R, range, falling edge (mV) | 24.5 | 20.8 | 28.3 |
+| XM7 settled, falling edge (uA) | 116.8 | 113.6 | 128.4 |
+| XM7 least, falling edge (uA) | 87.0 | 76.7 | 101.1 |
+| XM7 least over settled, falling edge | 0.745 | 0.676 | 0.788 |
+| XM10 settled, rising edge (uA) | 236.3 | 232.9 | 257.8 |
+| XM10 least, rising edge (uA) | 219.1 | 214.2 | 241.0 |
+| XM10 least over settled, rising edge | 0.927 | 0.920 | 0.935 |
+| XM10 settled, falling edge (uA) | 236.4 | 230.6 | 258.2 |
+| XM10 least, falling edge (uA) | 224.8 | 224.3 | 243.6 |
+| XM10 least over settled, falling edge | 0.951 | 0.972 | 0.943 |
+| Output common mode, least, rising edge (V) | 0.951 | 0.814 | 1.071 |
+| Output common mode, greatest, rising edge (V) | 1.000 | 0.859 | 1.124 |
+| Output common mode, range, rising edge (mV) | 49.7 | 44.8 | 52.6 |
+| Output common mode, least, falling edge (V) | 0.963 | 0.822 | 1.085 |
+| Output common mode, greatest, falling edge (V) | 0.984 | 0.835 | 1.112 |
+| Output common mode, range, falling edge (mV) | 20.8 | 13.0 | 27.2 |
+| R, least, rising edge (V) | 0.910 | 0.756 | 1.050 |
+| R, greatest, rising edge (V) | 0.925 | 0.770 | 1.065 |
+| R, range, rising edge (mV) | 14.6 | 14.1 | 15.4 |
+| R, least, falling edge (V) | 0.896 | 0.744 | 1.033 |
+| R, greatest, falling edge (V) | 0.921 | 0.765 | 1.060 |
+| R, range, falling edge (mV) | 24.6 | 21.7 | 27.3 |
 
 ### Timing at 1 GHz
 
@@ -180,24 +180,24 @@ XEDGE over the third rising and falling edges of A. P and P_N are the inputs of 
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| Delay, rising edge (ps) | 75.3 | 83.5 | 69.1 |
-| Delay, falling edge (ps) | 70.2 | 73.4 | 65.5 |
-| Skew, rising edge (ps) | 11.7 | 13.8 | 9.4 |
-| Skew, falling edge (ps) | 1.1 | 2.5 | 1.0 |
-| Tail dip, rising edge | 0.924 | 0.920 | 0.928 |
-| Tail dip, falling edge | 0.967 | 0.988 | 0.955 |
-| Swing, Y (V) | 0.402 | 0.398 | 0.426 |
-| Swing, Y_N (V) | 0.392 | 0.384 | 0.419 |
-| High drop, Y (V) | 0.025 | 0.033 | 0.022 |
-| High drop, Y_N (V) | 0.037 | 0.059 | 0.025 |
-| Common mode, Y (V) | 0.975 | 0.848 | 1.085 |
-| Common mode, Y_N (V) | 0.967 | 0.830 | 1.085 |
-| DC tail current, A low (uA) | 235.3 | 224.7 | 266.1 |
-| DC tail current, A high (uA) | 230.6 | 218.1 | 261.9 |
-| Supply current (uA) | 505.0 | 481.8 | 564.0 |
-| Input capacitance of A (fF) | 2.770 | 2.741 | 2.819 |
+| Delay, rising edge (ps) | 75.1 | 82.0 | 70.1 |
+| Delay, falling edge (ps) | 70.3 | 74.0 | 65.4 |
+| Skew, rising edge (ps) | 11.7 | 13.5 | 9.6 |
+| Skew, falling edge (ps) | 1.1 | 2.5 | 1.1 |
+| Tail dip, rising edge | 0.924 | 0.917 | 0.931 |
+| Tail dip, falling edge | 0.967 | 0.988 | 0.957 |
+| Swing, Y (V) | 0.405 | 0.417 | 0.408 |
+| Swing, Y_N (V) | 0.395 | 0.402 | 0.401 |
+| High drop, Y (V) | 0.024 | 0.030 | 0.024 |
+| High drop, Y_N (V) | 0.037 | 0.061 | 0.026 |
+| Common mode, Y (V) | 0.973 | 0.841 | 1.092 |
+| Common mode, Y_N (V) | 0.966 | 0.818 | 1.093 |
+| DC tail current, A low (uA) | 236.5 | 233.3 | 257.9 |
+| DC tail current, A high (uA) | 231.8 | 226.3 | 253.7 |
+| Supply current (uA) | 507.5 | 498.5 | 547.3 |
+| Input capacitance of A (fF) | 2.772 | 2.758 | 2.808 |
 | Input capacitance of sg13g2_buf_1 A (fF) | 2.639 | 2.550 | 2.733 |
-| cin_ratio | 1.050 | 1.075 | 1.031 |
+| cin_ratio | 1.050 | 1.081 | 1.028 |
 | sg13g2_buf_1 delay, rising (ps) | 69.0 | 111.4 | 44.8 |
 | sg13g2_buf_1 delay, falling (ps) | 68.0 | 109.6 | 44.1 |
 | sg13g2_buf_1 supply current (uA) | 19.02 | 17.02 | 21.10 |
@@ -208,22 +208,22 @@ The crossing target comes from the first design review, R3, and applies at the c
 
 | Target | Limit | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | Result |
 |---|---|---|---|---|---|
-| Crossing of P and P_N, lower edge, at slow_1p08V_125C | above 0.85 V | (1.042) | 0.919 | (1.155) | met |
-| XM7 Vds/Vdsat, A high | at least 1 | 3.02 | 1.86 | 4.28 | met |
-| XM7 Vds/Vdsat, A low | at least 1 | 1.75 | 0.76 | 2.88 | missed, triode at slow_1p08V_125C |
-| XM10 Vds/Vdsat, A high | at least 1 | 3.09 | 1.93 | 4.34 | met |
-| XM10 Vds/Vdsat, A low | at least 1 | 3.22 | 2.07 | 4.48 | met |
-| XM11 Vds/Vdsat, A high | at least 1 | 6.35 | 4.61 | 8.04 | met |
-| XM11 Vds/Vdsat, A low | at least 1 | 6.35 | 4.61 | 8.04 | met |
-| to_cml_delay (to_cml.delay_ps) | at most 250 ps | 75.3 ps | 83.5 ps | 69.1 ps | met |
-| to_cml_delay_typ (to_cml.delay_ps) | at most 170 ps | 75.3 ps |  |  | met |
-| to_cml_skew (to_cml.skew_ps) | at most 25 ps | 11.7 ps | 13.8 ps | 9.4 ps | met |
-| to_cml_swing (to_cml.swing_v) | 0.34 to 0.46 V | 0.392 V | 0.384 V | 0.426 V | met |
-| to_cml_tail_dip (to_cml.tail_dip) | at least 0.8 | 0.924 | 0.920 | 0.928 | met |
-| to_cml_load (to_cml.cin_ratio) | at most 1.5 | 1.050 | 1.075 | 1.031 | met |
-| to_cml_delay_stretch (to_cml.delay_ps) | at most 130 ps | 75.3 ps | 83.5 ps | 69.1 ps | met (stretch row, gates nothing) |
+| Crossing of P and P_N, lower edge, at slow_1p08V_125C | above 0.85 V | (1.041) | 0.914 | (1.161) | met |
+| XM7 Vds/Vdsat, A high | at least 1 | 3.01 | 1.81 | 4.35 | met |
+| XM7 Vds/Vdsat, A low | at least 1 | 1.74 | 0.69 | 2.97 | missed, triode at slow_1p08V_125C |
+| XM10 Vds/Vdsat, A high | at least 1 | 3.08 | 1.88 | 4.40 | met |
+| XM10 Vds/Vdsat, A low | at least 1 | 3.21 | 2.02 | 4.55 | met |
+| XM11 Vds/Vdsat, A high | at least 1 | 6.34 | 4.53 | 8.14 | met |
+| XM11 Vds/Vdsat, A low | at least 1 | 6.34 | 4.53 | 8.14 | met |
+| to_cml_delay (to_cml.delay_ps) | at most 250 ps | 75.1 ps | 82.0 ps | 70.1 ps | met |
+| to_cml_delay_typ (to_cml.delay_ps) | at most 170 ps | 75.1 ps |  |  | met |
+| to_cml_skew (to_cml.skew_ps) | at most 25 ps | 11.7 ps | 13.5 ps | 9.6 ps | met |
+| to_cml_swing (to_cml.swing_v) | 0.34 to 0.46 V | 0.395 V | 0.417 V | 0.408 V | met |
+| to_cml_tail_dip (to_cml.tail_dip) | at least 0.8 | 0.924 | 0.917 | 0.931 | met |
+| to_cml_load (to_cml.cin_ratio) | at most 1.5 | 1.050 | 1.081 | 1.028 | met |
+| to_cml_delay_stretch (to_cml.delay_ps) | at most 130 ps | 75.1 ps | 82.0 ps | 70.1 ps | met (stretch row, gates nothing) |
 
-The worst corners of the binding rows are to_cml_delay at slow_1p08V_125C (83.5 ps), to_cml_delay_typ at typ_1p20V_25C (75.3 ps), to_cml_skew at slow_1p08V_125C (13.8 ps), to_cml_swing at fast_1p32V_m40C (0.426 V), to_cml_tail_dip at slow_1p08V_125C (0.920) and to_cml_load at slow_1p08V_125C (1.075).
+The worst corners of the binding rows are to_cml_delay at slow_1p08V_125C (82.0 ps), to_cml_delay_typ at typ_1p20V_25C (75.1 ps), to_cml_skew at slow_1p08V_125C (13.5 ps), to_cml_swing at slow_1p08V_125C (0.417 V), to_cml_tail_dip at slow_1p08V_125C (0.917) and to_cml_load at slow_1p08V_125C (1.081).
 
 ## The two forms side by side
 
@@ -250,17 +250,17 @@ The first form drove XM5 and XM6 rail to rail from D and D_N, the outputs of an 
 
 | Figure | typ_1p20V_25C drawn form | typ_1p20V_25C first form | slow_1p08V_125C drawn form | slow_1p08V_125C first form | fast_1p32V_m40C drawn form | fast_1p32V_m40C first form |
 |---|---|---|---|---|---|---|
-| Delay, rising edge (ps) | 75.2 | 102.4 | 83.3 | 137.7 | 69.1 | 82.5 |
-| Delay, falling edge (ps) | 70.6 | 110.0 | 73.9 | 143.2 | 65.8 | 88.3 |
-| Skew, rising edge (ps) | 11.7 | 2.8 | 13.8 | 0.2 | 9.4 | 3.5 |
-| Skew, falling edge (ps) | 1.1 | 4.2 | 2.6 | 3.3 | 1.0 | 4.0 |
-| Swing, Y (V) | 0.402 | 0.382 | 0.398 | 0.378 | 0.426 | 0.407 |
-| Swing, Y_N (V) | 0.392 | 0.382 | 0.384 | 0.378 | 0.419 | 0.407 |
-| XM10 DC current, A low (uA) | 235.3 | 200.6 | 224.7 | 189.9 | 266.1 | 228.3 |
-| XM10 DC current, A high (uA) | 230.6 | 200.6 | 218.1 | 189.9 | 261.9 | 228.3 |
-| Tail dip of XM10, rising edge | 0.927 | 0.949 | 0.921 | 0.966 | 0.932 | 0.944 |
-| Tail dip of XM10, falling edge | 0.970 | 0.947 | 0.991 | 0.956 | 0.958 | 0.943 |
-| Input capacitance of A (fF) | 2.767 | 3.300 | 2.741 | 3.131 | 2.818 | 3.481 |
+| Delay, rising edge (ps) | 75.0 | 102.4 | 81.8 | 137.8 | 70.1 | 82.8 |
+| Delay, falling edge (ps) | 70.7 | 109.9 | 74.4 | 142.8 | 65.8 | 88.7 |
+| Skew, rising edge (ps) | 11.6 | 2.7 | 13.5 | 0.5 | 9.6 | 3.6 |
+| Skew, falling edge (ps) | 1.1 | 4.2 | 2.6 | 3.3 | 1.2 | 4.1 |
+| Swing, Y (V) | 0.405 | 0.385 | 0.417 | 0.397 | 0.408 | 0.391 |
+| Swing, Y_N (V) | 0.395 | 0.385 | 0.402 | 0.397 | 0.401 | 0.391 |
+| XM10 DC current, A low (uA) | 236.5 | 201.6 | 233.3 | 196.9 | 257.9 | 221.3 |
+| XM10 DC current, A high (uA) | 231.8 | 201.6 | 226.3 | 196.9 | 253.7 | 221.3 |
+| Tail dip of XM10, rising edge | 0.926 | 0.949 | 0.918 | 0.966 | 0.935 | 0.946 |
+| Tail dip of XM10, falling edge | 0.970 | 0.946 | 0.991 | 0.954 | 0.960 | 0.945 |
+| Input capacitance of A (fF) | 2.769 | 3.300 | 2.758 | 3.131 | 2.807 | 3.481 |
 | Input capacitance of sg13g2_buf_1 A (fF) | 2.639 | 2.639 | 2.550 | 2.550 | 2.733 | 2.733 |
-| cin_ratio | 1.049 | 1.251 | 1.075 | 1.228 | 1.031 | 1.274 |
-| Supply current (uA) | 505.1 | 308.7 | 481.9 | 285.6 | 564.0 | 355.2 |
+| cin_ratio | 1.049 | 1.251 | 1.082 | 1.228 | 1.027 | 1.274 |
+| Supply current (uA) | 507.6 | 310.2 | 498.7 | 295.5 | 547.3 | 344.7 |
