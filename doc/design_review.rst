@@ -8,9 +8,10 @@ part is not built yet, the last column says so and names the row of
 ``signoff/pending`` that stays open until the part is built. Findings R1 to R11
 are those of the Design review of the first plan. Cases S1 to S4 were raised
 after it, D1 and D2 come from the Review of the placement and bias change,
-T1 to T4 from the Review of the converters and the routing over the rows, and
-K1 to K4 from the review that built the kit's standard-cell netlists. Those
-tables add a status.
+T1 to T4 from the Review of the converters and the routing over the rows,
+K1 to K4 from the review that built the kit's standard-cell netlists, and L4
+from the Review of the Liberty and the routed block. Those tables add a
+status.
 
 First design review
 -------------------
@@ -438,8 +439,10 @@ lef and original in a scratch ``signoff run``.
        The longest build of a kit cell took 0.54 s (kit_sdfbbp_1, in the
        clean-clone CI run of 2026-12-21 at 06:34 UTC).
      - fixed; mux4_1 stays a listed miss
-     - ``tests/test_search.py`` (each count just past its limit, and the
-       library's cells inside every count) and ``tests/test_kit_cdl.py``.
+     - ``tests/test_search.py`` (each count just past its limit) and
+       ``tests/test_kit_cdl.py``. Since the nb mirror of cml_bias_1 was
+       lengthened (L4), its order search reaches the count of 600 orders,
+       which ``tests/test_search.py`` lists as a miss.
    * - K4
      - On a fresh clone after ``make cells``, ``make unit`` failed in the
        study driver tests, which read ``build/extracted/sg13g2_buf_1.spice``,
@@ -450,3 +453,50 @@ lef and original in a scratch ``signoff run``.
      - fixed
      - ``make cells`` then ``make unit`` and ``make signoff`` on a fresh
        clone.
+
+
+Review of the Liberty and the routed block
+------------------------------------------
+
+Rows L1 to L3 and L5 belong to the block and the Liberty, which are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 28 10 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Status
+     - Covered by
+   * - L4
+     - A trial fast corner (ff, 1.32 V, -40 C, rppd at bcs) failed two
+       locked rows on the drawn cells: term_ohm 44.02 Ohm against 45, and
+       to_cmos_drive 1.111 against 1.0. buf_tail and bias_tail reached
+       455.8 and 456.2 uA against 460.
+     - medium
+     - The fast corner is measured beside the locked ones
+       (``signoff/measured_corners.toml``, ``make measured`` and ``make
+       char``). cml_term_50's lines are 1.555 um long: 49.87, 54.40 and
+       45.73 Ohm at the typical, slow and fast corners after extraction.
+       The nb mirror of cml_bias_1 is 1 um long and XR1 12.8 um: buf_tail
+       reads 401.3, 389.9 and 441.4 uA, and bias_tail 441.9 uA at the fast
+       corner. cml_to_cmos_1 is not re-sized: its twelve sizings and three
+       other forms in the study at three corners each miss the duty
+       window of 48 to 52 % at the fast corner, and some also draw over
+       200 um² or are refused by the build. to_cmos_drive reads 1.137 at
+       the fast corner after extraction (0.997 in the schematic). The
+       study's narrow-pair form, drawn and extracted in a scratch run on
+       2026-12-21 (not committed), gave slew ratios of 0.61 and 0.78 at
+       the fast corner but delays of 205 and 210 ps at the slow corner
+       (to_cmos_delay at most 180 ps) and 242 uA at the fast corner.
+     - term_ohm and the tails fixed; to_cmos_drive open
+     - The scratch ``signoff run`` of ``make measured`` that ended at
+       09:01 UTC on 2026-12-21: spec 30 of 31 and logic 30 of 30 at three
+       corners, with to_cmos_drive the miss. ``signoff/pending`` keeps
+       ``plan:corner:fast`` and ``spandiff-measured:spec:to_cmos_drive``
+       until it holds. The sizing rows and forms are in the cml_to_cmos_1
+       study.
+

@@ -28,7 +28,8 @@ Other targets:
 | `make views` | copies the built LEF and CDL over the committed ones in `lef/` and `cdl/` |
 | `make pictures` | renders each built cell into `doc/img/NAME.png` with KLayout |
 | `make check-rules` | compares every entry of the rule table with the value that the kit's deck enforces |
-| `make char` | characterises cml_buf_1, cml_to_cmos_1, cmos_to_cml_1, cml_bias_1, cml_term_50 and cml_row at both corners, schematic and extracted, into `doc/datasheet.md` |
+| `make char` | characterises cml_buf_1, cml_to_cmos_1, cmos_to_cml_1, cml_bias_1, cml_term_50 and cml_row at every corner, locked and measured (see Corners), schematic and extracted, into `doc/datasheet.md` |
+| `make measured` | runs signoff's spec and logic checks at the locked corners and at the measured ones, in a scratch configuration under `build/measured` |
 | `make startup` | checks that the start-up circuit of cml_bias_1 pulls the reference out of its zero-current state |
 | `make unit` | runs the unit tests alone; they read only `tests/`, the committed sources and the kit, and need nothing that another target leaves in `build/` |
 | `make signoff` | runs `signoff extract` on the library's cells and sg13g2_buf_1, whose netlists the spec benches simulate, and then `signoff run` |
@@ -54,7 +55,7 @@ A `*@ dead NET PORT` line names an inner net of a self-biased reference and the 
 
 A net whose name ends in `_N` is the mirror image of the net without the suffix. Devices whose nets map onto each other under that exchange are placed as mirror pairs about the axis, and a device that maps onto itself and shares a signal net with a pair (a tail) is split into two halves of equal fingers, one outside the pairs on each side. Where its fingers do not split evenly (one finger, or an odd number), it is centred between the pairs instead. Every other device is placed by its nets: each PMOS goes above the NMOS it shares most nets with, preferring a shared gate, and these stacks are ordered to keep the nets short. In a cell that mixes pairs with such devices, they are placed on both sides of the pairs. An order that would need more tracks at one place than the channel has is ranked below every order that does not. When a placement does not route, up to 40 others are tried (flips, then neighbour swaps) before the build stops. The gate of a mirror pair is contacted at its pad away from the axis. Any other gate is contacted at one pad only where the other pad's riser would clash with another net.
 
-Every search of the placer and the router stops at a count, so that a build ends whatever the netlist, and the counts are set so that the largest cells of the kit build inside the plan's budget of 1 s a cell: the order search works out the cost of at most 600 orders of the stacks (`CHAIN_LIMIT` in `spandiff/place.py`) and keeps the best it found, and turning devices tries at most 300 arrangements over all the placements of a build (`FLIP_LIMIT`), after which each device keeps the way it faces. The track search takes at most 500 tries in one placement (`SEARCH_LIMIT` in `spandiff/route.py`) and 5,000 over all the placements of a build (`TRACK_LIMIT`). When that count is spent, the build stops with one message that names the nets of the placement it was searching and the number of placements tried. None of the library's cells comes near these counts. cml_bias_1, the cell with the most stacks, ends its order search after 560 orders, where no move lowers the cost, and its track search after 12 tries in its first placement (measured on 2026-12-21; `tests/test_search.py` holds both searches of cml_bias_1 below their counts), so the counts do not change how any cell of the library is drawn.
+Every search of the placer and the router stops at a count, so that a build ends whatever the netlist, and the counts are set so that the largest cells of the kit build inside the plan's budget of 1 s a cell: the order search works out the cost of at most 600 orders of the stacks (`CHAIN_LIMIT` in `spandiff/place.py`) and keeps the best it found, and turning devices tries at most 300 arrangements over all the placements of a build (`FLIP_LIMIT`), after which each device keeps the way it faces. The track search takes at most 500 tries in one placement (`SEARCH_LIMIT` in `spandiff/route.py`) and 5,000 over all the placements of a build (`TRACK_LIMIT`). When that count is spent, the build stops with one message that names the nets of the placement it was searching and the number of placements tried. cml_bias_1, the cell with the most stacks, works out all 600 orders since its nb mirror was lengthened to 1 um, so its order search stops at the count and not where no move lowers the cost (it stopped after 560 orders with the mirror at 0.5 um). Its devices turn in 61 of the 300 arrangements. `tests/test_search.py` holds both figures and lists the order search of cml_bias_1 as a miss. The cell as drawn passes drc and lvs.
 
 The router joins each signal net on Metal2 tracks. A net whose terminals all lie in one row may run on the tracks over that row (3 to 9 over the N row, 17 to 23 over the P row) wherever no Via1 of another net lies under them, crossing other nets' Metal1 columns. A net that joins only sources and drains takes its row's tracks before the channel, and a gate net takes them only when the channel is full. Its columns grow along their own x to reach the vias. A device whose source is joined over its row and whose drain is another signal net draws its source contacts in the half of each finger away from the channel and its drain contacts in the half next to it, when each half keeps at least one contact and half the contacts carry the column's current. A narrower finger, such as one of 0.42 um, which holds one diffusion contact, keeps full columns. The other nets rise into the channel on Metal1 risers, and the track beside the bias rail is taken last. Where two risers of a net come closer than V1.b, one via is dropped and the kept one must carry the current of both. When the nets need more tracks at one place than the channel holds, or than the channel and the tracks over the rows hold, the build stops with one message that names the nets.
 
@@ -98,20 +99,22 @@ The cell height is 11.34 um, three rows of the kit's 3.78 um, and every width is
 | Cell | Ports | Size (um) | Status |
 |---|---|---|---|
 | cml_buf_1 | A A_N Y Y_N VBN VDD VSS | 24.48 x 11.34 | drawn; drc, lvs, pex, lef, original, logic, faults and the buf rows of the specification pass; the layout-loss and area budgets are met (`study/buf_layout.md`) |
-| cml_bias_1 | VBN VDD VSS | 54.72 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass |
-| cml_term_50 | A A_N VBN VDD VSS | 20.64 x 11.34 | drawn; drc, lvs, pex, lef, original and the term rows of the specification pass |
-| cml_to_cmos_1 | A A_N Y VBN VDD VSS | 17.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic and the to_cmos rows of the specification pass; the stretch rows of 120 ps and 3.5 GHz are missed at the slow corner |
+| cml_bias_1 | VBN VDD VSS | 54.72 x 11.34 | drawn; drc, lvs, pex, lef, original and the bias rows of the specification pass, at the fast corner too |
+| cml_term_50 | A A_N VBN VDD VSS | 20.64 x 11.34 | drawn; drc, lvs, pex, lef, original and the term rows of the specification pass, at the fast corner too |
+| cml_to_cmos_1 | A A_N Y VBN VDD VSS | 17.28 x 11.34 | drawn; drc, lvs, pex, lef, original, logic and the to_cmos rows of the specification pass; the stretch rows of 120 ps and 3.5 GHz are missed at the slow corner; at the fast corner to_cmos_drive is missed (1.137 against 1.0, on `signoff/pending`) |
 | cmos_to_cml_1 | A Y Y_N VBN VDD VSS | 39.84 x 11.34 | drawn; drc, lvs, pex, lef, original, logic and the to_cml rows of the specification pass, with the area goal of 460 um² (451.79 um²) and the 130 ps stretch row; the 3 GHz stretch row is missed at both corners (2.81 and 2.49 GHz) |
 
 The tail of `cml_buf_1` is 76.16/0.13 um in 28 fingers, the smallest size in steps of four fingers that keeps the tail current, the swing and a Vdsat of at most 0.17 V at both corners with 3 mV to spare (the Tail size table of `study/buf_op.md`). The areas, 277.60 um² and 620.52 um², are the figures `cml_buf_1.area_um2` and `cml_bias_1.area_um2` that `signoff run signoff/spandiff.toml` reported in its run started on 2026-12-20 at 21:13 UTC, which also gave the check results in the table. `signoff run` holds the area budgets of the plan as goals: at most 300 um² for cml_buf_1, 200 um² for cml_to_cmos_1 and 460 um² for cmos_to_cml_1.
 
-`cml_bias_1` sets VBN for every cell that abuts it. A beta-multiplier reference with a start-up circuit feeds a replica of one pair half on a quarter of the buffer's tail, and a PMOS-input amplifier drives VBN until the replica's source equals that of a reference branch. The quarter tail then copies its current at the tail's own drain voltage, and a MOS capacitor holds VBN. The study `study/bias_op.md` gives the design and its operating point at both corners. One cml_bias_1 draws about 186 uA at the typical corner.
+`cml_bias_1` sets VBN for every cell that abuts it. A beta-multiplier reference with a start-up circuit feeds a replica of one pair half on a quarter of the buffer's tail, and a PMOS-input amplifier drives VBN until the replica's source equals that of a reference branch. The quarter tail then copies its current at the tail's own drain voltage, and a MOS capacitor holds VBN. The study `study/bias_op.md` gives the design and its operating point at every corner. One cml_bias_1 draws about 185 uA at the typical corner.
+
+The nb mirror (XMN1, XMN2 and XMNS) is 1 um long and XR1 12.8 um. With the mirror at 0.5 um and XR1 at 13.5 um, the first drawing, the tail reached 456.2 uA at the fast corner, 0.8 % inside the 460 uA limit of buf_tail and bias_tail. XMNS has its drain at TR, which moves with the corner (0.31 V slow, 0.56 V fast) while XMN1's stays near 0.43 V, so the short mirror's ratio rose 7.3 % at the fast corner and fell 6.7 % at the slow one. The longer mirror keeps its ratio better and narrows the tail's spread over the corners from 79.1 to 50.1 uA in the schematic. The shorter XR1 brings the typical tail back to 402 uA. After extraction buf_tail reads 401.3, 389.9 and 441.4 uA at the typical, slow and fast corners (the scratch signoff run of `make measured` that ended at 09:01 UTC on 2026-12-21), 4.0 % inside 460 uA at the fast corner. The study's Re-centring candidates section compares the first drawing, a longer and a wider XR1 and mirrors of 0.8, 1.5 and 2 um. Mirrors of 1.5 um and longer put XMNS in triode at the slow corner.
 
 ![cml_bias_1](doc/img/cml_bias_1.png)
 
 The picture shows `cml_bias_1` as drawn by `make cells` and rendered by `make pictures`. No device of the bias cell has a mirror partner, so each is placed by its nets, with each PMOS above the NMOS it shares most nets with. The 7-finger replica tail is at the left of the N row and the decoupling capacitor at the right, and the rppd of the reference sits at the right of the P row.
 
-`cml_term_50` ends a CML line pair with one rppd of 9.5 x 1.485 um from each of A and A_N to VDD, 47.96 Ohm at the typical corner and 52.25 Ohm at the slow one. Each line carries 8 mA at a 400 mV single-ended swing. The resistor is too wide to lie across the P row, so its width runs along the cell and its body up the row, with the VDD head at the top and the line's head at the bottom, each with 28 contacts (8.4 mA). The line's head runs down into the channel as a Metal1 plate as wide as the head (9.44 um), under a Metal2 plate of the same width on 115 Via1 cuts, which is the pin of A or A_N. The VDD heads reach the rail directly on Metal1, and a Metal2 strap over the P row, merged with the rail (4.07 um high with it, 8.1 mA), joins them through 46 Via1 cuts each. The strap is part of the VDD pin in the LEF, so that a feed from above lands on it: one cml_term_50 draws 16 mA, ten times what the rail may carry between feeds. The strap is rated for one line's current, so a block lands a feed over each resistor.
+`cml_term_50` ends a CML line pair with one rppd of 9.5 x 1.555 um from each of A and A_N to VDD, 49.87 Ohm at the typical corner, 54.40 Ohm at the slow one and 45.73 Ohm at the fast one after extraction (`doc/datasheet.md`), so that the slow and the fast corner keep about the same margin inside 45 to 55 Ohm (0.60 and 0.73 Ohm). The first drawing, 1.485 um long, read 44.02 Ohm at the fast corner. At the slow corner the lines now leave 0.6 Ohm for the wiring of a block's receive nets, where they left 2.75 Ohm. Each line carries 8 mA at a 400 mV single-ended swing. The resistor is too wide to lie across the P row, so its width runs along the cell and its body up the row, with the VDD head at the top and the line's head at the bottom, each with 28 contacts (8.4 mA). The line's head runs down into the channel as a Metal1 plate as wide as the head (9.44 um), under a Metal2 plate of the same width on 115 Via1 cuts, which is the pin of A or A_N. The VDD heads reach the rail directly on Metal1, and a Metal2 strap over the P row, merged with the rail (4.07 um high with it, 8.1 mA), joins them through 46 Via1 cuts each. The strap is part of the VDD pin in the LEF, so that a feed from above lands on it: one cml_term_50 draws 16 mA, ten times what the rail may carry between feeds. The strap is rated for one line's current, so a block lands a feed over each resistor.
 
 ![cml_term_50](doc/img/cml_term_50.png)
 
@@ -119,7 +122,9 @@ The picture shows `cml_term_50` as drawn by `make cells` and rendered by `make p
 
 A net whose declared current needs more Metal2 tracks than the channel holds gets such a plate when it has one terminal in the P row, and the build stops otherwise. A VDD head that draws more than the template's feed step (`rail_budget.feed_ma`) gets the strap. The build stops where the rppd, its heads, a plate, its Via1 cuts or the strap do not carry the declared current, with a message that names the instance or net.
 
-`cml_to_cmos_1` turns CML levels on A and A_N into a full-swing CMOS output Y that drives the kit's cells. An NMOS pair of 4/0.13 um works into a PMOS current mirror of 6/0.13 um, whose output O falls only to the tail node, and its tail is 14 of the buffer's 2.72/0.13 um fingers on VBN. An inverter with a PMOS of 5.61/0.13 um and an NMOS of 1.48/0.13 um (inv_2's) turns O into Y. The PMOS is a little wider than inv_4's 4.48 um, which balances the edges to a duty cycle of 48.6 % typical and 50.9 % slow in the schematic. The tail carries 146.7 and 187.5 uA in the two output states at the typical corner and 126.2 and 172.5 uA at the slow one, where it works in triode with A high. `study/to_cmos_op.md` gives the operating point and the sizing of the inverter at both corners.
+`cml_to_cmos_1` turns CML levels on A and A_N into a full-swing CMOS output Y that drives the kit's cells. An NMOS pair of 4/0.13 um works into a PMOS current mirror of 6/0.13 um, whose output O falls only to the tail node, and its tail is 14 of the buffer's 2.72/0.13 um fingers on VBN. An inverter with a PMOS of 5.61/0.13 um and an NMOS of 1.48/0.13 um (inv_2's) turns O into Y. The PMOS is a little wider than inv_4's 4.48 um, which balances the edges to a duty cycle of 48.6 % typical, 51.0 % slow and 47.1 % fast in the schematic. The tail carries 147.6 and 188.5 uA in the two output states at the typical corner and 130.8 and 179.2 uA at the slow one, where it works in triode with A high. `study/to_cmos_op.md` gives the operating point and the sizing at every corner.
+
+At the fast corner cml_to_cmos_1 misses to_cmos_drive: its output slew into four sg13g2_buf_1 inputs is 0.997 times that of sg13g2_buf_1 in the schematic and 1.137 times after extraction, against at most 1.0. From the typical to the fast corner the converter's slower slew falls 11 % and that of sg13g2_buf_1 34 %, while the tail current that slews O rises 10 %. The study's Sizing rows section runs twelve sizings of the pair, the mirror and the inverter. None keeps the duty cycle within 48 to 52 % at all three corners, and those whose schematic ratio is lowest at the fast corner (0.91) are refused by the build, because their two-finger mirror leaves one Via1 cut for two risers. Its Other forms section runs a second inverter after the first, with the pair's inputs swapped. That form keeps the ratio near 0.7 but draws 17.76 um wide or more (over 200 um²), and leaves the duty window at the fast corner. The miss stays on `signoff/pending`, and the fast corner does not join the locked specification until it is met.
 
 ![cml_to_cmos_1](doc/img/cml_to_cmos_1.png)
 
@@ -155,6 +160,20 @@ cml_row follows the template's feed budget: a row is fed at least every 1.6 mA o
 
 cml_converter_row holds them instead, in the order of a serial link's row: the bias cell, the transmit converter, a buffer and the receive converter, 1.34 mA with the buffer counted at 460 uA. Its bench drives A of cmos_to_cml_1 at both logic states, joins its outputs to the buffer and the buffer's outputs to cml_to_cmos_1, and feeds the row from the bias end with wire resistance. In the `signoff run --only spec` that finished on 2026-12-21 at 04:09 UTC the buffer's tail kept 345.5 uA at the slow corner against 375.5 uA in the buf bench, and its swing fell to 0.337 V at the typical corner, 3 mV below the floor of buf_swing. The row holds the buffer's tail to buf_tail's window, and prints its swing against buf_swing's as a stretch row, which gates nothing.
 
+## Corners
+
+The specification is locked in `signoff/spandiff.limits.toml`, which the project does not edit. It holds two corners, and the project measures a third beside them from `signoff/measured_corners.toml` until every row holds there.
+
+| Corner | MOS | VDD (V) | Temperature (C) | rppd | Status |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | tt | 1.20 | 25 | typical | locked |
+| slow_1p08V_125C | ss | 1.08 | 125 | wcs | locked |
+| fast_1p32V_m40C | ff | 1.32 | -40 | bcs | measured, not locked |
+
+`make char`, `make startup` and the operating-point studies under `study/` run at every corner of both files, and the datasheet and the study reports name the corner that is measured but not locked. `make measured` writes a scratch limits file and configuration into `build/measured`, the locked text followed by the measured corners, and runs `signoff run build/measured/spandiff-measured.toml --only spec,logic`, which writes to `build/signoff/spandiff-measured`. `make test` runs it after the main sign-off. A corner in `signoff/measured_corners.toml` that the lock also holds must be equal there, and the writer stops once the lock holds every measured corner.
+
+In the scratch run of 2026-12-21 that ended at 09:01 UTC, logic passed 30 of 30 items and spec 30 of 31 at the three corners. The one miss is to_cmos_drive at the fast corner (see cml_to_cmos_1 above), which `signoff/pending` lists under `spandiff-measured:spec:to_cmos_drive` and `plan:corner:fast`.
+
 ## Benches and characterisation
 
 The specification's rows are measured by the benches below, which `signoff run` simulates on the netlists that `signoff extract` writes. In each, one cml_bias_1 feeds the VBN rail of every CML cell. The buffer benches drive the cell under test through two cml_buf_1 stages and load it with a third, with 5 fF more on every output. The converter benches drive cml_to_cmos_1 in the same way and load it with inputs of the kit's sg13g2_buf_1 plus 5 fF, and drive cmos_to_cml_1 through two sg13g2_buf_1 and load it with one cml_buf_1 plus 5 fF on each output. There every sg13g2_buf_1 is the netlist that `signoff extract signoff/spandiff.toml sg13g2_buf_1` writes from the kit's layout, so the kit cell carries its parasitics too.
@@ -179,7 +198,7 @@ The logic checks of cml_buf_1, cml_to_cmos_1 and cmos_to_cml_1 feed VBN from cml
 
 The toggle search keeps a bracket of one frequency at which both outputs reach 80 % of their DC swing and one at which they do not, and closes it to 10 MHz by false position. The converters' searches work the same way with their own decks and brackets, cml_to_cmos_1's with its own aim (Y crossing 10 % and 90 % of VDD). Each search is an entry of the table in `spandiff/char/toggle.py`. Each run toggles the input for 10 ns before it measures the last two periods. When the four tails start switching, VBN falls by 2.2 to 3.4 mV and recovers with a time constant of 23 to 29 ns (runs of 60 periods at 5 GHz, on the schematic at both corners and on the extracted chain at the typical corner, made while this bench was changed). The rate is therefore measured before VBN has fully recovered, which gives a rate a little below the settled one.
 
-`make char` runs the buffer, bias, termination, row and both converters' benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at both corners. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. Every buffer figure is taken with cml_bias_1 feeding VBN, schematic with schematic and extracted with extracted. The characteriser takes each bench from one table in `spandiff/char/__main__.py`, which names the cells whose netlists the bench includes, so a new cell adds an entry. The converters' datasheet sections set each beside sg13g2_buf_1 at both corners, from the same runs: area, delay, supply current at 1 GHz and input capacitance, and for cml_to_cmos_1 the slew into four sg13g2_buf_1 inputs. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
+`make char` runs the buffer, bias, termination, row and both converters' benches with its own ngspice runs, one folder each under `build/char`, on the schematic and on the extracted netlist at every corner, locked and measured. It then checks each kind of figure by a second method and writes `doc/datasheet.md`, which names the command and the dates of the run and of the extraction, and `doc/img/cml_buf_1_toggle.svg`, a picture of both outputs at the toggle rate. Every buffer figure is taken with cml_bias_1 feeding VBN, schematic with schematic and extracted with extracted. The characteriser takes each bench from one table in `spandiff/char/__main__.py`, which names the cells whose netlists the bench includes, so a new cell adds an entry. The converters' datasheet sections set each beside sg13g2_buf_1 at every corner, from the same runs: area, delay, supply current at 1 GHz and input capacitance, and for cml_to_cmos_1 the slew into four sg13g2_buf_1 inputs. The characterisation fails, and leaves the datasheet as it was, when a run fails or a second method disagrees:
 
 | Figure | Second method |
 |---|---|
@@ -190,7 +209,7 @@ The toggle search keeps a bracket of one frequency at which both outputs reach 8
 | toggle rate | transients at the found rate and at 1.2 times it, measured from the written waveform: the output's frequency within 1 % of the input's, at least 79.8 % of the DC swing at the found rate and less than 80 % above it |
 | wiring capacitance of Y and Y_N | an ngspice AC run of the extracted capacitors alone, with 1 V on the net and every other net at ground (within 1 %, extracted netlist only) |
 | start-up time | each buffer's start-up measured again from the written waveform, from t = 0 to the first rising crossing of 90 % of its settled tail (within 0.5 ns or 0.5 %, whichever is larger) |
-| line resistance of cml_term_50 | a calculation from the kit's rppd model: the sheet resistance of the corner (260 Ohm/sq typical, 286 at wcs) over a width widened by 0.006 um twice (once in the subcircuit, once in the model card), plus 35e-6 Ohm m over the width at each head, each with its temperature coefficient from 27 C (within 0.5 %) |
+| line resistance of cml_term_50 | a calculation from the kit's rppd model: the sheet resistance of the corner (260 Ohm/sq typical, 286 at wcs, 234 at bcs) over a width widened by 0.006 um twice (once in the subcircuit, once in the model card), plus 35e-6 Ohm m over the width at each head, each with its temperature coefficient from 27 C (within 0.5 %) |
 | delay, duty cycle and slew ratio of cml_to_cmos_1, and the delay of sg13g2_buf_1 beside it | each edge measured again from the written waveform (delays within 0.2 ps, the duty cycle within 0.05 points, each slew ratio within 1 %) |
 | supply current of cml_to_cmos_1 | the mean of the DC supply current in the two output states plus C V f of the capacitance on Y, from an AC run with Y held at the level of each state (within 10 %) |
 | input capacitance of cml_to_cmos_1 and sg13g2_buf_1 | the charge drawn along a 2 ns ramp over the swing against the mean of AC runs at 21 evenly spaced points of the swing (within 5 %) |
@@ -205,9 +224,9 @@ The toggle search keeps a bracket of one frequency at which both outputs reach 8
 
 The datasheet's Layout section gives the area of cml_buf_1 from its LEF, the wiring capacitance of Y and Y_N with its largest parts, and the extracted toggle rate and delay over the schematic ones at each corner, each against the plan's budget (area at most 300 um², at least 85 % of the toggle rate and at most 1.15 times the delay). A missed budget does not fail the characterisation; the run prints a `char: MISS` line for it at the end, and the budget stays on `signoff/pending`.
 
-The simulator starts cml_bias_1 without its start-up circuit as well: from the zero-current state, the reference's own off-state current starts it within 35 to 68 ns at both corners and at -40 C. `make startup` (`python -m spandiff.char.startup`) therefore judges the start-up where the dead state shows. At each corner it holds the nets that the cell's `*@ dead` lines name (nb at VSS and pg at VDD) with ideal sources and takes the current that those sources deliver. That current must be at least 1 % of the cell's supply current at its operating point, and that operating point must hold each dead net at least 10 % of VDD away from its dead level, so that the kick is compared with the working state. With the start-up circuit it is 62 % at the typical corner and 30 % at the slow one. Without it, only off-state current flows, and the check fails with "no start-up".
+The simulator starts cml_bias_1 without its start-up circuit as well: from the zero-current state, the reference's own off-state current starts it within 35 to 68 ns at both corners and at -40 C. `make startup` (`python -m spandiff.char.startup`) therefore judges the start-up where the dead state shows. At each corner it holds the nets that the cell's `*@ dead` lines name (nb at VSS and pg at VDD) with ideal sources and takes the current that those sources deliver. That current must be at least 1 % of the cell's supply current at its operating point, and that operating point must hold each dead net at least 10 % of VDD away from its dead level, so that the kick is compared with the working state. With the start-up circuit it is 63 % at the typical corner, 30 % at the slow one and 109 % at the fast one. Without it, only off-state current flows, and the check fails with "no start-up".
 
-After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay, toggle rate, bias tail current and start-up time, the delay, duty cycle, supply current, slew ratio and toggle rate of cml_to_cmos_1, and the delay, skew, swing, tail dip, input load and toggle rate of cmos_to_cml_1, at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed (`build/signoff/spandiff/spec/values.csv`).
+After `signoff run`, `make test` also runs `python -m spandiff.char.compare`, which holds the characteriser's swing, tail current, delay, toggle rate, bias tail current and start-up time, the delay, duty cycle, supply current, slew ratio and toggle rate of cml_to_cmos_1, and the delay, skew, swing, tail dip, input load and toggle rate of cmos_to_cml_1, at each corner to within 0.1 % of the values that signoff's own runs of the same benches printed. It takes each corner from the first of `build/signoff/spandiff/spec/values.csv` and `build/signoff/spandiff-measured/spec/values.csv` that holds it, so the fast corner comes from the scratch run of `make measured`.
 
 ## Views
 
