@@ -14,7 +14,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from spandiff.char.spice import FIGURE, CharError, figure_value, load_corners, parse_figures, run_deck
+from spandiff.char.spice import FIGURE, CharError, figure_value, load_corners, parse_figures, read_toml, run_deck
 from spandiff.netlist import MOS, NetlistError, parse_netlist, read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,12 +136,7 @@ def load_signoff(path=None):
     (extracted, each instance a dict of w, l and optionally ng) and the tails as (row, corner, uA).
     """
     path = SIGNOFF if path is None else path
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise StudyError(f"{path}: no such file")
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}")
+    data = read_toml(path)
     unknown = sorted(set(data) - SIGNOFF_KEYS)
     if unknown:
         raise StudyError(f"{path}: unknown key {', '.join(unknown)}")
@@ -224,12 +219,7 @@ def tail_windows(limits, config=CONFIG, rows=None):
         rows = [row for row, _, _ in load_signoff()["tails"]]
     specs = {}
     for path in (config, limits):
-        try:
-            data = tomllib.loads(Path(path).read_text())
-        except FileNotFoundError:
-            raise StudyError(f"{path}: no such file")
-        except tomllib.TOMLDecodeError as error:
-            raise StudyError(f"{path}: {error}")
+        data = read_toml(path)
         specs.update({spec.get("name"): (spec, path) for spec in data.get("spec", [])})
     windows = {}
     for row in dict.fromkeys(rows):

@@ -9,14 +9,13 @@ import subprocess
 import sys
 import threading
 import time
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from spandiff.char.checks import lef_area  # noqa: E402
-from spandiff.char.spice import ngspice_version  # noqa: E402
+from spandiff.char.spice import ngspice_version, read_toml  # noqa: E402
 from spandiff.netlist import MOS, NetlistError, read_netlist  # noqa: E402
 from study import opstudy  # noqa: E402
 from study.opstudy import BIAS, BUFFER, CONFIG, EXTRACT, LIMITS, MEASURED, REFERENCE  # noqa: E402
@@ -132,12 +131,7 @@ def tail_fingers():
 
 def area_budget(config=CONFIG):
     """Return the area budget of the converter in um², the goal of the project's configuration."""
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except FileNotFoundError:
-        raise StudyError(f"{config}: no such file")
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{config}: {error}")
+    data = read_toml(config)
     goals = [goal for goal in data.get("goal", []) if goal.get("figure") == AREA_FIGURE]
     if len(goals) != 1:
         raise StudyError(f"{config} has {len(goals)} goals for {AREA_FIGURE}, not one")

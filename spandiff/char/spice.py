@@ -27,14 +27,18 @@ def _number(entry, key, where):
     return float(value)
 
 
-def _read_corners(path):
+def read_toml(path):
+    """Return a TOML file as a dict, failing with the file's name when it is missing or does not parse."""
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise CharError(f"{path}: no such file")
     except tomllib.TOMLDecodeError as error:
         raise CharError(f"{path}: {error}")
 
+
+def _read_corners(path):
+    data = read_toml(path)
     corners = []
     for entry in data.get("corner", []):
         where = f"{path}: corner {entry.get('name', '?')}"
