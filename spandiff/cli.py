@@ -11,6 +11,7 @@ from spandiff.cell import build_layout, to_gds
 from spandiff.geometry import BuildError
 from spandiff.lef import write_lef
 from spandiff.netlist import NetlistError
+from spandiff.output import write_together
 from spandiff.rules import RuleError, load_rules
 from spandiff.template import TemplateError, load_template
 
@@ -31,23 +32,11 @@ def build(path, out, rules_path=None, template_path=None):
 
     # write the views only once every one of them is made; an array's schematic is its netlist,
     # and its LEF stays apart from the committed views of the cells
-    targets = {out / "gds" / f"{layout.name}.gds": None,
+    targets = {out / "gds" / f"{layout.name}.gds": library.write_gds,
                out / ("array" if array else "lef") / f"{layout.name}.lef": lef}
     if not array:
         targets[out / "cdl" / f"{layout.name}.cdl"] = write_cdl(layout.netlist, GENERATOR)
-    partials = {target: target.with_name(target.name + ".part") for target in targets}
-    try:
-        for target, text in targets.items():
-            target.parent.mkdir(parents=True, exist_ok=True)
-            if text is None:
-                library.write_gds(partials[target])
-            else:
-                partials[target].write_text(text)
-        for target, partial in partials.items():
-            partial.replace(target)
-    finally:
-        for partial in partials.values():
-            partial.unlink(missing_ok=True)
+    write_together(targets)
     elapsed = time.monotonic() - start
     print(f"spandiff: {layout.name} {layout.width / 1000:.2f} x {layout.height / 1000:.2f} um, "
           f"{len(layout.rects)} shapes, {elapsed:.2f} s")

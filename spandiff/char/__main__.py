@@ -14,6 +14,7 @@ from pathlib import Path
 
 from spandiff.char import checks, datasheet, measure, netcap, picture, term, to_cml, to_cmos, toggle
 from spandiff.char.spice import CharError, load_corners, ngspice_version, require, run_deck
+from spandiff.output import write_together
 
 ROOT = Path(__file__).resolve().parents[2]
 BUF_DECK = ROOT / "benches" / "buf.sp"
@@ -329,13 +330,7 @@ def main(argv=None):
                             image.relative_to(out.parent).as_posix(),
                             [corner["name"] for corner in corners if not corner["locked"]])
 
-    # Write both files only once both are made
-    image.parent.mkdir(parents=True, exist_ok=True)
-    partials = {out: text, image: svg}
-    for target, content in partials.items():
-        target.with_name(target.name + ".part").write_text(content)
-    for target in partials:
-        target.with_name(target.name + ".part").replace(target)
+    write_together({out: text, image: svg})
     say(f"wrote {out} in {seconds:.0f} s")
     report_budgets(layout["budgets"])
     return 0

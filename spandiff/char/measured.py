@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from spandiff.char.spice import CharError, load_corners
+from spandiff.output import write_together
 
 NAME = "spandiff-measured"
 LIMITS = "spandiff.limits.toml"
@@ -92,17 +93,7 @@ def write(limits, measured, config, out):
     targets = {limits_path: limits_text,
                out / f"{NAME}.toml": scratch_config(config, limits, limits_path.as_posix())}
 
-    # Write both files only once both are made
-    out.mkdir(parents=True, exist_ok=True)
-    partials = {target: target.with_name(target.name + ".part") for target in targets}
-    try:
-        for target, text in targets.items():
-            partials[target].write_text(text)
-        for target, partial in partials.items():
-            partial.replace(target)
-    finally:
-        for partial in partials.values():
-            partial.unlink(missing_ok=True)
+    write_together(targets)
     return list(targets), beyond
 
 
