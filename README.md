@@ -15,7 +15,7 @@ Two commands cover normal work:
 | Command | What it does |
 |---|---|
 | `make cells` | draws every cell from `cells/NAME.spice` into `build/gds`, `build/lef` and `build/cdl` |
-| `make test` | builds every cell, runs `signoff extract` on the library's cells and on the kit's sg13g2_buf_1, characterises every cell with a bench, checks the start-up of cml_bias_1, runs the unit tests and `signoff run signoff/spandiff.toml`, compares the characterisation with the values of that run, prints `signoff/pending`, and fails when sign-off or the comparison fails |
+| `make test` | builds every cell, runs `signoff extract` on the library's cells and on the kit's sg13g2_buf_1, characterises every cell with a bench, checks the start-up of cml_bias_1, runs the unit tests, `signoff run signoff/spandiff.toml` and the scratch run of `make measured` at the measured corners, compares the characterisation with the values of those runs, prints `signoff/pending`, and fails when sign-off or the comparison fails |
 
 The Python side runs in the virtual environment `.venv`, with gdstk, numpy and pytest. The first run of `make cells`, `make test` or any other target that needs Python creates it with `python3 -m venv` and pip, and later runs use it as it is. When the install fails, `.venv` is removed. To rebuild the environment, delete `.venv`.
 
