@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from spandiff.char.spice import CharError, load_corners
+from spandiff.char.spice import CharError, load_corners, read_toml
 from spandiff.output import write_together
 
 NAME = "spandiff-measured"
@@ -52,7 +52,7 @@ def scratch_limits(limits, measured):
     beyond = [corner["name"] for corner in corners if not corner["locked"]]
     if not beyond:
         raise CharError(f"every corner of {measured} is locked in {limits}, and {measured} can go")
-    entries = {entry["name"]: entry for entry in tomllib.loads(read_text(measured))["corner"]}
+    entries = {entry["name"]: entry for entry in read_toml(measured)["corner"]}
 
     text = read_text(limits)
     if not text.endswith("\n"):
