@@ -10,7 +10,7 @@ are those of the Design review of the first plan. Cases S1 to S4 were raised
 after it, D1 and D2 come from the Review of the placement and bias change,
 T1 to T4 from the Review of the converters and the routing over the rows,
 K1 to K4 from the review that built the kit's standard-cell netlists, and L4
-from the Review of the Liberty and the routed block. Those tables add a
+and L6 from the Review of the Liberty and the routed block. Those tables add a
 status.
 
 First design review
@@ -499,4 +499,10 @@ built yet.
        ``plan:corner:fast`` and ``spandiff-measured:spec:to_cmos_drive``
        until it holds. The sizing rows and forms are in the cml_to_cmos_1
        study.
-
+   * - L6
+     - The documents did not say that windows are missed between the corners
+       and under device mismatch.
+     - low
+     - The README's Corners section and the datasheet say so.
+     - documented
+     - ``tests/test_char.py`` reads the datasheet's text.

@@ -813,6 +813,16 @@ def test_datasheet_gives_the_bias_cell_and_which_bias_fed_the_buffer():
     assert "| typ | startup_ns | start-up of buffer 3 against the written waveform |" in text
 
 
+def test_datasheet_says_where_the_windows_hold():
+    text = render()
+    opening, conditions = text.split("## Conditions\n\n", 1)
+    assert "The windows are met at the locked corners only." in opening
+    assert "fast MOS at 1.32 V and 125 C" in opening and "more than to_cmos_supply allows." in opening
+    assert conditions.startswith("Every figure is taken without device mismatch.")
+    assert "differ by more than 1 % on some." in conditions.split("\n\n", 1)[0]
+    assert "over their mean, which without device mismatch shows only what the drawing makes." in conditions
+
+
 def test_datasheet_gives_both_extraction_dates_when_they_differ():
     text = render({"cml_buf_1": "A", "cml_bias_1": "B"})
     assert "wrote on A (cml_buf_1) and B (cml_bias_1)," in text

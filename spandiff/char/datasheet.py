@@ -245,6 +245,26 @@ def built_text(built):
     return " and ".join(f"{date} ({cell})" for cell, date in built.items())
 
 
+CORNER_TEXT = [
+    "The windows are met at the locked corners only. The tail current that cml_bias_1 sets rises with "
+    "temperature and falls with the rppd section, and each corner pairs the two so that they partly cancel. "
+    "At other pairings the windows are missed: with typical MOS at -40 C the tail current and swing of "
+    "cml_buf_1 fall below their windows, with slow MOS at 1.08 V and -40 C both CML swings fall further and "
+    "cml_to_cmos_1 is slower than to_cmos_delay allows, and with fast MOS at 1.32 V and 125 C the tail "
+    "current and both CML swings rise above their windows and cml_to_cmos_1 draws more than to_cmos_supply "
+    "allows.",
+    "",
+]
+
+MISMATCH_TEXT = [
+    "Every figure is taken without device mismatch. With the kit's mismatch models the tail current that "
+    "cml_bias_1 sets differs between dice enough that the swing of cml_buf_1 falls below the floor of "
+    "buf_swing on many dice at the typical corner, and the two lines of cml_term_50 differ by more than 1 % "
+    "on some.",
+    "",
+]
+
+
 def measured_text(measured):
     """Return the sentence that names the corners measured beyond the locked specification."""
     if not measured:
@@ -266,8 +286,10 @@ def render(corners, specs, results, run, layout, image=None, measured=()):
         f"{run['jobs']} ngspice runs at a time.",
         "",
         *measured_text(measured),
+        *CORNER_TEXT,
         "## Conditions",
         "",
+        *MISMATCH_TEXT,
         "The buffer under test is driven through two cml_buf_1 stages from ideal sources with a 0.38 V "
         "differential swing at CML levels, and it drives one cml_buf_1. Every output carries 5 fF more. "
         "The drivers and the load are extracted wherever the cell under test is.",
@@ -292,7 +314,8 @@ def render(corners, specs, results, run, layout, image=None, measured=()):
         "",
         "Each line of cml_term_50 draws its rated 8 mA from an ideal source, and its resistance is the "
         "voltage from VDD to the line over that current. The worse line is the one farther from the middle "
-        "of the term_ohm window, and the mismatch is the difference of the two lines over their mean.",
+        "of the term_ohm window, and the mismatch is the difference of the two lines over their mean, which "
+        "without device mismatch shows only what the drawing makes.",
         "",
         "cml_row is one cml_bias_1, three cml_buf_1 and one cml_term_50 side by side, with its supplies "
         "labelled on the bias cell only. Its extracted netlist carries the resistance of the rails, so the "

@@ -170,6 +170,8 @@ The specification is locked in `signoff/spandiff.limits.toml`, which the project
 | slow_1p08V_125C | ss | 1.08 | 125 | wcs | locked |
 | fast_1p32V_m40C | ff | 1.32 | -40 | bcs | measured, not locked |
 
+The windows are met at the two locked corners only. The tail current that cml_bias_1 sets rises with temperature and falls with the rppd section, and each corner pairs the two so that they partly cancel. At other pairings the windows are missed: with typical MOS at -40 C the tail current and swing of cml_buf_1 fall below their windows, with slow MOS at 1.08 V and -40 C both CML swings fall further and cml_to_cmos_1 is slower than to_cmos_delay allows, and with fast MOS at 1.32 V and 125 C the tail current and both CML swings rise above their windows and cml_to_cmos_1 draws more than to_cmos_supply allows.
+
 `make char`, `make startup` and the operating-point studies under `study/` run at every corner of both files, and the datasheet and the study reports name the corner that is measured but not locked. `make measured` writes a scratch limits file and configuration into `build/measured`, the locked text followed by the measured corners, and runs `signoff run build/measured/spandiff-measured.toml --only spec,logic`, which writes to `build/signoff/spandiff-measured`. `make test` runs it after the main sign-off. A corner in `signoff/measured_corners.toml` that the lock also holds must be equal there, and the writer stops once the lock holds every measured corner.
 
 In the scratch run of 2026-12-21 that ended at 09:01 UTC, logic passed 30 of 30 items and spec 30 of 31 at the three corners. The one miss is to_cmos_drive at the fast corner (see cml_to_cmos_1 above), which `signoff/pending` lists under `spandiff-measured:spec:to_cmos_drive` and `plan:corner:fast`.

@@ -5,7 +5,11 @@ It was made on 2026-12-21 09:24 UTC from the extracted netlists that `signoff ex
 
 The corner fast_1p32V_m40C is measured but is not yet in the locked specification.
 
+The windows are met at the locked corners only. The tail current that cml_bias_1 sets rises with temperature and falls with the rppd section, and each corner pairs the two so that they partly cancel. At other pairings the windows are missed: with typical MOS at -40 C the tail current and swing of cml_buf_1 fall below their windows, with slow MOS at 1.08 V and -40 C both CML swings fall further and cml_to_cmos_1 is slower than to_cmos_delay allows, and with fast MOS at 1.32 V and 125 C the tail current and both CML swings rise above their windows and cml_to_cmos_1 draws more than to_cmos_supply allows.
+
 ## Conditions
+
+Every figure is taken without device mismatch. With the kit's mismatch models the tail current that cml_bias_1 sets differs between dice enough that the swing of cml_buf_1 falls below the floor of buf_swing on many dice at the typical corner, and the two lines of cml_term_50 differ by more than 1 % on some.
 
 The buffer under test is driven through two cml_buf_1 stages from ideal sources with a 0.38 V differential swing at CML levels, and it drives one cml_buf_1. Every output carries 5 fF more. The drivers and the load are extracted wherever the cell under test is.
 
@@ -15,7 +19,7 @@ Swing, tail current and supply current are DC values at both input states. The d
 
 The figures of cml_bias_1 come from a bench in which one cml_bias_1 feeds four cml_buf_1 with A held high, each buffer on a ground of its own so that its tail current is measured. The tail currents, VBN and the bias cell's supply current (the current drawn from VDD less the four tails) are operating-point values. The start-up time runs from the start of a 100 ns ramp of VDD from 0 V to the first time that a buffer's tail current reaches 90 % of its settled value, and the slowest of the four buffers is given.
 
-Each line of cml_term_50 draws its rated 8 mA from an ideal source, and its resistance is the voltage from VDD to the line over that current. The worse line is the one farther from the middle of the term_ohm window, and the mismatch is the difference of the two lines over their mean.
+Each line of cml_term_50 draws its rated 8 mA from an ideal source, and its resistance is the voltage from VDD to the line over that current. The worse line is the one farther from the middle of the term_ohm window, and the mismatch is the difference of the two lines over their mean, which without device mismatch shows only what the drawing makes.
 
 cml_row is one cml_bias_1, three cml_buf_1 and one cml_term_50 side by side, with its supplies labelled on the bias cell only. Its extracted netlist carries the resistance of the rails, so the row is fed from its bias end. Every buffer has A held high, and the termination draws no line current. A lone buffer on the same VBN, on a ground of its own, gives the load resistance as its static swing over its tail current, and the tail current of a buffer in the row is its static swing over that resistance. The last two rows force VBN until the buffer next to the bias cell carries 460 uA, the current at which the feed budget counts a buffer.
 
