@@ -10,8 +10,8 @@ are those of the Design review of the first plan. Cases S1 to S4 were raised
 after it, D1 and D2 come from the Review of the placement and bias change,
 T1 to T4 from the Review of the converters and the routing over the rows,
 K1 to K4 from the review that built the kit's standard-cell netlists, and L4
-and L6 from the Review of the Liberty and the routed block. Those tables add a
-status.
+from the Review of the Liberty and the routed block. L6 was raised after it.
+Those tables add a status.
 
 First design review
 -------------------
